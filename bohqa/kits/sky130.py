@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# sky130.py   SKY130 layers, rules and devices
+# ---------------------------------------------------------------------------
+
+NAME = "sky130"
+VDD = 1.8
+DBU = 0.001
+
+# ---------------------------------------------------------------- devices
+DEVICES = {
+    "n": "sky130_fd_pr__nfet_01v8",
+    "p": "sky130_fd_pr__pfet_01v8",
+}
+L_MIN = {"n": 0.15, "p": 0.15}
+W_MIN = {"n": 0.42, "p": 0.42}
+W_MAX = 100.0
+MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "nwell":  (64, 20),
+    "diff":   (65, 20),
+    "tap":    (65, 44),
+    "poly":   (66, 20),
+    "licon":  (66, 44),
+    "npc":    (95, 20),
+    "nsdm":   (93, 44),
+    "psdm":   (94, 20),
+    "li":     (67, 20),
+    "li_pin": (67, 16),
+    "mcon":   (67, 44),
+    "met1":   (68, 20),
+    "via":    (68, 44),
+    "met2":   (69, 20),
+    "via2":   (69, 44),
+    "met3":   (70, 20),
+    "met1_label": (68, 5),
+    "met2_label": (69, 5),
+    "met3_label": (70, 5),
+    "boundary": (235, 4),
+}
+
+# Conductors bottom to top, with the cut that joins each to the next
+STACK = [
+    ("poly", "licon", "li"),
+    ("li", "mcon", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+]
+DIFF_CONTACT = ("diff", "licon", "li")
+TAP_CONTACT = ("tap", "licon", "li")
+
+# Implant over the source and drain, and over the tap of the body
+IMPLANT = {"n": "nsdm", "p": "psdm"}
+TAP_IMPLANT = {"n": "psdm", "p": "nsdm"}
+WELL = {"n": None, "p": "nwell"}
+
+# ---------------------------------------------------------------- rules (um)
+RULES = {
+    # diffusion and gate
+    "diff_space":          0.27,
+    "gate_ext":            0.13,
+    "sd_end":              0.31,
+    "sd_inner":            0.33,
+    "poly_space":          0.21,
+    # contacts
+    "licon":               0.17,
+    "licon_space":         0.17,
+    "licon_diff_enc":      0.06,
+    "licon_pitch":         0.34,
+    "poly_pad":            0.33,
+    "poly_pad_gap":        0.155,
+    "poly_licon_enc":      0.08,
+    "npc_enc":             0.10,
+    "li_width":            0.17,
+    "li_space":            0.17,
+    "li_licon_end":        0.08,
+    "mcon":                0.17,
+    "mcon_space":          0.19,
+    "met1_mcon_enc":       0.03,
+    "met1_mcon_end":       0.06,
+    # metals and vias
+    "met1_width":          0.26,
+    "met1_space":          0.14,
+    "via":                 0.15,
+    "via_space":           0.17,
+    "met1_via_enc":        0.055,
+    "met1_via_end":        0.085,
+    "met2_width":          0.32,
+    "met2_space":          0.14,
+    "met2_via_end":        0.085,
+    "via2":                0.20,
+    "via2_space":          0.20,
+    "met2_via2_enc":       0.04,
+    "met2_via2_end":       0.085,
+    "met3_width":          0.34,
+    "met3_space":          0.30,
+    "met3_via2_enc":       0.07,
+    # implants, wells and taps
+    "implant_enc":         0.125,
+    "nwell_enc_diff":      0.18,
+    "nwell_enc_tap":       0.18,
+    "nwell_space_ndiff":   0.34,
+    "tap_width":           0.29,
+    "ring_to_device":      0.40,
+}
