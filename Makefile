@@ -6,22 +6,28 @@ PYTHON ?= .venv/bin/python
 KITS   := sky130
 PARAMS_sky130 := tests/cases/qa_pair_sky130.json
 
-.PHONY: all netlists layouts test pytest signoff clean
+SOURCES := $(shell find bohqa -name '*.py')
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot sf fs
+
+.PHONY: all test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
-all: netlists layouts
+all: $(foreach kit,$(KITS),build/$(kit)/built)
 
-netlists:
-	$(foreach kit,$(KITS),$(PYTHON) -m bohqa netlist --kit $(kit) --params $(PARAMS_$(kit)) --out build/$(kit) &&) true
-
-layouts:
-	$(foreach kit,$(KITS),$(PYTHON) -m bohqa layout --kit $(kit) --params $(PARAMS_$(kit)) --out build/$(kit) &&) true
+.SECONDEXPANSION:
+build/%/built: $(SOURCES) $$(PARAMS_$$*)
+	$(PYTHON) -m bohqa netlist --kit $* --params $(PARAMS_$*) --out build/$*
+	$(PYTHON) -m bohqa layout --kit $* --params $(PARAMS_$*) --out build/$*
+	touch $@
 
 # ---------------------------------------------------------------- checks
-test: pytest signoff
+test: pytest structure signoff characterise
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+structure: all
+	$(foreach kit,$(KITS),$(PYTHON) -m bohqa check-structure --kit $(kit) build/$(kit)/*.gds &&) true
 
 signoff: $(addprefix signoff-,$(KITS))
 
@@ -32,6 +38,10 @@ signoff-%: all
 	cat build/logs/signoff_$*.txt; \
 	echo "signoff qavga_$*: $$(( $$(date +%s) - start )) s wall, exit $$status"; \
 	exit $$status
+
+# The pair bench has no row of the specification, so signoff run leaves it out
+characterise: signoff
+	@$(foreach corner,$(CORNERS),signoff sim signoff/qavga_sky130.toml pair --corner $(corner) &&) true
 
 clean:
 	rm -rf build

@@ -162,6 +162,21 @@ def test_pair_losing_one_a_and_one_b_finger_on_one_side_is_off_centroid(design, 
 
 
 @pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("finger", (1, 3, 7))
+def test_one_finger_moved_one_grid_step_is_off_centroid(design, cell, finger, tmp_path):
+    copy = Copy(design, cell)
+    row = max(copy.rows(), key=lambda box: len(copy.gates(box)))
+    gate = copy.gates(row)[finger]
+
+    # 5 nm on one of four fingers moves that device's centroid by 1.25 nm, just past 1 nm
+    copy.shapes("poly").transform(gate, db.Trans(5, 0))
+
+    problems = structure.check(KIT, copy.write(tmp_path / "moved.gds"))
+    assert len(problems) == 1
+    assert problems[0].startswith(f"{row_name(row)} is not common-centroid")
+
+
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("kind", ("n", "p"))
 def test_ring_of_wrong_type_is_reported(design, cell, kind, tmp_path):
     copy = Copy(design, cell)

@@ -103,4 +103,7 @@ RULES = {
     "nwell_space_ndiff":   0.34,
     "tap_width":           0.29,
     "ring_to_device":      0.40,
+    "well_gap":            0.70,
+    # wiring pitches of the row generator
+    "riser_pitch":         0.48,
 }

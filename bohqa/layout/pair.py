@@ -11,8 +11,6 @@ from bohqa.output import atomic
 
 BUS_GAP = 320
 ROW_GAP = 300
-RING_SPACE = 400
-WELL_GAP = 700
 LABEL_ROOM = 1000
 PORT_BUSES = {"gnp", "gnn", "gpp", "gpn", "outp", "outn", "vbn", "vbp", "vdd", "vss"}
 
@@ -110,7 +108,7 @@ def build(design, cell_name):
     stack.row(plans["pair_p"], mirrored=True)
     p_gates = stack.bus_group(["gpp", "gpn"])
     p_floor = stack.cursor
-    stack.cursor -= WELL_GAP + 2 * RING_SPACE
+    stack.cursor -= canvas.rule("well_gap") + 2 * canvas.rule("ring_to_device")
     n_gates = stack.bus_group(["gnp", "gnn"])
     stack.row(plans["pair_n"], mirrored=False)
     n_shared = stack.bus_group(["outn", "outp", "tailn", "tailn", "vss"])
@@ -139,7 +137,7 @@ def build(design, cell_name):
         row_boxes[role] = sub.bbox().transformed(transform)
 
     # guard rings, one per body
-    space = RING_SPACE
+    space = canvas.rule("ring_to_device")
     rings = {}
     for body, roles, groups in (("p", ("tail_p", "pair_p"), (p_top, p_gates)),
                                 ("n", ("pair_n", "tail_n"), (n_gates, n_bottom))):

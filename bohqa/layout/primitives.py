@@ -8,9 +8,6 @@ import klayout.db as db
 
 from bohqa.layout.canvas import snap
 
-LEVEL_PITCH = 540
-RISER_PITCH = 480
-
 
 @dataclass
 class Gate:
@@ -66,13 +63,15 @@ def _pitched(low, high, size, pitch):
 
 
 def pad_bottom(canvas, plan, level):
-    return plan.finger_w + canvas.rule("poly_pad_gap") + level * LEVEL_PITCH
+    pitch = canvas.rule("poly_pad") + canvas.rule("poly_space")
+    return plan.finger_w + canvas.rule("poly_pad_gap") + level * pitch
 
 
 def row_extent(canvas, plan):
     """Lowest and highest y of the row's body, risers and strips aside."""
     top = pad_bottom(canvas, plan, max(len(plan.levels) - 1, 0)) + canvas.rule("poly_pad")
-    bottom = -canvas.rule("poly_pad_gap") - canvas.rule("poly_pad") - 20
+    npc_below_pad = canvas.rule("npc_enc") - canvas.rule("poly_licon_enc")
+    bottom = -canvas.rule("poly_pad_gap") - canvas.rule("poly_pad") - npc_below_pad
     return bottom, top
 
 
@@ -147,7 +146,7 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
     for net, level in plan.levels.items():
         cuts_here = [(x, y) for name, x, y in top_cuts if name == net]
         y = cuts_here[0][1]
-        riser = centres[-1] + RISER_PITCH * (level + 1)
+        riser = centres[-1] + r("riser_pitch") * (level + 1)
         risers[net] = riser
         first = min(x for x, _ in cuts_here)
         canvas.rect("li", first - licon // 2 - r("li_licon_end"), y, riser + mcon // 2 + r("li_licon_end"), y + licon)

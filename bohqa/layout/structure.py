@@ -126,7 +126,7 @@ def _centroid(cell, row):
     sizes = sorted({len(positions) for positions in units.values()})
     if len(sizes) > 1:
         return [f"{row.name} has pair devices of unequal size ({', '.join(map(str, sizes))} gates)"]
-    centroids = sorted(round(sum(positions) / len(positions) * cell.dbu * 1000) for positions in units.values())
+    centroids = sorted(sum(positions) / len(positions) * cell.dbu * 1000 for positions in units.values())
     if centroids[-1] - centroids[0] > CENTROID_TOLERANCE_NM:
         listed = ", ".join(f"{value / 1000:.3f}" for value in centroids)
         return [f"{row.name} is not common-centroid (centroids at {listed} um)"]

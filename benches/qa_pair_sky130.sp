@@ -1,4 +1,4 @@
-* qa_pair.sp -- complementary tailed pairs at their operating point
+* qa_pair_sky130.sp -- complementary tailed pairs at their operating point
 * ---------------------------------------------------------------------------
 * The tails are mirrored from 10 uA references. Each gate level is set by a
 * diode-connected pair device at the cell's current density standing on

@@ -1,0 +1,78 @@
+.. ---------------------------------------------------------------------------
+.. qa_pair.rst   Complementary tailed pair, SKY130 datasheet
+.. ---------------------------------------------------------------------------
+
+===========================================
+Complementary tailed pair (qa_pair), SKY130
+===========================================
+
+The complementary tailed pair is the stage that every QA-VGA slice is built from. On each side an NMOS and a PMOS take the same signal at separate DC gate levels and drive one output node. The two NMOS share a footer current source and the two PMOS share a header current source, so each half clips at its own tail current and the stage compresses at every corner. Two variants are drawn: ``qa_pair_s1`` for the first stage and ``qa_pair_s2``, twice as wide, for the recombination stage. Their sizes are starting values in ``tests/cases/qa_pair_sky130.json`` until the sizing step exists.
+
+1 Ports
+=======
+
+The ports below are labelled on metal 2 in the top cell.
+
+=========  =========  ==========================================
+Port       Direction  Description
+=========  =========  ==========================================
+``gnp``    input      NMOS gate, side a (drives ``outn``)
+``gnn``    input      NMOS gate, side b (drives ``outp``)
+``gpp``    input      PMOS gate, side a (drives ``outn``)
+``gpn``    input      PMOS gate, side b (drives ``outp``)
+``outp``   output     drain node of side b
+``outn``   output     drain node of side a
+``vbn``    input      footer gate, mirrored from the bias core
+``vbp``    input      header gate, mirrored from the bias core
+``vdd``    supply     1.8 V, also the n-well of the PMOS ring
+``vss``    supply     ground, also the substrate ring
+=========  =========  ==========================================
+
+2 Devices
+=========
+
+The table gives the total width of each device in um, at the length shown. Every pair device is split into two units of two fingers, and every tail device into four fingers.
+
+=============  ======  ===========  ===========
+Device         L (um)  qa_pair_s1   qa_pair_s2
+=============  ======  ===========  ===========
+NMOS pair      0.15    2.0          4.0
+PMOS pair      0.15    4.0          8.0
+NMOS footer    0.50    4.0          8.0
+PMOS header    0.50    8.0          16.0
+=============  ======  ===========  ===========
+
+3 Layout
+========
+
+The layout is drawn by the project's own ``klayout.db`` primitives. Each pair is placed as one ABBA row on continuous diffusion with a shorted dummy gate at each end, and its tail device is placed as a second row in the same guard ring, also with a dummy at each end. The NMOS rows sit in a p+ substrate ring tied to ``vss``, and the PMOS rows sit in an n+ ring in n-well tied to ``vdd``. Sources and drains rise on metal 1 to horizontal metal 2 buses, gates are gathered on local-interconnect bars, and the two output buses of the NMOS and PMOS halves are joined by metal 3 straps. The layout structure check (``python -m bohqa check-structure``) asserts the dummies, the common centroid and a closed ring of the right type around every row.
+
+The figures below come from ``signoff run signoff/qavga_sky130.toml``, in which DRC, LVS and extraction pass for both variants.
+
+==============  ===========  ===========
+Figure          qa_pair_s1   qa_pair_s2
+==============  ===========  ===========
+Area (um2)      258.9        304.7
+Wiring (fF)     47.9         55.7
+==============  ===========  ===========
+
+4 Characterisation
+==================
+
+The testbench ``benches/qa_pair_sky130.sp`` mirrors both tails from 10 uA references and sets each gate level from a diode-connected pair device standing on 0.25 V, so each tail keeps 0.25 V across it. Each output is loaded by 2 kohm to VCM and 100 fF to ground, and the input is applied to both gates of a side. The bench has no row in the specification, so ``signoff run`` does not run it. The table below was made by ``signoff sim signoff/qavga_sky130.toml pair --corner CORNER`` on the extracted netlists, which ``make characterise`` repeats at every corner.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     s1 IDD (uA)  s1 gain dB   s1 BW (GHz)  s2 IDD (uA)  s2 gain dB   s2 BW (GHz)
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         35.1         -2.42        0.755        63.1         3.30         0.785
+ss_cold    34.8         -1.38        0.750        62.6         4.70         0.778
+ss_hot     34.9         -3.66        0.738        64.3         2.48         0.754
+ff_cold    35.1         -1.20        0.780        60.5         3.94         0.828
+ff_hot     35.7         -3.29        0.764        64.0         2.13         0.792
+sf         34.4         -2.30        0.757        63.8         3.22         0.787
+fs         35.7         -2.61        0.753        62.2         3.35         0.783
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.755 GHz therefore implies about 5 fF of drain and wiring capacitance per side.
+
+The header current is the supply current of the cell. It falls short of the 40 uA and 80 uA that the mirror ratios give, because the tails run at 0.25 V while the references run diode-connected. In ``qa_pair_s2`` the header also carries 11 to 20 uA less than the footer, and the difference flows from VCM through the loads (the output common mode sits 11 to 20 mV low). The bias core must balance the two tails, and the VCM buffer must absorb what remains.

@@ -12,7 +12,7 @@ The tests run pytest on the package and `signoff run` for each kit built so far:
 
     make test
 
-A clean clone runs both through `bash .ci/run`, which first installs what they use.
+A clean clone runs both through `bash .ci/run`, which first installs what they use. The test command also runs the pair testbench at every corner on the extracted cells (`make characterise`), and `doc/qa_pair.rst` is the cell's datasheet.
 
 ## 2 Sign-off
 
