@@ -65,8 +65,12 @@ def row_name(box):
     return f"row at ({centre.x * KIT.DBU:.3f}, {centre.y * KIT.DBU:.3f}) um"
 
 
-def inside(ring, rows):
-    return [row for row in rows if row.inside(ring.bbox())]
+def assert_both_rows(copy, ring, words, path):
+    """Both rows inside box RING, and nothing else, are reported with WORDS."""
+    rows = [row for row in copy.rows() if row.inside(ring)]
+    assert len(rows) == 2
+    problems = structure.check(KIT, copy.write(path))
+    assert sorted(problems) == sorted(f"{row_name(row)} {words}" for row in rows)
 
 
 def bohqa(*arguments):
@@ -125,10 +129,7 @@ def test_gap_in_ring_is_reported_as_open(design, cell, tmp_path):
     gap = db.Box(ring.left - 100, middle - 500, ring.left + width + 100, middle + 500)
     copy.cut(("tap", "li", "met1"), db.Region(gap))
 
-    problems = structure.check(KIT, copy.write(tmp_path / "gap.gds"))
-    expected = [f"{row_name(row)} has an open guard ring" for row in inside(ring, copy.rows())]
-    assert len(expected) == 2
-    assert sorted(problems) == sorted(expected)
+    assert_both_rows(copy, ring, "has an open guard ring", tmp_path / "gap.gds")
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -139,10 +140,7 @@ def test_removed_ring_is_reported(design, cell, tmp_path):
     copy.shapes("tap").clear()
     copy.shapes("tap").insert(remainder)
 
-    problems = structure.check(KIT, copy.write(tmp_path / "ring.gds"))
-    expected = [f"{row_name(row)} has no guard ring" for row in inside(ring, copy.rows())]
-    assert len(expected) == 2
-    assert sorted(problems) == sorted(expected)
+    assert_both_rows(copy, ring.bbox(), "has no guard ring", tmp_path / "ring.gds")
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -187,11 +185,7 @@ def test_ring_of_wrong_type_is_reported(design, cell, kind, tmp_path):
     copy.cut((right,), db.Region(ring).sized(round(KIT.RULES["implant_enc"] * 1000)))
     copy.shapes(wrong).insert(db.Region(ring))
 
-    problems = structure.check(KIT, copy.write(tmp_path / "type.gds"))
-    expected = [f"{row_name(row)} has a guard ring of the wrong type (not under {right})"
-                for row in inside(ring, copy.rows())]
-    assert len(expected) == 2
-    assert sorted(problems) == sorted(expected)
+    assert_both_rows(copy, ring.bbox(), f"has a guard ring of the wrong type (not under {right})", tmp_path / "type.gds")
 
 
 # ---------------------------------------------------------------- bad input

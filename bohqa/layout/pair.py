@@ -46,12 +46,10 @@ def _with_dummies(device, kind, source, gates, sd):
 class Stack:
     """Places bus groups and rows from the top of a cell downwards."""
 
-    def __init__(self, canvas, width):
+    def __init__(self, canvas):
         self.canvas = canvas
         self.cursor = 0
-        self.buses = []
         self.rows = []
-        self.width = width
 
     def bus_group(self, nets):
         tracks = []
@@ -59,7 +57,6 @@ class Stack:
             self.cursor -= BUS_GAP + self.canvas.rule("met2_width") // 2
             tracks.append((net, self.cursor))
             self.cursor -= self.canvas.rule("met2_width") // 2
-        self.buses.append(tracks)
         self.cursor -= BUS_GAP
         return tracks
 
@@ -101,13 +98,12 @@ def build(design, cell_name):
     }
 
     # vertical order, with the side of each row that its strips reach
-    stack = Stack(canvas, 0)
+    stack = Stack(canvas)
     p_top = stack.bus_group(["vbp"])
     stack.row(plans["tail_p"], mirrored=False)
     p_shared = stack.bus_group(["vdd", "tailp", "tailp", "outn", "outp"])
     stack.row(plans["pair_p"], mirrored=True)
     p_gates = stack.bus_group(["gpp", "gpn"])
-    p_floor = stack.cursor
     stack.cursor -= canvas.rule("well_gap") + 2 * canvas.rule("ring_to_device")
     n_gates = stack.bus_group(["gnp", "gnn"])
     stack.row(plans["pair_n"], mirrored=False)
@@ -130,10 +126,10 @@ def build(design, cell_name):
         sub_canvas = Canvas(layout, kit, sub)
         sd_bus = {net: _local(_nearest(sd_tracks, net, upward=mirrored), origin, mirrored) for net in set(plan.sd)}
         gate_bus = {net: _local(_nearest(gate_tracks, net, upward=not mirrored), origin, mirrored) for net in plan.levels}
-        info = primitives.draw_row(sub_canvas, plan, sd_bus, gate_bus)
+        row_right = primitives.draw_row(sub_canvas, plan, sd_bus, gate_bus)
         transform = db.Trans(0, mirrored, 0, origin)
         top.insert(db.CellInstArray(sub.cell_index(), transform))
-        right = max(right, info["right"])
+        right = max(right, row_right)
         row_boxes[role] = sub.bbox().transformed(transform)
 
     # guard rings, one per body

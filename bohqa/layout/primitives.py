@@ -76,7 +76,7 @@ def row_extent(canvas, plan):
 
 
 def draw_row(canvas, plan, sd_bus, gate_bus):
-    """Draw PLAN in CANVAS with its strips down to SD_BUS and risers up to GATE_BUS (net to y)."""
+    """Draw PLAN with its strips down to SD_BUS and risers up to GATE_BUS (net to y); return its right edge."""
     r = canvas.rule
     w, length = plan.finger_w, plan.length
     licon, mcon, via = r("licon"), r("mcon"), r("via")
@@ -155,8 +155,7 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
         canvas.rect("met1", riser - half_m1, y - r("met1_mcon_end"), riser + half_m1, bus + r("met2_width") // 2)
         canvas.square("via", riser, bus, via)
 
-    return {"width": width, "centres": centres, "risers": risers,
-            "right": max([centres[-1], *risers.values()]) + half_m1}
+    return max([centres[-1], *risers.values()]) + half_m1
 
 
 # ---------------------------------------------------------------- guard ring
