@@ -7,7 +7,8 @@ KITS   := sky130
 PARAMS_sky130 := tests/cases/qa_pair_sky130.json
 
 SOURCES := $(shell find bohqa -name '*.py')
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot sf fs
+# Corner names are read from the locked limits, so the two cannot drift apart
+CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/qavga_sky130.limits.toml)
 
 .PHONY: all test pytest structure signoff characterise clean
 
