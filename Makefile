@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 PYTHON ?= .venv/bin/python
-KITS   := sky130
+KITS   := sky130 sg13g2
 PARAMS_sky130 := tests/cases/qa_pair_sky130.json
+PARAMS_sg13g2 := tests/cases/qa_pair_sg13g2.json
 
 SOURCES := $(shell find bohqa -name '*.py')
 # Corner names are read from the locked limits, so the two cannot drift apart
-CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/qavga_sky130.limits.toml)
+corners = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/qavga_$(1).limits.toml)
 
 .PHONY: all test pytest structure signoff characterise clean
 
@@ -41,8 +42,10 @@ signoff-%: all
 	exit $$status
 
 # The pair bench has no row of the specification, so signoff run leaves it out
-characterise: signoff
-	@$(foreach corner,$(CORNERS),signoff sim signoff/qavga_sky130.toml pair --corner $(corner) &&) true
+characterise: $(addprefix characterise-,$(KITS))
+
+characterise-%: signoff-%
+	@$(foreach corner,$(call corners,$*),signoff sim signoff/qavga_$*.toml pair --corner $(corner) &&) true
 
 clean:
 	rm -rf build

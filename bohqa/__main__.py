@@ -3,7 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
+import os
+import shutil
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from bohqa import netlist, params
@@ -17,12 +22,43 @@ def _build(arguments):
     unknown = [cell for cell in cells if cell not in design.cells]
     if unknown:
         raise BohqaError(f"no cell {', '.join(unknown)} in {arguments.params}")
+    if arguments.command == "layout" and getattr(design.kit, "PCELL_LIBRARY", None):
+        return _layout_under_klayout(arguments, design, {cell: str(out / f"{cell}.gds") for cell in cells})
     for cell in cells:
         if arguments.command == "netlist":
             print(netlist.write_pair(design, cell, out / f"{cell}.spice"))
         else:
             from bohqa.layout import pair
             print(pair.write(design, cell, out / f"{cell}.gds"))
+    return 0
+
+
+def _layout_under_klayout(arguments, design, cells):
+    """Run the layout step in klayout -zz, where the kit's PCell library loads."""
+    kit = design.kit
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise BohqaError(f"klayout is not on PATH, and the {kit.NAME} devices come from its {kit.PCELL_LIBRARY} PCells")
+    library = Path(os.path.expandvars(kit.PCELL_PATH))
+    if not library.is_dir():
+        raise BohqaError(f"the {kit.PCELL_LIBRARY} PCells are not at {library} (is PDK_ROOT set?)")
+
+    root = Path(__file__).resolve().parent.parent
+    request = {"params": str(Path(arguments.params).resolve()), "kit": arguments.kit,
+               "cells": {cell: str(Path(path).resolve()) for cell, path in cells.items()}}
+    script = root / "bohqa" / "layout" / "under_klayout.py"
+    environment = dict(os.environ, KLAYOUT_PATH=str(library), PYTHONDONTWRITEBYTECODE="1")
+    # KLayout writes its settings under HOME, which CI may leave empty, so it gets a scratch one
+    with tempfile.TemporaryDirectory(prefix="bohqa-klayout-") as home:
+        environment["HOME"] = home
+        done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"root={root}",
+                               "-rd", f"request_json={json.dumps(request)}"],
+                              env=environment, capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    if done.returncode != 0 or not all(Path(path).is_file() for path in request["cells"].values()):
+        reason = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
+        raise BohqaError(f"klayout layout step failed for {', '.join(cells)}: {reason}")
+    return 0
 
 
 def _check(arguments):
@@ -56,8 +92,7 @@ def main(argv=None):
     try:
         if arguments.command == "check-structure":
             return _check(arguments)
-        _build(arguments)
-        return 0
+        return _build(arguments)
     except BohqaError as error:
         print(f"bohqa: {error}", file=sys.stderr)
         return 2

@@ -23,11 +23,13 @@ def _um(value):
 
 def pair_subckt(kit, cell):
     lines = [f".subckt {cell.name} {' '.join(PAIR_PORTS)}"]
+    w_key, l_key = kit.SIZE_KEYS
+    unit = kit.SIZE_UNIT
     for name, role, nets in PAIR_DEVICES:
         device = cell.devices[role]
         width = device.finger_w * device.units * device.fingers
         lines.append(f"X{name} {' '.join(nets)} {kit.DEVICES[device.kind]} "
-                     f"W={_um(width)} L={_um(device.l)} nf=1 m=1")
+                     f"{w_key}={_um(width)}{unit} {l_key}={_um(device.l)}{unit} {kit.FINGER_KEY}=1 m=1")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

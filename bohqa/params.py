@@ -55,8 +55,8 @@ def _count(where, value):
     return value
 
 
-def _on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
+def _on_grid(value, grid=GRID):
+    return abs(value / grid - round(value / grid)) < 1e-6
 
 
 def _device(kit, where, role, entry):
@@ -89,6 +89,10 @@ def _device(kit, where, role, entry):
         raise BohqaError(f"{where}.w = {w} um is above {kit.W_MAX} um")
     if not (_on_grid(l) and _on_grid(device.finger_w)):
         raise BohqaError(f"{where} puts a finger off the {GRID} um grid (l = {l}, finger w = {device.finger_w:.6g})")
+    narrow = getattr(kit, "NARROW_FINGER", None)
+    if narrow and device.finger_w < narrow - 1e-9 and not _on_grid(device.finger_w, kit.NARROW_FINGER_GRID):
+        raise BohqaError(f"{where} gives {device.finger_w:.4g} um per finger, which the {kit.NAME} PCells leave "
+                         f"without contacts: below {narrow} um a finger must be a multiple of {kit.NARROW_FINGER_GRID} um")
     return device
 
 

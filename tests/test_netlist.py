@@ -33,6 +33,15 @@ def test_pair_netlist_sizes_and_nets(tmp_path):
     assert text.rstrip().endswith(".ends qa_pair_s2")
 
 
+def test_sg13g2_netlist_uses_metres_and_ng(tmp_path):
+    design = params.load(PAIR_PARAMS.parent / "qa_pair_sg13g2.json")
+    text = netlist.write_pair(design, "qa_pair_s1", tmp_path / "qa_pair_s1.spice").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert "XMNA outn gnp tailn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1" in lines
+    assert "XMPT tailp vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1" in lines
+    assert len(lines) == 6
+
+
 def test_no_partial_netlist_on_failure(tmp_path, monkeypatch):
     design = params.load(PAIR_PARAMS)
     target = tmp_path / "qa_pair_s1.spice"

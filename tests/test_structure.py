@@ -10,43 +10,63 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bohqa import kits, params
+from bohqa import kits
+from bohqa.__main__ import main
 from bohqa.errors import BohqaError
-from bohqa.layout import pair, structure
+from bohqa.layout import structure
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "qa_pair_sky130.json"
+KITS = ("sky130", "sg13g2")
 CELLS = ("qa_pair_s1", "qa_pair_s2")
-KIT = kits.load("sky130")
+BOTH = [(kit, cell) for kit in KITS for cell in CELLS]
 
 
 # ---------------------------------------------------------------- helpers
 @pytest.fixture(scope="module")
-def design():
-    return params.load(CASES)
+def built(tmp_path_factory):
+    """Both pair cells of every kit, drawn once by the layout command."""
+    folders = {}
+    for kit in KITS:
+        folder = tmp_path_factory.mktemp(kit)
+        status = main(["layout", "--kit", kit, "--params", str(ROOT / "tests" / "cases" / f"qa_pair_{kit}.json"),
+                       "--out", str(folder)])
+        assert status == 0
+        folders[kit] = folder
+    return folders
 
 
 class Copy:
     """A flattened pair cell that a test can damage and write out."""
 
-    def __init__(self, design, cell):
-        self.layout, self.top = pair.build(design, cell)
+    def __init__(self, built, kit, cell):
+        self.kit = kits.load(kit)
+        self.path = built[kit] / f"{cell}.gds"
+        self.layout = db.Layout()
+        self.layout.read(str(self.path))
+        self.top = self.layout.top_cell()
         self.top.flatten(-1, True)
 
     def shapes(self, name):
-        return self.top.shapes(self.layout.layer(*KIT.LAYERS[name]))
+        return self.top.shapes(self.layout.layer(*self.kit.LAYERS[name]))
+
+    def region(self, name):
+        return db.Region(self.shapes(name)).merged()
 
     def rows(self):
-        boxes = sorted((shape.bbox() for shape in self.shapes("diff").each()), key=lambda box: (box.bottom, box.left))
-        return [box for box in boxes if self.gates(box)]
+        poly = self.region("poly")
+        boxes = [polygon.bbox() for polygon in self.region("diff").each()
+                 if not polygon.holes() and not (db.Region(polygon) & poly).is_empty()]
+        return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
     def gates(self, row):
         vertical = row.height() > row.width()
-        return sorted(self.shapes("poly").each_overlapping(row),
-                      key=lambda shape: shape.bbox().bottom if vertical else shape.bbox().left)
+        diff = self.region("diff") & db.Region(row)
+        gates = (self.region("poly") & diff).each()
+        return sorted((polygon.bbox() for polygon in gates),
+                      key=lambda box: box.bottom if vertical else box.left)
 
     def rings(self):
-        return [polygon for polygon in db.Region(self.shapes("tap")).merged().each() if polygon.holes()]
+        return [polygon for polygon in self.region("tap").each() if polygon.holes()]
 
     def cut(self, names, area):
         for name in names:
@@ -55,22 +75,30 @@ class Copy:
             shapes.clear()
             shapes.insert(remainder)
 
+    def remove_gate(self, gate):
+        self.cut(("poly",), db.Region(gate))
+
+    def move_gate(self, gate, step):
+        self.remove_gate(gate)
+        self.shapes("poly").insert(gate.moved(step, 0))
+
     def write(self, path):
         self.layout.write(str(path))
         return path
 
 
-def row_name(box):
+def row_name(kit, box):
     centre = box.center()
-    return f"row at ({centre.x * KIT.DBU:.3f}, {centre.y * KIT.DBU:.3f}) um"
+    dbu = kits.load(kit).DBU
+    return f"row at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"
 
 
 def assert_both_rows(copy, ring, words, path):
     """Both rows inside box RING, and nothing else, are reported with WORDS."""
     rows = [row for row in copy.rows() if row.inside(ring)]
     assert len(rows) == 2
-    problems = structure.check(KIT, copy.write(path))
-    assert sorted(problems) == sorted(f"{row_name(row)} {words}" for row in rows)
+    problems = structure.check(copy.kit, copy.write(path))
+    assert sorted(problems) == sorted(f"{row_name(copy.kit.NAME, row)} {words}" for row in rows)
 
 
 def bohqa(*arguments):
@@ -79,127 +107,144 @@ def bohqa(*arguments):
 
 
 # ---------------------------------------------------------------- clean cells
-@pytest.mark.parametrize("cell", CELLS)
-def test_clean_cell_passes(design, cell, tmp_path):
-    written = pair.write(design, cell, tmp_path / f"{cell}.gds")
-    flat = Copy(design, cell).write(tmp_path / "flat.gds")
-    assert structure.check(KIT, written) == []
-    assert structure.check(KIT, flat) == []
+@pytest.mark.parametrize("kit, cell", BOTH)
+def test_clean_cell_passes(built, kit, cell, tmp_path):
+    copy = Copy(built, kit, cell)
+    flat = copy.write(tmp_path / "flat.gds")
+    assert structure.check(copy.kit, copy.path) == []
+    assert structure.check(copy.kit, flat) == []
 
 
-def test_cell_without_transistors_is_reported(tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+def test_cell_without_transistors_is_reported(kit, tmp_path):
     layout = db.Layout()
     top = layout.create_cell("empty")
-    top.shapes(layout.layer(*KIT.LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
+    top.shapes(layout.layer(*kits.load(kit).LAYERS["met1"])).insert(db.Box(0, 0, 1000, 1000))
     layout.write(str(tmp_path / "empty.gds"))
-    assert structure.check(KIT, tmp_path / "empty.gds") == ["no transistor found"]
+    assert structure.check(kits.load(kit), tmp_path / "empty.gds") == ["no transistor found"]
 
 
 # ---------------------------------------------------------------- damaged cells
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("kit, cell", BOTH)
 @pytest.mark.parametrize("end, index", (("left", 0), ("right", 2)))
-def test_missing_end_dummy_is_reported(design, cell, end, index, tmp_path):
-    copy = Copy(design, cell)
+def test_missing_end_dummy_is_reported(built, kit, cell, end, index, tmp_path):
+    copy = Copy(built, kit, cell)
     row = copy.rows()[index]
     gates = copy.gates(row)
-    copy.shapes("poly").erase(gates[0] if end == "left" else gates[-1])
+    copy.remove_gate(gates[0] if end == "left" else gates[-1])
 
-    problems = structure.check(KIT, copy.write(tmp_path / "dummy.gds"))
-    assert problems == [f"{row_name(row)} has no dummy at its {end} end"]
+    problems = structure.check(copy.kit, copy.write(tmp_path / "dummy.gds"))
+    assert problems == [f"{row_name(kit, row)} has no dummy at its {end} end"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_rows_are_read_along_their_length(design, cell, tmp_path):
-    copy = Copy(design, cell)
+@pytest.mark.parametrize("kit, cell", BOTH)
+def test_rows_are_read_along_their_length(built, kit, cell, tmp_path):
+    copy = Copy(built, kit, cell)
     copy.top.transform(db.Trans(db.Trans.R90))
-    assert structure.check(KIT, copy.write(tmp_path / "turned.gds")) == []
+    assert structure.check(copy.kit, copy.write(tmp_path / "turned.gds")) == []
 
     row = copy.rows()[0]
-    copy.shapes("poly").erase(copy.gates(row)[-1])
-    problems = structure.check(KIT, copy.write(tmp_path / "turned_dummy.gds"))
-    assert problems == [f"{row_name(row)} has no dummy at its top end"]
+    copy.remove_gate(copy.gates(row)[-1])
+    problems = structure.check(copy.kit, copy.write(tmp_path / "turned_dummy.gds"))
+    assert problems == [f"{row_name(kit, row)} has no dummy at its top end"]
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_gap_in_ring_is_reported_as_open(design, cell, tmp_path):
-    copy = Copy(design, cell)
+@pytest.mark.parametrize("kit, cell", BOTH)
+def test_gap_in_ring_is_reported_as_open(built, kit, cell, tmp_path):
+    copy = Copy(built, kit, cell)
     ring = copy.rings()[0].bbox()
     middle = ring.center().y
-    width = round(KIT.RULES["tap_width"] * 1000)
+    width = round(copy.kit.RULES["tap_width"] * 1000)
     gap = db.Box(ring.left - 100, middle - 500, ring.left + width + 100, middle + 500)
-    copy.cut(("tap", "li", "met1"), db.Region(gap))
+    tap, _, upper = copy.kit.TAP_CONTACT
+    copy.cut({tap, upper, "met1"}, db.Region(gap))
 
     assert_both_rows(copy, ring, "has an open guard ring", tmp_path / "gap.gds")
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_removed_ring_is_reported(design, cell, tmp_path):
-    copy = Copy(design, cell)
+@pytest.mark.parametrize("kit, cell", BOTH)
+def test_removed_ring_is_reported(built, kit, cell, tmp_path):
+    copy = Copy(built, kit, cell)
     ring = copy.rings()[-1]
-    remainder = db.Region(copy.shapes("tap")) - db.Region(ring)
-    copy.shapes("tap").clear()
-    copy.shapes("tap").insert(remainder)
+    copy.cut(("tap",), db.Region(ring))
 
     assert_both_rows(copy, ring.bbox(), "has no guard ring", tmp_path / "ring.gds")
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_pair_losing_one_a_and_one_b_finger_on_one_side_is_off_centroid(design, cell, tmp_path):
-    copy = Copy(design, cell)
+@pytest.mark.parametrize("kit, cell", BOTH)
+def test_pair_losing_one_a_and_one_b_finger_on_one_side_is_off_centroid(built, kit, cell, tmp_path):
+    copy = Copy(built, kit, cell)
     row = max(copy.rows(), key=lambda box: len(copy.gates(box)))
     gates = copy.gates(row)
     assert len(gates) == 10
 
     # dummy A A B B B B A A dummy, second A and first B dropped
     for gate in (gates[2], gates[3]):
-        copy.shapes("poly").erase(gate)
+        copy.remove_gate(gate)
 
-    problems = structure.check(KIT, copy.write(tmp_path / "centroid.gds"))
+    problems = structure.check(copy.kit, copy.write(tmp_path / "centroid.gds"))
     assert len(problems) == 1
-    assert problems[0].startswith(f"{row_name(row)} is not common-centroid")
+    assert problems[0].startswith(f"{row_name(kit, row)} is not common-centroid")
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("kit, cell", BOTH)
 @pytest.mark.parametrize("finger", (1, 3, 7))
-def test_one_finger_moved_one_grid_step_is_off_centroid(design, cell, finger, tmp_path):
-    copy = Copy(design, cell)
+def test_one_finger_moved_one_grid_step_is_off_centroid(built, kit, cell, finger, tmp_path):
+    copy = Copy(built, kit, cell)
     row = max(copy.rows(), key=lambda box: len(copy.gates(box)))
-    gate = copy.gates(row)[finger]
 
     # 5 nm on one of four fingers moves that device's centroid by 1.25 nm, just past 1 nm
-    copy.shapes("poly").transform(gate, db.Trans(5, 0))
+    copy.move_gate(copy.gates(row)[finger], 5)
 
-    problems = structure.check(KIT, copy.write(tmp_path / "moved.gds"))
+    problems = structure.check(copy.kit, copy.write(tmp_path / "moved.gds"))
     assert len(problems) == 1
-    assert problems[0].startswith(f"{row_name(row)} is not common-centroid")
+    assert problems[0].startswith(f"{row_name(kit, row)} is not common-centroid")
 
 
-@pytest.mark.parametrize("cell", CELLS)
+def _ring_of(copy, kind):
+    """The ring around the rows of KIND, told by the well it sits in."""
+    wells = db.Region()
+    for name in filter(None, copy.kit.WELL.values()):
+        wells += copy.region(name)
+    own = copy.kit.WELL[kind]
+    for ring in copy.rings():
+        inside = (db.Region(ring) - copy.region(own)).is_empty() if own else (db.Region(ring) & wells).is_empty()
+        if inside:
+            return ring
+    raise AssertionError(f"no ring for {kind} rows")
+
+
+@pytest.mark.parametrize("kit, cell", BOTH)
 @pytest.mark.parametrize("kind", ("n", "p"))
-def test_ring_of_wrong_type_is_reported(design, cell, kind, tmp_path):
-    copy = Copy(design, cell)
-    right = KIT.TAP_IMPLANT[kind]
-    wrong = KIT.IMPLANT[kind]
-    implant = db.Region(copy.shapes(right))
-    ring = next(ring for ring in copy.rings() if (db.Region(ring) - implant).is_empty())
-    copy.cut((right,), db.Region(ring).sized(round(KIT.RULES["implant_enc"] * 1000)))
-    copy.shapes(wrong).insert(db.Region(ring))
+def test_ring_of_wrong_type_is_reported(built, kit, cell, kind, tmp_path):
+    copy = Copy(built, kit, cell)
+    right = copy.kit.TAP_IMPLANT[kind]
+    wrong = copy.kit.IMPLANT[kind]
+    ring = _ring_of(copy, kind)
+    if right:
+        copy.cut((right,), db.Region(ring).sized(round(copy.kit.RULES["implant_enc"] * 1000)))
+        words = f"not under {right}"
+    if wrong:
+        copy.shapes(wrong).insert(db.Region(ring))
+        words = words if right else f"under {wrong}"
 
-    assert_both_rows(copy, ring.bbox(), f"has a guard ring of the wrong type (not under {right})", tmp_path / "type.gds")
+    assert_both_rows(copy, ring.bbox(), f"has a guard ring of the wrong type ({words})", tmp_path / "type.gds")
 
 
 # ---------------------------------------------------------------- bad input
-def test_missing_file_is_refused(tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_file_is_refused(kit, tmp_path):
     with pytest.raises(BohqaError, match="does not exist"):
-        structure.check(KIT, tmp_path / "absent.gds")
+        structure.check(kits.load(kit), tmp_path / "absent.gds")
 
 
 @pytest.mark.parametrize("content", (random.Random(130).randbytes(4096), b"a text file, not a layout\n"))
 def test_unreadable_file_is_refused(content, tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(content)
-    with pytest.raises(BohqaError, match="cannot be read"):
-        structure.check(KIT, path)
+    for kit in KITS:
+        with pytest.raises(BohqaError, match="cannot be read"):
+            structure.check(kits.load(kit), path)
 
 
 @pytest.mark.parametrize("names, message", (((), "no top cell"), (("one", "two"), "2 top cells")))
@@ -208,22 +253,24 @@ def test_top_cell_count_is_refused(names, message, tmp_path):
     for name in names:
         layout.create_cell(name)
     layout.write(str(tmp_path / "tops.gds"))
-    with pytest.raises(BohqaError, match=message):
-        structure.check(KIT, tmp_path / "tops.gds")
+    for kit in KITS:
+        with pytest.raises(BohqaError, match=message):
+            structure.check(kits.load(kit), tmp_path / "tops.gds")
 
 
 # ---------------------------------------------------------------- command line
-def test_command_line(design, tmp_path):
-    clean = pair.write(design, "qa_pair_s1", tmp_path / "clean.gds")
-    copy = Copy(design, "qa_pair_s1")
-    copy.shapes("poly").erase(copy.gates(copy.rows()[0])[0])
+@pytest.mark.parametrize("kit", KITS)
+def test_command_line(built, kit, tmp_path):
+    clean = built[kit] / "qa_pair_s1.gds"
+    copy = Copy(built, kit, "qa_pair_s1")
+    copy.remove_gate(copy.gates(copy.rows()[0])[0])
     broken = copy.write(tmp_path / "broken.gds")
 
-    passed = bohqa("check-structure", "--kit", "sky130", str(clean))
+    passed = bohqa("check-structure", "--kit", kit, str(clean))
     assert passed.returncode == 0, passed.stderr
     assert "PASS" in passed.stdout
 
-    failed = bohqa("check-structure", "--kit", "sky130", str(broken))
+    failed = bohqa("check-structure", "--kit", kit, str(broken))
     assert failed.returncode != 0
     assert "no dummy at its left end" in failed.stdout
 

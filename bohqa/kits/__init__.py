@@ -6,7 +6,10 @@ import importlib
 
 from bohqa.errors import BohqaError
 
-KITS = {"sky130": "bohqa.kits.sky130"}
+KITS = {
+    "sky130": "bohqa.kits.sky130",
+    "sg13g2": "bohqa.kits.sg13g2",
+}
 
 
 def load(name):

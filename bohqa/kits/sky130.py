@@ -16,6 +16,11 @@ W_MIN = {"n": 0.42, "p": 0.42}
 W_MAX = 100.0
 MODEL_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
+# Sizes in the netlist are in um, as the models are scaled
+SIZE_UNIT = ""
+SIZE_KEYS = ("W", "L")
+FINGER_KEY = "nf"
+
 # ---------------------------------------------------------------- layers
 LAYERS = {
     "nwell":  (64, 20),

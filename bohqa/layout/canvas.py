@@ -44,4 +44,7 @@ def snap(value, grid=5):
 def new_layout(kit):
     layout = db.Layout()
     layout.dbu = kit.DBU
+    technology = getattr(kit, "PCELL_TECHNOLOGY", None)
+    if technology:
+        layout.technology_name = technology
     return layout

@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from bohqa.layout import primitives
+from bohqa.layout import pcell_rows, primitives
 from bohqa.layout.canvas import Canvas, new_layout
 from bohqa.layout.primitives import Gate, RowPlan
 from bohqa.output import atomic
@@ -13,6 +13,11 @@ BUS_GAP = 320
 ROW_GAP = 300
 LABEL_ROOM = 1000
 PORT_BUSES = {"gnp", "gnn", "gpp", "gpn", "outp", "outn", "vbn", "vbp", "vdd", "vss"}
+
+
+def row_drawer(kit):
+    """Own primitives, or the kit's PCells where the kit has them."""
+    return pcell_rows if getattr(kit, "PCELL_LIBRARY", None) else primitives
 
 
 # ---------------------------------------------------------------- row plans
@@ -46,8 +51,9 @@ def _with_dummies(device, kind, source, gates, sd):
 class Stack:
     """Places bus groups and rows from the top of a cell downwards."""
 
-    def __init__(self, canvas):
+    def __init__(self, canvas, rows):
         self.canvas = canvas
+        self.drawer = rows
         self.cursor = 0
         self.rows = []
 
@@ -61,7 +67,7 @@ class Stack:
         return tracks
 
     def row(self, plan, mirrored):
-        bottom, top = primitives.row_extent(self.canvas, plan)
+        bottom, top = self.drawer.row_extent(self.canvas, plan)
         if mirrored:
             origin = self.cursor - ROW_GAP + bottom
             self.cursor = origin - top
@@ -77,8 +83,11 @@ def _local(y, origin, mirrored):
 
 
 def _nearest(tracks, net, upward):
+    # Two rows share a bus group from either side. Each stops at its nearest
+    # track, because strips of the two rows that overlap in height meet side
+    # by side wherever their pitches bring them close.
     ys = [y for name, y in tracks if name == net]
-    return max(ys) if upward else min(ys)
+    return min(ys) if upward else max(ys)
 
 
 # ---------------------------------------------------------------- pair cell
@@ -89,6 +98,7 @@ def build(design, cell_name):
     top = layout.create_cell(cell_name)
     canvas = Canvas(layout, kit, top)
     devices = cell.devices
+    rows = row_drawer(kit)
 
     plans = {
         "tail_p": tail_row(devices["tail_p"], "p", "vbp", "tailp", "vdd"),
@@ -98,7 +108,7 @@ def build(design, cell_name):
     }
 
     # vertical order, with the side of each row that its strips reach
-    stack = Stack(canvas)
+    stack = Stack(canvas, rows)
     p_top = stack.bus_group(["vbp"])
     stack.row(plans["tail_p"], mirrored=False)
     p_shared = stack.bus_group(["vdd", "tailp", "tailp", "outn", "outp"])
@@ -126,7 +136,7 @@ def build(design, cell_name):
         sub_canvas = Canvas(layout, kit, sub)
         sd_bus = {net: _local(_nearest(sd_tracks, net, upward=mirrored), origin, mirrored) for net in set(plan.sd)}
         gate_bus = {net: _local(_nearest(gate_tracks, net, upward=not mirrored), origin, mirrored) for net in plan.levels}
-        row_right = primitives.draw_row(sub_canvas, plan, sd_bus, gate_bus)
+        row_right = rows.draw_row(sub_canvas, plan, sd_bus, gate_bus)
         transform = db.Trans(0, mirrored, 0, origin)
         top.insert(db.CellInstArray(sub.cell_index(), transform))
         right = max(right, row_right)
@@ -141,7 +151,7 @@ def build(design, cell_name):
         high = max(y for _, y in groups[0]) + canvas.rule("met2_width") // 2
         low = min(y for _, y in groups[1]) - canvas.rule("met2_width") // 2
         inner = db.Box(box.left - space, low - space, box.right + space, high + space)
-        rings[body] = primitives.draw_ring(canvas, inner, body)
+        rings[body] = rows.draw_ring(canvas, inner, body)
     nwell = rings["p"].enlarged(canvas.rule("nwell_enc_tap"), canvas.rule("nwell_enc_tap"))
     canvas.rect("nwell", nwell.left, nwell.bottom, nwell.right, nwell.top)
 
@@ -182,6 +192,11 @@ def build(design, cell_name):
             for net, y in tracks:
                 if net in PORT_BUSES and not (groups == (p_shared,) and net in strap_x):
                     canvas.label("met2_label", net, left_edge + 200, y)
+
+    # PCell variants were flattened into the rows, so their own cells go
+    for other in layout.top_cells():
+        if other.cell_index() != top.cell_index():
+            layout.delete_cell(other.cell_index())
     return layout, top
 
 

@@ -53,7 +53,7 @@ def _contact_centres(canvas, plan, edges):
     return centres
 
 
-def _pitched(low, high, size, pitch):
+def pitched(low, high, size, pitch):
     """Cuts of SIZE at PITCH, centred in [low, high]; their lower edges."""
     room = high - low
     count = max(1, (room - size) // pitch + 1)
@@ -89,10 +89,10 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
     canvas.rect(canvas.kit.IMPLANT[plan.kind], -implant, -implant, width + implant, w + implant)
 
     # source and drain contacts
-    rows = _pitched(r("licon_diff_enc"), w - r("licon_diff_enc"), licon, r("licon_pitch"))
+    rows = pitched(r("licon_diff_enc"), w - r("licon_diff_enc"), licon, r("licon_pitch"))
     li_bottom = min(0, rows[0] - r("li_licon_end"))
     li_top = max(w, rows[-1] + licon + r("li_licon_end"))
-    cuts = _pitched(li_bottom + r("met1_mcon_end"), li_top - r("met1_mcon_end"), mcon, mcon + r("mcon_space"))
+    cuts = pitched(li_bottom + r("met1_mcon_end"), li_top - r("met1_mcon_end"), mcon, mcon + r("mcon_space"))
     half_li, half_m1 = r("li_width") // 2, r("met1_width") // 2
     for x, net in zip(centres, plan.sd):
         for y in rows:
@@ -186,9 +186,9 @@ def draw_ring(canvas, inner, body):
     for x1, y1, x2, y2 in sides:
         for cut, size, pitch in (("licon", licon, r("licon_pitch")), ("mcon", mcon, mcon + r("mcon_space"))):
             if x1 == x2:
-                for y in _pitched(y1 + 100, y2 - 100, size, pitch):
+                for y in pitched(y1 + 100, y2 - 100, size, pitch):
                     canvas.rect(cut, x1 - size // 2, y, x1 - size // 2 + size, y + size)
             else:
-                for x in _pitched(x1 + 100, x2 - 100, size, pitch):
+                for x in pitched(x1 + 100, x2 - 100, size, pitch):
                     canvas.rect(cut, x, y1 - size // 2, x + size, y1 - size // 2 + size)
     return outer

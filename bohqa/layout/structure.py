@@ -40,13 +40,18 @@ class FlatCell:
     def __init__(self, kit, layout, top):
         self.dbu = layout.dbu
         self.wiring = {name for join in (kit.DIFF_CONTACT, kit.TAP_CONTACT, *kit.STACK) for name in join}
-        names = self.wiring | {*kit.IMPLANT.values(), *kit.TAP_IMPLANT.values(), *filter(None, kit.WELL.values())}
-        self.layers = {name: self._flat(kit, layout, top, name) for name in names}
+        names = self.wiring | {*kit.IMPLANT.values(), *kit.TAP_IMPLANT.values(), *kit.WELL.values()}
+        self.layers = {name: self._flat(kit, layout, top, name) for name in names if name}
+        self.implants = sorted({name for name in (*kit.IMPLANT.values(), *kit.TAP_IMPLANT.values()) if name})
+        self.wells = sorted({name for name in kit.WELL.values() if name})
 
-        self.diff = self.layers[kit.DIFF_CONTACT[0]]
-        self.tap = self.layers[kit.TAP_CONTACT[0]]
+        # Where taps share the diffusion layer, a tap is diffusion with no gate
+        diff_name, tap_name = kit.DIFF_CONTACT[0], kit.TAP_CONTACT[0]
         poly = self.layers[kit.STACK[0][0]]
-        self.gates = self.diff & poly
+        self.gates = self.layers[diff_name] & poly
+        self.diff = self.layers[diff_name].interacting(self.gates)
+        self.tap = self.layers[tap_name].not_interacting(self.gates)
+        self.layers[tap_name] = self.tap
         self.sd = self.diff - poly
         self.net = self._extract(kit, top.name, poly)
 
@@ -138,13 +143,27 @@ def _covered(region, layer):
     return (region - layer).is_empty()
 
 
+def _clear(region, cell, names):
+    return all((region & cell.layers[name]).is_empty() for name in names)
+
+
 def _kind(kit, cell, row):
-    return next((kind for kind, implant in kit.IMPLANT.items() if _covered(row.region, cell.layers[implant])), None)
+    """The device type of ROW from its implant, where a kit may leave one type undrawn."""
+    for kind, implant in kit.IMPLANT.items():
+        if implant and _covered(row.region, cell.layers[implant]):
+            return kind
+    plain = [kind for kind, implant in kit.IMPLANT.items() if implant is None]
+    if plain and _clear(row.region, cell, cell.implants):
+        return plain[0]
+    return None
 
 
 def _wells(kit, cell, row, kind):
     if kind is None:
-        return [f"{row.name} is not under {' or '.join(sorted(set(kit.IMPLANT.values())))}"]
+        drawn = " or ".join(sorted(name for name in kit.IMPLANT.values() if name))
+        if any(implant is None for implant in kit.IMPLANT.values()):
+            return [f"{row.name} is neither wholly under {drawn} nor clear of it"]
+        return [f"{row.name} is not under {drawn}"]
     problems = []
     own = kit.WELL[kind]
     if own and not _covered(row.region, cell.layers[own]):
@@ -175,8 +194,10 @@ def _guard(kit, cell, row, kind, rings):
         return []
 
     implant, well = kit.TAP_IMPLANT[kind], kit.WELL[kind]
-    if not _covered(around[0], cell.layers[implant]):
+    if implant and not _covered(around[0], cell.layers[implant]):
         return [f"{row.name} has a guard ring of the wrong type (not under {implant})"]
+    if not implant and not _clear(around[0], cell, cell.implants):
+        return [f"{row.name} has a guard ring of the wrong type (under {' or '.join(cell.implants)})"]
     if well and not _covered(around[0], cell.layers[well]):
         return [f"{row.name} has a guard ring outside {well}"]
     return []

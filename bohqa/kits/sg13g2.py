@@ -1,0 +1,116 @@
+# ---------------------------------------------------------------------------
+# sg13g2.py   SG13G2 layers, rules, devices and PCells
+# ---------------------------------------------------------------------------
+
+NAME = "sg13g2"
+VDD = 1.2
+DBU = 0.001
+
+# ---------------------------------------------------------------- devices
+DEVICES = {
+    "n": "sg13_lv_nmos",
+    "p": "sg13_lv_pmos",
+}
+L_MIN = {"n": 0.13, "p": 0.13}
+W_MIN = {"n": 0.15, "p": 0.15}
+W_MAX = 100.0
+
+# The PCells place no contacts on a finger under 0.3 um off the 10 nm grid
+NARROW_FINGER = 0.3
+NARROW_FINGER_GRID = 0.01
+
+# Sizes in the netlist are in metres, with the model's own finger count
+SIZE_UNIT = "u"
+SIZE_KEYS = ("w", "l")
+FINGER_KEY = "ng"
+MODEL_LIB = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+
+# ---------------------------------------------------------------- PCells
+PCELL_LIBRARY = "SG13_dev"
+PCELL_TECHNOLOGY = "sg13g2"
+PCELL_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"
+PCELLS = {"n": "nmos", "p": "pmos"}
+
+# PCell pins and labels, dropped after flattening, because Magic reads the
+# Substrate pin of a PMOS as a substrate cut
+PCELL_DROP = ("text", "metal1_pin", "poly_pin", "nwell_pin", "substrate")
+
+# ---------------------------------------------------------------- layers
+# Source, drain and tap share Activ, so taps are told apart by having no gate.
+LAYERS = {
+    "nwell":      (31, 0),
+    "nwell_pin":  (31, 2),
+    "diff":       (1, 0),
+    "tap":        (1, 0),
+    "poly":       (5, 0),
+    "poly_pin":   (5, 2),
+    "cont":       (6, 0),
+    "psd":        (14, 0),
+    "met1":       (8, 0),
+    "metal1_pin": (8, 2),
+    "via":        (19, 0),
+    "met2":       (10, 0),
+    "via2":       (29, 0),
+    "met3":       (30, 0),
+    "met2_label": (10, 25),
+    "text":       (63, 0),
+    "substrate":  (40, 0),
+    "boundary":   (189, 4),
+}
+
+# Conductors bottom to top, with the cut that joins each to the next
+STACK = [
+    ("poly", "cont", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+]
+DIFF_CONTACT = ("diff", "cont", "met1")
+TAP_CONTACT = ("tap", "cont", "met1")
+
+# N+ is the default doping, so only p+ is drawn
+IMPLANT = {"n": None, "p": "psd"}
+TAP_IMPLANT = {"n": "psd", "p": None}
+WELL = {"n": None, "p": "nwell"}
+
+# ---------------------------------------------------------------- rules (um)
+RULES = {
+    # gate and contacts
+    "gate_ext":            0.18,
+    "poly_space":          0.18,
+    "poly_diff_space":     0.07,
+    "cont":                0.16,
+    "cont_space":          0.18,
+    "cont_pitch":          0.36,
+    "cont_diff_enc":       0.07,
+    "cont_poly_enc":       0.07,
+    "poly_cont_to_diff":   0.14,
+    "met1_cont_end":       0.05,
+    # metals and vias
+    "met1_width":          0.16,
+    "met1_space":          0.22,
+    "met1_area":           0.09,
+    "via":                 0.19,
+    "via_space":           0.22,
+    "met1_via_enc":        0.01,
+    "met1_via_end":        0.05,
+    "met2_width":          0.30,
+    "met2_space":          0.21,
+    "met2_via_end":        0.05,
+    "met2_area":           0.144,
+    "via2":                0.19,
+    "via2_space":          0.22,
+    "met2_via2_enc":       0.05,
+    "met3_width":          0.30,
+    "met3_space":          0.21,
+    "met3_via2_enc":       0.05,
+    # implants, wells and taps
+    "implant_enc":         0.18,
+    "nwell_enc_diff":      0.31,
+    "nwell_enc_tap":       0.24,
+    "nwell_space_ndiff":   0.31,
+    "tap_width":           0.50,
+    "ring_to_device":      0.50,
+    "well_gap":            1.00,
+    # wiring pitches of the row generator
+    "riser_pitch":         0.50,
+}
