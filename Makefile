@@ -6,6 +6,9 @@ PYTHON ?= .venv/bin/python
 KITS   := sky130 sg13g2
 PARAMS_sky130 := tests/cases/qa_pair_sky130.json
 PARAMS_sg13g2 := tests/cases/qa_pair_sg13g2.json
+# Sizes that once failed a check, kept as cells of each kit's sign-off
+SIZES_sky130  := tests/cases/sizes_sky130.json
+SIZES_sg13g2  := tests/cases/sizes_sg13g2.json
 
 SOURCES := $(shell find bohqa -name '*.py')
 # Corner names are read from the locked limits, so the two cannot drift apart
@@ -17,9 +20,9 @@ corners = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 
 all: $(foreach kit,$(KITS),build/$(kit)/built)
 
 .SECONDEXPANSION:
-build/%/built: $(SOURCES) $$(PARAMS_$$*)
-	$(PYTHON) -m bohqa netlist --kit $* --params $(PARAMS_$*) --out build/$*
-	$(PYTHON) -m bohqa layout --kit $* --params $(PARAMS_$*) --out build/$*
+build/%/built: $(SOURCES) $$(PARAMS_$$*) $$(SIZES_$$*)
+	$(foreach params,$(PARAMS_$*) $(SIZES_$*),$(PYTHON) -m bohqa netlist --kit $* --params $(params) --out build/$* &&) true
+	$(foreach params,$(PARAMS_$*) $(SIZES_$*),$(PYTHON) -m bohqa layout --kit $* --params $(params) --out build/$* &&) true
 	touch $@
 
 # ---------------------------------------------------------------- checks

@@ -19,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
 CELLS = ("qa_pair_s1", "qa_pair_s2")
 BOTH = [(kit, cell) for kit in KITS for cell in CELLS]
+SIZES = [("sky130", "qa_size_odd_length"), ("sky130", "qa_size_tall_tail"),
+         ("sg13g2", "qa_size_odd_length"), ("sg13g2", "qa_size_narrow_odd_length")]
 
 
 # ---------------------------------------------------------------- helpers
@@ -28,9 +30,10 @@ def built(tmp_path_factory):
     folders = {}
     for kit in KITS:
         folder = tmp_path_factory.mktemp(kit)
-        status = main(["layout", "--kit", kit, "--params", str(ROOT / "tests" / "cases" / f"qa_pair_{kit}.json"),
-                       "--out", str(folder)])
-        assert status == 0
+        for name in (f"qa_pair_{kit}", f"sizes_{kit}"):
+            status = main(["layout", "--kit", kit, "--params", str(ROOT / "tests" / "cases" / f"{name}.json"),
+                           "--out", str(folder)])
+            assert status == 0
         folders[kit] = folder
     return folders
 
@@ -59,11 +62,11 @@ class Copy:
         return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
     def gates(self, row):
-        vertical = row.height() > row.width()
         diff = self.region("diff") & db.Region(row)
-        gates = (self.region("poly") & diff).each()
-        return sorted((polygon.bbox() for polygon in gates),
-                      key=lambda box: box.bottom if vertical else box.left)
+        gates = [polygon.bbox() for polygon in (self.region("poly") & diff).each()]
+        lefts = {box.left for box in gates}
+        bottoms = {box.bottom for box in gates}
+        return sorted(gates, key=lambda box: box.bottom if len(bottoms) > len(lefts) else box.left)
 
     def rings(self):
         return [polygon for polygon in self.region("tap").each() if polygon.holes()]
@@ -107,12 +110,23 @@ def bohqa(*arguments):
 
 
 # ---------------------------------------------------------------- clean cells
-@pytest.mark.parametrize("kit, cell", BOTH)
+@pytest.mark.parametrize("kit, cell", BOTH + SIZES)
 def test_clean_cell_passes(built, kit, cell, tmp_path):
     copy = Copy(built, kit, cell)
     flat = copy.write(tmp_path / "flat.gds")
     assert structure.check(copy.kit, copy.path) == []
     assert structure.check(copy.kit, flat) == []
+
+
+def test_row_of_wide_fingers_is_read_along_its_gates(built, tmp_path):
+    copy = Copy(built, "sky130", "qa_size_tall_tail")
+    tall = [row for row in copy.rows() if row.height() > row.width()]
+    assert len(tall) == 1
+    assert structure.check(copy.kit, copy.path) == []
+
+    copy.remove_gate(copy.gates(tall[0])[-1])
+    problems = structure.check(copy.kit, copy.write(tmp_path / "tall_dummy.gds"))
+    assert problems == [f"{row_name('sky130', tall[0])} has no dummy at its right end"]
 
 
 @pytest.mark.parametrize("kit", KITS)

@@ -4,6 +4,8 @@
 
 import klayout.db as db
 
+GRID = 5
+
 
 class Canvas:
     """One cell of a layout, with the kit's layers looked up by name."""
@@ -23,6 +25,8 @@ class Canvas:
     def rect(self, name, left, bottom, right, top):
         if right <= left or top <= bottom:
             raise ValueError(f"empty {name} box {left} {bottom} {right} {top}")
+        if any(value % GRID for value in (left, bottom, right, top)):
+            raise ValueError(f"{name} box {left} {bottom} {right} {top} is off the {GRID} nm grid")
         self.cell.shapes(self.layer(name)).insert(db.Box(left, bottom, right, top))
 
     def square(self, name, x, y, size):
@@ -36,7 +40,7 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(x, y)))
 
 
-def snap(value, grid=5):
+def snap(value, grid=GRID):
     """Round down onto the manufacturing grid."""
     return (int(value) // grid) * grid
 

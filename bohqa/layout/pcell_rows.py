@@ -2,6 +2,8 @@
 # pcell_rows.py   Transistor rows from the kit's PCells, with rings
 # ---------------------------------------------------------------------------
 
+import math
+
 import klayout.db as db
 
 from bohqa.errors import BohqaError
@@ -10,7 +12,12 @@ from bohqa.layout.primitives import pitched
 
 
 def _up(value, grid=5):
-    return -snap(-value, grid)
+    return math.ceil(value / grid) * grid
+
+
+def _centre(box):
+    """Centre of BOX on the grid, as a gate of odd length in grid steps has its own centre off it."""
+    return snap(box.center().x)
 
 
 # ---------------------------------------------------------------- PCell body
@@ -48,6 +55,11 @@ class Body:
         if len(self.gates) != len(plan.gates) or len(self.strips) != len(plan.sd):
             raise BohqaError(f"{canvas.kit.PCELLS[plan.kind]} PCell drew {len(self.gates)} gates and "
                              f"{len(self.strips)} strips, not {len(plan.gates)} and {len(plan.sd)}")
+        cuts = db.Region(cell.begin_shapes_rec(canvas.layer("cont"))) & diff
+        bare = [box for box in self.strips if (cuts & db.Region(box)).is_empty()]
+        if bare:
+            raise BohqaError(f"{canvas.kit.PCELLS[plan.kind]} PCell drew {len(bare)} of {len(self.strips)} "
+                             f"source/drain strips without contacts (finger w = {plan.finger_w / 1000:g} um)")
         self.strip_bottom = min(box.bottom for box in self.strips)
         self.strip_top = max(box.top for box in self.strips)
         self.poly_bottom = min(box.bottom for box in self.gates)
@@ -86,7 +98,7 @@ def _via_pad(canvas, x, y):
     r = canvas.rule
     via = r("via")
     side = via + 2 * r("met1_via_end")
-    tall = max(side, _up(canvas.kit.RULES["met1_area"] * 1e6 / side))
+    tall = max(side, _up(canvas.kit.RULES["met1_area"] * 1e6 / side, 10))
     canvas.rect("met1", x - side // 2, y - tall // 2, x - side // 2 + side, y - tall // 2 + tall)
     canvas.square("via", x, y, via)
 
@@ -121,11 +133,11 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
     half_bar = cont // 2 + m1_end
 
     # strips down to their buses
-    centres = [box.center().x for box in body.strips]
+    centres = [_centre(box) for box in body.strips]
     for box, net in zip(body.strips, plan.sd):
         bus = sd_bus[net]
         canvas.rect("met1", box.left, bus, box.right, box.top)
-        _via_pad(canvas, box.center().x, bus)
+        _via_pad(canvas, _centre(box), bus)
 
     # dummy gates tied to their outer strips below the row
     dummy_top = _dummy_cut(canvas, body)
@@ -133,9 +145,9 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
         if not gate.dummy:
             continue
         box = body.gates[index]
-        middle = box.center().x
+        middle = _centre(box)
         overhang = _up(max(0, pad - box.width()) / 2)
-        canvas.rect("poly", box.left, dummy_top - cont - enc, box.right, body.poly_bottom + 1)
+        canvas.rect("poly", box.left, dummy_top - cont - enc, box.right, body.poly_bottom)
         canvas.rect("poly", box.left - overhang, dummy_top - cont - enc, box.right + overhang, dummy_top + enc)
         _cut(canvas, middle, dummy_top - cont)
         sides = (body.strips[index], body.strips[index + 1])
@@ -151,12 +163,12 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
         level = plan.levels[gate.net]
         cut_y = _level_cut(canvas, body, level)
         overhang = _up(max(0, pad - box.width()) / 2)
-        canvas.rect("poly", box.left, body.poly_top - 1, box.right, cut_y + cont + enc)
+        canvas.rect("poly", box.left, body.poly_top, box.right, cut_y + cont + enc)
         grouped = index > 0 and plan.gates[index - 1].net == gate.net and not plan.gates[index - 1].dummy
         pad_left = body.gates[index - 1].right if grouped else box.left - overhang
         canvas.rect("poly", pad_left, cut_y - enc, box.right + overhang, cut_y + cont + enc)
-        _cut(canvas, box.center().x, cut_y)
-        cuts.setdefault(gate.net, []).append(box.center().x)
+        _cut(canvas, _centre(box), cut_y)
+        cuts.setdefault(gate.net, []).append(_centre(box))
 
     # gate bars and risers, the highest level turning up first so that no riser crosses a bar
     half_riser = max(r("via") // 2 + r("met1_via_enc"), r("met1_width") // 2, half_bar)

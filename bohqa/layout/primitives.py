@@ -110,7 +110,8 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
     top_cuts = []
     for index, gate in enumerate(plan.gates):
         left, right = edges[index]
-        middle = (left + right) // 2
+        # A gate of odd length in grid steps has its centre off the grid
+        middle = snap((left + right) // 2)
         if gate.dummy:
             low = -gap - pad
             canvas.rect("poly", left, low, right, w + r("gate_ext"))

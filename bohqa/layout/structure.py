@@ -98,17 +98,27 @@ class Row:
     def __init__(self, cell, polygon):
         self.region = db.Region(polygon)
         self.box = polygon.bbox()
-        self.vertical = self.box.height() > self.box.width()
+        gates = list(cell.gates.interacting(self.region).each())
+        self.vertical = self._vertical(gates)
         self.ends = ("bottom", "top") if self.vertical else ("left", "right")
         self.name = f"row at {cell.um(self.box.center())}"
 
-        self.gates = sorted(cell.gates.interacting(self.region).each(), key=self.position)
+        self.gates = sorted(gates, key=self.position)
         sd = cell.sd.interacting(self.region)
         self.dummy = []
         for gate in self.gates:
             beside = list(sd.interacting(db.Region(gate)).each())
             nets = {cell.net.get(region) for region in beside}
             self.dummy.append(len(beside) >= 2 and nets == {cell.net.get(gate)})
+
+    def _vertical(self, gates):
+        """A row runs the way its gates are spaced, since a row of few wide fingers is taller than long."""
+        if len(gates) < 2:
+            return self.box.height() > self.box.width()
+        centres = [gate.bbox().center() for gate in gates]
+        across = max(point.x for point in centres) - min(point.x for point in centres)
+        along = max(point.y for point in centres) - min(point.y for point in centres)
+        return along > across
 
     def position(self, polygon):
         centre = polygon.bbox().center()
