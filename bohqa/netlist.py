@@ -29,7 +29,7 @@ def pair_subckt(kit, cell):
         device = cell.devices[role]
         width = device.finger_w * device.units * device.fingers
         lines.append(f"X{name} {' '.join(nets)} {kit.DEVICES[device.kind]} "
-                     f"{w_key}={_um(width)}{unit} {l_key}={_um(device.l)}{unit} {kit.FINGER_KEY}=1 m=1")
+                     f"{w_key}={_um(width)}{unit} {l_key}={_um(device.l)}{unit} {kit.FINGER_KEY}={device.units * device.fingers} m=1")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

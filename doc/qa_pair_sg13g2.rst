@@ -45,7 +45,7 @@ PMOS header    0.50    8.0          16.0
 3 Layout
 ========
 
-Each row is one PCell of the kit's ``SG13_dev`` library, ``nmos`` or ``pmos``, whose ``ng`` counts every finger of the row including a dummy at each end. The PCell is flattened into the row cell, and the generator draws the rest itself. That is the gate contacts, the poly pads of the dummies tied to the outer source strip, the metal 1 risers, the metal 2 buses, the metal 3 straps that join the output buses of the two halves, and the tap rings. The NMOS rows sit in a p+ substrate ring with pSD, tied to ``vss``, and the PMOS rows sit in an n+ ring in NWell, tied to ``vdd``. The pairs are placed ABBA as on SKY130, each with its tail device as a second row in the same ring. The PCells' pins and labels are dropped after flattening, and so is the PMOS Substrate pin shape, because Magic reads that shape as a substrate cut.
+Each row is one PCell of the kit's ``SG13_dev`` library, ``nmos`` or ``pmos``, whose ``ng`` counts every finger of the row including a dummy at each end. The PCell is flattened into the row cell, and the generator adds the gate contacts, the poly pads that tie each dummy to its outer source strip, the metal 1 risers, the metal 2 buses, the metal 3 straps that join the output buses of the two halves, and the tap rings. The NMOS rows sit in a p+ substrate ring with pSD, tied to ``vss``, and the PMOS rows sit in an n+ ring in NWell, tied to ``vdd``. The pairs are placed ABBA as on SKY130, each with its tail device as a second row in the same ring. The PCells' pins and labels are dropped after flattening, and so is the PMOS Substrate pin shape, because Magic reads that shape as a substrate cut.
 
 The figures below come from ``signoff run signoff/qavga_sg13g2.toml --only drc,lvs,pex``, in which DRC, LVS and extraction pass for both variants. The wiring capacitance is read from the run's ``build/signoff/qavga_sg13g2/report.json``.
 
