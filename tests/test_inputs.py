@@ -11,6 +11,17 @@ from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 from conftest import PAIR_PARAMS
 
+KITS = ("sky130", "sg13g2")
+
+
+def _case(kit):
+    return PAIR_PARAMS.parent / f"qa_pair_{kit}.json"
+
+
+@pytest.fixture
+def kit_params():
+    return lambda kit: json.loads(_case(kit).read_text())
+
 
 def _refused(capsys, out, *arguments):
     status = main(list(arguments))
@@ -29,36 +40,42 @@ def test_unknown_kit_is_refused(capsys, tmp_path, command):
     assert "nokit" in message
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("command", ["netlist", "layout"])
 @pytest.mark.parametrize("slices", [14, 0, -3])
-def test_even_or_non_positive_slices_are_refused(capsys, tmp_path, pair_params, write_params, command, slices):
-    pair_params["slices"] = slices
+def test_even_or_non_positive_slices_are_refused(capsys, tmp_path, kit_params, write_params, kit, command, slices):
+    data = kit_params(kit)
+    data["slices"] = slices
     out = tmp_path / "out"
-    message = _refused(capsys, out, command, "--kit", "sky130", "--params", str(write_params(pair_params)), "--out", str(out))
+    message = _refused(capsys, out, command, "--kit", kit, "--params", str(write_params(data)), "--out", str(out))
     assert "slices must be odd and positive" in message
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("command", ["netlist", "layout"])
-def test_missing_parameter_file_is_refused(capsys, tmp_path, command):
+def test_missing_parameter_file_is_refused(capsys, tmp_path, kit, command):
     out = tmp_path / "out"
-    message = _refused(capsys, out, command, "--kit", "sky130", "--params", str(tmp_path / "absent.json"), "--out", str(out))
+    message = _refused(capsys, out, command, "--kit", kit, "--params", str(tmp_path / "absent.json"), "--out", str(out))
     assert "does not exist" in message
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("command", ["netlist", "layout"])
 @pytest.mark.parametrize("text", ['{"kit": "sky130", "slices": 15, "cells": {', "\x00\xff\xfe", "[1, 2]"])
-def test_garbled_parameter_file_is_refused(capsys, tmp_path, write_params, command, text):
+def test_garbled_parameter_file_is_refused(capsys, tmp_path, write_params, kit, command, text):
     out = tmp_path / "out"
     path = write_params(text)
     if text.startswith("\x00"):
         path.write_bytes(b"\x00\xff\xfe")
-    message = _refused(capsys, out, command, "--kit", "sky130", "--params", str(path), "--out", str(out))
+    message = _refused(capsys, out, command, "--kit", kit, "--params", str(path), "--out", str(out))
     assert "JSON" in message
 
 
-def test_unknown_cell_is_refused(capsys, tmp_path):
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+def test_unknown_cell_is_refused(capsys, tmp_path, kit, command):
     out = tmp_path / "out"
-    message = _refused(capsys, out, "netlist", "--kit", "sky130", "--params", str(PAIR_PARAMS), "--out", str(out), "--cell", "qa_pair_s9")
+    message = _refused(capsys, out, command, "--kit", kit, "--params", str(_case(kit)), "--out", str(out), "--cell", "qa_pair_s9")
     assert "qa_pair_s9" in message
 
 
@@ -66,17 +83,28 @@ def test_unknown_cell_is_refused(capsys, tmp_path):
 @pytest.mark.parametrize("role, key, value, words", [
     ("pair_n", "l", 0.145, "below the kit's 0.15 um"),
     ("pair_n", "w", 1.64, "per finger, below"),
+])
+def test_sky130_device_limits(pair_params, write_params, role, key, value, words):
+    pair_params["cells"]["qa_pair_s1"][role][key] = value
+    with pytest.raises(BohqaError, match=words):
+        params.load(write_params(pair_params))
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("role, key, value, words", [
     ("pair_n", "fingers", 3, "must be even"),
     ("pair_p", "units", 3, "must be even"),
     ("tail_n", "w", "2u", "must be a number"),
     ("tail_p", "fingers", 0, "positive whole number"),
     ("pair_p", "w", 4.01, "off the 0.005 um grid"),
     ("tail_n", "w", 100.02, "above 100.0 um"),
+    ("tail_n", "l", float("nan"), "must be a number"),
 ])
-def test_device_limits(pair_params, write_params, role, key, value, words):
-    pair_params["cells"]["qa_pair_s1"][role][key] = value
+def test_device_limits(kit_params, write_params, kit, role, key, value, words):
+    data = kit_params(kit)
+    data["cells"]["qa_pair_s1"][role][key] = value
     with pytest.raises(BohqaError, match=words):
-        params.load(write_params(pair_params))
+        params.load(write_params(data))
 
 
 def test_limits_just_inside_pass(pair_params, write_params):
@@ -87,21 +115,31 @@ def test_limits_just_inside_pass(pair_params, write_params):
     assert design.cells["qa_pair_s1"].devices["pair_n"].finger_w == pytest.approx(0.42)
 
 
-def test_missing_role_and_unknown_key(pair_params, write_params):
-    del pair_params["cells"]["qa_pair_s2"]["tail_p"]
+@pytest.mark.parametrize("kit", KITS)
+def test_missing_role_and_unknown_key(kit_params, write_params, kit):
+    data = kit_params(kit)
+    del data["cells"]["qa_pair_s2"]["tail_p"]
     with pytest.raises(BohqaError, match="lacks tail_p"):
-        params.load(write_params(pair_params))
-    pair_params["cells"]["qa_pair_s2"]["tail_p"] = {"w": 16.0, "l": 0.5, "fingers": 4, "nf": 2}
+        params.load(write_params(data))
+    data["cells"]["qa_pair_s2"]["tail_p"] = {"w": 16.0, "l": 0.5, "fingers": 4, "nf": 2}
     with pytest.raises(BohqaError, match="unknown keys: nf"):
-        params.load(write_params(pair_params))
+        params.load(write_params(data))
 
 
-def test_kit_mismatch(pair_params, write_params):
-    pair_params["kit"] = "nokit"
+@pytest.mark.parametrize("kit", KITS)
+def test_kit_mismatch(kit_params, write_params, kit):
+    data = kit_params(kit)
+    data["kit"] = "nokit"
     with pytest.raises(BohqaError, match="unknown kit 'nokit'"):
-        params.load(write_params(pair_params))
-    with pytest.raises(BohqaError, match="is for kit 'nokit', not 'sky130'"):
-        params.load(write_params(pair_params), "sky130")
+        params.load(write_params(data))
+    with pytest.raises(BohqaError, match=f"is for kit 'nokit', not '{kit}'"):
+        params.load(write_params(data), kit)
+
+
+def test_parameter_file_of_the_other_kit_is_refused(capsys, tmp_path):
+    out = tmp_path / "out"
+    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(_case("sky130")), "--out", str(out))
+    assert "is for kit 'sky130', not 'sg13g2'" in message
 
 
 # ---------------------------------------------------------------- kit differences
