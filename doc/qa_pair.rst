@@ -47,13 +47,13 @@ PMOS header    0.50    8.0          16.0
 
 The layout is drawn by the project's own ``klayout.db`` primitives. Each pair is placed as one ABBA row on continuous diffusion with a shorted dummy gate at each end, and its tail device is placed as a second row in the same guard ring, also with a dummy at each end. The NMOS rows sit in a p+ substrate ring tied to ``vss``, and the PMOS rows sit in an n+ ring in n-well tied to ``vdd``. Sources and drains rise on metal 1 to horizontal metal 2 buses, gates are gathered on local-interconnect bars, and the two output buses of the NMOS and PMOS halves are joined by metal 3 straps. The layout structure check (``python -m bohqa check-structure``) asserts the dummies, the common centroid and a closed ring of the right type around every row.
 
-The figures below come from ``signoff run signoff/qavga_sky130.toml``, in which DRC, LVS and extraction pass for both variants.
+The figures below come from ``signoff run signoff/qavga_sky130.toml``, in which DRC, LVS and extraction pass for both variants and for the size cells of section 5.
 
 ==============  ===========  ===========
 Figure          qa_pair_s1   qa_pair_s2
 ==============  ===========  ===========
 Area (um2)      258.9        304.7
-Wiring (fF)     47.9         55.7
+Wiring (fF)     47.7         55.5
 ==============  ===========  ===========
 
 4 Characterisation
@@ -76,3 +76,20 @@ fs         35.7         -2.61        0.753        62.2         3.35         0.78
 The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.755 GHz therefore implies about 5 fF of drain and wiring capacitance per side.
 
 The header current is the supply current of the cell. It falls short of the 40 uA and 80 uA that the mirror ratios give, because the tails run at 0.25 V while the references run diode-connected. In ``qa_pair_s2`` the header also carries 11 to 20 uA less than the footer, and the difference flows from VCM through the loads (the output common mode sits 11 to 20 mV low). The bias core must balance the two tails, and the VCM buffer must absorb what remains.
+
+5 Size cells
+============
+
+The generator must draw every size that the parameter reader accepts. Sizes that once failed a check are kept as further cells of the SKY130 sign-off, built from ``tests/cases/sizes_sky130.json``. The table below lists them with the fault each one showed, and its figures come from the same run as section 3.
+
+=========================  ============  ===========  ==============================================
+Cell                       Area (um2)    Wiring (fF)  Fault shown before the fix
+=========================  ============  ===========  ==============================================
+``qa_size_long_pair_n``    638.0         122.6        metal 1 strips 5 nm apart (met1.2)
+``qa_size_tall_tail_n``    325.9         58.0         metal 1 strips 5 nm apart (met1.2)
+``qa_size_wide_pair_n``    1192.5        163.6        metal 1 strips 5 nm apart (met1.2)
+``qa_size_odd_length``     732.3         110.9        gate contacts off the 5 nm grid (x.1b)
+``qa_size_tall_tail``      913.2         158.2        tail row read as vertical by the structure check
+=========================  ============  ===========  ==============================================
+
+The metal 1 fault came from the two rows that share a bus group from either side. Each row's source and drain strips ran to the farther of the two tail tracks, so the strips of both rows overlapped in height and met side by side wherever their pitches brought them within 5 nm. Each row now stops at its nearest track. The contact fault came from a gate whose length is an odd number of 5 nm steps, whose centre lies off the grid. Every contact centre is now snapped to the grid, and the canvas refuses any box off the grid. The structure check now takes the direction of a row from the spacing of its gates, because a row of a few wide fingers is taller than it is long.

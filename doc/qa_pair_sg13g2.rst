@@ -47,13 +47,13 @@ PMOS header    0.50    8.0          16.0
 
 Each row is one PCell of the kit's ``SG13_dev`` library, ``nmos`` or ``pmos``, whose ``ng`` counts every finger of the row including a dummy at each end. The PCell is flattened into the row cell, and the generator adds the gate contacts, the poly pads that tie each dummy to its outer source strip, the metal 1 risers, the metal 2 buses, the metal 3 straps that join the output buses of the two halves, and the tap rings. The NMOS rows sit in a p+ substrate ring with pSD, tied to ``vss``, and the PMOS rows sit in an n+ ring in NWell, tied to ``vdd``. The pairs are placed ABBA as on SKY130, each with its tail device as a second row in the same ring. The PCells' pins and labels are dropped after flattening, and so is the PMOS Substrate pin shape, because Magic reads that shape as a substrate cut.
 
-The figures below come from ``signoff run signoff/qavga_sg13g2.toml --only drc,lvs,pex``, in which DRC, LVS and extraction pass for both variants. The wiring capacitance is read from the run's ``build/signoff/qavga_sg13g2/report.json``.
+The figures below come from ``signoff run signoff/qavga_sg13g2.toml --only drc,lvs,pex``, in which DRC, LVS and extraction pass for both variants and for the size cells of section 5. The wiring capacitance is read from the run's ``build/signoff/qavga_sg13g2/report.json``.
 
 ==============  ===========  ===========
 Figure          qa_pair_s1   qa_pair_s2
 ==============  ===========  ===========
 Area (um2)      291.2        342.1
-Wiring (fF)     35.3         38.8
+Wiring (fF)     35.3         38.9
 ==============  ===========  ===========
 
 4 Characterisation
@@ -67,8 +67,8 @@ Corner     s1 IDD (uA)  s1 gain dB   s1 BW (GHz)  s2 IDD (uA)  s2 gain dB   s2 B
 tt         38.0         -1.10        0.736        73.2         4.43         0.767
 ss_cold    37.5         -0.52        0.742        72.5         5.11         0.779
 ss_hot     37.8         -2.43        0.743        73.2         3.02         0.783
-ff_cold    38.1         -0.19        0.734        72.8         5.30         0.760
-ff_hot     38.6         -1.95        0.733        73.8         3.44         0.759
+ff_cold    38.1         -0.19        0.734        72.8         5.30         0.759
+ff_hot     38.6         -1.95        0.732        73.8         3.44         0.759
 sf         38.1         -1.06        0.735        73.2         4.52         0.765
 fs         37.9         -1.05        0.737        73.1         4.42         0.768
 =========  ===========  ===========  ===========  ===========  ===========  ===========
@@ -91,4 +91,18 @@ fs         0.4           -5.7
 
 With 2 kohm on each side, every millivolt of common-mode offset is 1 uA that the loads carry between the two tails. The header current is the supply current of the cell. It is 37.5 to 38.6 uA in ``qa_pair_s1`` and 72.5 to 73.8 uA in ``qa_pair_s2``, short of the 40 uA and 80 uA that the mirror ratios give, because the tails stand on the bench's tail voltage while the references run diode-connected. In ``qa_pair_s1`` the header carries at most 1.9 uA more than the footer. In ``qa_pair_s2`` the footer carries 4.9 to 8.2 uA more than the header, and the output common mode sits the same number of millivolts low. The s2 tail fingers are twice as wide as the 1 um and 2 um reference devices, and in the kit's model the NMOS current per um at a fixed bias rises with finger width while the PMOS current falls. The bias core must balance the two tails, and the VCM buffer must absorb what remains.
 
-The schematic netlists give each device as one finger of its full width, so a run with ``--schematic`` does not match the layout. At tt, ``signoff sim signoff/qavga_sg13g2.toml pair --corner tt --schematic`` gives 35.6 uA and 67.6 uA of supply current, output common modes of -8.6 mV and -35.3 mV, and bandwidths of 0.826 GHz and 0.861 GHz for s1 and s2. The table above, from the extracted netlists, is the one to design against.
+The schematic netlists give every device the finger count that the layout draws, so the schematic and the extracted cell differ only by their wiring. At tt, ``signoff sim signoff/qavga_sg13g2.toml pair --corner tt --schematic`` gives the same supply currents and output common modes as the extracted run to within 0.01 uA and 0.01 mV, and bandwidths of 0.830 GHz and 0.867 GHz for s1 and s2 against 0.736 GHz and 0.767 GHz extracted. The wiring therefore costs about 11% of the bandwidth in both variants.
+
+5 Size cells
+============
+
+The generator must draw every size that the parameter reader accepts. Sizes that once failed a check are kept as further cells of the SG13G2 sign-off, built from ``tests/cases/sizes_sg13g2.json``. Both came from a draw of random valid sizes and failed DRC, because a gate whose length is an odd number of 5 nm steps placed its gate contact off the grid. The generator now snaps every contact centre to the grid, and the canvas refuses any box off the grid. The table below lists the cells, with figures from the same run as section 3.
+
+==============================  ============  ===========
+Cell                            Area (um2)    Wiring (fF)
+==============================  ============  ===========
+``qa_size_odd_length``          1030.9        114.4
+``qa_size_narrow_odd_length``   658.0         82.8
+==============================  ============  ===========
+
+Note that the kit's PCells draw no contacts on a finger under 0.3 um whose width is not a multiple of 10 nm. The parameter reader refuses such a finger on SG13G2, and the row generator stops with an error if a PCell returns a strip without contacts.

@@ -19,7 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
 CELLS = ("qa_pair_s1", "qa_pair_s2")
 BOTH = [(kit, cell) for kit in KITS for cell in CELLS]
-SIZES = [("sky130", "qa_size_odd_length"), ("sky130", "qa_size_tall_tail"),
+SIZES = [("sky130", "qa_size_long_pair_n"), ("sky130", "qa_size_tall_tail_n"), ("sky130", "qa_size_wide_pair_n"),
+         ("sky130", "qa_size_odd_length"), ("sky130", "qa_size_tall_tail"),
          ("sg13g2", "qa_size_odd_length"), ("sg13g2", "qa_size_narrow_odd_length")]
 
 
