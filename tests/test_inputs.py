@@ -80,14 +80,19 @@ def test_unknown_cell_is_refused(capsys, tmp_path, kit, command):
 
 
 # ---------------------------------------------------------------- parameter rules
-@pytest.mark.parametrize("role, key, value, words", [
-    ("pair_n", "l", 0.145, "below the kit's 0.15 um"),
-    ("pair_n", "w", 1.64, "per finger, below"),
+@pytest.mark.parametrize("kit, role, key, value, words", [
+    ("sky130", "pair_n", "l", 0.145, "below the kit's 0.15 um"),
+    ("sky130", "pair_n", "w", 1.64, "per finger, below"),
+    ("sg13g2", "pair_n", "l", 0.125, "below the kit's 0.13 um"),
+    ("sg13g2", "pair_p", "w", 0.56, "per finger, below the kit's 0.15 um"),
+    ("sg13g2", "pair_n", "w", 0.62, "0.155 um per finger, which the sg13g2 PCells leave without contacts"),
+    ("sg13g2", "tail_p", "w", 1.14, "0.285 um per finger, which the sg13g2 PCells leave without contacts"),
 ])
-def test_sky130_device_limits(pair_params, write_params, role, key, value, words):
-    pair_params["cells"]["qa_pair_s1"][role][key] = value
+def test_kit_device_limits(kit_params, write_params, kit, role, key, value, words):
+    data = kit_params(kit)
+    data["cells"]["qa_pair_s1"][role][key] = value
     with pytest.raises(BohqaError, match=words):
-        params.load(write_params(pair_params))
+        params.load(write_params(data))
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -143,39 +148,21 @@ def test_parameter_file_of_the_other_kit_is_refused(capsys, tmp_path):
 
 
 # ---------------------------------------------------------------- kit differences
-SG13G2_PARAMS = PAIR_PARAMS.parent / "qa_pair_sg13g2.json"
-
-
-@pytest.fixture
-def sg13g2_params():
-    return json.loads(SG13G2_PARAMS.read_text())
-
-
-@pytest.mark.parametrize("role, key, value, words", [
-    ("pair_n", "l", 0.125, "below the kit's 0.13 um"),
-    ("pair_p", "w", 0.56, "per finger, below the kit's 0.15 um"),
-    ("pair_n", "w", 0.62, "0.155 um per finger, which the sg13g2 PCells leave without contacts"),
-    ("tail_p", "w", 1.14, "0.285 um per finger, which the sg13g2 PCells leave without contacts"),
-])
-def test_sg13g2_device_limits(sg13g2_params, write_params, role, key, value, words):
-    sg13g2_params["cells"]["qa_pair_s1"][role][key] = value
-    with pytest.raises(BohqaError, match=words):
-        params.load(write_params(sg13g2_params))
-
-
 @pytest.mark.parametrize("role, key, value, finger_w", [
     ("pair_n", "w", 0.6, 0.15),
     ("pair_n", "w", 0.64, 0.16),
     ("tail_p", "w", 1.2, 0.3),
     ("tail_p", "w", 1.22, 0.305),
 ])
-def test_sg13g2_fingers_just_inside_pass(sg13g2_params, write_params, role, key, value, finger_w):
-    sg13g2_params["cells"]["qa_pair_s1"][role][key] = value
-    design = params.load(write_params(sg13g2_params))
+def test_sg13g2_fingers_just_inside_pass(kit_params, write_params, role, key, value, finger_w):
+    data = kit_params("sg13g2")
+    data["cells"]["qa_pair_s1"][role][key] = value
+    design = params.load(write_params(data))
     assert design.cells["qa_pair_s1"].devices[role].finger_w == pytest.approx(finger_w)
 
 
-def test_sizes_one_kit_takes_and_the_other_refuses(pair_params, sg13g2_params, write_params):
+def test_sizes_one_kit_takes_and_the_other_refuses(pair_params, kit_params, write_params):
+    sg13g2_params = kit_params("sg13g2")
     for data in (pair_params, sg13g2_params):
         data["cells"]["qa_pair_s1"]["pair_n"].update(w=0.8, l=0.13)
     design = params.load(write_params(sg13g2_params, "sg13g2.json"))
@@ -187,10 +174,11 @@ def test_sizes_one_kit_takes_and_the_other_refuses(pair_params, sg13g2_params, w
         params.load(write_params(pair_params, "sky130.json"))
 
 
-def test_sg13g2_layout_refusal_writes_nothing(capsys, tmp_path, sg13g2_params, write_params):
-    sg13g2_params["cells"]["qa_pair_s2"]["pair_n"]["w"] = 0.62
+def test_sg13g2_layout_refusal_writes_nothing(capsys, tmp_path, kit_params, write_params):
+    data = kit_params("sg13g2")
+    data["cells"]["qa_pair_s2"]["pair_n"]["w"] = 0.62
     out = tmp_path / "out"
-    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(write_params(sg13g2_params)),
+    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(write_params(data)),
                        "--out", str(out))
     assert "without contacts" in message
 
@@ -198,14 +186,14 @@ def test_sg13g2_layout_refusal_writes_nothing(capsys, tmp_path, sg13g2_params, w
 def test_sg13g2_layout_without_klayout_is_refused(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr("shutil.which", lambda name: None)
     out = tmp_path / "out"
-    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(SG13G2_PARAMS), "--out", str(out))
+    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out))
     assert "klayout is not on PATH" in message
 
 
 def test_sg13g2_layout_without_the_kit_is_refused(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     out = tmp_path / "out"
-    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(SG13G2_PARAMS), "--out", str(out))
+    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out))
     assert "SG13_dev PCells are not at" in message
 
 
@@ -213,6 +201,6 @@ def test_sg13g2_layout_with_no_pcells_in_the_kit_fails(capsys, tmp_path, monkeyp
     (tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "klayout").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     out = tmp_path / "out"
-    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(SG13G2_PARAMS), "--out", str(out))
+    message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out))
     assert "klayout layout step failed" in message
     assert "SG13_dev is not loaded" in message

@@ -51,9 +51,9 @@ def _with_dummies(device, kind, source, gates, sd):
 class Stack:
     """Places bus groups and rows from the top of a cell downwards."""
 
-    def __init__(self, canvas, rows):
+    def __init__(self, canvas, drawer):
         self.canvas = canvas
-        self.drawer = rows
+        self.drawer = drawer
         self.cursor = 0
         self.rows = []
 

@@ -7,11 +7,11 @@ import math
 import klayout.db as db
 
 from bohqa.errors import BohqaError
-from bohqa.layout.canvas import snap
-from bohqa.layout.primitives import pitched
+from bohqa.layout.canvas import GRID, snap
+from bohqa.layout.primitives import pitched, tap_ring
 
 
-def _up(value, grid=5):
+def _up(value, grid=GRID):
     return math.ceil(value / grid) * grid
 
 
@@ -191,14 +191,8 @@ def draw_ring(canvas, inner, body):
     """A closed tap ring just outside box INNER, for a body of KIND 'n' (p+ taps) or 'p' (n+ taps in the well)."""
     r = canvas.rule
     tap = r("tap_width")
-    outer = inner.enlarged(tap, tap)
-    ring = db.Region(outer) - db.Region(inner)
-    canvas.region("tap", ring)
+    outer, ring = tap_ring(canvas, inner, body)
     canvas.region("met1", ring)
-    implant = canvas.kit.TAP_IMPLANT[body]
-    if implant:
-        grow = r("implant_enc")
-        canvas.region(implant, db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
 
     cont, pitch = r("cont"), r("cont_pitch")
     middle = tap // 2

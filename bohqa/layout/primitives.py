@@ -160,15 +160,24 @@ def draw_row(canvas, plan, sd_bus, gate_bus):
 
 
 # ---------------------------------------------------------------- guard ring
+def tap_ring(canvas, inner, body):
+    """Tap and its implant, where the kit draws one, in a ring just outside box INNER; returns (outer, ring)."""
+    tap = canvas.rule("tap_width")
+    outer = inner.enlarged(tap, tap)
+    ring = db.Region(outer) - db.Region(inner)
+    canvas.region("tap", ring)
+    implant = canvas.kit.TAP_IMPLANT[body]
+    if implant:
+        grow = canvas.rule("implant_enc")
+        canvas.region(implant, db.Region(outer.enlarged(grow, grow)) - db.Region(inner.enlarged(-grow, -grow)))
+    return outer, ring
+
+
 def draw_ring(canvas, inner, body):
     """A closed tap ring just outside box INNER, for a body of KIND 'n' (p+ taps) or 'p' (n+ taps)."""
     r = canvas.rule
     tap = r("tap_width")
-    outer = inner.enlarged(tap, tap)
-    ring = db.Region(outer) - db.Region(inner)
-    canvas.region("tap", ring)
-    implant = r("implant_enc")
-    canvas.region(canvas.kit.TAP_IMPLANT[body], db.Region(outer.enlarged(implant, implant)) - db.Region(inner.enlarged(-implant, -implant)))
+    outer, ring = tap_ring(canvas, inner, body)
 
     half_li = r("li_width") // 2
     middle = tap // 2

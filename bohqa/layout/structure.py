@@ -43,7 +43,6 @@ class FlatCell:
         names = self.wiring | {*kit.IMPLANT.values(), *kit.TAP_IMPLANT.values(), *kit.WELL.values()}
         self.layers = {name: self._flat(kit, layout, top, name) for name in names if name}
         self.implants = sorted({name for name in (*kit.IMPLANT.values(), *kit.TAP_IMPLANT.values()) if name})
-        self.wells = sorted({name for name in kit.WELL.values() if name})
 
         # Where taps share the diffusion layer, a tap is diffusion with no gate
         diff_name, tap_name = kit.DIFF_CONTACT[0], kit.TAP_CONTACT[0]
@@ -116,9 +115,9 @@ class Row:
         if len(gates) < 2:
             return self.box.height() > self.box.width()
         centres = [gate.bbox().center() for gate in gates]
-        across = max(point.x for point in centres) - min(point.x for point in centres)
-        along = max(point.y for point in centres) - min(point.y for point in centres)
-        return along > across
+        spread_x = max(point.x for point in centres) - min(point.x for point in centres)
+        spread_y = max(point.y for point in centres) - min(point.y for point in centres)
+        return spread_y > spread_x
 
     def position(self, polygon):
         centre = polygon.bbox().center()
