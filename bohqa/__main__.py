@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 from bohqa import netlist, params
@@ -49,13 +50,16 @@ def _layout_under_klayout(arguments, design, cells):
     script = root / "bohqa" / "layout" / "under_klayout.py"
     environment = dict(os.environ, KLAYOUT_PATH=str(library), PYTHONDONTWRITEBYTECODE="1")
     # KLayout writes its settings under HOME, which CI may leave empty, so it gets a scratch one
+    started = int(time.time())
     with tempfile.TemporaryDirectory(prefix="bohqa-klayout-") as home:
         environment["HOME"] = home
         done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"root={root}",
                                "-rd", f"request_json={json.dumps(request)}"],
                               env=environment, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
-    if done.returncode != 0 or not all(Path(path).is_file() for path in request["cells"].values()):
+    # A layout left by an earlier run must not pass for this one
+    written = all(Path(path).is_file() and Path(path).stat().st_mtime >= started for path in request["cells"].values())
+    if done.returncode != 0 or not written:
         reason = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
         raise BohqaError(f"klayout layout step failed for {', '.join(cells)}: {reason}")
     return 0

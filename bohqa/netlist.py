@@ -27,9 +27,10 @@ def pair_subckt(kit, cell):
     unit = kit.SIZE_UNIT
     for name, role, nets in PAIR_DEVICES:
         device = cell.devices[role]
-        width = device.finger_w * device.units * device.fingers
+        fingers = device.units * device.fingers
         lines.append(f"X{name} {' '.join(nets)} {kit.DEVICES[device.kind]} "
-                     f"{w_key}={_um(width)}{unit} {l_key}={_um(device.l)}{unit} {kit.FINGER_KEY}={device.units * device.fingers} m=1")
+                     f"{w_key}={_um(device.finger_w * fingers)}{unit} {l_key}={_um(device.l)}{unit} "
+                     f"{kit.FINGER_KEY}={fingers} m=1")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import json
+import os
+import subprocess
 
 import pytest
 
@@ -204,3 +206,15 @@ def test_sg13g2_layout_with_no_pcells_in_the_kit_fails(capsys, tmp_path, monkeyp
     message = _refused(capsys, out, "layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out))
     assert "klayout layout step failed" in message
     assert "SG13_dev is not loaded" in message
+
+
+def test_sg13g2_layout_left_by_an_earlier_run_does_not_pass(capsys, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    out.mkdir()
+    for cell in ("qa_pair_s1", "qa_pair_s2"):
+        (out / f"{cell}.gds").write_bytes(b"an earlier layout")
+        os.utime(out / f"{cell}.gds", (1e9, 1e9))
+    monkeypatch.setattr("subprocess.run", lambda *arguments, **options: subprocess.CompletedProcess(arguments, 0, "", ""))
+    status = main(["layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out)])
+    assert status == 2
+    assert "klayout layout step failed" in capsys.readouterr().err
