@@ -12,6 +12,8 @@ from bohqa.errors import BohqaError
 
 ROLES = ("pair_n", "pair_p", "tail_n", "tail_p")
 GRID = 0.005
+# Longer units make rows that are better drawn as more units
+FINGERS_MAX = 32
 
 
 @dataclass(frozen=True)
@@ -75,6 +77,8 @@ def _device(kit, where, role, entry):
     l = _number(f"{where}.l", entry["l"], 0)
     fingers = _count(f"{where}.fingers", entry["fingers"])
     units = _count(f"{where}.units", entry.get("units", 1))
+    if fingers > FINGERS_MAX:
+        raise BohqaError(f"{where}.fingers = {fingers} is above {FINGERS_MAX} a unit, so use more units or wider fingers")
     if fingers % 2:
         raise BohqaError(f"{where}.fingers must be even, so that every unit ends on its source")
     if role.startswith("pair") and units % 2:

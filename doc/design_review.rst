@@ -13,6 +13,16 @@ plan and the locked specification as input, and each finding that rested on a
 kit number was checked against a short ngspice run. The plan was then changed,
 and no limit or corner moved.
 
+The changed plan was tested further before sizing was built. A
+transistor-level study of the 15-slice signal path at all seven corners of
+both kits, with ideal ladder taps, bias currents and VCM, gave DR-12 to DR-20.
+A second review of the changed ladder gave DR-21 to DR-23, a measurement of
+the THD bench cost gave DR-24 and DR-25, and a transistor-level run of the
+code DAC and its strings on SG13G2 gave DR-26 and DR-27. After DR-12 the code
+sets the ladder current through a binary-weighted current DAC with its
+switches beside the rails, and the ladders are fixed resistor strings. Again
+no limit or corner moved.
+
 
 1  Findings
 ===========
@@ -105,13 +115,14 @@ as in the build order of the plan.
        The on-resistance rule alone asks for an R_u of 68 kohm, about
        49,000 um² of rppd.
      - high
-     - Two ladders are used, with the NMOS gate level placed above and the
-       PMOS gate level below the dead zone at every corner, which the tailed
-       pair allows. The tool checks R_on at every tap voltage at ss_cold and
-       the carry conditions with ff_hot leakage.
-     - Ladder check, as product code with a test case just past each carry
-       condition (build step 5, sizing and netlist writer, on the pass-gate
-       tables of build step 3, not yet built).
+     - The first fix, two ladders with their gate levels on either side of
+       the dead zone, did not hold (DR-12). It is replaced by the code DAC
+       with its switches beside the rails and fixed resistor strings, so no
+       switch sits at a tap.
+     - The pass-gate tables keep the on-resistance and leakage data of this
+       finding (build step 3, tables). The ladder check of DR-12 covers the
+       replacement (build step 5, sizing and netlist writer). Neither is
+       built yet.
    * - DR-7
      - One 20 ns transient of a block-sized SKY130 schematic takes 42 s, and
        1.4 s without the 434 unit resistors of the ladder. The THD row alone
@@ -168,15 +179,182 @@ as in the build order of the plan.
        the gain 9 dB at code 16 and keeps every later step a drop, so only
        THD fails.
      - medium
-     - The planted fault opens the LSB segment of the N-ladder step next to
-       the centre tap. Every odd code then runs on the centre slice alone,
-       so the gain rises from code 1 to code 2, and the odd codes need about
-       0.45 Vppd from one slice.
-     - Two ``[[fault]]`` entries against ``gain_monotonic`` and ``thd``
-       (build step 8, whole block, extraction and faults), with the catch
-       first confirmed on the schematic benches (build step 6). Neither is
-       built yet.
+     - The first fix opened the LSB segment of the N-ladder step next to the
+       centre tap. With the code moved into the ladder current (DR-12) there
+       are no switched segments, so the fault is planted twice instead. The
+       bit-1 segment of the code DAC, which is mirrored into both strings
+       (DR-23), is opened in layout against ``gain_monotonic`` and ``thd``.
+       One fixed step resistor of the N-ladder next to the centre is opened
+       in layout against ``gain_range``, ``gain_monotonic`` and ``thd``.
+     - The ``[[fault]]`` entries of both patches (build step 8, whole block,
+       extraction and faults), each catch first confirmed on the schematic
+       benches (build step 6). An entry that cannot catch stays listed as a
+       known miss with its run. None is built yet.
 
+   * - DR-12
+     - The two-ladder fix of DR-6 does not hold. The taps of each ladder must
+       span about 2.9·V_R around their centre, which places them across the
+       pass-gate dead zone on both kits (0.5 to 0.7 V on SG13G2, 0.75 to 1.05 V on
+       SKY130). A 10/20 um pass gate measures 16.7 kohm at 0.60 V at SG13G2
+       ss_cold and 78 kohm at 0.90 V at SKY130 ss_cold.
+     - high
+     - The code sets the ladder current through a 5-bit binary-weighted current
+       DAC with its switches beside the rails, and the ladders are fixed resistor
+       strings. This departs from the brief's switched segments, and the README
+       states it.
+     - Ladder check of the DAC switch, compliance and span conditions at every
+       corner and code (build step 5, sizing and netlist writer), and the ``ac``
+       bench at every code and corner (build step 6, benches on the schematic).
+       Neither is built yet.
+   * - DR-13
+     - The SG13G2 ladder does not fit 1.08 V at ss_hot. The span for 16 dB
+       there is 0.70 V, and with 0.15 V of compliance at each rail a symmetric
+       ladder misses by 12 to 135 mV, depending on the first-stage density.
+     - high
+     - Each ladder is skewed toward its open rail, and the DAC reaches within
+       about 0.08 V of its rail. The sizing prints the least span margin with its
+       corner.
+     - Sizing test of the span margin at all corners with a case just past it
+       (build step 5), and the ``ac`` bench at ss_hot (build step 6). Neither is
+       built yet.
+   * - DR-14
+     - The window of DR-5 was stated in the wrong units. With V_R as the
+       output span over the peak incremental gain, 16 dB falls at ΔV_31/V_R of
+       about 0.42 at all seven corners of both kits, not 0.84, and the 0.05 dB
+       least step at about 1.1 to 1.3.
+     - medium
+     - The window is restated in the plan with V_R defined that way.
+     - Sizing test of the window (build step 5) and the QA model check at its
+       end points (build step 4, QA model). Neither is built yet.
+   * - DR-15
+     - A constant ladder current, a bandgap voltage over a matched resistor
+       and a PTAT current over a fixed resistor all need a ΔV_31 at the slow
+       corners that the span cannot hold. A replica of V_R keeps ΔV_31/V_R flat on
+       both kits.
+     - high
+     - The DAC unit current follows a replica of V_R.
+     - Sizing test of the window at all corners (build step 5), and the ``ac``
+       bench at every corner once the bias core exists (build steps 6 and 7).
+       Neither is built yet.
+   * - DR-16
+     - A short THD window reads high, because the interstage coupling has a
+       time constant near 300 ns. At SKY130 ff_hot code 31 an 80 ns window gave
+       2.92% THD and a 400 ns window 2.55%.
+     - medium
+     - The ``thd`` bench starts from a settled state.
+     - A second ``thd`` run at one point with a longer window, which must agree
+       within 0.1% THD (build step 6). Not built yet.
+   * - DR-17
+     - Code 0 sets the THD row, and it trades against bandwidth at the slow
+       corners. On SG13G2 a 16 uA first stage failed code-0 THD at ss_hot with
+       3.24%, and one three times larger at the same density passed with
+       1.59%.
+     - high
+     - The sizing raises gain-bandwidth with narrow recombination devices and a
+       larger first stage, and prints the margin of both rows at every
+       corner.
+     - The sizing predictions and their schematic check at tt, ss_cold, ss_hot
+       and ff_hot (build steps 5 and 6). Not built yet.
+   * - DR-18
+     - The interstage coupling adds 60 capacitors and 60 bias resistors near
+       2 Mohm on each kit, which the area budget left out.
+     - medium
+     - The area table holds them, and both kits are expected to miss the area
+       stretch row, which gates nothing.
+     - The area figure of every sign-off run of the block (build step 8). Not
+       built yet.
+   * - DR-19
+     - The noise figure depends on how it is averaged. Over linear frequency
+       the worst code-0 noise was 6.6 nV/rtHz on SKY130, and averaged per decade
+       26.6 nV/rtHz at ff_hot, because R_b noise near 1 MHz dominates.
+     - medium
+     - The ``noise`` bench integrates the density over linear frequency, as the
+       specification's row states.
+     - The ``noise`` bench with a hand calculation of one point from the density
+       of a resistor (build step 6). Not built yet.
+   * - DR-20
+     - Header and footer mirrors differing by about 4% put the output common
+       mode 20 to 40 mV above VCM on SG13G2, where the recombination PMOS window at
+       ss_hot is a few millivolts wide.
+     - medium
+     - A common-mode loop balances the recombination tails.
+     - The ``supply`` bench window check of the output common mode at every
+       corner (build step 6). Not built yet.
+   * - DR-21
+     - THD from a settled state does not fit the CI. The ``thd`` row is 448
+       transients for both kits, a 400 ns settled run took 155 s on the SKY130
+       schematic, and even unsettled short windows are 33 minutes on eight cores
+       before extraction.
+     - high
+     - The settled state is set by calculation from a 15 ns pre-run and an
+       initial condition, the window stays at one or two periods, the bench uses
+       the sparse solver and the coarsest accurate step, and the per-run cost is
+       measured on an extracted slice before layout.
+     - The per-bench time budget in ``doc/``, measured on one extracted slice
+       before layout and on the block after (build steps 6 and 8), and the DR-16
+       window check. Not built yet.
+   * - DR-22
+     - SKY130 bandwidth at ss_hot has no layout reserve. The one sized point
+       reached 1.05 GHz at ss_hot on the schematic, and fell to 0.90 GHz with
+       30 fF on each output and 10 fF on each first-stage node.
+     - high
+     - The sizing carries that reserve and must show a point meeting bandwidth
+       with it at ss_cold and ss_hot before layout. R_int and the interstage
+       capacitors sit in the slice column.
+     - The schematic check of the sizing step with the reserve applied (build
+       steps 5 and 6), and the extracted ``ac`` bench (build step 8). Not built
+       yet.
+   * - DR-23
+     - With a DAC per ladder, opening a bit of the N-ladder's DAC leaves the
+       P-ladder on the full code, so the step from code 1 to 2 stays a drop. Where
+       the PMOS half carries the larger share of the gain the fault is missed at
+       every code (least step +0.004 dB in a tanh QA sum).
+     - medium
+     - One code DAC serves the block and is mirrored into both strings, so an
+       open bit moves both ladders alike. The fault entry prints its catch margin,
+       and the open fixed-step entry is confirmed on the schematic at both code
+       ends, against ``gain_range`` as well.
+     - The DAC-bit and fixed-step ``[[fault]]`` entries (build step 8), each
+       catch first confirmed on the schematic benches (build step 6). Not built
+       yet.
+   * - DR-24
+     - The high-value resistor bodies load the coupled gates. With the kit's
+       rhigh and rppd models in place of ideal resistors, the SG13G2 100 MHz output
+       fell from 400 to 341 mVppd at the same input, about 1.4 dB, from about
+       29 fF of body capacitance on each 1 Mohm rhigh.
+     - high
+     - The sizing computes every coupling ratio and pole with the kit's resistor
+       bodies, and its schematic check uses the kit's resistor models.
+     - The passive tables (build step 3), the sizing step's schematic check with
+       kit resistors and a hand calculation of one coupling ratio (build steps 5
+       and 6). Not built yet.
+   * - DR-25
+     - The settled THD start took the mean of each first-stage output. A sine
+       that starts at zero phase also leaves charge on the input coupling
+       capacitors, and the first-stage gates shift by up to 9 mV at SKY130
+       code 31.
+     - medium
+     - The settled start uses each coupled gate's own mean.
+     - The DR-16 window check (build step 6). Not built yet.
+   * - DR-26
+     - The string source needs more room than planned at 125 C. The mirrored
+       source at the top of each SG13G2 string delivered 3.9% less than the DAC at
+       0.145 V from VDD at ss_hot, so the span fell to 880 mV against 915 mV.
+     - high
+     - The sizing takes 0.15 V of compliance at the source end, and the bias
+       core carries a trim of the unit current.
+     - The ladder check of span and compliance at every corner (build step 5),
+       and the ``ac`` bench's gain range at ss_hot (build step 6). Not built
+       yet.
+   * - DR-27
+     - Off DAC cells leak at SG13G2 ff_hot. Each off cell leaked 9 nA, 1.1%
+       of its unit current, which left 0.39 LSB of ΔV at code 0, so code 1 read
+       37% above its ideal step.
+     - medium
+     - The ladder check holds the summed off-cell leakage against the least step
+       at ff_hot, and the unit current is chosen with that margin.
+     - The ladder check with a case just past the leakage condition (build
+       step 5). Not built yet.
 
 2  Open Coverage
 ================
@@ -185,4 +363,5 @@ None of the tests, benches or fault entries in the table exists yet. Until
 each one lands, its finding stands in ``signoff/pending``, which lists every
 row, cell, bench and fault not yet built. The entries for DR-9 against
 ``spec:bandwidth`` and DR-10 against ``spec:gain_monotonic`` stay there as
-known misses with their argument after the faults are added.
+known misses with their argument after the faults are added, and so does the
+DAC-bit entry against ``thd`` unless the schematic bench shows a catch.

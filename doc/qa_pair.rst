@@ -47,7 +47,7 @@ PMOS header    0.50    8.0          16.0
 
 The layout is drawn by the project's own ``klayout.db`` primitives. Each pair is placed as one ABBA row on continuous diffusion with a shorted dummy gate at each end, and its tail device is placed as a second row in the same guard ring, also with a dummy at each end. The NMOS rows sit in a p+ substrate ring tied to ``vss``, and the PMOS rows sit in an n+ ring in n-well tied to ``vdd``. Sources and drains rise on metal 1 to horizontal metal 2 buses, gates are gathered on local-interconnect bars, and the two output buses of the NMOS and PMOS halves are joined by metal 3 straps. The layout structure check (``python -m bohqa check-structure``) asserts the dummies, the common centroid and a closed ring of the right type around every row.
 
-The figures below come from ``signoff run signoff/qavga_sky130.toml``, in which DRC, LVS and extraction pass for both variants and for the size cells of section 5.
+The figures below come from ``signoff run signoff/qavga_sky130.toml`` with ``parasitics = "rc"``, in which DRC, LVS and extraction with wire resistance pass for both variants and for the size cells of section 5.
 
 ==============  ===========  ===========
 Figure          qa_pair_s1   qa_pair_s2
@@ -59,28 +59,30 @@ Wiring (fF)     47.7         55.5
 4 Characterisation
 ==================
 
-The testbench ``benches/qa_pair_sky130.sp`` mirrors both tails from 10 uA references and sets each gate level from a diode-connected pair device standing on 0.25 V, so each tail keeps 0.25 V across it. Each output is loaded by 2 kohm to VCM and 100 fF to ground, and the input is applied to both gates of a side. The bench has no row in the specification, so ``signoff run`` does not run it. The table below was made by ``signoff sim signoff/qavga_sky130.toml pair --corner CORNER`` on the extracted netlists, which ``make characterise`` repeats at every corner.
+The testbench ``benches/qa_pair_sky130.sp`` mirrors both tails from 10 uA references and sets each gate level from a diode-connected pair device standing on 0.25 V, so each tail keeps 0.25 V across it. Each output is loaded by 2 kohm to VCM and 100 fF to ground, and the input is applied to both gates of a side. The bench has no row in the specification, so ``signoff run`` does not run it. The table below was made by ``make characterise-sky130``, which runs ``signoff sim signoff/qavga_sky130.toml pair --corner CORNER`` at every corner on the netlists extracted with wire resistance and capacitance.
 
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 Corner     s1 IDD (uA)  s1 gain dB   s1 BW (GHz)  s2 IDD (uA)  s2 gain dB   s2 BW (GHz)
 =========  ===========  ===========  ===========  ===========  ===========  ===========
-tt         35.1         -2.42        0.755        63.1         3.30         0.785
-ss_cold    34.8         -1.38        0.750        62.6         4.70         0.778
-ss_hot     34.9         -3.66        0.738        64.3         2.48         0.754
-ff_cold    35.1         -1.20        0.780        60.5         3.94         0.828
-ff_hot     35.7         -3.29        0.764        64.0         2.13         0.792
-sf         34.4         -2.30        0.757        63.8         3.22         0.787
-fs         35.7         -2.61        0.753        62.2         3.35         0.783
+tt         34.6         -2.61        0.754        62.0         3.12         0.781
+ss_cold    34.3         -1.58        0.748        61.5         4.50         0.774
+ss_hot     34.4         -3.83        0.737        63.3         2.31         0.751
+ff_cold    34.5         -1.42        0.778        59.5         3.74         0.823
+ff_hot     35.2         -3.47        0.762        63.1         1.97         0.789
+sf         33.9         -2.50        0.756        62.7         3.04         0.783
+fs         35.2         -2.80        0.752        61.2         3.17         0.780
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 
-The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.755 GHz therefore implies about 5 fF of drain and wiring capacitance per side.
+Against the capacitance-only extraction of the same layouts, the wire resistance lowers the bandwidth by 0.10 to 0.24% in ``qa_pair_s1`` and 0.34 to 0.60% in ``qa_pair_s2``. It also lowers the gain by 0.16 to 0.22 dB and the header current by 0.5 uA (s1) and 0.9 to 1.1 uA (s2) at every corner.
 
-The header current is the supply current of the cell. It falls short of the 40 uA and 80 uA that the mirror ratios give, because the tails run at 0.25 V while the references run diode-connected. In ``qa_pair_s2`` the header also carries 11 to 20 uA less than the footer, and the difference flows from VCM through the loads (the output common mode sits 11 to 20 mV low). The bias core must balance the two tails, and the VCM buffer must absorb what remains.
+The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.754 GHz therefore implies about 5 fF of drain and wiring capacitance per side.
+
+The header current is the supply current of the cell. It falls short of the 40 uA and 80 uA that the mirror ratios give, because the tails run at 0.25 V while the references run diode-connected. In ``qa_pair_s2`` the header also carries 11 to 19 uA less than the footer, and the difference flows from VCM through the loads (the output common mode sits 11 to 19 mV low). The bias core must balance the two tails, and the VCM buffer must absorb what remains.
 
 5 Size cells
 ============
 
-The generator must draw every size that the parameter reader accepts. Sizes that once failed a check are kept as further cells of the SKY130 sign-off, built from ``tests/cases/sizes_sky130.json``. The table below lists them with the fault each one showed, and its figures come from the same run as section 3.
+The generator must draw every size that the parameter reader accepts. Further cells of the SKY130 sign-off, built from ``tests/cases/sizes_sky130.json``, hold the sizes that once failed a check and the edges of what the reader takes. The first table lists the sizes that failed, with the fault each one showed. Its figures come from the same run as section 3.
 
 =========================  ============  ===========  ==============================================
 Cell                       Area (um2)    Wiring (fF)  Fault shown before the fix
@@ -93,3 +95,14 @@ Cell                       Area (um2)    Wiring (fF)  Fault shown before the fix
 =========================  ============  ===========  ==============================================
 
 The metal 1 fault came from the two rows that share a bus group from either side. Each row's source and drain strips ran to the farther of the two tail tracks, so the strips of both rows overlapped in height and met side by side wherever their pitches brought them within 5 nm. Each row now stops at its nearest track. The contact fault came from a gate whose length is an odd number of 5 nm steps, whose centre lies off the grid. Every contact centre is now snapped to the grid, and the canvas refuses any box off the grid. The structure check now takes the direction of a row from the spacing of its gates, because a row of a few wide fingers is taller than it is long.
+
+The second table lists the edge cells, from the same run. The reader takes at most 32 fingers a unit, and the device tables will sweep lengths up to 1 um.
+
+==========================  ============  ===========  ================================================
+Cell                        Area (um2)    Wiring (fF)  Edge
+==========================  ============  ===========  ================================================
+``qa_size_least_width``     230.2         41.3         every finger 0.42 um wide, every length 0.15 um
+``qa_size_longest_length``  907.2         134.4        every length 1 um
+``qa_size_most_fingers``    1622.9        374.0        every unit 32 fingers
+``qa_size_mixed_length``    326.3         56.1         pair at 0.15 um and 0.3 um, tails at 1 um and 0.5 um
+==========================  ============  ===========  ================================================

@@ -106,6 +106,7 @@ def test_kit_device_limits(kit_params, write_params, kit, role, key, value, word
     ("pair_p", "w", 4.01, "off the 0.005 um grid"),
     ("tail_n", "w", 100.02, "above 100.0 um"),
     ("tail_n", "l", float("nan"), "must be a number"),
+    ("pair_n", "fingers", 34, "above 32 a unit"),
 ])
 def test_device_limits(kit_params, write_params, kit, role, key, value, words):
     data = kit_params(kit)
@@ -118,6 +119,7 @@ def test_limits_just_inside_pass(pair_params, write_params):
     cell = pair_params["cells"]["qa_pair_s1"]
     cell["pair_n"].update(w=1.68, l=0.15)
     cell["tail_n"]["w"] = 100.0
+    cell["tail_p"].update(w=32.0, fingers=32)
     design = params.load(write_params(pair_params))
     assert design.cells["qa_pair_s1"].devices["pair_n"].finger_w == pytest.approx(0.42)
 

@@ -2,6 +2,7 @@
 # test_structure.py   Structure check on clean and damaged pair cells
 # ---------------------------------------------------------------------------
 
+import json
 import random
 import subprocess
 import sys
@@ -19,9 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
 CELLS = ("qa_pair_s1", "qa_pair_s2")
 BOTH = [(kit, cell) for kit in KITS for cell in CELLS]
-SIZES = [("sky130", "qa_size_long_pair_n"), ("sky130", "qa_size_tall_tail_n"), ("sky130", "qa_size_wide_pair_n"),
-         ("sky130", "qa_size_odd_length"), ("sky130", "qa_size_tall_tail"),
-         ("sg13g2", "qa_size_odd_length"), ("sg13g2", "qa_size_narrow_odd_length")]
+SIZES = [(kit, cell) for kit in KITS
+         for cell in json.loads((ROOT / "tests" / "cases" / f"sizes_{kit}.json").read_text())["cells"]]
 
 
 # ---------------------------------------------------------------- helpers

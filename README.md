@@ -1,6 +1,6 @@
 # BOHQA
 
-BOHQA sizes a quantized-analog variable-gain amplifier (QA-VGA) and carries it to a laid-out, extracted and signed-off block on SKY130 at 1.8 V and SG13G2 at 1.2 V. The circuit follows *A Wide Bandwidth, Low Power, Linear Quantized-Analog VGA in 28 nm CMOS Technology and 1.2V Supply* (sections II and III). Every slice of the block is built from one cell, the complementary tailed pair, and that cell is the part drawn and signed off so far, on both kits. DRC, LVS and extraction pass for its two variants on SKY130 and on SG13G2, and the rows of the specification stay open in `signoff/pending` until the block exists.
+BOHQA sizes a quantized-analog variable-gain amplifier (QA-VGA) and carries it to a laid-out, extracted and signed-off block on SKY130 at 1.8 V and SG13G2 at 1.2 V. The circuit follows *A Wide Bandwidth, Low Power, Linear Quantized-Analog VGA in 28 nm CMOS Technology and 1.2V Supply* (sections II and III). Every slice of the block is built from one cell, the complementary tailed pair, and that cell is the part drawn and signed off so far, on both kits. DRC, LVS and extraction with wire resistance pass on SKY130 and on SG13G2 for its two variants and for nine size cells per kit (sizes that once failed a check and the edges of what the parameter reader takes). The rows of the specification stay open in `signoff/pending` until the block exists.
 
 The ladder departs from the customer brief. The brief shorts five binary-weighted segments of every ladder resistor with CMOS pass gates, and this design instead keeps fixed ladder resistors and sets the ladder current from a 5-bit binary-weighted current DAC, with every code switch beside a rail. The reason is the pass-gate dead zone. In the transistor-level study of the architecture document (*BOHQA architecture*, sections 1.4 and 2.5), a pass gate of W_n = 10 um and W_p = 20 um measured 78 kohm at 0.90 V on SKY130 at ss_cold and 17 kohm at 0.60 V on SG13G2 at ss_cold, which is where the ladder taps sit, and an SG13G2 pass gate leaked 1.5 to 2.5 nA per terminal at ff_hot. No switch width meets both the on-resistance and the leakage conditions at a tap on SG13G2. The binary-weighted code, the resistive ladder and the symmetric offsets around a fixed centre slice are kept.
 
@@ -18,7 +18,7 @@ A clean clone runs both through `bash .ci/run`, which first installs what they u
 
 ## 2 Sign-off
 
-Sign-off is the command `signoff`, installed on the machine and needed by this project. Each kit has a configuration, `signoff/qavga_KIT.toml` (KIT is sky130 or sg13g2), that includes the locked specification `signoff/qavga_KIT.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`, which also lists every cell, bench, view, fault and row of the brief that is not built yet.
+Sign-off is the command `signoff`, installed on the machine and needed by this project. Each kit has a configuration, `signoff/qavga_KIT.toml` (KIT is sky130 or sg13g2), that includes the locked specification `signoff/qavga_KIT.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item listed in `signoff/pending`, which also lists every cell, bench, view, check, fault and design-review finding of the specification and the plan that is not built yet.
 
 ## 3 Tools and packages
 
