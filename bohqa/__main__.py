@@ -88,6 +88,11 @@ def main(argv=None):
         command.add_argument("--params", required=True)
         command.add_argument("--out", required=True)
         command.add_argument("--cell", action="append")
+    tables = commands.add_parser("tables")
+    tables.add_argument("--kit", required=True)
+    tables.add_argument("--corner", required=True)
+    tables.add_argument("--out", required=True)
+    tables.add_argument("--limits")
     check = commands.add_parser("check-structure")
     check.add_argument("--kit", required=True)
     check.add_argument("gds", nargs="+")
@@ -96,6 +101,10 @@ def main(argv=None):
     try:
         if arguments.command == "check-structure":
             return _check(arguments)
+        if arguments.command == "tables":
+            from bohqa import tables
+            print(tables.build(arguments.kit, arguments.corner, arguments.out, arguments.limits))
+            return 0
         return _build(arguments)
     except BohqaError as error:
         print(f"bohqa: {error}", file=sys.stderr)

@@ -21,16 +21,20 @@ def _um(value):
     return f"{value:.4g}"
 
 
-def pair_subckt(kit, cell):
-    lines = [f".subckt {cell.name} {' '.join(PAIR_PORTS)}"]
+def device_line(kit, name, nets, kind, w, l, fingers=1):
+    """One MOS instance, w being the total width of all its fingers in um."""
     w_key, l_key = kit.SIZE_KEYS
     unit = kit.SIZE_UNIT
+    return (f"X{name} {' '.join(nets)} {kit.DEVICES[kind]} "
+            f"{w_key}={_um(w)}{unit} {l_key}={_um(l)}{unit} {kit.FINGER_KEY}={fingers} m=1")
+
+
+def pair_subckt(kit, cell):
+    lines = [f".subckt {cell.name} {' '.join(PAIR_PORTS)}"]
     for name, role, nets in PAIR_DEVICES:
         device = cell.devices[role]
         fingers = device.units * device.fingers
-        lines.append(f"X{name} {' '.join(nets)} {kit.DEVICES[device.kind]} "
-                     f"{w_key}={_um(device.finger_w * fingers)}{unit} {l_key}={_um(device.l)}{unit} "
-                     f"{kit.FINGER_KEY}={fingers} m=1")
+        lines.append(device_line(kit, name, nets, device.kind, device.finger_w * fingers, device.l, fingers))
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,9 @@
 # sg13g2.py   SG13G2 layers, rules, devices and PCells
 # ---------------------------------------------------------------------------
 
+import glob
+import os
+
 NAME = "sg13g2"
 VDD = 1.2
 DBU = 0.001
@@ -114,3 +117,27 @@ RULES = {
     # wiring pitches of the row generator
     "riser_pitch":         0.50,
 }
+
+# ---------------------------------------------------------------- simulation
+# Device tables: one finger of this width at each length
+TABLE_FINGER  = 1.0
+TABLE_LENGTHS = (0.13, 0.25, 0.5, 1.0)
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+OSDI_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
+MODEL_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+MODEL_SECTIONS = {"tt", "ss", "ff", "sf", "fs"}
+PASSIVE_SETTINGS = {"res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs")}
+
+
+def model_lines(corner):
+    """Model sections of one corner, as the sign-off runs load them."""
+    folder = os.path.expandvars(MODEL_PATH)
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
+                ("CAP", f"cap_{corner.cap}"), ("HBT", "hbt_typ"), ("DIO", f"dio_{diode}")]
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections]
+    return lines + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def spice_init():
+    return SPICE_INIT + [f"osdi {path}" for path in sorted(glob.glob(os.path.join(os.path.expandvars(OSDI_PATH), "*.osdi")))]

@@ -2,6 +2,10 @@
 # sky130.py   SKY130 layers, rules and devices
 # ---------------------------------------------------------------------------
 
+import os
+import re
+from pathlib import Path
+
 NAME = "sky130"
 VDD = 1.8
 DBU = 0.001
@@ -112,3 +116,45 @@ RULES = {
     # wiring pitches of the row generator
     "riser_pitch":         0.48,
 }
+
+# ---------------------------------------------------------------- simulation
+# Device tables: one finger of this width at each length
+TABLE_FINGER  = 1.0
+TABLE_LENGTHS = (0.15, 0.25, 0.5, 1.0)
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+MODEL_SECTIONS = {"tt", "ss", "ff", "sf", "fs"}
+PASSIVE_SETTINGS = {"res": ("typ", "low", "high"), "cap": ("typ", "low", "high")}
+
+
+def _section(path, name):
+    text = Path(path).read_text()
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise FileNotFoundError(f"no section {name} in {path}")
+    for line in found[1].split("\n"):
+        words = line.split()
+        if line.startswith(".lib "):
+            yield from _section(Path(path).parent / words[1].strip("\"'"), words[2])
+        elif line.startswith(".include "):
+            yield f".include {Path(path).parent / words[1].strip(chr(34) + chr(39))}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(corner):
+    """Model cards of one corner, the passive corner swapped in as sign-off does."""
+    library = os.path.expandvars(MODEL_LIB)
+    lines = list(_section(library, corner.process))
+
+    # The kit pairs its passive corners with typical devices only
+    if corner.res != "typ":
+        swapped = []
+        for line in lines:
+            line = line.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
+            swapped.append(line.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}"))
+        lines = swapped
+    return lines
+
+
+def spice_init():
+    return list(SPICE_INIT)

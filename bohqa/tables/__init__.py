@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# __init__.py   Kit tables per corner from one ngspice run
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+from bohqa import kits
+from bohqa.errors import BohqaError
+
+ROOT = Path(__file__).resolve().parents[2]
+DONE = "bohqa-tables-done"
+
+# Lines of an ngspice log that make its results worthless
+FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such vector|Unknown model type|Unable to open|is not a valid|"
+                    r"^Undefined parameter|singular matrix|Too (few|many) parameters", re.M)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+# ---------------------------------------------------------------- corners
+def limits_path(kit_name):
+    return ROOT / "signoff" / f"qavga_{kit_name}.limits.toml"
+
+
+def corners(kit, path=None):
+    """The corners of the copied limits file, in its order."""
+    path = Path(path or limits_path(kit.NAME))
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BohqaError(f"limits file {path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BohqaError(f"limits file {path} is not valid TOML: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BohqaError(f"limits file {path} has a corner without a usable {error}") from None
+        if corner.process not in kit.MODEL_SECTIONS:
+            raise BohqaError(f"corner {corner.name} of {path} names process '{corner.process}', "
+                             f"which {kit.NAME} has no models for")
+        for part in ("res", "cap"):
+            if getattr(corner, part) not in kit.PASSIVE_SETTINGS[part]:
+                raise BohqaError(f"corner {corner.name} of {path} sets {part} to '{getattr(corner, part)}', "
+                                 f"not one of {', '.join(kit.PASSIVE_SETTINGS[part])}")
+        found.append(corner)
+    if not found:
+        raise BohqaError(f"limits file {path} lists no corner")
+    return found
+
+
+def corner(kit, name, path=None):
+    known = corners(kit, path)
+    for entry in known:
+        if entry.name == name:
+            return entry
+    raise BohqaError(f"unknown corner '{name}' for {kit.NAME} (known: {', '.join(entry.name for entry in known)})")
+
+
+# ---------------------------------------------------------------- sweeps
+def sweeps():
+    from bohqa.tables import device
+    return [device.Sweep()]
+
+
+# ---------------------------------------------------------------- deck
+def header(kit, corner):
+    lines = kit.model_lines(corner)
+    return lines + [".option seed=1", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+
+
+def deck(context, parts):
+    lines = [f"* tables {context.kit.NAME} {context.corner.name}", *header(context.kit, context.corner), ""]
+    for part in parts:
+        lines += [f"* ---- {part.name}", *part.circuit(context), ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for part in parts:
+        lines += [f"* ---- {part.name}", *part.control(context)]
+    lines += [f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(context, text):
+    """Run one deck in the context's folder. Returns the log, or raises on any sign of failure."""
+    folder = context.folder
+    (folder / ".spiceinit").write_text("\n".join(context.kit.spice_init()) + "\n")
+    (folder / "tables.sp").write_text(text)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise BohqaError("ngspice is not on PATH")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run([ngspice, "-b", "tables.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
+    (folder / "tables.log").write_text(log)
+    where = f"ngspice run of {context.kit.NAME} {context.corner.name} (log {folder / 'tables.log'})"
+    failed = [line.strip() for line in log.splitlines() if FAILED.search(line)]
+    if failed:
+        raise BohqaError(f"{where} failed: {failed[0][:160]}")
+    if done.returncode != 0:
+        raise BohqaError(f"{where} exited with {done.returncode}")
+    if DONE not in log:
+        raise BohqaError(f"{where} stopped before its last sweep")
+    return log
+
+
+# ---------------------------------------------------------------- build
+def build(kit_name, corner_name, out, limits=None, parts=None):
+    """Write every table of one corner to OUT/CORNER, or nothing at all."""
+    kit = kits.load(kit_name)
+    chosen = corner(kit, corner_name, limits)
+    out = Path(out)
+    final = out / chosen.name
+    work = out / f"{chosen.name}.run"
+    shutil.rmtree(final, ignore_errors=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    context = SimpleNamespace(kit=kit, corner=chosen, folder=work)
+    parts = parts if parts is not None else sweeps()
+    simulate(context, deck(context, parts))
+
+    staging = out / f".{chosen.name}.staging"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir()
+    try:
+        for part in parts:
+            for name, table in part.read(context).items():
+                table.to_csv(staging / f"{name}.csv", index=False, float_format="%.6e")
+        os.replace(staging, final)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return final
+
+
+# ---------------------------------------------------------------- files
+def read_columns(path, columns, rows=None):
+    """A whitespace table written by wrdata with vector names, checked for its columns and length."""
+    import numpy
+
+    path = Path(path)
+    if not path.is_file():
+        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise BohqaError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) != len(columns) + 1:
+        raise BohqaError(f"{path} has {len(names)} columns, not {len(columns) + 1}")
+    try:
+        values = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise BohqaError(f"{path} holds a line that is not numbers") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or not numpy.isfinite(values).all():
+        raise BohqaError(f"{path} is ragged or holds a value that is not finite")
+    if rows is not None and len(values) != rows:
+        raise BohqaError(f"{path} has {len(values)} rows, not {rows}")
+    return values[:, 1:]

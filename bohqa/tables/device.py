@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# device.py   Core device tables against V_GS, V_DS and L
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pandas
+
+from bohqa.errors import BohqaError
+from bohqa.netlist import device_line
+from bohqa.tables import read_columns
+
+GATE_POINTS  = 37
+DRAIN_POINTS = 19
+AC_FREQUENCY = 1e6
+NOISE_FREQUENCIES = (1e6, 1e8)
+
+# Row order of every device table, on which the lookup relies
+ORDER = ("l", "vds", "vgs")
+COLUMNS = ("kind", "w", "l", "vds", "vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "sid_1meg_w", "sid_100meg_w")
+
+
+def grid(vdd, points):
+    return [vdd * index / (points - 1) for index in range(points)]
+
+
+class Sweep:
+    """Each device type at every table length, all on one gate and one drain source."""
+
+    name = "device"
+
+    def lengths(self, kit):
+        return kit.TABLE_LENGTHS
+
+    # ------------------------------------------------------------ netlist
+    def circuit(self, context):
+        kit = context.kit
+        width = kit.TABLE_FINGER
+        lines = ["vdev_supply dev_vdd 0 {vdd}",
+                 "vdev_gn dev_gn 0 dc 0 ac 0", "vdev_dn dev_dn 0 dc 0 ac 0",
+                 "vdev_gp dev_gp dev_vdd dc 0 ac 0", "vdev_dp dev_dp dev_vdd dc 0 ac 0"]
+        for kind, rail in (("n", "0"), ("p", "dev_vdd")):
+            for index, length in enumerate(self.lengths(kit)):
+                tag = f"{kind}{index}"
+                lines += [f"vdev_sg{tag} dev_g{kind} dev_g{tag} 0",
+                          f"vdev_sd{tag} dev_d{tag} dev_d{kind} 0" if kind == "p" else
+                          f"vdev_sd{tag} dev_d{kind} dev_d{tag} 0",
+                          device_line(kit, f"dev_{tag}", (f"dev_d{tag}", f"dev_g{tag}", rail, rail), kind, width, length),
+                          f"hdev_{tag} dev_o{tag} 0 vdev_sd{tag} 1"]
+        return lines
+
+    # ------------------------------------------------------------ control
+    def control(self, context):
+        kit = context.kit
+        vdd = context.corner.vdd
+        gates, drains = grid(vdd, GATE_POINTS), grid(vdd, DRAIN_POINTS)
+        step_gate, step_drain = gates[1], drains[1]
+        count = len(self.lengths(kit))
+        lines = []
+        for kind in ("n", "p"):
+            sign = 1 if kind == "n" else -1
+            gate, drain = f"vdev_g{kind}", f"vdev_d{kind}"
+            currents = " ".join(f"i(vdev_sd{kind}{index})" for index in range(count))
+            stop_gate, stop_drain = sign * vdd, sign * vdd
+            lines += [f"dc {gate} 0 {stop_gate:.6g} {sign * step_gate:.6g} {drain} 0 {stop_drain:.6g} {sign * step_drain:.6g}",
+                      f"wrdata dev_{kind}_dc.txt {currents}", "destroy all",
+                      "unset wr_vecnames", "set appendwrite"]
+            gate_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sg{kind}{index}))" for index in range(count))
+            drain_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sd{kind}{index}))" for index in range(count))
+            for drain_level in drains:
+                lines.append(f"alter {drain} dc = {sign * drain_level:.6g}")
+                for gate_level in gates:
+                    lines += [f"alter {gate} dc = {sign * gate_level:.6g}",
+                              f"alter {gate} ac = 1", f"alter {drain} ac = 0",
+                              f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                              f"wrdata dev_{kind}_acg.txt {gate_terms}", "destroy all",
+                              f"alter {gate} ac = 0", f"alter {drain} ac = 1",
+                              f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                              f"wrdata dev_{kind}_acd.txt {drain_terms}", "destroy all",
+                              f"alter {gate} ac = 1", f"alter {drain} ac = 0"]
+                    low, high = NOISE_FREQUENCIES
+                    for index in range(count):
+                        lines += [f"noise v(dev_o{kind}{index}) {gate} lin 2 {low:g} {high:g}",
+                                  "setplot noise1", f"wrdata dev_{kind}_noise{index}.txt onoise_spectrum", "destroy all"]
+            lines += [f"alter {gate} dc = 0", f"alter {gate} ac = 0", f"alter {drain} dc = 0",
+                      "unset appendwrite", "set wr_vecnames"]
+        return lines
+
+    # ------------------------------------------------------------ tables
+    def read(self, context):
+        kit = context.kit
+        folder = context.folder
+        vdd = context.corner.vdd
+        gates, drains = grid(vdd, GATE_POINTS), grid(vdd, DRAIN_POINTS)
+        lengths = self.lengths(kit)
+        width = kit.TABLE_FINGER
+        points = len(gates) * len(drains)
+        omega = 2 * math.pi * AC_FREQUENCY
+        frames = []
+        for kind in ("n", "p"):
+            sign = 1 if kind == "n" else -1
+            direct = read_columns(folder / f"dev_{kind}_dc.txt", lengths, points)
+            gate = _headerless(folder / f"dev_{kind}_acg.txt", 2 * len(lengths), points)
+            drain = _headerless(folder / f"dev_{kind}_acd.txt", 2 * len(lengths), points)
+            for index, length in enumerate(lengths):
+                noise = _headerless(folder / f"dev_{kind}_noise{index}.txt", 1, 2 * points)[:, 0].reshape(points, 2)
+                vgs = numpy.tile(gates, len(drains))
+                vds = numpy.repeat(drains, len(gates))
+                frames.append(pandas.DataFrame({
+                    "kind": kind, "w": width, "l": length, "vds": vds, "vgs": vgs,
+                    "id_w": direct[:, index] / width,
+                    "gm_w": sign * gate[:, 2 * index] / width,
+                    "gds_w": sign * drain[:, 2 * index] / width,
+                    "cgg_w": gate[:, 2 * index + 1] / omega / width,
+                    "cdd_w": sign * drain[:, 2 * index + 1] / omega / width,
+                    "sid_1meg_w": noise[:, 0] ** 2 / width,
+                    "sid_100meg_w": noise[:, 1] ** 2 / width,
+                }))
+        table = pandas.concat(frames, ignore_index=True)
+        table = table.sort_values(["kind", *ORDER], kind="stable", ignore_index=True)
+        return {"device": table[list(COLUMNS)]}
+
+
+def _headerless(path, columns, rows):
+    """Rows appended by wrdata without vector names: a scale column, then the values."""
+    if not path.is_file():
+        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
+    try:
+        values = numpy.array([[float(word) for word in line.split()] for line in path.read_text().splitlines()
+                              if line.strip()])
+    except ValueError:
+        raise BohqaError(f"{path} holds a line that is not numbers") from None
+    if values.ndim != 2 or values.shape != (rows, columns + 1) or not numpy.isfinite(values).all():
+        raise BohqaError(f"{path} holds {values.shape} values, not {rows} rows of {columns + 1}")
+    return values[:, 1:]
