@@ -14,10 +14,16 @@ SOURCES := $(shell find bohqa -name '*.py')
 # Corner names are read from the locked limits, so the two cannot drift apart
 corners = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/qavga_$(1).limits.toml)
 
-.PHONY: all test pytest structure signoff characterise clean
+# Table runs go in parallel by worker count, one ngspice thread each
+TABLE_WORKERS ?= 8
+TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),build/$(kit)/tables/$(corner)/device.csv))
+
+.PHONY: all layouts tables test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
-all: $(foreach kit,$(KITS),build/$(kit)/built)
+all: layouts tables
+
+layouts: $(foreach kit,$(KITS),build/$(kit)/built)
 
 .SECONDEXPANSION:
 build/%/built: $(SOURCES) $$(PARAMS_$$*) $$(SIZES_$$*)
@@ -25,19 +31,32 @@ build/%/built: $(SOURCES) $$(PARAMS_$$*) $$(SIZES_$$*)
 	$(foreach params,$(PARAMS_$*) $(SIZES_$*),$(PYTHON) -m bohqa layout --kit $* --params $(params) --out build/$* &&) true
 	touch $@
 
+# ---------------------------------------------------------------- tables
+tables:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(TABLE_WORKERS) $(TABLE_FILES); status=$$?; \
+	echo "tables: $$(( $$(date +%s) - start )) s wall on $(TABLE_WORKERS) workers, exit $$status"; \
+	exit $$status
+
+define table_rule
+build/$(1)/tables/$(2)/device.csv: $$(SOURCES) signoff/qavga_$(1).limits.toml
+	$$(PYTHON) -m bohqa tables --kit $(1) --corner $(2) --out build/$(1)/tables
+endef
+$(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),$(eval $(call table_rule,$(kit),$(corner)))))
+
 # ---------------------------------------------------------------- checks
-test: pytest structure signoff characterise
+test: pytest structure signoff characterise tables
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-structure: all
+structure: layouts
 	$(foreach kit,$(KITS),$(PYTHON) -m bohqa check-structure --kit $(kit) build/$(kit)/*.gds &&) true
 
 signoff: $(addprefix signoff-,$(KITS))
 
 # Each run's output is held back until it ends, so parallel runs do not interleave.
-signoff-%: all
+signoff-%: layouts
 	@mkdir -p build/logs; start=$$(date +%s); \
 	signoff run signoff/qavga_$*.toml > build/logs/signoff_$*.txt 2>&1; status=$$?; \
 	cat build/logs/signoff_$*.txt; \

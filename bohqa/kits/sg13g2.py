@@ -139,5 +139,32 @@ def model_lines(corner):
     return lines + [f".include {folder}/sg13g2_bondpad.lib"]
 
 
+def model_bin(kind, w, l):
+    """PSP is one scalable model, so no bin edge lies inside the tables."""
+    return ""
+
+
 def spice_init():
     return SPICE_INIT + [f"osdi {path}" for path in sorted(glob.glob(os.path.join(os.path.expandvars(OSDI_PATH), "*.osdi")))]
+
+
+# ---------------------------------------------------------------- passive devices
+# Resistors take r0 r1 body and the capacitor its top and bottom plates.
+# Sizes are given in um and written in metres.
+RESISTORS = {
+    "rppd":  "rppd",
+    "rhigh": "rhigh",
+}
+RESISTOR_WIDTHS = (0.5, 1.0, 2.0)
+CAPACITORS = {
+    "mim": "cap_cmim",
+}
+
+
+def resistor_line(name, nets, kind, w, l):
+    """One straight body, b counting the bends of the drawn resistor."""
+    return f"X{name} {' '.join(nets)} {RESISTORS[kind]} w={w:.6g}u l={l:.6g}u b=0 m=1"
+
+
+def capacitor_line(name, nets, kind, w, l):
+    return f"X{name} {' '.join(nets)} {CAPACITORS[kind]} w={w:.6g}u l={l:.6g}u"

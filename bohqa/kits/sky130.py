@@ -158,3 +158,44 @@ def model_lines(corner):
 
 def spice_init():
     return list(SPICE_INIT)
+
+
+_BINS = {}
+
+
+def model_bin(kind, w, l):
+    """The binned model that the kit picks for one finger of w by l um."""
+    if kind not in _BINS:
+        library = Path(os.path.expandvars(MODEL_LIB)).parent / "continuous" / "models_fet.spice"
+        text = library.read_text()
+        body = re.search(rf"^\.subckt\s+{DEVICES[kind]}\s.*?^\.ends", text, re.S | re.M)[0]
+        bins = []
+        for name, card in re.findall(r"^\.model\s+(\S+)\s+[np]mos(.*?)(?=^\.model|\Z)", body, re.S | re.M):
+            limits = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-\d.eE+]+)", card))
+            bins.append((name, *(float(limits[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))))
+        _BINS[kind] = bins
+    for name, lmin, lmax, wmin, wmax in _BINS[kind]:
+        if lmin <= l < lmax and wmin <= w < wmax:
+            return name
+    return ""
+
+
+# ---------------------------------------------------------------- passive devices
+# Resistors take r0 r1 body and the capacitor its top and bottom plates.
+# Sizes are in um, as the models are scaled.
+RESISTORS = {
+    "res_high_po":  "sky130_fd_pr__res_high_po",
+    "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
+}
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41)
+CAPACITORS = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+
+def resistor_line(name, nets, kind, w, l):
+    return f"X{name} {' '.join(nets)} {RESISTORS[kind]} w={w:.6g} l={l:.6g}"
+
+
+def capacitor_line(name, nets, kind, w, l):
+    return f"X{name} {' '.join(nets)} {CAPACITORS[kind]} w={w:.6g} l={l:.6g}"

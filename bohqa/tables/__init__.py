@@ -134,7 +134,7 @@ def build(kit_name, corner_name, out, limits=None, parts=None):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    context = SimpleNamespace(kit=kit, corner=chosen, folder=work)
+    context = SimpleNamespace(kit=kit, corner=chosen, folder=work, notes=[])
     parts = parts if parts is not None else sweeps()
     simulate(context, deck(context, parts))
 
@@ -148,11 +148,13 @@ def build(kit_name, corner_name, out, limits=None, parts=None):
         os.replace(staging, final)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
+    for note in context.notes:
+        print(f"note: {kit.NAME} {chosen.name}: {note}")
     return final
 
 
 # ---------------------------------------------------------------- files
-def read_columns(path, columns, rows=None):
+def read_columns(path, columns, rows=None, scale=None):
     """A whitespace table written by wrdata with vector names, checked for its columns and length."""
     import numpy
 
@@ -173,4 +175,6 @@ def read_columns(path, columns, rows=None):
         raise BohqaError(f"{path} is ragged or holds a value that is not finite")
     if rows is not None and len(values) != rows:
         raise BohqaError(f"{path} has {len(values)} rows, not {rows}")
+    if scale is not None and not numpy.allclose(values[:, 0], scale, atol=1e-6):
+        raise BohqaError(f"{path} was swept over other points than the table's")
     return values[:, 1:]

@@ -16,8 +16,12 @@ DRAIN_POINTS = 19
 AC_FREQUENCY = 1e6
 NOISE_FREQUENCIES = (1e6, 1e8)
 
+# The SKY130 corner models shift the threshold with the instance's total
+# width, so every length is swept at two finger counts
+FINGER_COUNTS = (1, 8)
+
 # Row order of every device table, on which the lookup relies
-ORDER = ("l", "vds", "vgs")
+ORDER = ("w", "l", "vds", "vgs")
 COLUMNS = ("kind", "w", "l", "vds", "vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "sid_1meg_w", "sid_100meg_w")
 
 
@@ -26,12 +30,12 @@ def grid(vdd, points):
 
 
 class Sweep:
-    """Each device type at every table length, all on one gate and one drain source."""
+    """Each device type at every table length and width, all on one gate and one drain source."""
 
     name = "device"
 
-    def lengths(self, kit):
-        return kit.TABLE_LENGTHS
+    def shapes(self, kit):
+        return [(fingers, length) for fingers in FINGER_COUNTS for length in kit.TABLE_LENGTHS]
 
     # ------------------------------------------------------------ netlist
     def circuit(self, context):
@@ -41,12 +45,13 @@ class Sweep:
                  "vdev_gn dev_gn 0 dc 0 ac 0", "vdev_dn dev_dn 0 dc 0 ac 0",
                  "vdev_gp dev_gp dev_vdd dc 0 ac 0", "vdev_dp dev_dp dev_vdd dc 0 ac 0"]
         for kind, rail in (("n", "0"), ("p", "dev_vdd")):
-            for index, length in enumerate(self.lengths(kit)):
+            for index, (fingers, length) in enumerate(self.shapes(kit)):
                 tag = f"{kind}{index}"
                 lines += [f"vdev_sg{tag} dev_g{kind} dev_g{tag} 0",
                           f"vdev_sd{tag} dev_d{tag} dev_d{kind} 0" if kind == "p" else
                           f"vdev_sd{tag} dev_d{kind} dev_d{tag} 0",
-                          device_line(kit, f"dev_{tag}", (f"dev_d{tag}", f"dev_g{tag}", rail, rail), kind, width, length),
+                          device_line(kit, f"dev_{tag}", (f"dev_d{tag}", f"dev_g{tag}", rail, rail), kind,
+                                      fingers * width, length, fingers),
                           f"hdev_{tag} dev_o{tag} 0 vdev_sd{tag} 1"]
         return lines
 
@@ -56,13 +61,14 @@ class Sweep:
         vdd = context.corner.vdd
         gates, drains = grid(vdd, GATE_POINTS), grid(vdd, DRAIN_POINTS)
         step_gate, step_drain = gates[1], drains[1]
-        count = len(self.lengths(kit))
+        count = len(self.shapes(kit))
         lines = []
         for kind in ("n", "p"):
             sign = 1 if kind == "n" else -1
             gate, drain = f"vdev_g{kind}", f"vdev_d{kind}"
             currents = " ".join(f"i(vdev_sd{kind}{index})" for index in range(count))
-            stop_gate, stop_drain = sign * vdd, sign * vdd
+            # Half a step past the end, so that rounding cannot drop the last point
+            stop_gate, stop_drain = sign * (vdd + step_gate / 2), sign * (vdd + step_drain / 2)
             lines += [f"dc {gate} 0 {stop_gate:.6g} {sign * step_gate:.6g} {drain} 0 {stop_drain:.6g} {sign * step_drain:.6g}",
                       f"wrdata dev_{kind}_dc.txt {currents}", "destroy all",
                       "unset wr_vecnames", "set appendwrite"]
@@ -93,17 +99,18 @@ class Sweep:
         folder = context.folder
         vdd = context.corner.vdd
         gates, drains = grid(vdd, GATE_POINTS), grid(vdd, DRAIN_POINTS)
-        lengths = self.lengths(kit)
-        width = kit.TABLE_FINGER
+        shapes = self.shapes(kit)
         points = len(gates) * len(drains)
         omega = 2 * math.pi * AC_FREQUENCY
         frames = []
         for kind in ("n", "p"):
             sign = 1 if kind == "n" else -1
-            direct = read_columns(folder / f"dev_{kind}_dc.txt", lengths, points)
-            gate = _headerless(folder / f"dev_{kind}_acg.txt", 2 * len(lengths), points)
-            drain = _headerless(folder / f"dev_{kind}_acd.txt", 2 * len(lengths), points)
-            for index, length in enumerate(lengths):
+            direct = read_columns(folder / f"dev_{kind}_dc.txt", shapes, points,
+                                  scale=sign * numpy.tile(gates, len(drains)))
+            gate = _headerless(folder / f"dev_{kind}_acg.txt", 2 * len(shapes), points)
+            drain = _headerless(folder / f"dev_{kind}_acd.txt", 2 * len(shapes), points)
+            for index, (fingers, length) in enumerate(shapes):
+                width = fingers * kit.TABLE_FINGER
                 noise = _headerless(folder / f"dev_{kind}_noise{index}.txt", 1, 2 * points)[:, 0].reshape(points, 2)
                 vgs = numpy.tile(gates, len(drains))
                 vds = numpy.repeat(drains, len(gates))
@@ -118,8 +125,17 @@ class Sweep:
                     "sid_100meg_w": noise[:, 1] ** 2 / width,
                 }))
         table = pandas.concat(frames, ignore_index=True)
-        table = table.sort_values(["kind", *ORDER], kind="stable", ignore_index=True)
-        return {"device": table[list(COLUMNS)]}
+        table = table.sort_values(["kind", *ORDER], kind="stable", ignore_index=True)[list(COLUMNS)]
+
+        # The lookup keeps to the falling part of each curve, so a break only narrows its range
+        from bohqa.tables.lookup import breaks
+        broken = breaks(table)
+        broken["bin"] = [kit.model_bin(kind, kit.TABLE_FINGER, length) for kind, length in zip(broken["kind"], broken["l"])]
+        for (kind, width, length, name), rows in broken.groupby(["kind", "w", "l", "bin"], sort=True):
+            context.notes.append(f"gm/ID of the {kit.DEVICES[kind]} at w = {width:g} um, l = {length:g} um "
+                                 f"({name or 'one model'}) rises above its peak at {len(rows)} drain levels, "
+                                 f"by up to {100 * rows['rise'].max():.1f}%")
+        return {"device": table, "device_breaks": broken}
 
 
 def _headerless(path, columns, rows):
