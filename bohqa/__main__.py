@@ -93,6 +93,9 @@ def main(argv=None):
     tables.add_argument("--corner", required=True)
     tables.add_argument("--out", required=True)
     tables.add_argument("--limits")
+    datasheet = commands.add_parser("tables-datasheet")
+    datasheet.add_argument("--build", default="build")
+    datasheet.add_argument("--out", required=True)
     check = commands.add_parser("check-structure")
     check.add_argument("--kit", required=True)
     check.add_argument("gds", nargs="+")
@@ -101,6 +104,10 @@ def main(argv=None):
     try:
         if arguments.command == "check-structure":
             return _check(arguments)
+        if arguments.command == "tables-datasheet":
+            from bohqa.tables import datasheet
+            print(datasheet.write(arguments.out, arguments.build))
+            return 0
         if arguments.command == "tables":
             from bohqa import tables
             print(tables.build(arguments.kit, arguments.corner, arguments.out, arguments.limits))

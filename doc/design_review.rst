@@ -47,9 +47,10 @@ as in the build order of the plan.
        spread to ff_hot is 86 times, not 43.
      - medium
      - The table is regenerated from diode-connected inverters.
-     - Tables test that compares the 2/4 um trip current at tt and ss_cold
-       with a separate ngspice deck within 5% (build step 3, gm/ID,
-       slice-transfer, V_R and pass-gate tables, not yet built).
+     - ``tests/test_tables.py::test_inverter_trip_current_matches_a_separate_deck``
+       solves the trip point of the 2/4 um inverter from the two device
+       tables at tt and ss_cold on both kits and compares it with a separate
+       ngspice deck within 5%. It is built and passes.
    * - DR-2
      - R_out/2 = 800 ohm into 100 fF alone gives 80 ps (1.99 GHz) before any
        drain or wire capacitance. A self-biased recombination inverter that
@@ -76,9 +77,11 @@ as in the build order of the plan.
      - Every stage is a complementary tailed pair with an NMOS footer and a
        PMOS header, both saturated at every corner. The tool asserts that
        each slice's incremental gain peaks at zero offset at every corner.
-     - Slice-transfer tables at all seven corners with that assertion (build
-       step 3, tables). ``gain_step_min_db`` at every corner on the ``ac``
-       bench (build step 6, benches on the schematic). Neither is built yet.
+     - The slice-transfer tables assert the compression at all seven
+       corners of both kits, and a slice that fails stops the table run
+       (``bohqa/tables/slice.py``, ``tests/test_tables_slice.py``). This is
+       built. ``gain_step_min_db`` at every corner on the ``ac`` bench (build
+       step 6, benches on the schematic) is not built yet.
    * - DR-4
      - With VCM held, the centre taps of clipped slices draw 0.77 mA at
        ΔV = 0.1 V and 1.41 mA at 0.2 V, against at most 210 uA from a
@@ -119,10 +122,11 @@ as in the build order of the plan.
        the dead zone, did not hold (DR-12). It is replaced by the code DAC
        with its switches beside the rails and fixed resistor strings, so no
        switch sits at a tap.
-     - The pass-gate tables keep the on-resistance and leakage data of this
-       finding (build step 3, tables). The ladder check of DR-12 covers the
-       replacement (build step 5, sizing and netlist writer). Neither is
-       built yet.
+     - The pass-gate tables hold the on-resistance and leakage data of this
+       finding at every corner of both kits (``bohqa/tables/passgate.py``,
+       ``tests/test_tables_passgate.py``). This is built. The ladder check of
+       DR-12 covers the replacement (build step 5, sizing and netlist
+       writer) and is not built yet.
    * - DR-7
      - One 20 ns transient of a block-sized SKY130 schematic takes 42 s, and
        1.4 s without the 434 unit resistors of the ladder. The THD row alone
@@ -325,9 +329,11 @@ as in the build order of the plan.
      - high
      - The sizing computes every coupling ratio and pole with the kit's resistor
        bodies, and its schematic check uses the kit's resistor models.
-     - The passive tables (build step 3), the sizing step's schematic check with
-       kit resistors and a hand calculation of one coupling ratio (build steps 5
-       and 6). Not built yet.
+     - The passive tables give the body capacitance of every resistor at
+       every corner (``bohqa/tables/passive.py``), and a 1 Mohm rhigh 0.5 um
+       wide carries 29.5 fF in them at tt. This is built. The sizing step's
+       schematic check with kit resistors and a hand calculation of one
+       coupling ratio (build steps 5 and 6) are not built yet.
    * - DR-25
      - The settled THD start took the mean of each first-stage output. A sine
        that starts at zero phase also leaves charge on the input coupling
@@ -356,11 +362,101 @@ as in the build order of the plan.
      - The ladder check with a case just past the leakage condition (build
        step 5). Not built yet.
 
-2  Open Coverage
+
+2  Findings of the Table Runs
+=============================
+
+The table runs of build step 3 (``make tables``) gave the findings below. Each rests on those runs and on the second simulations of
+``tests/test_tables.py`` and ``tests/test_tables_passgate.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - T-1
+     - The SKY130 slow and fast corner models shift the threshold by an
+       amount that falls with the instance's total width, not its finger
+       width. At ss_cold the current per finger of a diode-connected NMOS at
+       0.756 V is 18% higher with two fingers than with one, and 31% higher
+       with eight. At tt it does not change. A table of single 1 um fingers
+       put the DR-1 trip current at SKY130 ss_cold 14% low.
+     - medium
+     - The device tables sweep every length at one and at eight fingers of
+       1 um, and the lookup takes the total width and interpolates in 1/W.
+     - The DR-1 test at SKY130 ss_cold, which now agrees within 1.5%.
+   * - T-2
+     - On SKY130 the gm/ID of the pfet_01v8 rises again above its peak, by
+       up to 2.9% per step, at 0.15 um at tt and at 0.25 to 1 um at ss_cold
+       (bins pshort_model.28 to .32). A gm/ID lookup there has two answers.
+     - medium
+     - The table run names each such curve with its bin in
+       ``device_breaks.csv`` and prints it, and the lookup keeps to the
+       falling part of the curve above the last rise, so a query in the
+       broken part is refused.
+     - ``test_device_table_run_names_breaks``,
+       ``test_a_rise_above_the_peak_is_named_and_a_falling_curve_is_not``
+       and ``test_lookup_refuses_a_query_outside_the_table``.
+   * - T-3
+     - The plan states that the SKY130 10/20 um pass gate measures
+       100 kohm at 0.85 V and 299 kohm at 0.90 V at ss_cold. The pass-gate
+       table gives 31.8 kohm and 78.1 kohm, with a peak of 79.0 kohm at
+       0.911 V, which agrees with the plan's own table (78 kohm at 0.90 V).
+     - low
+     - None needed, because the dead zone that moved the code into the
+       ladder current (DR-12) stands at either value.
+     - The pass-gate table at every corner.
+   * - T-4
+     - DR-8 puts a 1 Mohm res_high_po at 880 um and about 120 fF. The
+       passive table at tt gives a 0.35 um wide body of 1004 um and 35 fF.
+     - low
+     - None needed, because R_b is drawn in res_xhigh_po and the sizing
+       takes every body capacitance from the passive tables.
+     - The passive table at every corner.
+   * - T-5
+     - A fully steered slice swings its output current from
+       −(I_tail,n + I_tail,p) to +(I_tail,n + I_tail,p), so V_R is
+       2(I_tail,n + I_tail,p)/(g_m,n + g_m,p), twice the first estimate.
+       Against the doubled form the table agrees within 2.3% on SKY130 at
+       tt and 8.1% on SG13G2 at ss_cold at 10 uA/um, and against the first
+       form it is about 50% off.
+     - low
+     - The check compares the table with the doubled form.
+     - ``test_tables_slice.py::test_v_r_follows_the_operating_point``.
+   * - T-6
+     - Clipped slices keep 0.5 to 3% of their peak gain, because the tail
+       node rises with the input and the tail current grows with it. Across
+       14 clipped slices this adds gain at code 31, and the span read from
+       the transfer depends on the width of the sweep.
+     - medium
+     - The slice tables use 1 um tails at low density, which halves the
+       effect against 0.5 um tails. The QA model must count the residual
+       gain of clipped slices.
+     - The QA model check against a simulated slice array (build step 4),
+       not built yet.
+   * - T-7
+     - On SG13G2 the conducting pair device of the slice-table pair leaves
+       saturation inside the sweep at every corner, at |vid| = 0.12 V at
+       ss_hot and 20 uA/um, well before the slice clips at 0.405 V. The
+       compression holds at every corner all the same. On SKY130 every
+       device stays saturated, with 76 mV of least margin.
+     - medium
+     - The tail voltage is 0.275 V against the bench's 0.325 V, which keeps
+       the pair and the header saturated at zero input. Keeping the pair
+       saturated over the whole sweep needs a lower tail voltage or VCM,
+       which the sizing step chooses.
+     - The sizing step's headroom check (build step 5), not built yet.
+
+3  Open Coverage
 ================
 
-None of the tests, benches or fault entries in the table exists yet. Until
-each one lands, its finding stands in ``signoff/pending``, which lists every
+The tables of build step 3 cover DR-1 in full and part of DR-3, DR-6 and
+DR-24, as the table says. The other tests, benches and fault entries do not
+exist yet. Until each one lands, its finding stands in ``signoff/pending``, which lists every
 row, cell, bench and fault not yet built. The entries for DR-9 against
 ``spec:bandwidth`` and DR-10 against ``spec:gain_monotonic`` stay there as
 known misses with their argument after the faults are added, and so does the

@@ -297,3 +297,18 @@ def test_garbled_sweep_output_is_refused(built, tmp_path):
     (tmp_path / "dev_p_acd.txt").unlink()
     with pytest.raises(BohqaError, match="wrote no dev_p_acd.txt"):
         device.Sweep().read(context)
+
+
+# ---------------------------------------------------------------- datasheet
+def test_datasheet_without_tables_is_refused(tmp_path):
+    from bohqa.tables import datasheet
+    with pytest.raises(BohqaError, match="run make tables first|does not exist"):
+        datasheet.write(tmp_path / "tables.rst", tmp_path / "build")
+    assert not (tmp_path / "tables.rst").exists()
+
+
+def test_datasheet_grid_fits_every_cell():
+    from bohqa.tables import datasheet
+    lines = datasheet.grid(["Corner", "V"], [["ss_cold", "1.5 k"], ["tt", "12"]]).splitlines()
+    assert lines[0] == lines[2] == lines[-1] == "=======  ====="
+    assert lines[3] == "ss_cold  1.5 k"

@@ -122,6 +122,11 @@ RULES = {
 # Device tables: one finger of this width at each length
 TABLE_FINGER  = 1.0
 TABLE_LENGTHS = (0.13, 0.25, 0.5, 1.0)
+# Lower than the pair bench's 0.325 V, because the wide slice-table tails
+# need less headroom and the pair devices at ss_hot need more
+SLICE_TAIL_VOLTAGE = 0.275
+# DC levels of the ladder taps that the pass-gate study covers
+LADDER_LEVELS = (0.30, 0.40, 0.50, 0.60, 0.70)
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 OSDI_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi"
 MODEL_PATH = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -142,6 +147,14 @@ def model_lines(corner):
 def model_bin(kind, w, l):
     """PSP is one scalable model, so no bin edge lies inside the tables."""
     return ""
+
+
+# A noise run's share of one MOS instance, by lower-case instance name
+NOISE_VECTOR = "onoise_n.{instance}.n{model}"
+
+
+def noise_vector(instance, kind):
+    return NOISE_VECTOR.format(instance=instance, model=DEVICES[kind])
 
 
 def spice_init():

@@ -121,6 +121,10 @@ RULES = {
 # Device tables: one finger of this width at each length
 TABLE_FINGER  = 1.0
 TABLE_LENGTHS = (0.15, 0.25, 0.5, 1.0)
+# Each slice-table tail stands on this voltage, as in the pair bench
+SLICE_TAIL_VOLTAGE = 0.25
+# DC levels of the ladder taps that the pass-gate study covers
+LADDER_LEVELS = (0.45, 0.60, 0.75, 0.90, 1.05)
 SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 MODEL_SECTIONS = {"tt", "ss", "ff", "sf", "fs"}
 PASSIVE_SETTINGS = {"res": ("typ", "low", "high"), "cap": ("typ", "low", "high")}
@@ -154,6 +158,14 @@ def model_lines(corner):
             swapped.append(line.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}"))
         lines = swapped
     return lines
+
+
+# A noise run's share of one MOS instance, by lower-case instance name
+NOISE_VECTOR = "onoise.m.{instance}.m{model}"
+
+
+def noise_vector(instance, kind):
+    return NOISE_VECTOR.format(instance=instance, model=DEVICES[kind])
 
 
 def spice_init():

@@ -77,8 +77,8 @@ def corner(kit, name, path=None):
 
 # ---------------------------------------------------------------- sweeps
 def sweeps():
-    from bohqa.tables import device
-    return [device.Sweep()]
+    from bohqa.tables import device, passgate, passive, slice
+    return [device.Sweep(), slice.Sweep(), passgate.Sweep(), passive.Sweep()]
 
 
 # ---------------------------------------------------------------- deck
@@ -93,9 +93,20 @@ def deck(context, parts):
         lines += [f"* ---- {part.name}", *part.circuit(context), ""]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for part in parts:
-        lines += [f"* ---- {part.name}", *part.control(context)]
+        # Every other sweep's circuit is parked at zero, because a live one
+        # must be solved again at each point and slows the loops many times
+        lines.append(f"* ---- {part.name}")
+        for other in parts:
+            for name, value in supplies(other, context).items():
+                lines.append(f"alter {name} dc = {value if other is part else 0:.9g}")
+        lines += part.control(context)
     lines += [f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def supplies(part, context):
+    """A sweep's sources that hold its circuit at its operating point."""
+    return part.supplies(context) if hasattr(part, "supplies") else {}
 
 
 def simulate(context, text):

@@ -37,6 +37,9 @@ class Sweep:
     def shapes(self, kit):
         return [(fingers, length) for fingers in FINGER_COUNTS for length in kit.TABLE_LENGTHS]
 
+    def supplies(self, context):
+        return {"vdev_supply": context.corner.vdd}
+
     # ------------------------------------------------------------ netlist
     def circuit(self, context):
         kit = context.kit
@@ -51,8 +54,8 @@ class Sweep:
                           f"vdev_sd{tag} dev_d{tag} dev_d{kind} 0" if kind == "p" else
                           f"vdev_sd{tag} dev_d{kind} dev_d{tag} 0",
                           device_line(kit, f"dev_{tag}", (f"dev_d{tag}", f"dev_g{tag}", rail, rail), kind,
-                                      fingers * width, length, fingers),
-                          f"hdev_{tag} dev_o{tag} 0 vdev_sd{tag} 1"]
+                                      fingers * width, length, fingers)]
+            lines.append(f"hdev_{kind} dev_o{kind} 0 vdev_d{kind} 1")
         return lines
 
     # ------------------------------------------------------------ control
@@ -74,6 +77,7 @@ class Sweep:
                       "unset wr_vecnames", "set appendwrite"]
             gate_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sg{kind}{index}))" for index in range(count))
             drain_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sd{kind}{index}))" for index in range(count))
+            noise_terms = " ".join(kit.noise_vector(f"xdev_{kind}{index}", kind) for index in range(count))
             for drain_level in drains:
                 lines.append(f"alter {drain} dc = {sign * drain_level:.6g}")
                 for gate_level in gates:
@@ -85,10 +89,10 @@ class Sweep:
                               f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                               f"wrdata dev_{kind}_acd.txt {drain_terms}", "destroy all",
                               f"alter {gate} ac = 1", f"alter {drain} ac = 0"]
+                    # One noise run gives every device's share of the summed drain current
                     low, high = NOISE_FREQUENCIES
-                    for index in range(count):
-                        lines += [f"noise v(dev_o{kind}{index}) {gate} lin 2 {low:g} {high:g}",
-                                  "setplot noise1", f"wrdata dev_{kind}_noise{index}.txt onoise_spectrum", "destroy all"]
+                    lines += [f"noise v(dev_o{kind}) {gate} lin 2 {low:g} {high:g} 1", "setplot noise1",
+                              f"wrdata dev_{kind}_noise.txt {noise_terms}", "destroy all"]
             lines += [f"alter {gate} dc = 0", f"alter {gate} ac = 0", f"alter {drain} dc = 0",
                       "unset appendwrite", "set wr_vecnames"]
         return lines
@@ -109,9 +113,10 @@ class Sweep:
                                   scale=sign * numpy.tile(gates, len(drains)))
             gate = _headerless(folder / f"dev_{kind}_acg.txt", 2 * len(shapes), points)
             drain = _headerless(folder / f"dev_{kind}_acd.txt", 2 * len(shapes), points)
+            noise = _headerless(folder / f"dev_{kind}_noise.txt", len(shapes), 2 * points)
             for index, (fingers, length) in enumerate(shapes):
                 width = fingers * kit.TABLE_FINGER
-                noise = _headerless(folder / f"dev_{kind}_noise{index}.txt", 1, 2 * points)[:, 0].reshape(points, 2)
+                density = noise[:, index].reshape(points, 2)
                 vgs = numpy.tile(gates, len(drains))
                 vds = numpy.repeat(drains, len(gates))
                 frames.append(pandas.DataFrame({
@@ -121,8 +126,8 @@ class Sweep:
                     "gds_w": sign * drain[:, 2 * index] / width,
                     "cgg_w": gate[:, 2 * index + 1] / omega / width,
                     "cdd_w": sign * drain[:, 2 * index + 1] / omega / width,
-                    "sid_1meg_w": noise[:, 0] ** 2 / width,
-                    "sid_100meg_w": noise[:, 1] ** 2 / width,
+                    "sid_1meg_w": density[:, 0] ** 2 / width,
+                    "sid_100meg_w": density[:, 1] ** 2 / width,
                 }))
         table = pandas.concat(frames, ignore_index=True)
         table = table.sort_values(["kind", *ORDER], kind="stable", ignore_index=True)[list(COLUMNS)]

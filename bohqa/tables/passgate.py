@@ -39,6 +39,9 @@ class Sweep:
 
     name = "passgate"
 
+    def supplies(self, context):
+        return {"vpg_supply": context.corner.vdd, "vpg_ona": -STEP / 2, "vpg_onb": STEP / 2}
+
     # ------------------------------------------------------------ netlist
     def circuit(self, context):
         kit = context.kit

@@ -13,20 +13,20 @@ from bohqa.tables import read_columns
 DENSITIES = (5.0, 10.0, 20.0)
 
 PAIR_WIDTH   = {"n": 1.0, "p": 2.0}
-TAIL_LENGTH  = 0.5
-TAIL_DENSITY = {"n": 2.5, "p": 1.25}
 LOAD         = 1e3
 AC_FREQUENCY = 1e3
 
-# Each tail stands on this voltage, held by the gate-level replicas
-TAIL_VOLTAGE = {"sky130": 0.25, "sg13g2": 0.275}
+# The tails are long and run at a low density, because the tail node rises
+# with the input, and a tail that gives way with it widens the clipped span
+TAIL_LENGTH  = 1.0
+TAIL_DENSITY = {"n": 1.25, "p": 0.625}
 
 # One differential sweep for every density and corner, so that spans compare
 SWEEP_POINTS = 241
 SWEEP_RANGE  = 0.6
 
 # The default reltol leaves each dc point lagging the one before, which
-# shifts the gain peak by a fraction of a step toward the sweep's start
+# moves the gain peak a fraction of a step toward the start of the sweep
 SWEEP_RELTOL   = 1e-6
 DEFAULT_RELTOL = 1e-3
 
@@ -53,10 +53,20 @@ class Sweep:
 
     name = "slice"
 
+    def supplies(self, context):
+        vdd = context.corner.vdd
+        vtail = context.kit.SLICE_TAIL_VOLTAGE
+        found = {"vslc_vdd": vdd, "vslc_vcm": vdd / 2}
+        for index, density in enumerate(DENSITIES):
+            tail = tail_current(density)
+            found.update({f"islc_gn{index}": tail / 2, f"vslc_sn{index}": vtail, f"islc_gp{index}": tail / 2,
+                          f"vslc_sp{index}": vtail, f"islc_rn{index}": tail, f"islc_rp{index}": tail})
+        return found
+
     # ------------------------------------------------------------ netlist
     def circuit(self, context):
         kit = context.kit
-        vtail = TAIL_VOLTAGE[kit.NAME]
+        vtail = kit.SLICE_TAIL_VOLTAGE
         lines = ["vslc_vdd slc_vdd 0 {vdd}", "vslc_vcm slc_vcm 0 {vdd/2}", "vslc_vid slc_vid 0 dc 0 ac 1"]
         for index, density in enumerate(DENSITIES):
             tail = tail_current(density)
@@ -166,7 +176,7 @@ class Sweep:
 
 # ---------------------------------------------------------------- compression
 def compression(vin, gain, where):
-    """Refuse a transfer whose gain does not peak at zero input and fall to CLIPPED of its peak on both sides."""
+    """Refuse a gain curve that does not peak at zero input and fall below CLIPPED of its peak on both sides."""
     try:
         vin = numpy.asarray(vin, dtype=float)
         gain = numpy.asarray(gain, dtype=float)
@@ -190,20 +200,20 @@ def compression(vin, gain, where):
     if gain[zero] < peak - tolerance:
         top = int(numpy.argmax(gain))
         raise BohqaError(f"{where} expands: its gain peaks at {vin[top] * 1e3:.1f} mV, "
-                         f"{peak / gain[zero]:.4f} times the gain at zero input")
+                         f"and at zero input it is {gain[zero] / peak:.4%} of that peak")
 
     for name, side, inputs in (("positive", gain[zero:], vin[zero:]), ("negative", gain[zero::-1], vin[zero::-1])):
         clipped = numpy.nonzero(side < CLIPPED * peak)[0]
-        if not len(clipped):
-            raise BohqaError(f"{where}: the gain is still {side[-1] / peak:.0%} of its peak at {inputs[-1] * 1e3:.1f} mV, "
-                             f"the {name} end of the sweep, not below {CLIPPED:.0%}")
-        first = clipped[0]
+        first = clipped[0] if len(clipped) else len(side) - 1
         lowest = numpy.minimum.accumulate(side[:first])
         rises = numpy.nonzero(side[1:first + 1] > lowest + tolerance)[0]
         if len(rises):
             point = rises[0] + 1
             raise BohqaError(f"{where} expands: its gain rises again to {side[point] / peak:.1%} of its peak "
                              f"at {inputs[point] * 1e3:.1f} mV on the {name} side")
+        if not len(clipped):
+            raise BohqaError(f"{where}: the gain is still {side[-1] / peak:.0%} of its peak at the {name} end "
+                             f"of the sweep, {inputs[-1] * 1e3:.1f} mV, not below {CLIPPED:.0%}")
         again = numpy.nonzero(side[first:] >= CLIPPED * peak)[0]
         if len(again):
             point = first + again[0]

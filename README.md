@@ -6,11 +6,13 @@ The ladder departs from the customer brief. The brief shorts five binary-weighte
 
 ## 1 Commands
 
-The main job builds every netlist and layout from source into `build/KIT/`:
+The main job builds every netlist and layout from source into `build/KIT/`, and the kit tables of every corner into `build/KIT/tables/CORNER/`:
 
     make all
 
-The tests run pytest on the package, the layout structure check, and `signoff run` for both kits in parallel:
+The tables come from one ngspice run per kit and corner (`python -m bohqa tables --kit KIT --corner CORNER --out build/KIT/tables`), which loads the same models and corner settings as the sign-off runs. `make tables` runs them in parallel on `TABLE_WORKERS` workers (8 by default) and prints their wall time. Their datasheet, `doc/tables.rst`, is written from them by `python -m bohqa tables-datasheet --out doc/tables.rst`.
+
+The tests run pytest on the package, the layout structure check, the table runs, and `signoff run` for both kits in parallel:
 
     make test
 
@@ -46,4 +48,4 @@ Every package that the brief names is served, so no substitute is used.
 | `tests/cases/` | test inputs written by the project, including the cell parameters |
 | `tests/fixtures/` | files taken from elsewhere |
 | `tests/faults/` | planted faults as patches |
-| `doc/` | design review table and datasheets |
+| `doc/` | design review table and datasheets, including the kit tables |
