@@ -18,7 +18,11 @@ corners = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 
 TABLE_WORKERS ?= 8
 TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),build/$(kit)/tables/$(corner)/device.csv))
 
-.PHONY: all layouts tables test pytest structure signoff characterise clean
+# The QA model is checked against a slice array at these corners
+QA_CORNERS = tt ss_cold ff_hot
+QA_FILES = $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),build/$(kit)/qamodel/$(corner).csv))
+
+.PHONY: all layouts tables qamodel test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
 all: layouts tables
@@ -44,8 +48,21 @@ build/$(1)/tables/$(2)/device.csv: $$(SOURCES) signoff/qavga_$(1).limits.toml
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),$(eval $(call table_rule,$(kit),$(corner)))))
 
+# ---------------------------------------------------------------- qa model
+qamodel: tables
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(TABLE_WORKERS) $(QA_FILES); status=$$?; \
+	echo "qamodel: $$(( $$(date +%s) - start )) s wall on $(TABLE_WORKERS) workers, exit $$status"; \
+	exit $$status
+
+define qa_rule
+build/$(1)/qamodel/$(2).csv: build/$(1)/tables/$(2)/device.csv $$(SOURCES)
+	$$(PYTHON) -m bohqa qamodel --kit $(1) --corner $(2) --tables build/$(1)/tables --out build/$(1)/qamodel
+endef
+$(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),$(eval $(call qa_rule,$(kit),$(corner)))))
+
 # ---------------------------------------------------------------- checks
-test: pytest structure signoff characterise tables
+test: pytest structure signoff characterise tables qamodel
 
 pytest:
 	$(PYTHON) -m pytest -q

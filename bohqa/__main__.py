@@ -96,6 +96,14 @@ def main(argv=None):
     datasheet = commands.add_parser("tables-datasheet")
     datasheet.add_argument("--build", default="build")
     datasheet.add_argument("--out", required=True)
+    qa = commands.add_parser("qamodel")
+    qa.add_argument("--kit", required=True)
+    qa.add_argument("--corner", required=True)
+    qa.add_argument("--tables", required=True)
+    qa.add_argument("--out", required=True)
+    qa_sheet = commands.add_parser("qamodel-datasheet")
+    qa_sheet.add_argument("--build", default="build")
+    qa_sheet.add_argument("--out", required=True)
     check = commands.add_parser("check-structure")
     check.add_argument("--kit", required=True)
     check.add_argument("gds", nargs="+")
@@ -107,6 +115,16 @@ def main(argv=None):
         if arguments.command == "tables-datasheet":
             from bohqa.tables import datasheet
             print(datasheet.write(arguments.out, arguments.build))
+            return 0
+        if arguments.command == "qamodel":
+            from bohqa import qacheck
+            passed, lines = qacheck.run(arguments.kit, arguments.corner, arguments.tables, arguments.out)
+            print("\n".join(lines))
+            print(f"qamodel {arguments.kit} {arguments.corner}: {'PASS' if passed else 'MISS'}")
+            return 0 if passed else 1
+        if arguments.command == "qamodel-datasheet":
+            from bohqa import qacheck
+            print(qacheck.datasheet(arguments.out, arguments.build))
             return 0
         if arguments.command == "tables":
             from bohqa import tables

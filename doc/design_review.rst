@@ -175,9 +175,12 @@ as in the build order of the plan.
        takes per-slice A_i and V_R,i, and a further entry uses the QA-model
        check with a tolerance below 1 dB, or ``spec:gain_range`` where a
        closed-form calculation shows that the shift exceeds the margin.
-     - Those ``[[fault]]`` entries (build step 8, whole block, extraction
-       and faults), on the per-slice QA model and its check (build step 4,
-       QA model with per-slice gains). Neither is built yet.
+     - The per-slice QA model (``bohqa/qamodel.py``) and its check against
+       a simulated slice array (``bohqa/qacheck.py``, within 1 dB at tt,
+       ss_cold and ff_hot on both kits) are built, and
+       ``tests/test_qamodel.py`` shows that swapping the centre slice with
+       slice +7 moves the gain at the largest step. The ``[[fault]]``
+       entries wait on the block (build step 8).
    * - DR-11
      - Opening the MSB segment of the ladder step next to the centre drops
        the gain 9 dB at code 16 and keeps every later step a drop, so only
@@ -228,8 +231,9 @@ as in the build order of the plan.
        least step at about 1.1 to 1.3.
      - medium
      - The window is restated in the plan with V_R defined that way.
-     - Sizing test of the window (build step 5) and the QA model check at its
-       end points (build step 4, QA model). Neither is built yet.
+     - The QA model check covers both end points, dV = 0 and the step
+       nearest V_R, on both kits at three corners. This is built. The sizing
+       test of the window (build step 5) is not built yet.
    * - DR-15
      - A constant ladder current, a bandgap voltage over a matched resistor
        and a PTAT current over a fixed resistor all need a ΔV_31 at the slow
@@ -434,10 +438,14 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
        the transfer depends on the width of the sweep.
      - medium
      - The slice tables use 1 um tails at low density, which halves the
-       effect against 0.5 um tails. The QA model must count the residual
-       gain of clipped slices.
-     - The QA model check against a simulated slice array (build step 4),
-       not built yet.
+       effect against 0.5 um tails. A coarse second sweep to ±6 V measures
+       the residual gain out to the inputs that the outer slices of the
+       array see at 1.5 V_R, and the QA model takes it from the table. With
+       the residual slope of the ±0.6 V sweep held constant beyond it, the
+       model read up to 1.6 dB high on SG13G2. At the step nearest V_R the
+       array gain is 13% above A on both kits.
+     - The QA model check, within 0.16 dB at every step on both kits at
+       tt, ss_cold and ff_hot (``doc/qamodel.rst``).
    * - T-7
      - On SG13G2 the conducting pair device of the slice-table pair leaves
        saturation inside the sweep at every corner, at |vid| = 0.12 V at
@@ -455,7 +463,8 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
 ================
 
 The tables of build step 3 cover DR-1 in full and part of DR-3, DR-6 and
-DR-24, as the table says. The other tests, benches and fault entries do not
+DR-24, and the QA model check of build step 4 covers T-6 and part of DR-10
+and DR-14, as the tables say. The other tests, benches and fault entries do not
 exist yet. Until each one lands, its finding stands in ``signoff/pending``, which lists every
 row, cell, bench and fault not yet built. The entries for DR-9 against
 ``spec:bandwidth`` and DR-10 against ``spec:gain_monotonic`` stay there as

@@ -11,7 +11,8 @@ import pytest
 
 from bohqa import kits, tables
 from bohqa.errors import BohqaError
-from bohqa.tables.slice import DENSITIES, SWEEP_POINTS, Sweep, compression, greatest_v_r, least_v_r
+from bohqa.tables.slice import (DENSITIES, SWEEP_POINTS, SWEEP_RANGE, Sweep, compression, greatest_v_r, least_v_r,
+                                wide_grid)
 
 KITS = ("sky130", "sg13g2")
 EVERY_CORNER = [(kit, corner.name) for kit in KITS for corner in tables.corners(kits.load(kit))]
@@ -129,7 +130,8 @@ def test_v_r_follows_the_operating_point(built, kit, corner):
     table = pandas.read_csv(folder / "slice.csv")
     curve = pandas.read_csv(folder / "slice_curve.csv")
     assert list(table["density_ua_um"]) == list(DENSITIES)
-    assert len(curve) == len(DENSITIES) * SWEEP_POINTS
+    outside = int((numpy.abs(wide_grid()) > SWEEP_RANGE + 1e-9).sum())
+    assert len(curve) == len(DENSITIES) * (SWEEP_POINTS + outside)
     assert (table["v_r"].diff().dropna() > 0).all()
 
     # A pair steered fully swings from -(I_n + I_p) to +(I_n + I_p), so V_R is twice the tail sum over the g_m sum

@@ -25,6 +25,11 @@ TAIL_DENSITY = {"n": 1.25, "p": 0.625}
 SWEEP_POINTS = 241
 SWEEP_RANGE  = 0.6
 
+# A second, coarse sweep reaches the inputs that the outer slices of a
+# 15-slice array see at 1.5 V_R, so their residual gain is measured there
+WIDE_POINTS = 241
+WIDE_RANGE  = 6.0
+
 # The default reltol leaves each dc point lagging the one before, which
 # moves the gain peak a fraction of a step toward the start of the sweep
 SWEEP_RELTOL   = 1e-6
@@ -44,8 +49,22 @@ def tail_current(density):
     return 2 * density * 1e-6 * PAIR_WIDTH["n"]
 
 
+def unit_slice(kit, density):
+    """The slice of the tables as a pair cell, one finger a device, for the netlist writer."""
+    from bohqa.params import Device, PairCell
+    tail = tail_current(density)
+    devices = {f"pair_{kind}": Device(kind, PAIR_WIDTH[kind], kit.L_MIN[kind], 1, 1) for kind in ("n", "p")}
+    devices.update({f"tail_{kind}": Device(kind, tail / (TAIL_DENSITY[kind] * 1e-6), TAIL_LENGTH, 1, 1)
+                    for kind in ("n", "p")})
+    return PairCell("qa_unit_slice", devices)
+
+
 def sweep_grid():
     return numpy.linspace(-SWEEP_RANGE, SWEEP_RANGE, SWEEP_POINTS)
+
+
+def wide_grid():
+    return numpy.linspace(-WIDE_RANGE, WIDE_RANGE, WIDE_POINTS)
 
 
 class Sweep:
@@ -131,10 +150,14 @@ class Sweep:
 
         # Stop half a step late, because ngspice drops a last point that rounding puts past the stop
         stop = grid[-1] + step / 2
+        wide = wide_grid()
+        wide_step = wide[1] - wide[0]
         return ["op", f"wrdata slc_op.txt {tails}", "destroy all",
                 f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", f"wrdata slc_ac.txt {drains}", "destroy all",
                 f"option reltol={SWEEP_RELTOL:g}",
                 f"dc vslc_vid {grid[0]:.9g} {stop:.9g} {step:.9g}", f"wrdata slc_dc.txt {loads}", "destroy all",
+                f"dc vslc_vid {wide[0]:.9g} {wide[-1] + wide_step / 2:.9g} {wide_step:.9g}",
+                f"wrdata slc_wide.txt {loads}", "destroy all",
                 f"option reltol={DEFAULT_RELTOL:g}"]
 
     # ------------------------------------------------------------ tables
@@ -146,7 +169,11 @@ class Sweep:
         count = len(DENSITIES)
         tails = read_columns(folder / "slc_op.txt", range(2 * count), 1)[0]
         drains = read_columns(folder / "slc_ac.txt", range(2 * count), 1)[0]
-        loads = read_columns(folder / "slc_dc.txt", range(2 * count), len(grid))
+        loads = read_columns(folder / "slc_dc.txt", range(2 * count), len(grid), scale=grid)
+        wide = wide_grid()
+        wide_loads = read_columns(folder / "slc_wide.txt", range(2 * count), len(wide), scale=wide)
+        outside = numpy.abs(wide) > SWEEP_RANGE + 1e-9
+        merged = numpy.concatenate([wide[outside & (wide < 0)], grid, wide[outside & (wide > 0)]])
 
         rows, curves = [], []
         for index, density in enumerate(DENSITIES):
@@ -157,15 +184,19 @@ class Sweep:
                 raise BohqaError(f"{where} has a tail current or transconductance that is not positive "
                                  f"(log {folder / 'tables.log'})")
 
-            output = loads[:, 2 * index] - loads[:, 2 * index + 1]
-            gain = numpy.gradient(output, grid)
-            compression(grid, gain, where)
+            fine = loads[:, 2 * index] - loads[:, 2 * index + 1]
+            coarse = wide_loads[:, 2 * index] - wide_loads[:, 2 * index + 1]
+            output = numpy.concatenate([coarse[outside & (wide < 0)], fine, coarse[outside & (wide > 0)]])
+            gain = numpy.gradient(output, merged)
+            compression(merged, gain, where)
 
-            span = output.max() - output.min()
+            # V_R is read over the fine sweep alone, so that it does not grow with the coarse one
+            inner = numpy.abs(merged) <= SWEEP_RANGE + 1e-9
+            span = output[inner].max() - output[inner].min()
             peak = gain.max()
             rows.append({"density_ua_um": density, "itail_n": itail_n, "itail_p": itail_p, "gm_n": gm_n, "gm_p": gm_p,
                          "gm_peak": peak, "span": span, "v_r": span / peak})
-            curves.append(pandas.DataFrame({"density_ua_um": density, "vid": grid, "iout": output, "gm": gain}))
+            curves.append(pandas.DataFrame({"density_ua_um": density, "vid": merged, "iout": output, "gm": gain}))
 
         # rows by density, curve points by density then vid
         table = pandas.DataFrame(rows).sort_values("density_ua_um", kind="stable", ignore_index=True)

@@ -12,7 +12,9 @@ The main job builds every netlist and layout from source into `build/KIT/`, and 
 
 The tables come from one ngspice run per kit and corner (`python -m bohqa tables --kit KIT --corner CORNER --out build/KIT/tables`), which loads the same models and corner settings as the sign-off runs. `make tables` runs them in parallel on `TABLE_WORKERS` workers (8 by default) and prints their wall time. Their datasheet, `doc/tables.rst`, is written from them by `python -m bohqa tables-datasheet --out doc/tables.rst`.
 
-The tests run pytest on the package, the layout structure check, the table runs, and `signoff run` for both kits in parallel:
+The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table slices on one shared load at tt, ss_cold and ff_hot on both kits by `make qamodel`, which prints its wall time. Its datasheet, `doc/qamodel.rst`, is written by `python -m bohqa qamodel-datasheet --out doc/qamodel.rst`.
+
+The tests run pytest on the package, the layout structure check, the table runs, the QA model check, and `signoff run` for both kits in parallel:
 
     make test
 
