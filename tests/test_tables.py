@@ -94,6 +94,52 @@ def test_gm_matches_finite_difference(built, tmp_path, kit_name):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
+def test_gds_matches_finite_difference(built, tmp_path, kit_name):
+    kit = kits.load(kit_name)
+    corner = tables.corner(kit, "tt")
+    length = kit.TABLE_LENGTHS[2]
+    vgs, vds = _bias(corner.vdd)
+    step = 0.001
+    body = [f"vg g 0 {vgs}", f"vd d 0 {vds}", device_line(kit, "n", ("d", "g", "0", "0"), "n", kit.TABLE_FINGER, length),
+            ".control", f"dc vd {vds - step} {vds + step * 1.5} {step}",
+            f"let gds = (i(vd)[0] - i(vd)[2]) / {2 * step}", 'echo "gds = $&gds"', ".endc"]
+    second = _ngspice(kit, corner, tmp_path, body)["gds"] / kit.TABLE_FINGER
+    table = pandas.read_csv(built[(kit_name, "tt")] / "device.csv")
+    assert _row(table, "n", kit.TABLE_FINGER, length, vgs, vds)["gds_w"] == pytest.approx(second, rel=0.02)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("kind", ("n", "p"))
+def test_capacitances_and_noise_match_a_single_device_deck(built, tmp_path, kit_name, kind):
+    """One device alone, at ten times the table's frequency, with its own noise run."""
+    kit = kits.load(kit_name)
+    corner = tables.corner(kit, "tt")
+    length = kit.TABLE_LENGTHS[1]
+    vgs, vds = _bias(corner.vdd)
+    sign = 1 if kind == "n" else -1
+    rail = "0" if kind == "n" else "vdd"
+    frequency = 10 * device.AC_FREQUENCY
+    omega = 2 * numpy.pi * frequency
+    body = ["vdd vdd 0 {vdd}", f"vg g {rail} dc {sign * vgs} ac 1", f"vd d {rail} dc {sign * vds} ac 0",
+            f"vsg g gi 0", f"vsd d di 0",
+            device_line(kit, "m", ("di", "gi", rail, rail), kind, kit.TABLE_FINGER, length),
+            "hout out 0 vsd 1",
+            ".control", f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let cgg = imag(i(vsg)) / {omega}", 'echo "cgg = $&cgg"', "destroy all",
+            "alter vg ac = 0", "alter vd ac = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let cdd = abs(imag(i(vsd))) / {omega}", 'echo "cdd = $&cdd"', "destroy all",
+            "alter vg ac = 1", "alter vd ac = 0", "noise v(out) vg lin 2 1meg 100meg", "setplot noise1",
+            "let low = onoise_spectrum[0]^2", "let high = onoise_spectrum[1]^2",
+            'echo "sid_low = $&low"', 'echo "sid_high = $&high"', ".endc"]
+    second = _ngspice(kit, corner, tmp_path, body)
+    row = _row(pandas.read_csv(built[(kit_name, "tt")] / "device.csv"), kind, kit.TABLE_FINGER, length, vgs, vds)
+    assert row["cgg_w"] == pytest.approx(second["cgg"] / kit.TABLE_FINGER, rel=0.02)
+    assert row["cdd_w"] == pytest.approx(second["cdd"] / kit.TABLE_FINGER, rel=0.02)
+    assert row["sid_1meg_w"] == pytest.approx(second["sid_low"] / kit.TABLE_FINGER, rel=0.02)
+    assert row["sid_100meg_w"] == pytest.approx(second["sid_high"] / kit.TABLE_FINGER, rel=0.02)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_inverter_trip_current_matches_a_separate_deck(built, tmp_path, kit_name, corner_name):
     """DR-1: a diode-connected 2/4 um inverter at the least length, fingers as wide as the table's."""

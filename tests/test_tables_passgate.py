@@ -82,6 +82,31 @@ def test_on_resistance_matches_a_hand_deck(built, tmp_path, kit_name, corner_nam
     assert row.r_on == pytest.approx(hand, rel=0.02)
 
 
+def test_leakage_matches_a_hand_deck(built, tmp_path):
+    """The off gate of SG13G2 at ff_hot, both terminals at one level, in a deck of its own."""
+    kit = kits.load("sg13g2")
+    corner = tables.corner(kit, "ff_hot")
+    table = _read(built("sg13g2", "ff_hot"), "passgate")
+    row = table.iloc[(table.level - 0.6).abs().idxmin()]
+    w_key, l_key = kit.SIZE_KEYS
+    unit = kit.SIZE_UNIT
+    deck = ["* off pass gate", *tables.header(kit, corner),
+            f"vsupply vdd 0 {corner.vdd}", f"va a 0 {row.level}", f"vb b 0 {row.level}",
+            f"xn a 0 b 0 {kit.DEVICES['n']} {w_key}=10{unit} {l_key}={kit.L_MIN['n']}{unit}",
+            f"xp a vdd b vdd {kit.DEVICES['p']} {w_key}=20{unit} {l_key}={kit.L_MIN['p']}{unit}",
+            ".control", "op", "print i(va)", ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text("\n".join(kit.spice_init()) + "\n")
+    (tmp_path / "hand.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run([shutil.which("ngspice"), "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = re.search(r"^i\(va\)\s*=\s*(\S+)", done.stdout, re.M)
+    assert found, done.stdout[-2000:]
+
+    # ngspice gives the current through the source, which is the current out of terminal a
+    assert row.leak_a == pytest.approx(-float(found[1]), rel=0.05)
+    assert abs(row.leak_a) > 1e-10
+
+
 # ---------------------------------------------------------------- hand calculations
 def test_sky130_passive_terms_follow_the_model_cards(built):
     table = _read(built("sky130", "tt"), "passive")
