@@ -22,7 +22,7 @@ TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),buil
 QA_CORNERS = tt ss_cold ff_hot
 QA_FILES = $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),build/$(kit)/qamodel/$(corner).csv))
 
-.PHONY: all layouts tables qamodel test pytest structure signoff characterise clean
+.PHONY: all layouts tables qamodel ladder test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
 all: layouts tables
@@ -61,8 +61,12 @@ build/$(1)/qamodel/$(2).csv: build/$(1)/tables/$(2)/device.csv $$(SOURCES)
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),$(eval $(call qa_rule,$(kit),$(corner)))))
 
+# ---------------------------------------------------------------- ladder window
+ladder: tables
+	@$(foreach kit,$(KITS),$(PYTHON) -m bohqa ladder --kit $(kit) --tables build/$(kit)/tables &&) true
+
 # ---------------------------------------------------------------- checks
-test: pytest structure signoff characterise tables qamodel
+test: pytest structure signoff characterise tables qamodel ladder
 
 pytest:
 	$(PYTHON) -m pytest -q

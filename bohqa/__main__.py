@@ -104,6 +104,12 @@ def main(argv=None):
     qa_sheet = commands.add_parser("qamodel-datasheet")
     qa_sheet.add_argument("--build", default="build")
     qa_sheet.add_argument("--out", required=True)
+    ladder_command = commands.add_parser("ladder")
+    ladder_command.add_argument("--kit", required=True)
+    ladder_command.add_argument("--tables", required=True)
+    ladder_sheet = commands.add_parser("ladder-datasheet")
+    ladder_sheet.add_argument("--build", default="build")
+    ladder_sheet.add_argument("--out", required=True)
     check = commands.add_parser("check-structure")
     check.add_argument("--kit", required=True)
     check.add_argument("gds", nargs="+")
@@ -125,6 +131,14 @@ def main(argv=None):
         if arguments.command == "qamodel-datasheet":
             from bohqa import qacheck
             print(qacheck.datasheet(arguments.out, arguments.build))
+            return 0
+        if arguments.command == "ladder":
+            from bohqa import ladder
+            print("\n".join(ladder.report(arguments.kit, arguments.tables)))
+            return 0
+        if arguments.command == "ladder-datasheet":
+            from bohqa import ladder
+            print(ladder.datasheet(arguments.out, arguments.build))
             return 0
         if arguments.command == "tables":
             from bohqa import tables

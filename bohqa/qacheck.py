@@ -127,19 +127,9 @@ def read_gains(path, rows):
 # ---------------------------------------------------------------- model
 def model_from_tables(folder, n):
     """The QA model of N equal slices, every figure from the slice tables of one corner."""
-    folder = Path(folder)
-    for name in ("slice", "slice_curve"):
-        if not (folder / f"{name}.csv").is_file():
-            raise BohqaError(f"slice table {folder / name}.csv does not exist, so run make tables first")
-    rows = pandas.read_csv(folder / "slice.csv")
-    curves = pandas.read_csv(folder / "slice_curve.csv")
-    row = rows[numpy.isclose(rows["density_ua_um"], DENSITY)]
-    curve = curves[numpy.isclose(curves["density_ua_um"], DENSITY)]
-    if len(row) != 1 or curve.empty:
-        raise BohqaError(f"slice tables in {folder} hold no slice at {DENSITY:g} uA/um")
-    shape = qamodel.Shape.from_curve(curve["vid"].to_numpy(), curve["iout"].to_numpy(), curve["gm"].to_numpy())
-    gain = float(row["gm_peak"].iat[0]) * slices.LOAD / n
-    return qamodel.Array([gain] * n, [shape.v_r] * n, shape), float(row["v_r"].iat[0]), gain
+    shape, row = slices.load_shape(folder, DENSITY)
+    gain = float(row["gm_peak"]) * slices.LOAD / n
+    return qamodel.Array([gain] * n, [shape.v_r] * n, shape), float(row["v_r"]), gain
 
 
 # ---------------------------------------------------------------- check

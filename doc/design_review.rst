@@ -107,10 +107,12 @@ as in the build order of the plan.
      - One bias law serves the tails and the ladder, chosen to keep the
        movement inside the window. The least step is designed to 0.05 dB,
        and the ladder span is checked against headroom at every corner.
-     - Sizing test of the window at all corners, with unequal corners in
-       both orders (build step 5, sizing and netlist writer). ``ac`` bench
-       at every corner (build step 6, benches on the schematic). Neither is
-       built yet.
+     - ``bohqa/ladder.py`` finds the window of dV_31/V_R at all seven
+       corners from the slice tables and the QA model, and
+       ``tests/test_ladder.py`` picks its bounding corners with unequal
+       corners in every order (``doc/ladder.rst``). This is built. The
+       sizing that holds the bias law inside it (build step 5) and the
+       ``ac`` bench at every corner (build step 6) are not built yet.
    * - DR-6
      - At SG13G2 ss_cold a 10/20 um pass gate is 16 kohm at 0.6 V, and at
        ff_hot each terminal leaks 1.5 to 2 nA. The product does not depend on
@@ -221,9 +223,13 @@ as in the build order of the plan.
      - Each ladder is skewed toward its open rail, and the DAC reaches within
        about 0.08 V of its rail. The sizing prints the least span margin with its
        corner.
-     - Sizing test of the span margin at all corners with a case just past it
-       (build step 5), and the ``ac`` bench at ss_hot (build step 6). Neither is
-       built yet.
+     - ``bohqa/ladder.py`` gives the span margin of each ladder at every
+       corner against the supply and both compliances
+       (``doc/ladder.rst``). With the slice tables' first stage it misses at
+       SG13G2 ss_hot by 65 mV at 5 uA/um and by more at higher densities.
+       The sizing that chooses the density and the skew, with a case just
+       past the margin (build step 5), and the ``ac`` bench at ss_hot
+       (build step 6) are not built yet.
    * - DR-14
      - The window of DR-5 was stated in the wrong units. With V_R as the
        output span over the peak incremental gain, 16 dB falls at ΔV_31/V_R of
@@ -232,8 +238,11 @@ as in the build order of the plan.
      - medium
      - The window is restated in the plan with V_R defined that way.
      - The QA model check covers both end points, dV = 0 and the step
-       nearest V_R, on both kits at three corners. This is built. The sizing
-       test of the window (build step 5) is not built yet.
+       nearest V_R, on both kits at three corners, and ``bohqa/ladder.py``
+       finds 16 dB at dV_31/V_R of 0.424 to 0.444 and the 0.05 dB least
+       step lost at 1.03 to 1.34, at every corner of both kits and every
+       table density (``doc/ladder.rst``). This is built. The sizing that
+       uses the window (build step 5) is not built yet.
    * - DR-15
      - A constant ladder current, a bandgap voltage over a matched resistor
        and a PTAT current over a fixed resistor all need a ΔV_31 at the slow

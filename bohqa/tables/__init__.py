@@ -38,15 +38,20 @@ def limits_path(kit_name):
     return ROOT / "signoff" / f"qavga_{kit_name}.limits.toml"
 
 
-def corners(kit, path=None):
-    """The corners of the copied limits file, in its order."""
-    path = Path(path or limits_path(kit.NAME))
+def read_limits(path):
+    path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise BohqaError(f"limits file {path} does not exist") from None
     except tomllib.TOMLDecodeError as error:
         raise BohqaError(f"limits file {path} is not valid TOML: {error}") from None
+
+
+def corners(kit, path=None):
+    """The corners of the copied limits file, in its order."""
+    path = Path(path or limits_path(kit.NAME))
+    data = read_limits(path)
     found = []
     for entry in data.get("corner", []):
         try:

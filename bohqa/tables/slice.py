@@ -2,9 +2,12 @@
 # slice.py   First-stage slice transfer and its compression
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy
 import pandas
 
+from bohqa import qamodel
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
 from bohqa.tables import read_columns
@@ -41,7 +44,7 @@ CLIPPED = 0.1
 # Rises in gain below this part of the peak are solver noise
 NOISE = 1e-6
 
-COLUMNS       = ("density_ua_um", "itail_n", "itail_p", "gm_n", "gm_p", "gm_peak", "span", "v_r")
+COLUMNS       = ("density_ua_um", "itail_n", "itail_p", "gm_n", "gm_p", "gm_peak", "span", "v_r", "gate_n", "gate_p")
 CURVE_COLUMNS = ("density_ua_um", "vid", "iout", "gm")
 
 
@@ -152,7 +155,8 @@ class Sweep:
         stop = grid[-1] + step / 2
         wide = wide_grid()
         wide_step = wide[1] - wide[0]
-        return ["op", f"wrdata slc_op.txt {tails}", "destroy all",
+        levels = " ".join(f"v(slc_gn{index}) v(slc_gp{index})" for index in range(count))
+        return ["op", f"wrdata slc_op.txt {tails}", f"wrdata slc_levels.txt {levels}", "destroy all",
                 f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", f"wrdata slc_ac.txt {drains}", "destroy all",
                 f"option reltol={SWEEP_RELTOL:g}",
                 f"dc vslc_vid {grid[0]:.9g} {stop:.9g} {step:.9g}", f"wrdata slc_dc.txt {loads}", "destroy all",
@@ -168,6 +172,7 @@ class Sweep:
         grid = sweep_grid()
         count = len(DENSITIES)
         tails = read_columns(folder / "slc_op.txt", range(2 * count), 1)[0]
+        levels = read_columns(folder / "slc_levels.txt", range(2 * count), 1)[0]
         drains = read_columns(folder / "slc_ac.txt", range(2 * count), 1)[0]
         loads = read_columns(folder / "slc_dc.txt", range(2 * count), len(grid), scale=grid)
         wide = wide_grid()
@@ -195,7 +200,8 @@ class Sweep:
             span = output[inner].max() - output[inner].min()
             peak = gain.max()
             rows.append({"density_ua_um": density, "itail_n": itail_n, "itail_p": itail_p, "gm_n": gm_n, "gm_p": gm_p,
-                         "gm_peak": peak, "span": span, "v_r": span / peak})
+                         "gm_peak": peak, "span": span, "v_r": span / peak,
+                         "gate_n": levels[2 * index], "gate_p": levels[2 * index + 1]})
             curves.append(pandas.DataFrame({"density_ua_um": density, "vid": merged, "iout": output, "gm": gain}))
 
         # rows by density, curve points by density then vid
@@ -203,6 +209,23 @@ class Sweep:
         curve = pandas.concat(curves, ignore_index=True)
         curve = curve.sort_values(["density_ua_um", "vid"], kind="stable", ignore_index=True)
         return {"slice": table[list(COLUMNS)], "slice_curve": curve[list(CURVE_COLUMNS)]}
+
+
+# ---------------------------------------------------------------- reading
+def load_shape(folder, density):
+    """The QA-model shape of the slice at DENSITY in the slice tables of FOLDER, and its table row."""
+    folder = Path(folder)
+    for name in ("slice", "slice_curve"):
+        if not (folder / f"{name}.csv").is_file():
+            raise BohqaError(f"slice table {folder / name}.csv does not exist, so run make tables first")
+    rows = pandas.read_csv(folder / "slice.csv")
+    curves = pandas.read_csv(folder / "slice_curve.csv")
+    row = rows[numpy.isclose(rows["density_ua_um"], density)]
+    curve = curves[numpy.isclose(curves["density_ua_um"], density)]
+    if len(row) != 1 or curve.empty:
+        raise BohqaError(f"slice tables in {folder} hold no slice at {density:g} uA/um")
+    shape = qamodel.Shape.from_curve(curve["vid"].to_numpy(), curve["iout"].to_numpy(), curve["gm"].to_numpy())
+    return shape, row.iloc[0]
 
 
 # ---------------------------------------------------------------- compression
