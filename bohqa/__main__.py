@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import importlib
 import json
 import os
 import shutil
@@ -79,6 +80,14 @@ def _check(arguments):
     return 1 if failures else 0
 
 
+# Documents written from built runs: command, then module and function
+DATASHEETS = {
+    "tables-datasheet":  ("bohqa.tables.datasheet", "write"),
+    "qamodel-datasheet": ("bohqa.qacheck", "datasheet"),
+    "ladder-datasheet":  ("bohqa.ladder", "datasheet"),
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bohqa")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,23 +102,18 @@ def main(argv=None):
     tables.add_argument("--corner", required=True)
     tables.add_argument("--out", required=True)
     tables.add_argument("--limits")
-    datasheet = commands.add_parser("tables-datasheet")
-    datasheet.add_argument("--build", default="build")
-    datasheet.add_argument("--out", required=True)
+    for name in DATASHEETS:
+        datasheet = commands.add_parser(name)
+        datasheet.add_argument("--build", default="build")
+        datasheet.add_argument("--out", required=True)
     qa = commands.add_parser("qamodel")
     qa.add_argument("--kit", required=True)
     qa.add_argument("--corner", required=True)
     qa.add_argument("--tables", required=True)
     qa.add_argument("--out", required=True)
-    qa_sheet = commands.add_parser("qamodel-datasheet")
-    qa_sheet.add_argument("--build", default="build")
-    qa_sheet.add_argument("--out", required=True)
     ladder_command = commands.add_parser("ladder")
     ladder_command.add_argument("--kit", required=True)
     ladder_command.add_argument("--tables", required=True)
-    ladder_sheet = commands.add_parser("ladder-datasheet")
-    ladder_sheet.add_argument("--build", default="build")
-    ladder_sheet.add_argument("--out", required=True)
     check = commands.add_parser("check-structure")
     check.add_argument("--kit", required=True)
     check.add_argument("gds", nargs="+")
@@ -118,9 +122,9 @@ def main(argv=None):
     try:
         if arguments.command == "check-structure":
             return _check(arguments)
-        if arguments.command == "tables-datasheet":
-            from bohqa.tables import datasheet
-            print(datasheet.write(arguments.out, arguments.build))
+        if arguments.command in DATASHEETS:
+            module, function = DATASHEETS[arguments.command]
+            print(getattr(importlib.import_module(module), function)(arguments.out, arguments.build))
             return 0
         if arguments.command == "qamodel":
             from bohqa import qacheck
@@ -128,17 +132,9 @@ def main(argv=None):
             print("\n".join(lines))
             print(f"qamodel {arguments.kit} {arguments.corner}: {'PASS' if passed else 'MISS'}")
             return 0 if passed else 1
-        if arguments.command == "qamodel-datasheet":
-            from bohqa import qacheck
-            print(qacheck.datasheet(arguments.out, arguments.build))
-            return 0
         if arguments.command == "ladder":
             from bohqa import ladder
             print("\n".join(ladder.report(arguments.kit, arguments.tables)))
-            return 0
-        if arguments.command == "ladder-datasheet":
-            from bohqa import ladder
-            print(ladder.datasheet(arguments.out, arguments.build))
             return 0
         if arguments.command == "tables":
             from bohqa import tables

@@ -214,9 +214,10 @@ def test_linear_input_range_holds_for_a_range_that_is_no_binary_fraction(share):
     assert array.input_range(ladder_offsets(N, step)) == pytest.approx((N - 1) * step + 0.13, rel=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="the outermost windows reach only (N-1)/2·ΔV + V_R/2 on each side, so "
-                                       "exact clipped-line slices give (N-1)·ΔV + V_R, one ΔV short of the "
-                                       "V_R + N·ΔV that the paper states")
+PAPER_RANGE_MISS = "listed miss: exact clipped-line slices give (N-1)·ΔV + V_R, one ΔV short of the paper's V_R + N·ΔV"
+
+
+@pytest.mark.xfail(strict=True, reason=PAPER_RANGE_MISS)
 @pytest.mark.parametrize("share", (0.25, 0.5, 1.0))
 def test_linear_input_range_as_the_paper_states_it(share):
     array = uniform(Shape.linear())

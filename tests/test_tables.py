@@ -78,34 +78,27 @@ def test_drain_current_matches_signoff_sim_at_ss_cold(built, kit_name):
 
 
 # ---------------------------------------------------------------- second simulations
-@pytest.mark.parametrize("kit_name", KITS)
-def test_gm_matches_finite_difference(built, tmp_path, kit_name):
-    kit = kits.load(kit_name)
-    corner = tables.corner(kit, "tt")
-    length = kit.TABLE_LENGTHS[0]
+def _finite_difference(kit, corner, folder, length, swept):
+    """dI_D/dV of one NMOS at the table bias, from a second deck stepping one source by +-1 mV."""
     vgs, vds = _bias(corner.vdd)
+    level = {"vg": vgs, "vd": vds}[swept]
     step = 0.001
     body = [f"vg g 0 {vgs}", f"vd d 0 {vds}", device_line(kit, "n", ("d", "g", "0", "0"), "n", kit.TABLE_FINGER, length),
-            ".control", f"dc vg {vgs - step} {vgs + step * 1.5} {step}",
-            f"let gm = (i(vd)[0] - i(vd)[2]) / {2 * step}", 'echo "gm = $&gm"', ".endc"]
-    second = _ngspice(kit, corner, tmp_path, body)["gm"] / kit.TABLE_FINGER
-    table = pandas.read_csv(built[(kit_name, "tt")] / "device.csv")
-    assert _row(table, "n", kit.TABLE_FINGER, length, vgs, vds)["gm_w"] == pytest.approx(second, rel=0.02)
+            ".control", f"dc {swept} {level - step} {level + step * 1.5} {step}",
+            f"let slope = (i(vd)[0] - i(vd)[2]) / {2 * step}", 'echo "slope = $&slope"', ".endc"]
+    return _ngspice(kit, corner, folder, body)["slope"] / kit.TABLE_FINGER
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_gds_matches_finite_difference(built, tmp_path, kit_name):
+@pytest.mark.parametrize("column, swept, length_index", [("gm_w", "vg", 0), ("gds_w", "vd", 2)])
+def test_conductances_match_finite_differences(built, tmp_path, kit_name, column, swept, length_index):
     kit = kits.load(kit_name)
     corner = tables.corner(kit, "tt")
-    length = kit.TABLE_LENGTHS[2]
+    length = kit.TABLE_LENGTHS[length_index]
+    second = _finite_difference(kit, corner, tmp_path, length, swept)
     vgs, vds = _bias(corner.vdd)
-    step = 0.001
-    body = [f"vg g 0 {vgs}", f"vd d 0 {vds}", device_line(kit, "n", ("d", "g", "0", "0"), "n", kit.TABLE_FINGER, length),
-            ".control", f"dc vd {vds - step} {vds + step * 1.5} {step}",
-            f"let gds = (i(vd)[0] - i(vd)[2]) / {2 * step}", 'echo "gds = $&gds"', ".endc"]
-    second = _ngspice(kit, corner, tmp_path, body)["gds"] / kit.TABLE_FINGER
     table = pandas.read_csv(built[(kit_name, "tt")] / "device.csv")
-    assert _row(table, "n", kit.TABLE_FINGER, length, vgs, vds)["gds_w"] == pytest.approx(second, rel=0.02)
+    assert _row(table, "n", kit.TABLE_FINGER, length, vgs, vds)[column] == pytest.approx(second, rel=0.02)
 
 
 @pytest.mark.parametrize("kit_name", KITS)

@@ -51,25 +51,25 @@ def _capacitor(table):
     return rows.iloc[0]
 
 
-def _hand_on_resistance(kit, corner, level, folder):
-    """V/I of the pass gate with terminal b held 1 mV below terminal a."""
-    step = 1e-3
+def _terminal_current(kit, corner, level_a, level_b, on, folder):
+    """Current into the pass gate's terminal a, from a second deck holding both terminals."""
     w_key, l_key = kit.SIZE_KEYS
     unit = kit.SIZE_UNIT
-    deck = ["* pass gate on-resistance by hand", *kit.model_lines(corner), f".temp {corner.temp}",
-            f"vsupply vdd 0 {corner.vdd}",
-            f"va a 0 {level}",
-            f"vb b 0 {level - step}",
-            f"xn a vdd b 0 {kit.DEVICES['n']} {w_key}=10{unit} {l_key}={kit.L_MIN['n']}{unit}",
-            f"xp a 0 b vdd {kit.DEVICES['p']} {w_key}=20{unit} {l_key}={kit.L_MIN['p']}{unit}",
+    gate_n, gate_p = ("vdd", "0") if on else ("0", "vdd")
+    deck = ["* pass gate, second deck", *tables.header(kit, corner),
+            f"vsupply vdd 0 {corner.vdd}", f"va a 0 {level_a}", f"vb b 0 {level_b}",
+            f"xn a {gate_n} b 0 {kit.DEVICES['n']} {w_key}=10{unit} {l_key}={kit.L_MIN['n']}{unit}",
+            f"xp a {gate_p} b vdd {kit.DEVICES['p']} {w_key}=20{unit} {l_key}={kit.L_MIN['p']}{unit}",
             ".control", "op", "print i(va)", ".endc", ".end"]
     (folder / ".spiceinit").write_text("\n".join(kit.spice_init()) + "\n")
-    (folder / "hand.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run([shutil.which("ngspice"), "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / "second.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run([shutil.which("ngspice"), "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     found = re.search(r"^i\(va\)\s*=\s*(\S+)", done.stdout, re.M)
     assert found, done.stdout[-2000:]
-    return step / -float(found[1])
+
+    # ngspice gives the current through the source, which leaves it into terminal a
+    return -float(found[1])
 
 
 # ---------------------------------------------------------------- second simulation
@@ -78,8 +78,9 @@ def test_on_resistance_matches_a_hand_deck(built, tmp_path, kit_name, corner_nam
     table = _read(built(kit_name, corner_name), "passgate")
     row = table.iloc[(table.level - near).abs().idxmin()]
     kit = kits.load(kit_name)
-    hand = _hand_on_resistance(kit, tables.corner(kit, corner_name), row.level, tmp_path)
-    assert row.r_on == pytest.approx(hand, rel=0.02)
+    step = 1e-3
+    second = step / _terminal_current(kit, tables.corner(kit, corner_name), row.level, row.level - step, True, tmp_path)
+    assert row.r_on == pytest.approx(second, rel=0.02)
 
 
 def test_leakage_matches_a_hand_deck(built, tmp_path):
@@ -88,22 +89,8 @@ def test_leakage_matches_a_hand_deck(built, tmp_path):
     corner = tables.corner(kit, "ff_hot")
     table = _read(built("sg13g2", "ff_hot"), "passgate")
     row = table.iloc[(table.level - 0.6).abs().idxmin()]
-    w_key, l_key = kit.SIZE_KEYS
-    unit = kit.SIZE_UNIT
-    deck = ["* off pass gate", *tables.header(kit, corner),
-            f"vsupply vdd 0 {corner.vdd}", f"va a 0 {row.level}", f"vb b 0 {row.level}",
-            f"xn a 0 b 0 {kit.DEVICES['n']} {w_key}=10{unit} {l_key}={kit.L_MIN['n']}{unit}",
-            f"xp a vdd b vdd {kit.DEVICES['p']} {w_key}=20{unit} {l_key}={kit.L_MIN['p']}{unit}",
-            ".control", "op", "print i(va)", ".endc", ".end"]
-    (tmp_path / ".spiceinit").write_text("\n".join(kit.spice_init()) + "\n")
-    (tmp_path / "hand.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run([shutil.which("ngspice"), "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    found = re.search(r"^i\(va\)\s*=\s*(\S+)", done.stdout, re.M)
-    assert found, done.stdout[-2000:]
-
-    # ngspice gives the current through the source, which is the current out of terminal a
-    assert row.leak_a == pytest.approx(-float(found[1]), rel=0.05)
+    second = _terminal_current(kit, corner, row.level, row.level, False, tmp_path)
+    assert row.leak_a == pytest.approx(second, rel=0.05)
     assert abs(row.leak_a) > 1e-10
 
 
