@@ -23,3 +23,16 @@ def write_params(tmp_path):
         path.write_text(data if isinstance(data, str) else json.dumps(data))
         return path
     return write
+
+
+def table_builder(tmp_path_factory, parts):
+    """Tables of one kit and corner from the given sweeps, each run at most once."""
+    from bohqa import tables
+    folders = {}
+
+    def build(kit, corner):
+        if (kit, corner) not in folders:
+            out = tmp_path_factory.mktemp(f"{kit}_{corner}")
+            folders[kit, corner] = tables.build(kit, corner, out, parts=[part() for part in parts])
+        return folders[kit, corner]
+    return build

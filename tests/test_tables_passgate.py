@@ -14,6 +14,7 @@ import pytest
 from bohqa import kits, tables
 from bohqa.errors import BohqaError
 from bohqa.tables import passgate, passive
+from conftest import table_builder
 
 KITS = ("sky130", "sg13g2")
 RUNS = [(kit, corner) for kit in KITS for corner in ("tt", "ss_cold")]
@@ -24,15 +25,7 @@ FILES = {"passgate": ("pg_dc.txt",), "passive": ("pas_ac.txt",)}
 # ---------------------------------------------------------------- helpers
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """The table folder of one kit and corner, built once for the module."""
-    folders = {}
-
-    def build(kit, corner):
-        if (kit, corner) not in folders:
-            out = tmp_path_factory.mktemp(f"{kit}_{corner}")
-            folders[kit, corner] = tables.build(kit, corner, out, parts=[passgate.Sweep(), passive.Sweep()])
-        return folders[kit, corner]
-    return build
+    return table_builder(tmp_path_factory, [passgate.Sweep, passive.Sweep])
 
 
 def _read(folder, name):

@@ -13,6 +13,7 @@ from bohqa import kits, tables
 from bohqa.errors import BohqaError
 from bohqa.tables.slice import (DENSITIES, SWEEP_POINTS, SWEEP_RANGE, Sweep, compression, greatest_v_r, least_v_r,
                                 wide_grid)
+from conftest import table_builder
 
 KITS = ("sky130", "sg13g2")
 EVERY_CORNER = [(kit, corner.name) for kit in KITS for corner in tables.corners(kits.load(kit))]
@@ -29,15 +30,7 @@ def tanh_gain(shift=0.0):
 # ---------------------------------------------------------------- runs
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """Slice tables of one kit and corner, each run at most once."""
-    folders = {}
-
-    def build(kit, corner):
-        if (kit, corner) not in folders:
-            out = tmp_path_factory.mktemp(f"{kit}_{corner}")
-            folders[kit, corner] = tables.build(kit, corner, out, parts=[Sweep()])
-        return folders[kit, corner]
-    return build
+    return table_builder(tmp_path_factory, [Sweep])
 
 
 @pytest.fixture(scope="module")
