@@ -22,10 +22,10 @@ TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),buil
 QA_CORNERS = tt ss_cold ff_hot
 QA_FILES = $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),build/$(kit)/qamodel/$(corner).csv))
 
-.PHONY: all layouts tables qamodel ladder test pytest structure signoff characterise clean
+.PHONY: all layouts tables sizing qamodel ladder test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
-all: layouts tables
+all: layouts tables sizing
 
 layouts: $(foreach kit,$(KITS),build/$(kit)/built)
 
@@ -61,12 +61,22 @@ build/$(1)/qamodel/$(2).csv: build/$(1)/tables/$(2)/device.csv $$(SOURCES)
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),$(eval $(call qa_rule,$(kit),$(corner)))))
 
+# ---------------------------------------------------------------- sizing
+# A kit that no design meets must have its row in signoff/pending, else the target fails
+sizing: tables
+	@$(foreach kit,$(KITS),start=$$(date +%s); \
+	$(PYTHON) -m bohqa size --kit $(kit) --out build/$(kit)/sizing.json; status=$$?; \
+	echo "size $(kit): $$(( $$(date +%s) - start )) s wall, exit $$status"; \
+	if [ $$status -eq 3 ] && grep -q '^bohqa:sizing:$(kit) ' signoff/pending; then \
+	  echo "size $(kit): listed in signoff/pending"; status=0; fi; \
+	[ $$status -eq 0 ] &&) true
+
 # ---------------------------------------------------------------- ladder window
 ladder: tables
 	@$(foreach kit,$(KITS),$(PYTHON) -m bohqa ladder --kit $(kit) --tables build/$(kit)/tables &&) true
 
 # ---------------------------------------------------------------- checks
-test: pytest structure signoff characterise tables qamodel ladder
+test: pytest structure signoff characterise tables qamodel ladder sizing
 
 pytest:
 	$(PYTHON) -m pytest -q

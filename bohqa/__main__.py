@@ -85,6 +85,7 @@ DATASHEETS = {
     "tables-datasheet":  ("bohqa.tables.datasheet", "write"),
     "qamodel-datasheet": ("bohqa.qacheck", "datasheet"),
     "ladder-datasheet":  ("bohqa.ladder", "datasheet"),
+    "sizing-datasheet":  ("bohqa.sizing", "datasheet"),
 }
 
 
@@ -111,6 +112,12 @@ def main(argv=None):
     qa.add_argument("--corner", required=True)
     qa.add_argument("--tables", required=True)
     qa.add_argument("--out", required=True)
+    size = commands.add_parser("size")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--out", required=True)
+    size.add_argument("--slices", type=int, default=15)
+    size.add_argument("--tables")
+    size.add_argument("--limits")
     ladder_command = commands.add_parser("ladder")
     ladder_command.add_argument("--kit", required=True)
     ladder_command.add_argument("--tables", required=True)
@@ -132,6 +139,17 @@ def main(argv=None):
             print("\n".join(lines))
             print(f"qamodel {arguments.kit} {arguments.corner}: {'PASS' if passed else 'MISS'}")
             return 0 if passed else 1
+        if arguments.command == "size":
+            from bohqa import sizing
+            try:
+                margin, row, corner, code, _ = sizing.size(arguments.kit, arguments.out, arguments.slices,
+                                                           arguments.tables, arguments.limits)
+            except sizing.Infeasible as error:
+                print(f"size {arguments.kit}: REFUSED, {error}")
+                return 3
+            print(f"size {arguments.kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
+                  f"{'' if code is None else f', code {code}'}")
+            return 0
         if arguments.command == "ladder":
             from bohqa import ladder
             print("\n".join(ladder.report(arguments.kit, arguments.tables)))

@@ -20,7 +20,24 @@ that chooses the density and the skew is not built yet.
 1  SKY130 at 1.8 V, gain range of 16 dB
 =======================================
 
-1.1  First stage at 5 uA/um
+1.1  First stage at 2.5 uA/um
+-----------------------------
+
+Every corner takes dV_31/V_R from 0.426 (set by ff_hot) to 1.297 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.426. V_R and the spans are in mV.
+
+=======  ===  ===========  ==============  ====  ======
+Corner   V_R  Least ratio  Greatest ratio  Span  Margin
+=======  ===  ===========  ==============  ====  ======
+tt       261  0.424        1.341           778   +832
+ss_cold  227  0.423        1.297           676   +754
+ss_hot   304  0.426        1.361           906   +524
+ff_cold  219  0.422        1.338           653   +1137
+ff_hot   308  0.426        1.405           918   +872
+sf       260  0.424        1.345           776   +834
+fs       262  0.424        1.337           782   +828
+=======  ===  ===========  ==============  ====  ======
+
+1.2  First stage at 5 uA/um
 ---------------------------
 
 Every corner takes dV_31/V_R from 0.427 (set by ff_hot) to 1.254 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.427. V_R and the spans are in mV.
@@ -37,7 +54,7 @@ sf       297  0.426        1.288           889   +721
 fs       301  0.426        1.282           901   +709
 =======  ===  ===========  ==============  ====  ======
 
-1.2  First stage at 10 uA/um
+1.3  First stage at 10 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.430 (set by ff_hot) to 1.188 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.430. V_R and the spans are in mV.
@@ -54,7 +71,7 @@ sf       360  0.428        1.218           1084  +526
 fs       367  0.429        1.217           1103  +507
 =======  ===  ===========  ==============  ====  ======
 
-1.3  First stage at 20 uA/um
+1.4  First stage at 20 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.433 (set by ff_hot) to 1.115 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.433. V_R and the spans are in mV.
@@ -74,7 +91,24 @@ fs       477  0.431        1.151           1447  +163
 2  SG13G2 at 1.2 V, gain range of 16 dB
 =======================================
 
-2.1  First stage at 5 uA/um
+2.1  First stage at 2.5 uA/um
+-----------------------------
+
+Every corner takes dV_31/V_R from 0.432 (set by ff_hot) to 1.200 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.432. V_R and the spans are in mV.
+
+=======  ===  ===========  ==============  ====  ======
+Corner   V_R  Least ratio  Greatest ratio  Span  Margin
+=======  ===  ===========  ==============  ====  ======
+tt       230  0.427        1.267           695   +315
+ss_cold  196  0.422        1.200           593   +297
+ss_hot   262  0.427        1.276           793   +97
+ff_cold  209  0.425        1.267           631   +499
+ff_hot   272  0.432        1.319           823   +307
+sf       229  0.427        1.265           692   +318
+fs       229  0.427        1.267           692   +318
+=======  ===  ===========  ==============  ====  ======
+
+2.2  First stage at 5 uA/um
 ---------------------------
 
 Every corner takes dV_31/V_R from 0.436 (set by ff_hot) to 1.129 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.436. V_R and the spans are in mV.
@@ -91,7 +125,7 @@ sf       275  0.433        1.192           839   +171
 fs       276  0.432        1.195           843   +167
 =======  ===  ===========  ==============  ====  ======
 
-2.2  First stage at 10 uA/um
+2.3  First stage at 10 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.441 (set by ff_cold) to 1.069 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.441. V_R and the spans are in mV.
@@ -108,7 +142,7 @@ sf       341  0.436        1.135           1052  -42
 fs       344  0.436        1.135           1060  -50
 =======  ===  ===========  ==============  ====  ======
 
-2.3  First stage at 20 uA/um
+2.4  First stage at 20 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.444 (set by ff_cold) to 1.025 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.444. V_R and the spans are in mV.

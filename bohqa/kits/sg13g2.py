@@ -174,6 +174,11 @@ CAPACITORS = {
 }
 
 
+# R_int and R_out, and the high-value gate bias resistors
+LOAD_RESISTOR = "rppd"
+BIAS_RESISTOR = "rhigh"
+
+
 def resistor_line(name, nets, kind, w, l):
     """One straight body, b counting the bends of the drawn resistor."""
     return f"X{name} {' '.join(nets)} {RESISTORS[kind]} w={w:.6g}u l={l:.6g}u b=0 m=1"

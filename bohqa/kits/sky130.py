@@ -205,6 +205,11 @@ CAPACITORS = {
 }
 
 
+# R_int and R_out, and the high-value gate bias resistors
+LOAD_RESISTOR = "res_high_po"
+BIAS_RESISTOR = "res_xhigh_po"
+
+
 def resistor_line(name, nets, kind, w, l):
     return f"X{name} {' '.join(nets)} {RESISTORS[kind]} w={w:.6g} l={l:.6g}"
 

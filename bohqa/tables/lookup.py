@@ -94,6 +94,11 @@ def breaks(table):
 
 
 # ---------------------------------------------------------------- lookup
+def _key(value):
+    """Table coordinates rounded, so that a level computed again finds its curve."""
+    return round(float(value), 6)
+
+
 class Devices:
     """Figures per um at any total width, from two table widths taken linearly in 1/W."""
 
@@ -101,8 +106,18 @@ class Devices:
         self.table = table
         self.where = where
 
+        # Curves by kind, width, length and drain level, so that a lookup filters nothing
+        self.curves = {}
+        for (kind, width, length, vds), rows in table.groupby(["kind", "w", "l", "vds"], sort=True):
+            self.curves[kind, _key(width), _key(length), _key(vds)] = {
+                column: rows[column].to_numpy() for column in table.columns if column != "kind"}
+        self.widths = {kind: numpy.unique(table.loc[table["kind"] == kind, "w"]) for kind in ("n", "p")}
+        self.levels = {}
+        for kind, width, length, vds in self.curves:
+            self.levels.setdefault((kind, width, length), []).append(vds)
+
     def _widths(self, kind, width):
-        widths = numpy.unique(self.table.loc[self.table["kind"] == kind, "w"])
+        widths = self.widths[kind]
         if not (isinstance(width, (int, float)) and math.isfinite(width)) or width < widths[0] - TOLERANCE:
             raise BohqaError(f"device table {self.where}, column w: {width!r} um is below the least width "
                              f"{widths[0]:g} um")
@@ -113,21 +128,22 @@ class Devices:
         share = (1 / width - 1 / narrow) / (1 / wide - 1 / narrow)
         return [(narrow, 1 - share), (wide, share)]
 
-    def _curve(self, kind, width, length, vds):
-        rows = self.table[(self.table["kind"] == kind) & numpy.isclose(self.table["w"], width, atol=TOLERANCE)
-                          & numpy.isclose(self.table["l"], length, atol=TOLERANCE)]
-        if rows.empty:
+    def _levels(self, kind, width, length):
+        levels = self.levels.get((kind, _key(width), _key(length)))
+        if levels is None:
             lengths = sorted(set(self.table.loc[self.table["kind"] == kind, "l"]))
             raise BohqaError(f"device table {self.where}, column l: no {kind} rows at l = {length} "
                              f"(the table has {', '.join(f'{value:g}' for value in lengths)})")
-        return rows[numpy.isclose(rows["vds"], vds, atol=TOLERANCE)]
+        return levels
+
+    def _curve(self, kind, width, length, vds):
+        self._levels(kind, width, length)
+        return self.curves[kind, _key(width), _key(length), _key(vds)]
 
     def _drains(self, kind, width, length, vds):
-        if not self._curve(kind, width, length, vds).empty:
-            return [(vds, 1.0)]
-        rows = self.table[(self.table["kind"] == kind) & numpy.isclose(self.table["w"], width, atol=TOLERANCE)
-                          & numpy.isclose(self.table["l"], length, atol=TOLERANCE)]
-        levels = numpy.unique(rows["vds"])
+        levels = numpy.array(sorted(self._levels(kind, width, length)))
+        if numpy.isclose(levels, _key(vds), atol=TOLERANCE).any():
+            return [(float(levels[numpy.argmin(numpy.abs(levels - vds))]), 1.0)]
         levels = levels[levels > 0]
         if not levels[0] <= vds <= levels[-1]:
             raise BohqaError(f"device table {self.where}, column vds: {vds} V is outside "
@@ -135,24 +151,24 @@ class Devices:
         upper = int(numpy.searchsorted(levels, vds))
         low, high = levels[upper - 1], levels[upper]
         share = (vds - low) / (high - low)
-        return [(low, 1 - share), (high, share)]
+        return [(float(low), 1 - share), (float(high), share)]
 
     def _at(self, kind, width, length, vds, gm_id):
         curve = self._curve(kind, width, length, vds)
-        current = curve["id_w"].to_numpy()
-        ratio = curve["gm_w"].to_numpy() / numpy.where(current > 0, current, numpy.nan)
+        current = curve["id_w"]
+        ratio = curve["gm_w"] / numpy.where(current > 0, current, numpy.nan)
         start = monotonic_start(ratio, current)
         where = f"{kind} w = {width:g}, l = {length:g}, vds = {vds:.4g}"
         if start is None:
             raise BohqaError(f"device table {self.where}, column gm_w: no falling gm/ID at {where}")
-        falling = slice(start, len(curve))
+        falling = slice(start, len(current))
         low, high = ratio[falling][-1], ratio[falling][0]
         if not low <= gm_id <= high:
             raise BohqaError(f"device table {self.where}, column gm_w: gm/ID = {gm_id:g} is outside "
                              f"{low:.4g} to {high:.4g} at {where}")
         # numpy.interp needs a rising abscissa, and gm/ID falls along the curve
         abscissa = ratio[falling][::-1]
-        return {column: float(numpy.interp(gm_id, abscissa, curve[column].to_numpy()[falling][::-1]))
+        return {column: float(numpy.interp(gm_id, abscissa, curve[column][falling][::-1]))
                 for column in ("vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "sid_1meg_w", "sid_100meg_w")}
 
     def at_gm_id(self, kind, length, vds, gm_id, width):
@@ -174,11 +190,11 @@ class Devices:
         for table_width, share in self._widths(kind, width):
             for level, weight in self._drains(kind, table_width, length, vds):
                 curve = self._curve(kind, table_width, length, level)
-                gates = curve["vgs"].to_numpy()
+                gates = curve["vgs"]
                 if not gates[0] <= vgs <= gates[-1]:
                     raise BohqaError(f"device table {self.where}, column vgs: {vgs} V is outside "
                                      f"{gates[0]:g} to {gates[-1]:g} V")
-                current = numpy.log(numpy.maximum(curve["id_w"].to_numpy(), 1e-30))
+                current = numpy.log(numpy.maximum(curve["id_w"], 1e-30))
                 total += share * weight * numpy.interp(vgs, gates, current)
         return math.exp(total)
 

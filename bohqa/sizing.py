@@ -1,0 +1,597 @@
+# ---------------------------------------------------------------------------
+# sizing.py   Signal path and ladder law at every corner
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy
+import pandas
+from scipy import optimize
+
+from bohqa import kits, ladder, qamodel, tables
+from bohqa.errors import BohqaError
+from bohqa.output import atomic
+from bohqa.tables import lookup
+from bohqa.tables import slice as slices
+
+BOLTZMANN = 1.380649e-23
+
+# Loads and reserves: 100 fF per output is the specification's bench load
+LOAD_F           = 100e-15
+RESERVE_OUTPUT_F = 30e-15
+RESERVE_MIDDLE_F = 10e-15
+
+# Coupling and bias networks, and the high-pass corner they must keep below
+INPUT_COUPLING_F = 200e-15
+INTER_COUPLING_F = 150e-15
+HIGH_PASS_HZ     = 1e6
+HIGH_PASS_SHARE  = 0.8
+
+# Budgets of the cells not drawn yet, carried into the supply row
+BIAS_BUDGET_A = 0.6e-3
+VCM_BUDGET_A  = 1.0e-3
+
+# Window of dV_31/V_R: the least common ratio raised by this share
+RATIO_MARGIN = 0.05
+
+# Output amplitude of the THD row: 400 mVppd differential
+THD_AMPLITUDE = 0.2
+FREQUENCY_GAIN = 10e6
+
+# Noise band of the noise row, averaged over linear frequency
+NOISE_BAND = (1e6, 1e9)
+
+# Codes and FFT length of the search, every code at full length being judged at the end
+SEARCH_CODES   = (0, 31)
+SEARCH_SAMPLES = 64
+
+# Search workers, one ngspice-free Python process each
+WORKERS = 8
+
+
+@dataclass(frozen=True)
+class Design:
+    density1: float
+    multiplier1: float
+    r_int: float
+    density2: float
+    multiplier2: float
+    r_out: float
+    ratio: float = 0.0
+
+
+# ---------------------------------------------------------------- limits
+def limits(kit_name, path=None):
+    """Every binding row's limit, by name, from the copied limits file."""
+    data = tables.read_limits(path or tables.limits_path(kit_name))
+    found = {}
+    for row in data.get("spec", []):
+        if row.get("stretch"):
+            continue
+        for side in ("min", "max"):
+            if side in row:
+                value = row[side]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise BohqaError(f"limits row {row.get('name')} has no usable {side}")
+                found[row["name"]] = (side, float(value))
+    needed = {"gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current"}
+    missing = needed - set(found)
+    if missing:
+        raise BohqaError(f"limits file lacks the rows {', '.join(sorted(missing))}")
+    return found
+
+
+# ---------------------------------------------------------------- corner data
+class CornerData:
+    """Everything one corner's tables say that the sizing needs."""
+
+    def __init__(self, kit, corner, folder):
+        self.kit = kit
+        self.corner = corner
+        folder = Path(folder)
+        self.devices = lookup.load(folder / "device.csv")
+        self.slice_rows = pandas.read_csv(folder / "slice.csv") if (folder / "slice.csv").is_file() else None
+        if self.slice_rows is None or not (folder / "passive.csv").is_file():
+            raise BohqaError(f"the tables of {corner.name} in {folder} are incomplete, so run make tables first")
+        self.passive = pandas.read_csv(folder / "passive.csv")
+        self.folder = folder
+        self.shapes = {}
+
+    def slice(self, density):
+        rows = self.slice_rows[numpy.isclose(self.slice_rows["density_ua_um"], density)]
+        if len(rows) != 1:
+            raise BohqaError(f"the slice table of {self.corner.name} has no slice at {density:g} uA/um")
+        return rows.iloc[0]
+
+    def shape(self, density):
+        if density not in self.shapes:
+            self.shapes[density] = slices.load_shape(self.folder, density)[0]
+        return self.shapes[density]
+
+    def resistor(self, kind):
+        rows = self.passive[self.passive["device"] == kind]
+        if rows.empty:
+            raise BohqaError(f"the passive table of {self.corner.name} has no {kind}")
+        return rows.loc[rows["w"].idxmax()]
+
+    def mim(self):
+        rows = self.passive[self.passive["kind"] == "capacitor"]
+        if len(rows) != 1:
+            raise BohqaError(f"the passive table of {self.corner.name} has no single capacitor row")
+        return rows.iloc[0]
+
+
+# ---------------------------------------------------------------- devices
+def pair_devices(data, density, multiplier):
+    """Widths, currents and small-signal figures of one stage's pair devices at zero input."""
+    kit = data.kit
+    row = data.slice(density)
+    vdd = data.corner.vdd
+    vtail = kit.SLICE_TAIL_VOLTAGE
+    found = {}
+    for kind, transconductance, tail in (("n", row["gm_n"], row["itail_n"]), ("p", row["gm_p"], row["itail_p"])):
+        width = slices.PAIR_WIDTH[kind] * multiplier
+        gm_id = transconductance / (tail / 2)
+        figures = data.devices.at_gm_id(kind, kit.L_MIN[kind], vdd / 2 - vtail, gm_id, width=width)
+        found[kind] = {"w": width, "gm": transconductance * multiplier, "current": tail / 2 * multiplier,
+                       "cgg": figures["cgg_w"] * width, "cdd": figures["cdd_w"] * width, "gds": figures["gds_w"] * width,
+                       "sid": (figures["sid_1meg_w"] * width, figures["sid_100meg_w"] * width)}
+    tails = (row["itail_n"] + row["itail_p"]) / 2 * multiplier
+    return found, tails, row["gm_peak"] * multiplier, row["v_r"]
+
+
+# ---------------------------------------------------------------- passives
+def resistor_body(data, kind, value_tt, sheet_tt):
+    """Value and body capacitance of a resistor drawn for VALUE_TT at tt, at this corner."""
+    entry = data.resistor(kind)
+    width = float(entry["w"])
+    length = max(value_tt * width / sheet_tt, width)
+    value = entry["sheet"] * length / width + entry["end"]
+    body = entry["cap_area"] * width * length + entry["cap_end"]
+    return value, body, length, width
+
+
+# ---------------------------------------------------------------- one corner
+def two_pole_bandwidth(tau1, tau2):
+    """-3 dB frequency of two real poles."""
+    first, second = 1 / tau1, 1 / tau2
+    total = first ** 2 + second ** 2
+    omega = math.sqrt((-total + math.sqrt(total ** 2 + 4 * first ** 2 * second ** 2)) / 2)
+    return omega / (2 * math.pi)
+
+
+def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, samples=qamodel.SAMPLES):
+    """Predicted figures of one corner: per code gain, bandwidth and THD, and the code-0 noise and supply."""
+    corner = data.corner
+    temperature = corner.temp + 273.15
+    first, tails1, gm1, v_r1 = pair_devices(data, design.density1, design.multiplier1)
+    second, tails2, _, _ = pair_devices(data, design.density2, design.multiplier2)
+
+    # resistors as drawn for their tt values
+    load_kind, bias_kind = kit.LOAD_RESISTOR, kit.BIAS_RESISTOR
+    r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets[load_kind])
+    r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets[load_kind])
+
+    # coupling ratios with gate, body and the high-pass corner at 10 MHz
+    gate1 = {kind: first[kind]["cgg"] for kind in ("n", "p")}
+    gate2 = {kind: second[kind]["cgg"] for kind in ("n", "p")}
+    bias = bias_resistors(kit, data, sheets, gate1, gate2)
+    ratio_in = numpy.mean([INPUT_COUPLING_F / (INPUT_COUPLING_F + gate1[kind] + bias["input_body"] / 2)
+                           for kind in ("n", "p")])
+    ratio_inter = numpy.mean([INTER_COUPLING_F / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2)
+                              for kind in ("n", "p")])
+    high_pass = 1.0
+    for tau in (bias["input_tau"], bias["inter_tau"]):
+        omega = 2 * math.pi * FREQUENCY_GAIN * tau
+        high_pass *= omega / math.sqrt(1 + omega ** 2)
+
+    # output node: every recombination stage's drains and output conductance
+    conductance = 1 / r_out + n * (second["n"]["gds"] + second["p"]["gds"])
+    out_resistance = 1 / conductance
+    out_capacitance = LOAD_F + RESERVE_OUTPUT_F + n * (second["n"]["cdd"] + second["p"]["cdd"]) + body_out / 2
+    tau_out = out_resistance * out_capacitance
+
+    # first-stage middle node: its drains, the interstage caps in series with the gates, R_int's body
+    series = sum(INTER_COUPLING_F * (gate2[kind] + bias["inter_body"] / 2)
+                 / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2) for kind in ("n", "p"))
+    middle_resistance = 1 / (1 / r_int + first["n"]["gds"] + first["p"]["gds"])
+    middle_capacitance = first["n"]["cdd"] + first["p"]["cdd"] + series + body_int / 2 + RESERVE_MIDDLE_F
+    tau_middle = middle_resistance * middle_capacitance
+    bandwidth = two_pole_bandwidth(tau_middle, tau_out)
+
+    # slice gain from input to output, and the QA array of N such slices
+    gm2 = second["n"]["gm"] + second["p"]["gm"]
+    slice_gain = ratio_in * gm1 * middle_resistance * ratio_inter * gm2 * out_resistance * high_pass
+    v_r_input = v_r1 / ratio_in
+    shape = data.shape(design.density1)
+    array = qamodel.Array([slice_gain] * n, [shape.v_r / ratio_in] * n, shape)
+    dv31 = design.ratio * v_r_input
+    path = SignalPath(shape, data.shape(design.density2), gm1, middle_resistance, ratio_in, ratio_inter, gm2,
+                      out_resistance * high_pass, n)
+    figures = {"codes": []}
+    for code in codes:
+        offsets = qamodel.ladder_offsets(n, code / (qamodel.CODES - 1) * dv31)
+        entry = {"code": code, "gain": float(array.gain(offsets)), "bw_ghz": bandwidth / 1e9}
+        if thd:
+            entry["thd_pct"] = 100 * path.thd(offsets, THD_AMPLITUDE, samples)
+        figures["codes"].append(entry)
+
+    # noise at code 0, referred to the input over linear frequency
+    low, high = NOISE_BAND
+    flicker_share = low * math.log(high / low) / (high - low)
+    density = {}
+    for name, stage in (("devices", first),):
+        white = sum(stage[kind]["sid"][1] for kind in ("n", "p"))
+        flicker = max(sum(stage[kind]["sid"][0] for kind in ("n", "p")) - white, 0.0)
+        density[name] = 2 * (white + flicker * flicker_share)
+    density["r_int"] = 2 * 4 * BOLTZMANN * temperature / r_int
+    input_noise = sum(density.values()) / (n * (ratio_in * gm1) ** 2)
+    # each side averages its two gates' R_b noise, and the two sides add
+    bias_noise = (4 * BOLTZMANN * temperature * bias["input_value"] * _bias_noise_share(bias["input_tau"])
+                  / (n * ratio_in ** 2))
+    noise = math.sqrt(input_noise + bias_noise) * 1e9
+
+    # A stage's header current runs down through its footer, so each stage draws one tail
+    supply = n * (tails1 + tails2) + BIAS_BUDGET_A + VCM_BUDGET_A
+    figures.update({"gate1": gate1, "gate2": gate2, "v_r": v_r_input, "dv31": dv31, "slice_gain": slice_gain, "ratio_in": ratio_in,
+                    "ratio_inter": ratio_inter, "tau_middle": tau_middle, "tau_out": tau_out,
+                    "out_resistance": out_resistance, "out_capacitance": out_capacitance,
+                    "middle_resistance": middle_resistance, "gm1": gm1, "gm2": gm2,
+                    "noise_nv": noise, "noise_density": density, "supply_a": supply,
+                    "tails_a": n * (tails1 + tails2), "span_margin": ladder.span_margin(
+                        corner.vdd, v_r1, design.ratio, n)})
+    return figures
+
+
+def _bias_noise_share(tau):
+    """Share of R_b's 4kTR that reaches the gate, averaged over the noise band."""
+    low, high = NOISE_BAND
+    return (math.atan(2 * math.pi * high * tau) - math.atan(2 * math.pi * low * tau)) / (2 * math.pi * tau) / (high - low)
+
+
+def bias_resistors(kit, data, sheets, gate1, gate2):
+    """Input and interstage bias resistors, drawn so that the high-pass corner stays below HIGH_PASS_HZ everywhere."""
+    found = {}
+    for name, coupling, gates in (("input", INPUT_COUPLING_F, gate1), ("inter", INTER_COUPLING_F, gate2)):
+        capacitance = coupling + max(gates.values())
+        value_tt = 1 / (2 * math.pi * HIGH_PASS_HZ * HIGH_PASS_SHARE * capacitance) * sheets["worst_bias_ratio"]
+        value, body, _, _ = resistor_body(data, kit.BIAS_RESISTOR, value_tt, sheets[kit.BIAS_RESISTOR])
+        found[f"{name}_value"] = value
+        found[f"{name}_value_tt"] = value_tt
+        found[f"{name}_body"] = body
+        found[f"{name}_tau"] = value * (capacitance + body / 2)
+    return found
+
+
+# ---------------------------------------------------------------- large signal
+class SignalPath:
+    """Both stages of N slices in the time domain, with the interstage coupling taking out each slice's mean.
+
+    The first stage of slice i gives gm1·V_R1·s1((k_in·vin - off_i)/V_R1) into its middle resistance, the
+    coupling passes that less its mean over the period, scaled by k_i, and the recombination stage gives
+    gm2·V_R2·s2(v/V_R2) into the output resistance. Offsets are input-referred, as the QA model takes them.
+    """
+
+    def __init__(self, shape1, shape2, gm1, middle, ratio_in, ratio_inter, gm2, output, n):
+        self.shape1, self.shape2 = shape1, shape2
+        self.gm1, self.middle, self.ratio_in = gm1, middle, ratio_in
+        self.ratio_inter, self.gm2, self.output, self.n = ratio_inter, gm2, output, n
+
+    def wave(self, drive, offsets, samples):
+        phase = 2 * math.pi * numpy.arange(samples) / samples
+        vin = drive * numpy.sin(phase)
+        gate = self.ratio_in * (vin[None, :] - numpy.asarray(offsets)[:, None])
+        first = self.gm1 * self.shape1.v_r * self.shape1.value(gate / self.shape1.v_r) * self.middle
+        coupled = self.ratio_inter * (first - first.mean(axis=1, keepdims=True))
+        second = self.gm2 * self.shape2.v_r * self.shape2.value(coupled / self.shape2.v_r)
+        return self.output * (second - second.mean(axis=1, keepdims=True)).sum(axis=0)
+
+    def harmonics(self, drive, offsets, samples, count=qamodel.HARMONICS):
+        spectrum = numpy.abs(numpy.fft.rfft(self.wave(drive, offsets, samples))) * 2 / samples
+        return spectrum[1:count + 1]
+
+    def thd(self, offsets, amplitude, samples=qamodel.SAMPLES):
+        """THD of harmonics 2 to 9 at the drive that gives AMPLITUDE (peak) of fundamental."""
+        low, high = 0.0, 1e-3
+        while self.harmonics(high, offsets, samples)[0] < amplitude:
+            low, high = high, high * 2
+            if high > 100:
+                raise BohqaError(f"the path cannot reach {amplitude:g} V of output fundamental")
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.harmonics(middle, offsets, samples)[0] < amplitude else (low, middle)
+        found = self.harmonics(high, offsets, samples)
+        return float(numpy.sqrt(numpy.sum(found[1:] ** 2)) / found[0])
+
+
+# ---------------------------------------------------------------- margins
+def margins(figures, limit, corner):
+    """Each binding row's margin at one corner, as a share of its limit, with the code that sets it."""
+    codes = figures["codes"]
+    gains = numpy.array([20 * math.log10(entry["gain"]) for entry in codes])
+    found = {}
+    if len(codes) == qamodel.CODES:
+        drops = gains[:-1] - gains[1:]
+        found["gain_range"] = ((gains[0] - gains[-1]) / limit["gain_range"][1] - 1, 31)
+        step = int(numpy.argmin(drops))
+        found["gain_monotonic"] = (drops[step] / ladder.LEAST_STEP_DB - 1, step)
+    worst_bw = min(codes, key=lambda entry: (entry["bw_ghz"], entry["code"]))
+    found["bandwidth"] = (worst_bw["bw_ghz"] / limit["bandwidth"][1] - 1, worst_bw["code"])
+    if "thd_pct" in codes[0]:
+        worst_thd = max(codes, key=lambda entry: (entry["thd_pct"], -entry["code"]))
+        found["thd"] = (1 - worst_thd["thd_pct"] / limit["thd"][1], worst_thd["code"])
+    found["noise"] = (1 - figures["noise_nv"] / limit["noise"][1], 0)
+    found["supply_current"] = (1 - figures["supply_a"] * 1e3 / limit["supply_current"][1], None)
+    found["ladder_span"] = (figures["span_margin"] / corner.vdd, 31)
+    return found
+
+
+def least(table):
+    """The least margin over corners and rows: (margin, row, corner, code), the first on a tie."""
+    entries = [(margin, row, corner, code) for corner, rows in table.items() for row, (margin, code) in rows.items()]
+    if not entries:
+        raise BohqaError("no margins to judge")
+    return min(entries, key=lambda entry: entry[0])
+
+
+# ---------------------------------------------------------------- search
+class Problem:
+    """One kit's corners, tables and limits, ready to predict any design."""
+
+    def __init__(self, kit_name, n=15, tables_root=None, limits_file=None):
+        if not isinstance(n, int) or isinstance(n, bool) or n < 1 or n % 2 == 0:
+            raise BohqaError(f"the number of slices must be odd and positive, not {n!r}")
+        self.kit = kits.load(kit_name)
+        self.n = n
+        self.limit = limits(kit_name, limits_file)
+        root = Path(tables_root or Path("build") / kit_name / "tables")
+        self.root, self.limits_file = str(root), limits_file
+        self.corners = tables.corners(self.kit, limits_file)
+        self.data = {corner.name: CornerData(self.kit, corner, root / corner.name) for corner in self.corners}
+        self.sheets = self._sheets()
+
+    def _sheets(self):
+        nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
+        found = {}
+        for kind in (self.kit.LOAD_RESISTOR, self.kit.BIAS_RESISTOR):
+            found[kind] = float(self.data[nominal.name].resistor(kind)["sheet"])
+        found["worst_bias_ratio"] = max(found[self.kit.BIAS_RESISTOR] / float(data.resistor(self.kit.BIAS_RESISTOR)["sheet"])
+                                        for data in self.data.values())
+        return found
+
+    def ratio(self, density):
+        """dV_31/V_R for a first stage at DENSITY: the least common ratio raised by RATIO_MARGIN."""
+        windows = []
+        for corner in self.corners:
+            array, v_r = ladder.array_from_tables(self.data[corner.name].folder, density, self.n)
+            windows.append(ladder.window(array, v_r, self.limit["gain_range"][1], corner=corner.name))
+        lowest, highest = ladder.common_window(windows)
+        chosen = lowest.low * (1 + RATIO_MARGIN)
+        if chosen > highest.high:
+            raise BohqaError(f"at {density:g} uA/um no dV_31/V_R keeps both the range ({lowest.corner}) and the "
+                             f"least step ({highest.corner})")
+        return chosen
+
+    def evaluate(self, design, codes=SEARCH_CODES, thd=True, samples=SEARCH_SAMPLES):
+        table, figures = {}, {}
+        for corner in self.corners:
+            figures[corner.name] = predict(self.kit, design, self.data[corner.name], self.sheets, self.n, codes, thd,
+                                           samples)
+            table[corner.name] = margins(figures[corner.name], self.limit, corner)
+        return table, figures
+
+
+def _search_pair(job):
+    """Best design with both stage densities fixed: the greatest least margin, by Nelder-Mead in log sizes."""
+    kit_name, n, tables_root, limits_file, density1, density2, ratio, start, iterations = job
+    problem = Problem(kit_name, n, tables_root, limits_file)
+
+    def objective(logs):
+        design = Design(density1, *numpy.exp(logs[:2]), density2, *numpy.exp(logs[2:]), ratio)
+        try:
+            return -least(problem.evaluate(design)[0])[0]
+        except BohqaError:
+            return 10.0
+    result = optimize.minimize(objective, numpy.log(start), method="Nelder-Mead",
+                               options={"maxiter": iterations, "xatol": 1e-3, "fatol": 1e-4})
+    return -float(result.fun), Design(density1, *map(float, numpy.exp(result.x[:2])), density2,
+                                      *map(float, numpy.exp(result.x[2:])), ratio)
+
+
+def search(problem, densities=None, start=(8.0, 2000.0, 4.0, 1000.0), iterations=150, workers=WORKERS):
+    """Best design over the table densities of both stages, one worker per pair of densities."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    densities = densities or slices.DENSITIES
+    jobs = []
+    for density1 in densities:
+        try:
+            ratio = problem.ratio(density1)
+        except BohqaError:
+            continue
+        jobs += [(problem.kit.NAME, problem.n, problem.root, problem.limits_file, density1, density2, ratio, start,
+                  iterations) for density2 in densities]
+    if not jobs:
+        raise BohqaError("no first-stage density of the tables gives a ladder window at every corner")
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        found = list(pool.map(_search_pair, jobs))
+
+    # the greatest least margin, the earlier pair of densities on a tie
+    best = max(range(len(found)), key=lambda index: (found[index][0], -index))
+    return found[best][1]
+
+
+# ---------------------------------------------------------------- ladder placement
+def skew(levels, spread, vdd):
+    """Share of each slice's offset on its positive gate that leaves the ladder the most room at every corner.
+
+    LEVELS and SPREAD give each corner's centre tap and (N-1)/2 dV_31, and VDD its supply. The taps run from
+    the centre less (1 - s) of the spread to the centre plus s of it, inside the supply less both compliances.
+    """
+    shares = numpy.linspace(0, 1, 1001)
+    worst = numpy.full(len(shares), numpy.inf)
+    for centre, width, supply in zip(levels, spread, vdd):
+        top = supply - ladder.SOURCE_COMPLIANCE - centre - shares * width
+        bottom = centre - (1 - shares) * width - ladder.SERVO_COMPLIANCE
+        worst = numpy.minimum(worst, numpy.minimum(top, bottom))
+    best = int(numpy.argmax(worst))
+    return float(shares[best]), float(worst[best])
+
+
+# ---------------------------------------------------------------- sizing
+def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None, iterations=150):
+    """Size one kit, write sizing.json, and return its least margin; refuse a design that misses anywhere.
+
+    A refused design is written beside it as sizing.refused.json, so that its figures can be studied, and
+    no sizing.json is left.
+    """
+    problem = Problem(kit_name, n, tables_root, limits_file)
+    target = Path(out)
+    refused = target.with_name(target.stem + ".refused.json")
+    target.unlink(missing_ok=True)
+    refused.unlink(missing_ok=True)
+    design = search(problem, densities, iterations=iterations)
+    table, figures = problem.evaluate(design, codes=range(qamodel.CODES), samples=qamodel.SAMPLES)
+
+    # the ladders: where their taps sit at code 31 at every corner
+    placement = {}
+    for kind, column in (("n", "gate_n"), ("p", "gate_p")):
+        levels = [float(problem.data[corner.name].slice(design.density1)[column]) for corner in problem.corners]
+        spread = [(n - 1) / 2 * design.ratio * float(problem.data[corner.name].slice(design.density1)["v_r"])
+                  for corner in problem.corners]
+        placement[kind] = skew(levels, spread, [corner.vdd for corner in problem.corners])
+    for corner in problem.corners:
+        table[corner.name]["ladder_span"] = (min(placement["n"][1], placement["p"][1]) / corner.vdd, 31)
+
+    margin, row, corner_name, code = least(table)
+    document = record(problem, design, table, figures, placement)
+    with atomic(target if margin >= 0 else refused) as temporary:
+        temporary.write_text(json.dumps(document, indent=1) + "\n")
+    if margin < 0:
+        raise Infeasible(f"no design meets every row: the best one misses {row} at {corner_name}"
+                         f"{'' if code is None else f', code {code}'} by {-margin:.1%} of its limit "
+                         f"(its figures are in {refused})")
+    return margin, row, corner_name, code, document
+
+
+class Infeasible(BohqaError):
+    """The best design misses a row at some corner."""
+
+
+def record(problem, design, table, figures, placement):
+    """sizing.json: the design, what the bench needs at each corner, and every prediction with its margin."""
+    kit = problem.kit
+    nominal = problem.data[problem.corners[0].name]
+    bias = bias_resistors(kit, nominal, problem.sheets,
+                          {kind: 0.0 for kind in ("n", "p")}, {kind: 0.0 for kind in ("n", "p")})
+    corners = {}
+    for corner in problem.corners:
+        data = problem.data[corner.name]
+        first, second = data.slice(design.density1), data.slice(design.density2)
+        found = figures[corner.name]
+        corners[corner.name] = {
+            "vbn1": float(first["gate_n"]), "vbp1": float(first["gate_p"]),
+            "vg2n": float(second["gate_n"]), "vg2p": float(second["gate_p"]), "vcm": corner.vdd / 2,
+            "dv31": design.ratio * float(first["v_r"]), "skew_n": placement["n"][0], "skew_p": placement["p"][0],
+            "predicted": {
+                "gain_db": [20 * math.log10(entry["gain"]) for entry in found["codes"]],
+                "bw_ghz": [entry["bw_ghz"] for entry in found["codes"]],
+                "thd_pct": [entry["thd_pct"] for entry in found["codes"]],
+                "noise_nv": found["noise_nv"], "supply_ma": found["supply_a"] * 1e3,
+                "tau_middle_ps": found["tau_middle"] * 1e12, "tau_out_ps": found["tau_out"] * 1e12},
+            "margins": {row: {"margin": float(margin), "code": code}
+                        for row, (margin, code) in table[corner.name].items()}}
+    return {
+        "kit": kit.NAME, "n": problem.n,
+        "written_by": "python -m bohqa size, from the tables and the limits file",
+        "stage1": {"density_ua_um": design.density1, "multiplier": float(design.multiplier1)},
+        "stage2": {"density_ua_um": design.density2, "multiplier": float(design.multiplier2)},
+        "r_int_ohm": [float(design.r_int)] * problem.n, "r_out_ohm": float(design.r_out), "ratio": design.ratio,
+        "coupling": {"c_in_f": INPUT_COUPLING_F, "r_b_ohm": bias["input_value_tt"], "c_inter_f": INTER_COUPLING_F,
+                     "r_bi_ohm": bias["inter_value_tt"], "bias_resistor": kit.BIAS_RESISTOR,
+                     "load_resistor": kit.LOAD_RESISTOR, "capacitor": "mim"},
+        "reserve": {"output_f": RESERVE_OUTPUT_F, "middle_f": RESERVE_MIDDLE_F},
+        "budgets_ma": {"bias_core": BIAS_BUDGET_A * 1e3, "vcm_buffer": VCM_BUDGET_A * 1e3},
+        "corners": corners}
+
+
+# ---------------------------------------------------------------- study
+ROWS = ("gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current", "ladder_span")
+
+
+def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
+    """doc/sizing.rst from the sizing runs under BUILD, refused designs included."""
+    from bohqa.tables.datasheet import grid, heading
+
+    text = [".. ---------------------------------------------------------------------------",
+            ".. sizing.rst   Sizing study (written by python -m bohqa sizing-datasheet)",
+            ".. ---------------------------------------------------------------------------", "",
+            "============", "Sizing Study", "============", "", STUDY, ""]
+    for number, name in enumerate(kit_names, start=1):
+        folder = Path(build) / name
+        source = folder / "sizing.json"
+        refused = not source.is_file()
+        if refused:
+            source = folder / "sizing.refused.json"
+        if not source.is_file():
+            raise BohqaError(f"no sizing of {name} in {folder}, so run make sizing first")
+        document = json.loads(source.read_text())
+        kit = kits.load(name)
+        text += heading(f"{number}  {kit.NAME.upper()} at {kit.VDD} V", "=")
+        verdict = ("No design meets every row on this kit, so ``python -m bohqa size`` refuses it and writes no "
+                   "sizing.json. The figures below are those of the best design it found, from "
+                   "``sizing.refused.json``." if refused else
+                   "``python -m bohqa size`` finds a design that meets every row at every corner, and the figures "
+                   "below come from its ``sizing.json``.")
+        coupling = document["coupling"]
+        text += [verdict, "", *heading(f"{number}.1  Chosen values"),
+                 "The table below gives the design that the search chose.", "",
+                 grid(["Item", "Value"], [
+                     ["First stage", f"{document['stage1']['density_ua_um']:g} uA/um, {document['stage1']['multiplier']:.2f} unit slices"],
+                     ["Recombination stage", f"{document['stage2']['density_ua_um']:g} uA/um, {document['stage2']['multiplier']:.2f} unit slices"],
+                     ["R_int (every slice)", f"{document['r_int_ohm'][0]:.0f} ohm"],
+                     ["R_out", f"{document['r_out_ohm']:.0f} ohm"],
+                     ["C_c and R_b", f"{coupling['c_in_f'] * 1e15:.0f} fF, {coupling['r_b_ohm'] / 1e6:.2f} Mohm"],
+                     ["C_i and R_bi", f"{coupling['c_inter_f'] * 1e15:.0f} fF, {coupling['r_bi_ohm'] / 1e6:.2f} Mohm"],
+                     ["dV_31/V_R", f"{document['ratio']:.3f}"],
+                     ["Ladder skew, N and P", f"{document['corners']['tt']['skew_n']:.3f}, {document['corners']['tt']['skew_p']:.3f}"],
+                 ]), ""]
+        rows = []
+        for corner, entry in document["corners"].items():
+            rows.append([corner] + [f"{100 * entry['margins'][row]['margin']:+.1f}" for row in ROWS])
+        text += [*heading(f"{number}.2  Margins"),
+                 "The table below gives each row's least margin at each corner, in percent of its limit (of the "
+                 "0.05 dB designed step for gain_monotonic, and of VDD for ladder_span).", "",
+                 grid(["Corner", *ROWS], rows), ""]
+        predicted = []
+        for corner, entry in document["corners"].items():
+            found = entry["predicted"]
+            predicted.append([corner, f"{found['gain_db'][0]:.2f}", f"{found['gain_db'][-1]:.2f}",
+                              f"{min(found['bw_ghz']):.2f}", f"{max(found['thd_pct']):.2f}",
+                              f"{found['noise_nv']:.2f}", f"{found['supply_ma']:.2f}"])
+        text += [*heading(f"{number}.3  Predictions"),
+                 "The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least "
+                 "bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and "
+                 "the supply current in mA with the budgets of the undrawn cells.", "",
+                 grid(["Corner", "Gain 0", "Gain 31", "BW", "THD", "Noise", "Supply"], predicted), ""]
+    with atomic(path) as temporary:
+        temporary.write_text("\n".join(text).rstrip() + "\n")
+    return path
+
+
+STUDY = """The sizing step takes every kit number from the tables and every limit from the copied limits file. Both
+stages of a slice are unit slices of the slice tables, scaled in width, so their transfer, transconductance, gate
+levels and device capacitances all come from the tables of each corner. For every pair of table densities a
+Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin over every binding row and
+corner, and the best pair is kept. The gain and its range and steps come from the QA model of the first stage, the
+THD from both stages in the time domain with the interstage coupling taking out each slice's mean, the bandwidth
+from the first-stage and output poles with device, resistor body and a reserve of 30 fF per output and 10 fF per
+first-stage node, and the noise from the first-stage devices, R_int and R_b over linear frequency. The ladder's
+dV_31/V_R is the least common ratio of doc/ladder.rst raised by 5%, and its skew is the one share of each slice's
+offset that leaves the taps the most room at every corner. The supply current carries 0.6 mA for the bias core and
+1.0 mA for the VCM buffer as budgets. The stage-2 noise, the Miller capacitance of the recombination gates and the
+wiring beyond the reserve are not in the figures, and the schematic check that would measure them is not built
+yet, so every figure here is a prediction."""
