@@ -62,10 +62,10 @@ as in the build order of the plan.
        trip point. The output budget is
        τ = (R_out/2)(C_L + C_wire + C_body) + 0.1 V·c_dd/j with R_out/2 near
        500 ohm.
-     - ``ac`` bench at ss_cold on the schematic before layout (build step 6,
-       benches on the schematic and prediction check). Sizing test that
-       recomputes τ at one point in closed form (build step 5, sizing and
-       netlist writer). Neither is built yet.
+     - ``tests/test_sizing.py::test_output_time_constant_in_closed_form``
+       recomputes the output time constant of the sizing at one point
+       within 2%. This is built. The ``ac`` bench at ss_cold on the
+       schematic (build step 6) is not built yet.
    * - DR-3
      - With only a PMOS header the NMOS half of a pair is unbounded and the
        slices expand. At SKY130 ss_cold a first-stage pair has a gain of 1.52
@@ -110,9 +110,9 @@ as in the build order of the plan.
      - ``bohqa/ladder.py`` finds the window of dV_31/V_R at all seven
        corners from the slice tables and the QA model, and
        ``tests/test_ladder.py`` picks its bounding corners with unequal
-       corners in every order (``doc/ladder.rst``). This is built. The
-       sizing that holds the bias law inside it (build step 5) and the
-       ``ac`` bench at every corner (build step 6) are not built yet.
+       corners in every order (``doc/ladder.rst``), and the sizing holds one
+       ratio 5% above the least of them at every corner. This is built. The
+       ``ac`` bench at every corner (build step 6) is not built yet.
    * - DR-6
      - At SG13G2 ss_cold a 10/20 um pass gate is 16 kohm at 0.6 V, and at
        ff_hot each terminal leaks 1.5 to 2 nA. The product does not depend on
@@ -150,9 +150,12 @@ as in the build order of the plan.
      - R_b is drawn in res_xhigh_po on SKY130 and rhigh on SG13G2, with its
        body capacitance in the high-pass budget. SG13G2 is expected to miss
        the area stretch row, which is printed and gates nothing.
-     - ``ac`` bench printing the gain at 10 MHz and 100 MHz at code 0 (build
-       step 6, benches on the schematic, not yet built). The coupling cells
-       follow in build step 7.
+     - The sizing draws R_b for a high-pass corner below 1 MHz at the
+       lowest-resistance corner with its body included, and its 10 MHz gain
+       carries the corner's attenuation (``bohqa/sizing.py``). This is
+       built. The ``ac`` bench printing the gain at 10 MHz and 100 MHz at
+       code 0 (build step 6) and the coupling cells (build step 7) are not
+       built yet.
    * - DR-9
      - Both loads are resistive, so cutting the recombination devices to a
        quarter width removes drain, gate and Miller capacitance. At tt the
@@ -226,10 +229,13 @@ as in the build order of the plan.
      - ``bohqa/ladder.py`` gives the span margin of each ladder at every
        corner against the supply and both compliances
        (``doc/ladder.rst``). With the slice tables' first stage it misses at
-       SG13G2 ss_hot by 65 mV at 5 uA/um and by more at higher densities.
-       The sizing that chooses the density and the skew, with a case just
-       past the margin (build step 5), and the ``ac`` bench at ss_hot
-       (build step 6) are not built yet.
+       SG13G2 ss_hot by 65 mV at 5 uA/um and by more at higher densities,
+       and fits by 97 mV at 2.5 uA/um. The sizing chooses one skew per
+       ladder for all corners and checks the taps against both rails
+       (``tests/test_sizing.py`` holds a case just past the margin). On
+       SG13G2 the best design still misses at ss_cold by 6.3% of VDD, so
+       the kit is refused and stands in ``signoff/pending``. The ``ac``
+       bench at ss_hot (build step 6) is not built yet.
    * - DR-14
      - The window of DR-5 was stated in the wrong units. With V_R as the
        output span over the peak incremental gain, 16 dB falls at ΔV_31/V_R of
@@ -241,8 +247,8 @@ as in the build order of the plan.
        nearest V_R, on both kits at three corners, and ``bohqa/ladder.py``
        finds 16 dB at dV_31/V_R of 0.424 to 0.444 and the 0.05 dB least
        step lost at 1.03 to 1.34, at every corner of both kits and every
-       table density (``doc/ladder.rst``). This is built. The sizing that
-       uses the window (build step 5) is not built yet.
+       table density (``doc/ladder.rst``), and the sizing takes its ratio
+       from that window. This is built.
    * - DR-15
      - A constant ladder current, a bandgap voltage over a matched resistor
        and a PTAT current over a fixed resistor all need a ΔV_31 at the slow
@@ -250,9 +256,10 @@ as in the build order of the plan.
        both kits.
      - high
      - The DAC unit current follows a replica of V_R.
-     - Sizing test of the window at all corners (build step 5), and the ``ac``
-       bench at every corner once the bias core exists (build steps 6 and 7).
-       Neither is built yet.
+     - The sizing holds dV_31/V_R at one value over all seven corners, which
+       is what a replica of V_R gives, inside the window of
+       ``doc/ladder.rst``. This is built. The ``ac`` bench at every corner
+       once the bias core exists (build steps 6 and 7) is not built yet.
    * - DR-16
      - A short THD window reads high, because the interstage coupling has a
        time constant near 300 ns. At SKY130 ff_hot code 31 an 80 ns window gave
@@ -270,8 +277,10 @@ as in the build order of the plan.
      - The sizing raises gain-bandwidth with narrow recombination devices and a
        larger first stage, and prints the margin of both rows at every
        corner.
-     - The sizing predictions and their schematic check at tt, ss_cold, ss_hot
-       and ff_hot (build steps 5 and 6). Not built yet.
+     - The sizing predicts both rows at every code and corner from both
+       stages in the time domain and prints their margins
+       (``doc/sizing.rst``). This is built. Their schematic check at tt,
+       ss_cold, ss_hot and ff_hot (build step 5) is not built yet.
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
@@ -287,8 +296,10 @@ as in the build order of the plan.
      - medium
      - The ``noise`` bench integrates the density over linear frequency, as the
        specification's row states.
-     - The ``noise`` bench with a hand calculation of one point from the density
-       of a resistor (build step 6). Not built yet.
+     - The sizing's noise prediction averages over linear frequency, and
+       ``tests/test_sizing.py`` checks it within 5% against the thermal
+       noise of the first-stage devices, R_int and R_b. This is built. The
+       ``noise`` bench (build step 6) is not built yet.
    * - DR-20
      - Header and footer mirrors differing by about 4% put the output common
        mode 20 to 40 mV above VCM on SG13G2, where the recombination PMOS window at
@@ -318,9 +329,10 @@ as in the build order of the plan.
      - The sizing carries that reserve and must show a point meeting bandwidth
        with it at ss_cold and ss_hot before layout. R_int and the interstage
        capacitors sit in the slice column.
-     - The schematic check of the sizing step with the reserve applied (build
-       steps 5 and 6), and the extracted ``ac`` bench (build step 8). Not built
-       yet.
+     - The sizing carries the reserve in both poles, and its SKY130 design
+       keeps 27% of bandwidth margin at ss_hot with it. This is built. The
+       schematic check with the reserve applied (build step 5) and the
+       extracted ``ac`` bench (build step 8) are not built yet.
    * - DR-23
      - With a DAC per ladder, opening a bit of the N-ladder's DAC leaves the
        P-ladder on the full code, so the step from code 1 to 2 stays a drop. Where
@@ -344,9 +356,10 @@ as in the build order of the plan.
        bodies, and its schematic check uses the kit's resistor models.
      - The passive tables give the body capacitance of every resistor at
        every corner (``bohqa/tables/passive.py``), and a 1 Mohm rhigh 0.5 um
-       wide carries 29.5 fF in them at tt. This is built. The sizing step's
-       schematic check with kit resistors and a hand calculation of one
-       coupling ratio (build steps 5 and 6) are not built yet.
+       wide carries 29.5 fF in them at tt. The sizing computes every
+       coupling ratio and pole with those bodies. This is built. The sizing
+       step's schematic check with kit resistors (build step 5) is not
+       built yet.
    * - DR-25
      - The settled THD start took the mean of each first-stage output. A sine
        that starts at zero phase also leaves charge on the input coupling

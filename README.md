@@ -14,7 +14,9 @@ The tables come from one ngspice run per kit and corner (`python -m bohqa tables
 
 The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table slices on one shared load at tt, ss_cold and ff_hot on both kits by `make qamodel`, which prints its wall time. Its datasheet, `doc/qamodel.rst`, is written by `python -m bohqa qamodel-datasheet --out doc/qamodel.rst`.
 
-`make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`. The sizing step that chooses the signal path, the density and the ladder skew is not built yet.
+`make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`.
+
+The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. SKY130 is sized. SG13G2 is refused, and stands in `signoff/pending` with its best figure. `doc/sizing.rst` is written by `python -m bohqa sizing-datasheet --out doc/sizing.rst`. Its figures are predictions, because the schematic check of the sized signal path is not built yet.
 
 The tests run pytest on the package, the layout structure check, the table runs, the QA model check, and `signoff run` for both kits in parallel:
 
