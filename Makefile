@@ -22,7 +22,7 @@ TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),buil
 QA_CORNERS = tt ss_cold ff_hot
 QA_FILES = $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),build/$(kit)/qamodel/$(corner).csv))
 
-.PHONY: all layouts tables sizing qamodel ladder test pytest structure signoff characterise clean
+.PHONY: all layouts tables sizing pathcheck qamodel ladder test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
 all: layouts tables sizing
@@ -71,12 +71,23 @@ sizing: tables
 	  echo "size $(kit): listed in signoff/pending"; status=0; fi; \
 	[ $$status -eq 0 ] &&) true
 
+# ---------------------------------------------------------------- schematic check
+# A refused kit is checked on its best design; misses must stand in signoff/pending
+pathcheck: sizing
+	@$(foreach kit,$(KITS),start=$$(date +%s); sizing=build/$(kit)/sizing.json; \
+	[ -f $$sizing ] || sizing=build/$(kit)/sizing.refused.json; \
+	$(PYTHON) -m bohqa path-check --kit $(kit) --sizing $$sizing --out build/$(kit)/pathcheck; status=$$?; \
+	echo "path-check $(kit): $$(( $$(date +%s) - start )) s wall, exit $$status"; \
+	if [ $$status -eq 1 ] && grep -q '^bohqa:pathcheck:$(kit) ' signoff/pending; then \
+	  echo "path-check $(kit): listed in signoff/pending"; status=0; fi; \
+	[ $$status -eq 0 ] &&) true
+
 # ---------------------------------------------------------------- ladder window
 ladder: tables
 	@$(foreach kit,$(KITS),$(PYTHON) -m bohqa ladder --kit $(kit) --tables build/$(kit)/tables &&) true
 
 # ---------------------------------------------------------------- checks
-test: pytest structure signoff characterise tables qamodel ladder sizing
+test: pytest structure signoff characterise tables qamodel ladder sizing pathcheck
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -118,6 +118,10 @@ def main(argv=None):
     size.add_argument("--slices", type=int, default=15)
     size.add_argument("--tables")
     size.add_argument("--limits")
+    check_path = commands.add_parser("path-check")
+    check_path.add_argument("--kit", required=True)
+    check_path.add_argument("--sizing", required=True)
+    check_path.add_argument("--out", required=True)
     ladder_command = commands.add_parser("ladder")
     ladder_command.add_argument("--kit", required=True)
     ladder_command.add_argument("--tables", required=True)
@@ -150,6 +154,18 @@ def main(argv=None):
             print(f"size {arguments.kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
                   f"{'' if code is None else f', code {code}'}")
             return 0
+        if arguments.command == "path-check":
+            from bohqa import pathcheck
+            frame, miss, seconds = pathcheck.run(arguments.kit, arguments.sizing, arguments.out)
+            for row in frame[frame["difference"].abs() > pathcheck.TOLERANCE].itertuples():
+                print(f"path-check {arguments.kit}: MISS {row.figure} at {row.corner} code {row.code}: predicted "
+                      f"{row.predicted:.4g}, schematic {row.schematic:.4g} ({row.difference:+.1%})")
+            mean = sum(seconds) / len(seconds)
+            print(f"path-check {arguments.kit}: worst {miss['figure']} at {miss['corner']} code {miss['code']}, "
+                  f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}; one THD code takes {mean:.1f} s, "
+                  f"so the thd row's 224 runs take {mean * 224 / pathcheck.WORKERS / 60:.1f} min on "
+                  f"{pathcheck.WORKERS} cores")
+            return 0 if abs(miss["difference"]) <= pathcheck.TOLERANCE else 1
         if arguments.command == "ladder":
             from bohqa import ladder
             print("\n".join(ladder.report(arguments.kit, arguments.tables)))

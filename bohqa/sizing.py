@@ -35,7 +35,7 @@ BIAS_BUDGET_A = 0.6e-3
 VCM_BUDGET_A  = 1.0e-3
 
 # Window of dV_31/V_R: the least common ratio raised by this share
-RATIO_MARGIN = 0.05
+RATIO_MARGIN = 0.12
 
 # Output amplitude of the THD row: 400 mVppd differential
 THD_AMPLITUDE = 0.2
@@ -144,14 +144,16 @@ def pair_devices(data, density, multiplier):
 
 
 # ---------------------------------------------------------------- passives
-def resistor_body(data, kind, value_tt, sheet_tt):
-    """Value and body capacitance of a resistor drawn for VALUE_TT at tt, at this corner."""
-    entry = data.resistor(kind)
-    width = float(entry["w"])
-    length = max(value_tt * width / sheet_tt, width)
-    value = entry["sheet"] * length / width + entry["end"]
-    body = entry["cap_area"] * width * length + entry["cap_end"]
-    return value, body, length, width
+def resistor_body(data, kind, value_tt, nominal, width):
+    """Value and body capacitance at this corner of a resistor drawn for VALUE_TT at tt, as the netlist draws it."""
+    from bohqa import path
+    body = path.resistor_body(nominal, kind, width, value_tt)
+    row = data.passive[(data.passive["device"] == kind) & numpy.isclose(data.passive["w"], width)]
+    if len(row) != 1:
+        raise BohqaError(f"the passive table of {data.corner.name} has no {kind} at w = {width:g} um")
+    row = row.iloc[0]
+    value = row["sheet"] * body.l / body.w + row["end"]
+    return float(value), float(row["cap_area"] * body.w * body.l + row["cap_end"]), body.l, body.w
 
 
 # ---------------------------------------------------------------- one corner
@@ -172,8 +174,9 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
 
     # resistors as drawn for their tt values
     load_kind, bias_kind = kit.LOAD_RESISTOR, kit.BIAS_RESISTOR
-    r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets[load_kind])
-    r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets[load_kind])
+    load_width = max(kit.RESISTOR_WIDTHS)
+    r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets["nominal"], load_width)
+    r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets["nominal"], load_width)
 
     # coupling ratios with gate, body and the high-pass corner at 10 MHz
     gate1 = {kind: first[kind]["cgg"] for kind in ("n", "p")}
@@ -258,7 +261,9 @@ def bias_resistors(kit, data, sheets, gate1, gate2):
     for name, coupling, gates in (("input", INPUT_COUPLING_F, gate1), ("inter", INTER_COUPLING_F, gate2)):
         capacitance = coupling + max(gates.values())
         value_tt = 1 / (2 * math.pi * HIGH_PASS_HZ * HIGH_PASS_SHARE * capacitance) * sheets["worst_bias_ratio"]
-        value, body, _, _ = resistor_body(data, kit.BIAS_RESISTOR, value_tt, sheets[kit.BIAS_RESISTOR])
+        # drawn at the narrowest width, where a fixed value has the least body
+        value, body, _, _ = resistor_body(data, kit.BIAS_RESISTOR, value_tt, sheets["nominal"],
+                                          min(kit.RESISTOR_WIDTHS))
         found[f"{name}_value"] = value
         found[f"{name}_value_tt"] = value_tt
         found[f"{name}_body"] = body
@@ -354,13 +359,20 @@ class Problem:
         self.sheets = self._sheets()
 
     def _sheets(self):
+        """The tt passive table, from which every body is drawn, and the bias resistor's greatest fall from tt."""
         nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
-        found = {}
-        for kind in (self.kit.LOAD_RESISTOR, self.kit.BIAS_RESISTOR):
-            found[kind] = float(self.data[nominal.name].resistor(kind)["sheet"])
-        found["worst_bias_ratio"] = max(found[self.kit.BIAS_RESISTOR] / float(data.resistor(self.kit.BIAS_RESISTOR)["sheet"])
-                                        for data in self.data.values())
-        return found
+        table = self.data[nominal.name].passive
+        width = min(self.kit.RESISTOR_WIDTHS)
+
+        def sheet(data):
+            rows = data.passive[(data.passive["device"] == self.kit.BIAS_RESISTOR)
+                                & numpy.isclose(data.passive["w"], width)]
+            if len(rows) != 1:
+                raise BohqaError(f"the passive table of {data.corner.name} has no {self.kit.BIAS_RESISTOR} "
+                                 f"at w = {width:g} um")
+            return float(rows["sheet"].iat[0])
+        reference = sheet(self.data[nominal.name])
+        return {"nominal": table, "worst_bias_ratio": max(reference / sheet(data) for data in self.data.values())}
 
     def ratio(self, density):
         """dV_31/V_R for a first stage at DENSITY: the least common ratio raised by RATIO_MARGIN."""
@@ -519,6 +531,7 @@ def record(problem, design, table, figures, placement):
 
 
 # ---------------------------------------------------------------- study
+CI_MINUTES = 60
 ROWS = ("gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current", "ladder_span")
 
 
@@ -530,6 +543,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
             ".. sizing.rst   Sizing study (written by python -m bohqa sizing-datasheet)",
             ".. ---------------------------------------------------------------------------", "",
             "============", "Sizing Study", "============", "", STUDY, ""]
+    total = 0.0
     for number, name in enumerate(kit_names, start=1):
         folder = Path(build) / name
         source = folder / "sizing.json"
@@ -577,6 +591,34 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  "bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and "
                  "the supply current in mA with the budgets of the undrawn cells.", "",
                  grid(["Corner", "Gain 0", "Gain 31", "BW", "THD", "Noise", "Supply"], predicted), ""]
+
+        check = folder / "pathcheck" / "pathcheck.csv"
+        if not check.is_file():
+            raise BohqaError(f"no schematic check of {name} in {check.parent}, so run make pathcheck first")
+        frame = pandas.read_csv(check)
+        text += [*heading(f"{number}.4  Schematic check"),
+                 f"The table below sets each prediction against the schematic of the same design, from "
+                 f"``python -m bohqa path-check --kit {name} --sizing {source.relative_to(Path(build).parent) if Path(build).is_absolute() else source}``. "
+                 "The bench drives the ladder taps, gate levels and tail references with sources, because the "
+                 "DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The "
+                 "difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The "
+                 "THD runs start from a state settled by calculation.", "",
+                 grid(["Corner", "Code", "Figure", "Predicted", "Schematic", "Difference"],
+                      [[row.corner, str(row.code), row.figure, f"{row.predicted:.3f}", f"{row.schematic:.3f}",
+                        f"{100 * row.difference:+.1f}%"] for row in frame.itertuples()]), ""]
+        cost = json.loads((folder / "pathcheck" / "cost.json").read_text())
+        minutes = cost["thd_seconds_mean"] * 32 * 7 / cost["workers"] / 60
+        total += minutes
+        text += [f"Each THD run of that check took {cost['thd_seconds_mean']:.1f} s on one ngspice thread, with "
+                 f"{cost['workers']} runs at a time on the kit's resistor models and no extraction, so the thd row's "
+                 f"224 runs of this kit project to {minutes:.1f} minutes on {cost['workers']} cores.", ""]
+    half = CI_MINUTES / 2
+    text += [*heading(f"{len(kit_names) + 1}  THD cost", "="),
+             f"The thd row of both kits projects to {total:.1f} minutes on 8 cores from the schematic runs above, "
+             + (f"within half of the {CI_MINUTES}-minute CI limit. Extraction will add to it, and the per-bench budget "
+                "is measured again on the extracted block." if total <= half else
+                f"more than half of the {CI_MINUTES}-minute CI limit, so the thd bench must change before the block "
+                "is extracted."), ""]
     with atomic(path) as temporary:
         temporary.write_text("\n".join(text).rstrip() + "\n")
     return path

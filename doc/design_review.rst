@@ -480,6 +480,21 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
        saturated over the whole sweep needs a lower tail voltage or VCM,
        which the sizing step chooses.
      - The sizing step's headroom check (build step 5), not built yet.
+   * - T-8
+     - The settled THD start as the plan words it, one pre-run of 15 ns,
+       leaves about 3 mV on the active recombination gates, because the
+       middle nodes move with the first-stage gate error by the slice's
+       gain over a whole cycle. At SKY130 tt code 31 it read 4.377%
+       against about 4.098% from a 2500 ns run from the operating point,
+       and a window twice as long agreed with it within 0.004 points.
+     - high for the thd bench
+     - The bench runs a second 15 ns pre-run for the interstage gates after
+       the first-stage gates are set, and then agrees with the long run
+       within 0.033 points at the three points tried. The DR-16 check of a
+       window twice as long cannot see this error, so a long run from the
+       operating point is the check that can.
+     - ``tests/test_path.py`` holds the window check. The long-run check,
+       once per kit, is not built yet.
 
 3  Open Coverage
 ================

@@ -33,14 +33,14 @@ The table below gives the design that the search chose.
 ====================  ============================
 Item                  Value
 ====================  ============================
-First stage           2.5 uA/um, 31.88 unit slices
-Recombination stage   20 uA/um, 8.40 unit slices
-R_int (every slice)   648 ohm
-R_out                 650 ohm
+First stage           2.5 uA/um, 13.85 unit slices
+Recombination stage   5 uA/um, 15.87 unit slices
+R_int (every slice)   1892 ohm
+R_out                 732 ohm
 C_c and R_b           200 fF, 1.17 Mohm
 C_i and R_bi          150 fF, 1.56 Mohm
-dV_31/V_R             0.448
-Ladder skew, N and P  0.282, 0.585
+dV_31/V_R             0.477
+Ladder skew, N and P  0.301, 0.575
 ====================  ============================
 
 1.2  Margins
@@ -51,13 +51,13 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
-tt       +2.8        +137.2          +65.8      +82.1  +85.5  +27.8           +4.0
-ss_cold  +3.0        +135.0          +41.8      +79.4  +87.4  +28.3           +4.4
-ss_hot   +2.6        +142.2          +27.4      +86.5  +82.4  +27.7           +4.4
-ff_cold  +3.1        +133.6          +124.5     +71.8  +87.9  +28.1           +3.6
-ff_hot   +2.6        +153.0          +98.9      +74.5  +82.9  +27.4           +3.6
-sf       +2.8        +138.1          +67.5      +81.8  +85.3  +27.8           +4.0
-fs       +2.8        +136.1          +65.0      +82.5  +85.3  +27.8           +4.0
+tt       +6.3        +169.0          +65.6      +49.6  +82.4  +59.6           +2.5
+ss_cold  +6.4        +166.5          +46.4      +28.7  +85.3  +59.8           +2.7
+ss_hot   +6.0        +174.7          +31.0      +48.8  +79.1  +59.5           +2.7
+ff_cold  +6.5        +164.3          +116.6     +26.6  +85.1  +59.7           +2.2
+ff_hot   +6.0        +186.4          +89.7      +27.8  +78.4  +59.4           +2.2
+sf       +6.3        +170.1          +67.2      +49.1  +82.2  +59.5           +2.5
+fs       +6.3        +167.7          +65.2      +50.6  +82.2  +59.6           +2.5
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
 
 1.3  Predictions
@@ -68,14 +68,62 @@ The table below gives the predicted figures, with the gain in dB at codes 0 and 
 =======  ======  =======  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  BW    THD   Noise  Supply
 =======  ======  =======  ====  ====  =====  ======
-tt       12.93   -3.52    1.66  0.54  2.17   8.66
-ss_cold  15.78   -0.71    1.42  0.62  1.89   8.61
-ss_hot   13.33   -3.09    1.27  0.41  2.64   8.67
-ff_cold  12.24   -4.25    2.24  0.85  1.82   8.63
-ff_hot   9.94    -6.48    1.99  0.77  2.57   8.71
-sf       12.82   -3.63    1.67  0.55  2.21   8.66
-fs       12.92   -3.53    1.65  0.53  2.21   8.66
+tt       12.27   -4.73    1.66  1.51  2.63   4.85
+ss_cold  15.89   -1.14    1.46  2.14  2.21   4.83
+ss_hot   13.17   -3.80    1.31  1.54  3.14   4.86
+ff_cold  11.12   -5.92    2.17  2.20  2.23   4.84
+ff_hot   8.19    -8.76    1.90  2.16  3.25   4.88
+sf       12.24   -4.76    1.67  1.53  2.67   4.85
+fs       12.17   -4.83    1.65  1.48  2.67   4.85
 =======  ======  =======  ====  ====  =====  ======
+
+1.4  Schematic check
+--------------------
+
+The table below sets each prediction against the schematic of the same design, from ``python -m bohqa path-check --kit sky130 --sizing build/sky130/sizing.json``. The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The THD runs start from a state settled by calculation.
+
+=======  ====  =========  =========  =========  ==========
+Corner   Code  Figure     Predicted  Schematic  Difference
+=======  ====  =========  =========  =========  ==========
+ff_hot   0     gain       8.192      6.479      +21.8%
+ff_hot   0     bandwidth  1.897      2.002      -5.2%
+ff_hot   0     thd        2.165      1.999      +8.3%
+ff_hot   16    gain       -3.176     -4.184     +12.3%
+ff_hot   16    bandwidth  1.897      5.711      -66.8%
+ff_hot   16    thd        1.081      0.349      +209.4%
+ff_hot   31    gain       -8.764     -9.725     +11.7%
+ff_hot   31    bandwidth  1.897      10.604     -82.1%
+ff_hot   31    thd        1.068      0.133      +705.6%
+ss_cold  0     gain       15.894     14.768     +13.8%
+ss_cold  0     bandwidth  1.464      1.308      +11.9%
+ss_cold  0     thd        0.769      0.496      +54.9%
+ss_cold  16    gain       4.467      4.118      +4.1%
+ss_cold  16    bandwidth  1.464      2.804      -47.8%
+ss_cold  16    thd        1.470      0.701      +109.8%
+ss_cold  31    gain       -1.136     -1.453     +3.7%
+ss_cold  31    bandwidth  1.464      5.101      -71.3%
+ss_cold  31    thd        2.140      1.141      +87.6%
+ss_hot   0     gain       13.168     12.100     +13.1%
+ss_hot   0     bandwidth  1.310      1.203      +8.9%
+ss_hot   0     thd        0.724      0.577      +25.6%
+ss_hot   16    gain       1.798      1.334      +5.5%
+ss_hot   16    bandwidth  1.310      2.839      -53.9%
+ss_hot   16    thd        1.026      0.547      +87.4%
+ss_hot   31    gain       -3.797     -4.220     +5.0%
+ss_hot   31    bandwidth  1.310      4.976      -73.7%
+ss_hot   31    thd        1.536      0.903      +70.1%
+tt       0     gain       12.271     10.915     +16.9%
+tt       0     bandwidth  1.656      1.591      +4.1%
+tt       0     thd        1.186      0.924      +28.5%
+tt       16    gain       0.870      0.236      +7.6%
+tt       16    bandwidth  1.656      3.908      -57.6%
+tt       16    thd        1.253      0.475      +163.8%
+tt       31    gain       -4.731     -5.325     +7.1%
+tt       31    bandwidth  1.656      6.906      -76.0%
+tt       31    thd        1.511      0.547      +176.0%
+=======  ====  =========  =========  =========  ==========
+
+Each THD run of that check took 16.3 s on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit project to 7.6 minutes on 8 cores.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -90,14 +138,14 @@ The table below gives the design that the search chose.
 ====================  ============================
 Item                  Value
 ====================  ============================
-First stage           2.5 uA/um, 57.39 unit slices
-Recombination stage   20 uA/um, 8.80 unit slices
-R_int (every slice)   473 ohm
-R_out                 23980 ohm
+First stage           2.5 uA/um, 14.82 unit slices
+Recombination stage   5 uA/um, 5.25 unit slices
+R_int (every slice)   2003 ohm
+R_out                 1007 ohm
 C_c and R_b           200 fF, 1.67 Mohm
 C_i and R_bi          150 fF, 2.23 Mohm
-dV_31/V_R             0.454
-Ladder skew, N and P  0.218, 0.602
+dV_31/V_R             0.484
+Ladder skew, N and P  0.241, 0.590
 ====================  ============================
 
 2.2  Margins
@@ -108,13 +156,13 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
-tt       +3.1        +130.0          +24.7      +61.0  +86.1  +8.8            -5.6
-ss_cold  +3.7        +121.3          +27.3      +54.3  +88.9  +11.7           -6.3
-ss_hot   +3.2        +129.6          +30.2      +25.4  +82.9  +8.5            -6.3
-ff_cold  +3.3        +132.0          +24.0      +69.7  +88.2  +8.6            -5.1
-ff_hot   +2.5        +137.4          +24.3      +60.1  +82.2  +5.3            -5.1
-sf       +3.1        +129.8          +23.1      +63.0  +86.2  +9.3            -5.6
-fs       +3.1        +129.4          +25.6      +60.3  +86.1  +8.3            -5.6
+tt       +6.4        +161.2          +9.7       +24.8  +85.4  +71.3           -7.7
+ss_cold  +7.1        +151.6          +3.2       +5.2   +88.3  +71.9           -8.5
+ss_hot   +6.7        +160.4          +1.2       +29.8  +82.0  +71.2           -8.5
+ff_cold  +6.5        +163.1          +18.8      +17.3  +87.6  +71.2           -7.0
+ff_hot   +5.9        +169.4          +16.3      +3.0   +81.4  +70.6           -7.0
+sf       +6.4        +161.0          +9.2       +24.3  +85.5  +71.4           -7.7
+fs       +6.5        +160.5          +10.0      +24.1  +85.5  +71.2           -7.7
 =======  ==========  ==============  =========  =====  =====  ==============  ===========
 
 2.3  Predictions
@@ -125,11 +173,64 @@ The table below gives the predicted figures, with the gain in dB at codes 0 and 
 =======  ======  =======  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  BW    THD   Noise  Supply
 =======  ======  =======  ====  ====  =====  ======
-tt       5.94    -10.55   1.25  1.17  2.08   10.95
-ss_cold  6.67    -9.92    1.27  1.37  1.67   10.60
-ss_hot   2.10    -14.42   1.30  2.24  2.56   10.99
-ff_cold  7.86    -8.66    1.24  0.91  1.77   10.97
-ff_hot   4.33    -12.07   1.24  1.20  2.67   11.36
-sf       6.21    -10.28   1.23  1.11  2.07   10.89
-fs       5.90    -10.59   1.26  1.19  2.08   11.00
+tt       10.53   -6.50    1.10  2.26  2.19   3.45
+ss_cold  13.43   -3.71    1.03  2.84  1.75   3.38
+ss_hot   9.49    -7.58    1.01  2.11  2.69   3.46
+ff_cold  10.98   -6.06    1.19  2.48  1.86   3.46
+ff_hot   7.51    -9.43    1.16  2.91  2.79   3.53
+sf       10.64   -6.39    1.09  2.27  2.18   3.44
+fs       10.65   -6.38    1.10  2.28  2.18   3.46
 =======  ======  =======  ====  ====  =====  ======
+
+2.4  Schematic check
+--------------------
+
+The table below sets each prediction against the schematic of the same design, from ``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.refused.json``. The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The THD runs start from a state settled by calculation.
+
+=======  ====  =========  =========  =========  ==========
+Corner   Code  Figure     Predicted  Schematic  Difference
+=======  ====  =========  =========  =========  ==========
+ff_hot   0     gain       7.514      5.817      +21.6%
+ff_hot   0     bandwidth  1.163      1.164      -0.1%
+ff_hot   0     thd        2.854      2.160      +32.1%
+ff_hot   16    gain       -4.045     -5.000     +11.6%
+ff_hot   16    bandwidth  1.163      2.540      -54.2%
+ff_hot   16    thd        1.571      0.615      +155.5%
+ff_hot   31    gain       -9.425     -10.235    +9.8%
+ff_hot   31    bandwidth  1.163      4.125      -71.8%
+ff_hot   31    thd        1.770      2.030      -12.8%
+ss_cold  0     gain       13.428     12.428     +12.2%
+ss_cold  0     bandwidth  1.032      0.944      +9.3%
+ss_cold  0     thd        1.592      1.091      +45.9%
+ss_cold  16    gain       1.655      1.659      -0.1%
+ss_cold  16    bandwidth  1.032      1.597      -35.4%
+ss_cold  16    thd        2.466      1.403      +75.8%
+ss_cold  31    gain       -3.713     -3.539     -2.0%
+ss_cold  31    bandwidth  1.032      2.431      -57.5%
+ss_cold  31    thd        2.843      2.364      +20.3%
+ss_hot   0     gain       9.492      8.777      +8.6%
+ss_hot   0     bandwidth  1.012      0.944      +7.2%
+ss_hot   0     thd        2.021      1.580      +27.9%
+ss_hot   16    gain       -2.075     -1.852     -2.5%
+ss_hot   16    bandwidth  1.012      1.701      -40.5%
+ss_hot   16    thd        1.880      1.429      +31.5%
+ss_hot   31    gain       -7.583     -7.158     -4.8%
+ss_hot   31    bandwidth  1.012      2.282      -55.6%
+ss_hot   31    thd        2.100      2.390      -12.1%
+tt       0     gain       10.528     9.259      +15.7%
+tt       0     bandwidth  1.097      1.043      +5.2%
+tt       0     thd        2.111      1.379      +53.1%
+tt       16    gain       -1.146     -1.537     +4.6%
+tt       16    bandwidth  1.097      2.031      -46.0%
+tt       16    thd        1.963      0.866      +126.6%
+tt       31    gain       -6.499     -6.739     +2.8%
+tt       31    bandwidth  1.097      3.228      -66.0%
+tt       31    thd        2.257      1.912      +18.1%
+=======  ====  =========  =========  =========  ==========
+
+Each THD run of that check took 10.9 s on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit project to 5.1 minutes on 8 cores.
+
+3  THD cost
+===========
+
+The thd row of both kits projects to 12.7 minutes on 8 cores from the schematic runs above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

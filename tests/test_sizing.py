@@ -16,7 +16,7 @@ from bohqa.tables import lookup
 from bohqa.tables import slice as slices
 
 ROOT = sizing.Path(__file__).resolve().parents[1]
-DESIGN = sizing.Design(5.0, 9.5, 550.0, 20.0, 4.4, 1050.0, 0.45)
+DESIGN = sizing.Design(5.0, 9.5, 1000.0, 20.0, 4.4, 1050.0, 0.45)
 
 
 # ---------------------------------------------------------------- helpers
@@ -107,7 +107,7 @@ def test_output_time_constant_in_closed_form(problem):
     figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0,), thd=False)
     passive = data.passive[data.passive["device"] == problem.kit.LOAD_RESISTOR]
     body = passive.loc[passive["w"].idxmax()]
-    length = DESIGN.r_out / 2 * body["w"] / problem.sheets[problem.kit.LOAD_RESISTOR]
+    length = body["w"] * (DESIGN.r_out / 2 - body["end"]) / body["sheet"]
     half = body["sheet"] * length / body["w"] + body["end"]
     row = data.slice(DESIGN.density2)
     vds = 0.9 - problem.kit.SLICE_TAIL_VOLTAGE

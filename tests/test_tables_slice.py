@@ -188,5 +188,5 @@ def test_expanding_slice_stops_the_read(raw_run, tmp_path):
         words[1], words[2] = f"{1e-4 * vid ** 3:.10e}", "0"
         rows.append(" ".join(words))
     path.write_text("\n".join([header, *rows]) + "\n")
-    with pytest.raises(BohqaError, match="slice of sky130 tt at 5 uA/um expands"):
+    with pytest.raises(BohqaError, match=f"slice of sky130 tt at {DENSITIES[0]:g} uA/um expands"):
         Sweep().read(context)
