@@ -146,11 +146,14 @@ def main(argv=None):
         if arguments.command == "size":
             from bohqa import sizing
             try:
-                margin, row, corner, code, _ = sizing.size(arguments.kit, arguments.out, arguments.slices,
-                                                           arguments.tables, arguments.limits)
+                margin, row, corner, code, document = sizing.size(arguments.kit, arguments.out, arguments.slices,
+                                                                  arguments.tables, arguments.limits)
             except sizing.Infeasible as error:
                 print(f"size {arguments.kit}: REFUSED, {error}")
                 return 3
+            for name, (least, where, at) in sizing.least_by_row(document).items():
+                print(f"size {arguments.kit}: {name} least margin {least:.1%} at {where}"
+                      f"{'' if at is None else f', code {at}'}")
             print(f"size {arguments.kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
                   f"{'' if code is None else f', code {code}'}")
             return 0

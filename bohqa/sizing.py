@@ -342,6 +342,16 @@ def least(table):
     return min(entries, key=lambda entry: entry[0])
 
 
+def least_by_row(document):
+    """Each row's least margin in a sizing document, with its corner and code, the first corner on a tie."""
+    found = {}
+    for corner, entry in document["corners"].items():
+        for row, value in entry["margins"].items():
+            if row not in found or value["margin"] < found[row][0]:
+                found[row] = (value["margin"], corner, value["code"])
+    return found
+
+
 # ---------------------------------------------------------------- search
 class Problem:
     """One kit's corners, tables and limits, ready to predict any design."""

@@ -84,6 +84,14 @@ def test_least_margin_is_picked_in_either_order(order):
     assert sizing.least({corner: rows[corner] for corner in order}) == (0.10, "bandwidth", "ss_hot", 0)
 
 
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_least_margin_of_each_row_is_picked_in_either_order(order):
+    corners = {"tt": {"margins": {"thd": {"margin": 0.2, "code": 0}, "noise": {"margin": 0.5, "code": 0}}},
+               "ss_hot": {"margins": {"thd": {"margin": 0.4, "code": 31}, "noise": {"margin": 0.3, "code": 0}}}}
+    found = sizing.least_by_row({"corners": {corner: corners[corner] for corner in order}})
+    assert found == {"thd": (0.2, "tt", 0), "noise": (0.3, "ss_hot", 0)}
+
+
 def test_least_refuses_nothing():
     with pytest.raises(BohqaError, match="no margins"):
         sizing.least({})
