@@ -40,13 +40,10 @@ class Window:
 def range_limit(kit_name, path=None):
     """The least gain range that the specification asks for, in dB."""
     path = Path(path or tables.limits_path(kit_name))
-    for row in tables.read_limits(path).get("spec", []):
-        if row.get("name") == "gain_range":
-            value = row.get("min")
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise BohqaError(f"limits file {path}: row gain_range has no usable min")
-            return float(value)
-    raise BohqaError(f"limits file {path} has no row gain_range")
+    found = tables.binding_limits(path)
+    if "gain_range" not in found:
+        raise BohqaError(f"limits file {path} has no row gain_range")
+    return found["gain_range"][1]
 
 
 # ---------------------------------------------------------------- codes

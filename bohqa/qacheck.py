@@ -109,19 +109,8 @@ def simulate(kit, corner, folder, n, steps):
 
 
 def read_gains(path, rows):
-    path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
-    try:
-        lines = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
-    except ValueError:
-        raise BohqaError(f"{path} holds a line that is not numbers") from None
-    if any(len(line) != 3 for line in lines):
-        raise BohqaError(f"{path} holds a line that is not 3 numbers, so it is not {rows} rows of 3")
-    values = numpy.array(lines, dtype=float).reshape(-1, 3)
-    if values.shape != (rows, 3) or not numpy.isfinite(values).all():
-        raise BohqaError(f"{path} holds {values.shape} values, not {rows} rows of 3")
-    return numpy.abs(values[:, 1:])
+    """Array and single-slice gain magnitudes at every step."""
+    return numpy.abs(tables.read_rows(path, 2, rows))
 
 
 # ---------------------------------------------------------------- model

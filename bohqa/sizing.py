@@ -66,17 +66,7 @@ class Design:
 # ---------------------------------------------------------------- limits
 def limits(kit_name, path=None):
     """Every binding row's limit, by name, from the copied limits file."""
-    data = tables.read_limits(path or tables.limits_path(kit_name))
-    found = {}
-    for row in data.get("spec", []):
-        if row.get("stretch"):
-            continue
-        for side in ("min", "max"):
-            if side in row:
-                value = row[side]
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                    raise BohqaError(f"limits row {row.get('name')} has no usable {side}")
-                found[row["name"]] = (side, float(value))
+    found = tables.binding_limits(path or tables.limits_path(kit_name))
     needed = {"gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current"}
     missing = needed - set(found)
     if missing:
@@ -225,12 +215,10 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     # noise at code 0, referred to the input over linear frequency
     low, high = NOISE_BAND
     flicker_share = low * math.log(high / low) / (high - low)
-    density = {}
-    for name, stage in (("devices", first),):
-        white = sum(stage[kind]["sid"][1] for kind in ("n", "p"))
-        flicker = max(sum(stage[kind]["sid"][0] for kind in ("n", "p")) - white, 0.0)
-        density[name] = 2 * (white + flicker * flicker_share)
-    density["r_int"] = 2 * 4 * BOLTZMANN * temperature / r_int
+    white = sum(first[kind]["sid"][1] for kind in ("n", "p"))
+    flicker = max(sum(first[kind]["sid"][0] for kind in ("n", "p")) - white, 0.0)
+    density = {"devices": 2 * (white + flicker * flicker_share),
+               "r_int": 2 * 4 * BOLTZMANN * temperature / r_int}
     input_noise = sum(density.values()) / (n * (ratio_in * gm1) ** 2)
     # each side averages its two gates' R_b noise, and the two sides add
     bias_noise = (4 * BOLTZMANN * temperature * bias["input_value"] * _bias_noise_share(bias["input_tau"])

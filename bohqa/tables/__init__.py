@@ -2,6 +2,7 @@
 # __init__.py   Kit tables per corner from one ngspice run
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -10,6 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from types import SimpleNamespace
+
+import numpy
 
 from bohqa import kits
 from bohqa.errors import BohqaError
@@ -46,6 +49,21 @@ def read_limits(path):
         raise BohqaError(f"limits file {path} does not exist") from None
     except tomllib.TOMLDecodeError as error:
         raise BohqaError(f"limits file {path} is not valid TOML: {error}") from None
+
+
+def binding_limits(path):
+    """Each binding row's bound, by name, as (side, value), from a limits file."""
+    found = {}
+    for row in read_limits(path).get("spec", []):
+        if row.get("stretch"):
+            continue
+        for side in ("min", "max"):
+            if side in row:
+                value = row[side]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise BohqaError(f"limits file {path}: row {row.get('name')} has no usable {side}")
+                found[row["name"]] = (side, float(value))
+    return found
 
 
 def corners(kit, path=None):
@@ -172,8 +190,6 @@ def build(kit_name, corner_name, out, limits=None, parts=None):
 # ---------------------------------------------------------------- files
 def read_columns(path, columns, rows=None, scale=None):
     """A whitespace table written by wrdata with vector names, checked for its columns and length."""
-    import numpy
-
     path = Path(path)
     if not path.is_file():
         raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
@@ -193,4 +209,22 @@ def read_columns(path, columns, rows=None, scale=None):
         raise BohqaError(f"{path} has {len(values)} rows, not {rows}")
     if scale is not None and not numpy.allclose(values[:, 0], scale, atol=1e-6):
         raise BohqaError(f"{path} was swept over other points than the table's")
+    return values[:, 1:]
+
+
+def read_rows(path, columns, rows):
+    """Rows appended by wrdata without vector names: a scale column, then COLUMNS values each."""
+    path = Path(path)
+    if not path.is_file():
+        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
+    try:
+        lines = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    except ValueError:
+        raise BohqaError(f"{path} holds a line that is not numbers") from None
+    width = columns + 1
+    if any(len(line) != width for line in lines):
+        raise BohqaError(f"{path} holds a line that is not {width} numbers, so it is not {rows} rows of {width}")
+    values = numpy.array(lines, dtype=float).reshape(-1, width)
+    if values.shape != (rows, width) or not numpy.isfinite(values).all():
+        raise BohqaError(f"{path} holds {values.shape} values, not {rows} rows of {width}")
     return values[:, 1:]

@@ -9,7 +9,7 @@ import pandas
 
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
-from bohqa.tables import read_columns
+from bohqa.tables import read_columns, read_rows
 
 GATE_POINTS  = 37
 DRAIN_POINTS = 19
@@ -111,9 +111,9 @@ class Sweep:
             sign = 1 if kind == "n" else -1
             direct = read_columns(folder / f"dev_{kind}_dc.txt", shapes, points,
                                   scale=sign * numpy.tile(gates, len(drains)))
-            gate = _headerless(folder / f"dev_{kind}_acg.txt", 2 * len(shapes), points)
-            drain = _headerless(folder / f"dev_{kind}_acd.txt", 2 * len(shapes), points)
-            noise = _headerless(folder / f"dev_{kind}_noise.txt", len(shapes), 2 * points)
+            gate = read_rows(folder / f"dev_{kind}_acg.txt", 2 * len(shapes), points)
+            drain = read_rows(folder / f"dev_{kind}_acd.txt", 2 * len(shapes), points)
+            noise = read_rows(folder / f"dev_{kind}_noise.txt", len(shapes), 2 * points)
             for index, (fingers, length) in enumerate(shapes):
                 width = fingers * kit.TABLE_FINGER
                 density = noise[:, index].reshape(points, 2)
@@ -141,17 +141,3 @@ class Sweep:
                                  f"({name or 'one model'}) rises above its peak at {len(rows)} drain levels, "
                                  f"by up to {100 * rows['rise'].max():.1f}%")
         return {"device": table, "device_breaks": broken}
-
-
-def _headerless(path, columns, rows):
-    """Rows appended by wrdata without vector names: a scale column, then the values."""
-    if not path.is_file():
-        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
-    try:
-        values = numpy.array([[float(word) for word in line.split()] for line in path.read_text().splitlines()
-                              if line.strip()])
-    except ValueError:
-        raise BohqaError(f"{path} holds a line that is not numbers") from None
-    if values.ndim != 2 or values.shape != (rows, columns + 1) or not numpy.isfinite(values).all():
-        raise BohqaError(f"{path} holds {values.shape} values, not {rows} rows of {columns + 1}")
-    return values[:, 1:]
