@@ -24,7 +24,7 @@ CELL   = "qavga_path"
 STAGES = ("qavga_stage1", "qavga_stage2")
 CODES  = qamodel.CODES
 
-CORNER_KEYS = ("vbn1", "vbp1", "vg2n", "vg2p", "vcm", "dv31", "skew_n", "skew_p")
+CORNER_KEYS = ("vbn1", "vbp1", "vg2n", "vg2p", "vcm", "dv31", "skew_n", "skew_p", "trim_n1", "trim_p1")
 SKEWS       = ("skew_n", "skew_p")
 
 # Test load of the bandwidth row on each output
@@ -71,6 +71,8 @@ class Levels:
     dv31: float
     skew_n: float
     skew_p: float
+    trim_n1: float
+    trim_p1: float
 
 
 @dataclass(frozen=True)
@@ -147,6 +149,9 @@ def load(path):
         for key in SKEWS:
             if values[key] > 1:
                 raise BohqaError(f"{where}: corners.{corner}.{key} must lie in 0 to 1, not {values[key]}")
+        for key in ("trim_n1", "trim_p1"):
+            if values[key] == 0:
+                raise BohqaError(f"{where}: corners.{corner}.{key} must be greater than 0")
         levels[corner] = Levels(**values)
 
     return Sizing(kit=kit.NAME, n=int(n), stage1=stages[0], stage2=stages[1], r_int=r_int,
@@ -406,14 +411,16 @@ def bench(kit, corner, sizing, code, analysis, periods=1, tables_root=None):
             biases[net] = tap_level(centre, skew, index, step)
             lines.append(f"v{net} {net} 0 {biases[net]:.9g}")
 
-    # tail references, each the image of its stage's tail device
+    # tail references, each the image of its stage's tail device; the first stage's carry the sizing's trim,
+    # which keeps each tail at the tables' current where its tail voltage differs from the tables'
+    trims = {("n", 1): levels.trim_n1, ("p", 1): levels.trim_p1}
     for number, (stage, name) in enumerate(zip((sizing.stage1, sizing.stage2), STAGES), start=1):
         cell = stage_cell(kit, stage, name)
         current = stage.multiplier * slices.tail_current(stage.density)
         for kind, feed, rail in (("n", ("vdd", f"vbn{number}"), "0"), ("p", (f"vbp{number}", "0"), "vdd")):
             device = cell.devices[f"tail_{kind}"]
             gate = f"vb{kind}{number}"
-            lines += [f"iref{kind}{number} {' '.join(feed)} {current:.9g}",
+            lines += [f"iref{kind}{number} {' '.join(feed)} {current * trims.get((kind, number), 1.0):.9g}",
                       device_line(kit, f"ref{kind}{number}", (gate, gate, rail, rail), kind, device.w, device.l,
                                   device.units * device.fingers)]
 

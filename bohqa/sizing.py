@@ -34,6 +34,14 @@ HIGH_PASS_SHARE  = 0.8
 BIAS_BUDGET_A = 0.6e-3
 VCM_BUDGET_A  = 1.0e-3
 
+# Each ladder string carries 31 unit currents at code 31, 50 uA at tt; the
+# code DAC carries the same, so three such branches draw from the supply
+STRING_CURRENT_31 = 50e-6
+LADDER_BRANCHES   = 3
+
+# Area budgets of the items not drawn yet, from the plan's area table (section 2.7), in um2
+AREA_BUDGETS = {"slices": 6000.0, "ladders_and_dac": 3000.0, "bias_vcm_routing": 6000.0}
+
 # Window of dV_31/V_R: the least common ratio raised by this share
 RATIO_MARGIN = 0.12
 
@@ -50,6 +58,11 @@ SEARCH_SAMPLES = 64
 
 # Search workers, one ngspice-free Python process each
 WORKERS = 8
+
+# Headroom of the first-stage tails. A tail may run below the tables' tail voltage down to where its output
+# conductance has grown to TAIL_TRIODE times its value there, and above it by as much as the corner's VCM lies
+# above the least VCM of the corners, so that no pair has less drain room than the tables gave the worst corner.
+TAIL_TRIODE = 2.0
 
 
 @dataclass(frozen=True)
@@ -87,6 +100,9 @@ class CornerData:
         if self.slice_rows is None or not (folder / "passive.csv").is_file():
             raise BohqaError(f"the tables of {corner.name} in {folder} are incomplete, so run make tables first")
         self.passive = pandas.read_csv(folder / "passive.csv")
+        if not (folder / "slice_headroom.csv").is_file():
+            raise BohqaError(f"the tables of {corner.name} in {folder} have no slice_headroom.csv, so run make tables")
+        self.headroom_rows = pandas.read_csv(folder / "slice_headroom.csv")
         self.folder = folder
         self.shapes = {}
 
@@ -100,6 +116,44 @@ class CornerData:
         if density not in self.shapes:
             self.shapes[density] = slices.load_shape(self.folder, density)[0]
         return self.shapes[density]
+
+    def headroom(self, density, kind, vcm_least):
+        """The tail voltages and centre-tap levels that one first-stage pair may take at this corner.
+
+        Returns (low, high) of the tail voltage and (low, high) of the gate level, the gate level rising with
+        the tail voltage for NMOS and falling for PMOS.
+        """
+        rows = self.headroom_rows[numpy.isclose(self.headroom_rows["density_ua_um"], density)]
+        where = f"the headroom table of {self.corner.name} at {density:g} uA/um"
+        if len(rows) < 3:
+            raise BohqaError(f"{where} has fewer than three points")
+        tail = rows["v_tail"].to_numpy(dtype=float)
+        current = rows[f"itail_{kind}"].to_numpy(dtype=float)
+        gate = rows[f"gate_{kind}"].to_numpy(dtype=float)
+        if not (numpy.isfinite(tail).all() and numpy.isfinite(current).all() and numpy.isfinite(gate).all()):
+            raise BohqaError(f"{where} holds a value that is not finite")
+        if (numpy.diff(tail) <= 0).any() or (current <= 0).any():
+            raise BohqaError(f"{where} does not rise in tail voltage or holds a tail current that is not positive")
+        reference = self.kit.SLICE_TAIL_VOLTAGE
+        if not tail[0] <= reference <= tail[-1]:
+            raise BohqaError(f"{where} does not reach the tables' tail voltage {reference:g} V")
+        conductance = numpy.gradient(current, tail)
+        limit = TAIL_TRIODE * float(numpy.interp(reference, tail, conductance))
+        below = numpy.flatnonzero((tail <= reference) & (conductance > limit))
+        low = float(tail[below[-1] + 1]) if len(below) else float(tail[0])
+        high = reference + self.corner.vdd / 2 - vcm_least
+        if high > tail[-1]:
+            raise BohqaError(f"{where} stops at {tail[-1]:g} V, below the tail's greatest {high:.3f} V")
+        levels = numpy.interp([low, high], tail, gate)
+        return (low, high), (float(levels.min()), float(levels.max()))
+
+    def tail_for_level(self, density, kind, level):
+        """The tail voltage at which one first-stage pair's gate sits at LEVEL."""
+        rows = self.headroom_rows[numpy.isclose(self.headroom_rows["density_ua_um"], density)]
+        gate = rows[f"gate_{kind}"].to_numpy(dtype=float)
+        tail = rows["v_tail"].to_numpy(dtype=float)
+        order = numpy.argsort(gate)
+        return float(numpy.interp(level, gate[order], tail[order]))
 
     def resistor(self, kind):
         rows = self.passive[self.passive["device"] == kind]
@@ -127,7 +181,8 @@ def pair_devices(data, density, multiplier):
         gm_id = transconductance / (tail / 2)
         figures = data.devices.at_gm_id(kind, kit.L_MIN[kind], vdd / 2 - vtail, gm_id, width=width)
         found[kind] = {"w": width, "gm": transconductance * multiplier, "current": tail / 2 * multiplier,
-                       "cgg": figures["cgg_w"] * width, "cdd": figures["cdd_w"] * width, "gds": figures["gds_w"] * width,
+                       "cgg": figures["cgg_w"] * width, "cdd": figures["cdd_w"] * width, "cgd": figures["cgd_w"] * width,
+                       "gds": figures["gds_w"] * width,
                        "sid": (figures["sid_1meg_w"] * width, figures["sid_100meg_w"] * width)}
     tails = (row["itail_n"] + row["itail_p"]) / 2 * multiplier
     return found, tails, row["gm_peak"] * multiplier, row["v_r"]
@@ -168,10 +223,23 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets["nominal"], load_width)
     r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets["nominal"], load_width)
 
-    # coupling ratios with gate, body and the high-pass corner at 10 MHz
-    gate1 = {kind: first[kind]["cgg"] for kind in ("n", "p")}
-    gate2 = {kind: second[kind]["cgg"] for kind in ("n", "p")}
-    bias = bias_resistors(kit, data, sheets, gate1, gate2)
+    # the loads of both stages, which set the gain that multiplies each gate-drain capacitance
+    conductance = 1 / r_out + n * (second["n"]["gds"] + second["p"]["gds"])
+    out_resistance = 1 / conductance
+    middle_resistance = 1 / (1 / r_int + first["n"]["gds"] + first["p"]["gds"])
+    gm2 = second["n"]["gm"] + second["p"]["gm"]
+
+    # Each coupled gate sees its gate capacitance and its C_gd multiplied by the gain to the drain node, which
+    # for the recombination gates is that of all N slices into the shared output at code 0
+    miller1 = gm1 * middle_resistance
+    miller2 = n * gm2 * out_resistance
+    gate1 = {kind: first[kind]["cgg"] + first[kind]["cgd"] * miller1 for kind in ("n", "p")}
+    gate2 = {kind: second[kind]["cgg"] + second[kind]["cgd"] * miller2 for kind in ("n", "p")}
+
+    # coupling ratios with gate, body and the high-pass corner at 10 MHz; R_b is drawn for the gate
+    # capacitance alone, which gives the larger R_b and the lower corner
+    bias = bias_resistors(kit, data, sheets, {kind: first[kind]["cgg"] for kind in ("n", "p")},
+                          {kind: second[kind]["cgg"] for kind in ("n", "p")})
     ratio_in = numpy.mean([INPUT_COUPLING_F / (INPUT_COUPLING_F + gate1[kind] + bias["input_body"] / 2)
                            for kind in ("n", "p")])
     ratio_inter = numpy.mean([INTER_COUPLING_F / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2)
@@ -182,21 +250,17 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
         high_pass *= omega / math.sqrt(1 + omega ** 2)
 
     # output node: every recombination stage's drains and output conductance
-    conductance = 1 / r_out + n * (second["n"]["gds"] + second["p"]["gds"])
-    out_resistance = 1 / conductance
     out_capacitance = LOAD_F + RESERVE_OUTPUT_F + n * (second["n"]["cdd"] + second["p"]["cdd"]) + body_out / 2
     tau_out = out_resistance * out_capacitance
 
     # first-stage middle node: its drains, the interstage caps in series with the gates, R_int's body
     series = sum(INTER_COUPLING_F * (gate2[kind] + bias["inter_body"] / 2)
                  / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2) for kind in ("n", "p"))
-    middle_resistance = 1 / (1 / r_int + first["n"]["gds"] + first["p"]["gds"])
     middle_capacitance = first["n"]["cdd"] + first["p"]["cdd"] + series + body_int / 2 + RESERVE_MIDDLE_F
     tau_middle = middle_resistance * middle_capacitance
     bandwidth = two_pole_bandwidth(tau_middle, tau_out)
 
     # slice gain from input to output, and the QA array of N such slices
-    gm2 = second["n"]["gm"] + second["p"]["gm"]
     slice_gain = ratio_in * gm1 * middle_resistance * ratio_inter * gm2 * out_resistance * high_pass
     v_r_input = v_r1 / ratio_in
     shape = data.shape(design.density1)
@@ -205,9 +269,18 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     path = SignalPath(shape, data.shape(design.density2), gm1, middle_resistance, ratio_in, ratio_inter, gm2,
                       out_resistance * high_pass, n)
     figures = {"codes": []}
+    # A slice's own first-stage gain sets the Miller load of its gates, so a clipped slice couples more of
+    # the input than the code-0 ratio gives; each slice's share is scaled by its own coupling ratio
+    def coupled_gain(offsets):
+        slopes = shape.slope(-numpy.asarray(offsets) / array.ranges)
+        ratios = numpy.mean([INPUT_COUPLING_F / (INPUT_COUPLING_F + first[kind]["cgg"]
+                                                 + first[kind]["cgd"] * miller1 * slopes + bias["input_body"] / 2)
+                             for kind in ("n", "p")], axis=0)
+        return float(numpy.sum(slice_gain * ratios / ratio_in * slopes))
+
     for code in codes:
         offsets = qamodel.ladder_offsets(n, code / (qamodel.CODES - 1) * dv31)
-        entry = {"code": code, "gain": float(array.gain(offsets)), "bw_ghz": bandwidth / 1e9}
+        entry = {"code": code, "gain": coupled_gain(offsets), "bw_ghz": bandwidth / 1e9}
         if thd:
             entry["thd_pct"] = 100 * path.thd(offsets, THD_AMPLITUDE, samples)
         figures["codes"].append(entry)
@@ -228,7 +301,7 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     # A stage's header current runs down through its footer, so each stage draws one tail
     supply = n * (tails1 + tails2) + BIAS_BUDGET_A + VCM_BUDGET_A
     figures.update({"gate1": gate1, "gate2": gate2, "v_r": v_r_input, "dv31": dv31, "slice_gain": slice_gain, "ratio_in": ratio_in,
-                    "ratio_inter": ratio_inter, "tau_middle": tau_middle, "tau_out": tau_out,
+                    "ratio_inter": ratio_inter, "miller1": miller1, "miller2": miller2, "tau_middle": tau_middle, "tau_out": tau_out,
                     "out_resistance": out_resistance, "out_capacitance": out_capacitance,
                     "middle_resistance": middle_resistance, "gm1": gm1, "gm2": gm2,
                     "noise_nv": noise, "noise_density": density, "supply_a": supply,
@@ -355,6 +428,7 @@ class Problem:
         self.corners = tables.corners(self.kit, limits_file)
         self.data = {corner.name: CornerData(self.kit, corner, root / corner.name) for corner in self.corners}
         self.sheets = self._sheets()
+        self._placements = {}
 
     def _sheets(self):
         """The tt passive table, from which every body is drawn, and the bias resistor's greatest fall from tt."""
@@ -385,12 +459,72 @@ class Problem:
                              f"least step ({highest.corner})")
         return chosen
 
+    def placement(self, density, ratio):
+        """Both ladders of a first stage at DENSITY and dV_31/V_R RATIO: per kind the skew, the least room, and
+        per corner the centre tap, its tail voltage and the trim of the tail reference."""
+        key = (density, ratio)
+        if key in self._placements:
+            return self._placements[key]
+        vcm_least = min(corner.vdd for corner in self.corners) / 2
+        found = {}
+        for kind in ("n", "p"):
+            windows, spread = [], []
+            for corner in self.corners:
+                data = self.data[corner.name]
+                preferred = float(data.slice(density)[f"gate_{kind}"])
+                windows.append((*data.headroom(density, kind, vcm_least)[1], preferred))
+                spread.append((self.n - 1) / 2 * ratio * float(data.slice(density)["v_r"]))
+            share, worst, centres = skew(windows, spread, [corner.vdd for corner in self.corners])
+            corners = {}
+            for corner, centre, width in zip(self.corners, centres, spread):
+                data = self.data[corner.name]
+                tail = data.tail_for_level(density, kind, centre)
+                rows = data.headroom_rows[numpy.isclose(data.headroom_rows["density_ua_um"], density)]
+                current = float(numpy.interp(tail, rows["v_tail"], rows[f"itail_{kind}"]))
+                room = min(corner.vdd - ladder.SOURCE_COMPLIANCE - centre - share * width,
+                           centre - (1 - share) * width - ladder.SERVO_COMPLIANCE)
+                corners[corner.name] = {"centre": centre, "tail": tail, "room": room,
+                                        "trim": float(data.slice(density)[f"itail_{kind}"]) / current}
+            found[kind] = {"skew": share, "room": worst, "corners": corners}
+        self._placements[key] = found
+        return found
+
+    def ladder_law(self, density, ratio):
+        """The fixed step resistance R_u and the unit current at every corner for a replica of V_R.
+
+        dV = code·I_u·R_u, and I_u = (dV_31/V_R)·V_R/(31·R_u) with V_R from a replica slice and R_u's value
+        from a resistor matched to the strings, so dV_31/V_R holds at every corner. R_u is drawn at tt for
+        STRING_CURRENT_31 in the kit's load resistor at its widest width; the upper steps of a string take
+        the skew's share of R_u and the lower steps the rest.
+        """
+        nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
+        v_r = float(self.data[nominal.name].slice(density)["v_r"])
+        steps = qamodel.CODES - 1
+        value_tt = ratio * v_r / STRING_CURRENT_31
+        width = max(self.kit.RESISTOR_WIDTHS)
+        corners = {}
+        for corner in self.corners:
+            data = self.data[corner.name]
+            value = resistor_body(data, self.kit.LOAD_RESISTOR, value_tt, self.sheets["nominal"], width)[0]
+            unit = ratio * float(data.slice(density)["v_r"]) / (steps * value)
+            corners[corner.name] = {"r_step": value, "i_unit": unit, "string_31": steps * unit}
+        return {"r_step_tt": value_tt, "width": width, "corners": corners}
+
     def evaluate(self, design, codes=SEARCH_CODES, thd=True, samples=SEARCH_SAMPLES):
         table, figures = {}, {}
+        placement = self.placement(design.density1, design.ratio) if design.ratio > 0 else None
+        law = self.ladder_law(design.density1, design.ratio) if design.ratio > 0 else None
         for corner in self.corners:
             figures[corner.name] = predict(self.kit, design, self.data[corner.name], self.sheets, self.n, codes, thd,
                                            samples)
+            if law is not None:
+                ladders = LADDER_BRANCHES * law["corners"][corner.name]["string_31"]
+                figures[corner.name]["ladders_a"] = ladders
+                figures[corner.name]["supply_a"] += ladders
             table[corner.name] = margins(figures[corner.name], self.limit, corner)
+            if placement is not None:
+                room = min(placement[kind]["corners"][corner.name]["room"] for kind in ("n", "p"))
+                table[corner.name]["ladder_span"] = (room / corner.vdd, 31)
         return table, figures
 
 
@@ -438,17 +572,38 @@ def search(problem, densities=None, start=(8.0, 2000.0, 4.0, 1000.0), iterations
 def skew(levels, spread, vdd):
     """Share of each slice's offset on its positive gate that leaves the ladder the most room at every corner.
 
-    LEVELS and SPREAD give each corner's centre tap and (N-1)/2 dV_31, and VDD its supply. The taps run from
-    the centre less (1 - s) of the spread to the centre plus s of it, inside the supply less both compliances.
+    LEVELS gives each corner's centre tap, or the (low, high) levels that its headroom allows, or (low, high,
+    preferred); SPREAD gives each corner's (N-1)/2 dV_31 and VDD its supply. The taps run from the centre less
+    (1 - s) of the spread to the centre plus s of it, inside the supply less both compliances. The share is
+    the one whose least room over the corners is greatest, with each centre midway between both limits and
+    clipped to its window. Each corner's centre then moves as near to its preferred level as it can without
+    its room falling below that least room. Returns the share, the least room and each corner's centre.
     """
+    windows = []
+    for level in levels:
+        low, high, preferred = ((level,) * 3 if numpy.isscalar(level) else
+                                (*level, (level[0] + level[1]) / 2) if len(level) == 2 else level)
+        if low > high:
+            raise BohqaError(f"a headroom window from {low:g} V down to {high:g} V is empty")
+        windows.append((low, high, preferred))
     shares = numpy.linspace(0, 1, 1001)
     worst = numpy.full(len(shares), numpy.inf)
-    for centre, width, supply in zip(levels, spread, vdd):
-        top = supply - ladder.SOURCE_COMPLIANCE - centre - shares * width
-        bottom = centre - (1 - shares) * width - ladder.SERVO_COMPLIANCE
-        worst = numpy.minimum(worst, numpy.minimum(top, bottom))
+    for (low, high, _), width, supply in zip(windows, spread, vdd):
+        top_limit = supply - ladder.SOURCE_COMPLIANCE
+        bottom_limit = ladder.SERVO_COMPLIANCE
+        centre = numpy.clip((top_limit - shares * width + bottom_limit + (1 - shares) * width) / 2, low, high)
+        worst = numpy.minimum(worst, numpy.minimum(top_limit - centre - shares * width,
+                                                   centre - (1 - shares) * width - bottom_limit))
     best = int(numpy.argmax(worst))
-    return float(shares[best]), float(worst[best])
+    share, room = float(shares[best]), float(worst[best])
+    centres = []
+    for (low, high, preferred), width, supply in zip(windows, spread, vdd):
+        least = max(low, ladder.SERVO_COMPLIANCE + (1 - share) * width + room)
+        greatest = min(high, supply - ladder.SOURCE_COMPLIANCE - share * width - room)
+        if least > greatest:
+            least = greatest = min(max((least + greatest) / 2, low), high)
+        centres.append(float(min(max(preferred, least), greatest)))
+    return share, room, centres
 
 
 # ---------------------------------------------------------------- sizing
@@ -466,18 +621,15 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     design = search(problem, densities, iterations=iterations)
     table, figures = problem.evaluate(design, codes=range(qamodel.CODES), samples=qamodel.SAMPLES)
 
-    # the ladders: where their taps sit at code 31 at every corner
-    placement = {}
-    for kind, column in (("n", "gate_n"), ("p", "gate_p")):
-        levels = [float(problem.data[corner.name].slice(design.density1)[column]) for corner in problem.corners]
-        spread = [(n - 1) / 2 * design.ratio * float(problem.data[corner.name].slice(design.density1)["v_r"])
-                  for corner in problem.corners]
-        placement[kind] = skew(levels, spread, [corner.vdd for corner in problem.corners])
-    for corner in problem.corners:
-        table[corner.name]["ladder_span"] = (min(placement["n"][1], placement["p"][1]) / corner.vdd, 31)
-
+    placement = problem.placement(design.density1, design.ratio)
+    law = problem.ladder_law(design.density1, design.ratio)
     margin, row, corner_name, code = least(table)
-    document = record(problem, design, table, figures, placement)
+    document = record(problem, design, table, figures, placement, law)
+    nominal = next((corner for corner in problem.corners if corner.name == "tt"), problem.corners[0])
+    document["area"] = area(problem.kit, problem.data[nominal.name].passive, document)
+    side, bound = stretch_limit(problem.limits_file or tables.limits_path(problem.kit.NAME), "area")
+    document["area"]["stretch_limit_um2"] = bound
+    document["area"]["stretch_margin"] = 1 - document["area"]["total_um2"] / bound
     with atomic(target if margin >= 0 else refused) as temporary:
         temporary.write_text(json.dumps(document, indent=1) + "\n")
     if margin < 0:
@@ -487,11 +639,62 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     return margin, row, corner_name, code, document
 
 
+def stretch_limit(path, name):
+    """The bound of a stretch row of the limits file, as (side, value)."""
+    for row in tables.read_limits(path).get("spec", []):
+        if row.get("name") == name and row.get("stretch"):
+            for side in ("max", "min"):
+                value = row.get(side)
+                if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+                    return side, float(value)
+            raise BohqaError(f"limits file {path}: stretch row {name} has no usable bound")
+    raise BohqaError(f"limits file {path} has no stretch row {name}")
+
+
+def area(kit, nominal, document):
+    """Area of each item of the plan's area table in um2, drawn bodies where the sizing draws them.
+
+    A resistor takes its body length times its width and the kit's resistor spacing, and a MIM capacitor
+    its plate with the kit's MIM spacing around it; heads, contacts, guard rings and wiring are left out,
+    so these are lower bounds. The items not drawn yet carry the plan's budgets.
+    """
+    from bohqa import path
+    n = document["n"]
+    coupling = document["coupling"]
+    narrow, wide = min(kit.RESISTOR_WIDTHS), max(kit.RESISTOR_WIDTHS)
+
+    def resistor(kind, width, value):
+        body = path.resistor_body(nominal, kind, width, value)
+        return body.l * (body.w + kit.RESISTOR_SPACE)
+
+    def capacitor(value):
+        body = path.capacitor_body(nominal, coupling["capacitor"], value)
+        return (body.w + kit.MIM_SPACE) * (body.l + kit.MIM_SPACE)
+
+    bias, load = coupling["bias_resistor"], coupling["load_resistor"]
+    steps = (n - 1) / 2
+    items = {
+        "input_capacitors": 4 * n * capacitor(coupling["c_in_f"]),
+        "gate_resistors": 4 * n * resistor(bias, narrow, coupling["r_b_ohm"]),
+        "interstage_capacitors": 4 * n * capacitor(coupling["c_inter_f"]),
+        "interstage_resistors": 4 * n * resistor(bias, narrow, coupling["r_bi_ohm"]),
+        "loads": sum(2 * resistor(load, wide, value / 2) for value in document["r_int_ohm"])
+                 + 2 * resistor(load, wide, document["r_out_ohm"] / 2),
+        "ladder_strings": 2 * resistor(load, wide, steps * document["ladders"]["r_step_ohm_tt"]),
+    }
+    budgets = dict(AREA_BUDGETS)
+    if items["ladder_strings"] > budgets["ladders_and_dac"]:
+        raise BohqaError(f"the ladder strings take {items['ladder_strings']:.0f} um2, more than the "
+                         f"{budgets['ladders_and_dac']:.0f} um2 budget of ladders and DAC")
+    return {"items_um2": items, "budgets_um2": budgets,
+            "total_um2": sum(items.values()) - items["ladder_strings"] + sum(budgets.values())}
+
+
 class Infeasible(BohqaError):
     """The best design misses a row at some corner."""
 
 
-def record(problem, design, table, figures, placement):
+def record(problem, design, table, figures, placement, law):
     """sizing.json: the design, what the bench needs at each corner, and every prediction with its margin."""
     kit = problem.kit
     nominal = problem.data[problem.corners[0].name]
@@ -502,15 +705,24 @@ def record(problem, design, table, figures, placement):
         data = problem.data[corner.name]
         first, second = data.slice(design.density1), data.slice(design.density2)
         found = figures[corner.name]
+        ladders = {kind: placement[kind]["corners"][corner.name] for kind in ("n", "p")}
         corners[corner.name] = {
-            "vbn1": float(first["gate_n"]), "vbp1": float(first["gate_p"]),
+            "vbn1": ladders["n"]["centre"], "vbp1": ladders["p"]["centre"],
             "vg2n": float(second["gate_n"]), "vg2p": float(second["gate_p"]), "vcm": corner.vdd / 2,
-            "dv31": design.ratio * float(first["v_r"]), "skew_n": placement["n"][0], "skew_p": placement["p"][0],
+            "dv31": design.ratio * float(first["v_r"]), "skew_n": placement["n"]["skew"],
+            "skew_p": placement["p"]["skew"], "trim_n1": ladders["n"]["trim"], "trim_p1": ladders["p"]["trim"],
+            "tail_n1_v": ladders["n"]["tail"], "tail_p1_v": ladders["p"]["tail"],
+            "ladder": {"r_step_ohm": law["corners"][corner.name]["r_step"],
+                       "i_unit_ua": law["corners"][corner.name]["i_unit"] * 1e6,
+                       "string_31_ua": law["corners"][corner.name]["string_31"] * 1e6,
+                       "room_n_mv": placement["n"]["corners"][corner.name]["room"] * 1e3,
+                       "room_p_mv": placement["p"]["corners"][corner.name]["room"] * 1e3},
             "predicted": {
                 "gain_db": [20 * math.log10(entry["gain"]) for entry in found["codes"]],
                 "bw_ghz": [entry["bw_ghz"] for entry in found["codes"]],
                 "thd_pct": [entry["thd_pct"] for entry in found["codes"]],
                 "noise_nv": found["noise_nv"], "supply_ma": found["supply_a"] * 1e3,
+                "ladders_ma": found.get("ladders_a", 0.0) * 1e3,
                 "tau_middle_ps": found["tau_middle"] * 1e12, "tau_out_ps": found["tau_out"] * 1e12},
             "margins": {row: {"margin": float(margin), "code": code}
                         for row, (margin, code) in table[corner.name].items()}}
@@ -525,6 +737,15 @@ def record(problem, design, table, figures, placement):
                      "load_resistor": kit.LOAD_RESISTOR, "capacitor": "mim"},
         "reserve": {"output_f": RESERVE_OUTPUT_F, "middle_f": RESERVE_MIDDLE_F},
         "budgets_ma": {"bias_core": BIAS_BUDGET_A * 1e3, "vcm_buffer": VCM_BUDGET_A * 1e3},
+        "ladders": {
+            "law": "I_u = (dV_31/V_R)·V_R,replica/(31·R_u,replica), the replica resistor matched to R_u",
+            "unit_per_v_r": design.ratio / (qamodel.CODES - 1),
+            "r_step_ohm_tt": law["r_step_tt"], "resistor": kit.LOAD_RESISTOR, "width_um": law["width"],
+            "n": {"skew": placement["n"]["skew"], "upper_step_ohm": placement["n"]["skew"] * law["r_step_tt"],
+                  "lower_step_ohm": (1 - placement["n"]["skew"]) * law["r_step_tt"]},
+            "p": {"skew": placement["p"]["skew"], "upper_step_ohm": placement["p"]["skew"] * law["r_step_tt"],
+                  "lower_step_ohm": (1 - placement["p"]["skew"]) * law["r_step_tt"]},
+            "branches": LADDER_BRANCHES},
         "corners": corners}
 
 
@@ -540,7 +761,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
     text = [".. ---------------------------------------------------------------------------",
             ".. sizing.rst   Sizing study (written by python -m bohqa sizing-datasheet)",
             ".. ---------------------------------------------------------------------------", "",
-            "============", "Sizing Study", "============", "", STUDY, ""]
+            "============", "Sizing Study", "============", "", STUDY.format(margin=RATIO_MARGIN), ""]
     total = 0.0
     for number, name in enumerate(kit_names, start=1):
         folder = Path(build) / name
@@ -584,17 +805,48 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
             predicted.append([corner, f"{found['gain_db'][0]:.2f}", f"{found['gain_db'][-1]:.2f}",
                               f"{min(found['bw_ghz']):.2f}", f"{max(found['thd_pct']):.2f}",
                               f"{found['noise_nv']:.2f}", f"{found['supply_ma']:.2f}"])
+        ladders = document["ladders"]
+        law = [[corner, f"{entry['vbn1']:.3f}", f"{entry['tail_n1_v']:.3f}", f"{entry['trim_n1']:.3f}",
+                f"{entry['vbp1']:.3f}", f"{entry['tail_p1_v']:.3f}", f"{entry['trim_p1']:.3f}",
+                f"{entry['ladder']['r_step_ohm']:.0f}", f"{entry['ladder']['i_unit_ua']:.3f}",
+                f"{entry['ladder']['room_n_mv']:+.0f}", f"{entry['ladder']['room_p_mv']:+.0f}"]
+               for corner, entry in document["corners"].items()]
+        area_rows = [[name.replace("_", " "), f"{value:.0f}", "drawn bodies"]
+                     for name, value in document["area"]["items_um2"].items()]
+        area_rows += [[name.replace("_", " "), f"{value:.0f}", "budget of the plan"]
+                      for name, value in document["area"]["budgets_um2"].items()]
+        area_rows.append(["total", f"{document['area']['total_um2']:.0f}",
+                          f"stretch row {document['area']['stretch_limit_um2']:.0f}, margin "
+                          f"{100 * document['area']['stretch_margin']:+.0f}%"])
         text += [*heading(f"{number}.3  Predictions"),
                  "The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least "
                  "bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and "
                  "the supply current in mA with the budgets of the undrawn cells.", "",
                  grid(["Corner", "Gain 0", "Gain 31", "BW", "THD", "Noise", "Supply"], predicted), ""]
 
+        text += [*heading(f"{number}.4  Ladder law and headroom"),
+                 f"Each string has (N-1)/2 steps above its centre tap of {ladders['n']['skew']:.3f} (N) and "
+                 f"{ladders['p']['skew']:.3f} (P) of the step resistance R_u, and as many below of the rest. R_u is "
+                 f"{ladders['r_step_ohm_tt']:.0f} ohm at tt in {ladders['resistor']} {ladders['width_um']:g} um wide, "
+                 f"drawn for {STRING_CURRENT_31 * 1e6:.0f} uA a string at code 31, and the unit current follows "
+                 f"{ladders['law']}. The table below gives, per corner, the centre tap of each first-stage pair in V, "
+                 "its tail voltage in V and the trim of its tail reference that keeps the tables' tail current "
+                 "there, then R_u in ohm, I_u in uA and the room left at code 31 between each ladder and the "
+                 "supply less both compliances, in mV. A centre stays at the tables' gate level unless its ladder "
+                 "needs it moved, and never leaves the headroom window of its tail.", "",
+                 grid(["Corner", "V_Bn", "Tail n", "Trim n", "V_Bp", "Tail p", "Trim p", "R_u", "I_u",
+                       "Room n", "Room p"], law), "",
+                 *heading(f"{number}.5  Area"),
+                 "The table below gives the area of each item of the plan's area table in um2. Drawn bodies are "
+                 "resistor bodies with the kit's resistor spacing beside them and MIM plates with the MIM spacing "
+                 "around them, without heads, contacts, guard rings or wiring, so they are lower bounds. The "
+                 "ladder strings are part of the ladders-and-DAC budget and not added again.", "",
+                 grid(["Item", "Area", "Source"], area_rows), ""]
         check = folder / "pathcheck" / "pathcheck.csv"
         if not check.is_file():
             raise BohqaError(f"no schematic check of {name} in {check.parent}, so run make pathcheck first")
         frame = pandas.read_csv(check)
-        text += [*heading(f"{number}.4  Schematic check"),
+        text += [*heading(f"{number}.6  Schematic check"),
                  f"The table below sets each prediction against the schematic of the same design, from "
                  f"``python -m bohqa path-check --kit {name} --sizing {source.relative_to(Path(build).parent) if Path(build).is_absolute() else source}``. "
                  "The bench drives the ladder taps, gate levels and tail references with sources, because the "
@@ -626,12 +878,16 @@ STUDY = """The sizing step takes every kit number from the tables and every limi
 stages of a slice are unit slices of the slice tables, scaled in width, so their transfer, transconductance, gate
 levels and device capacitances all come from the tables of each corner. For every pair of table densities a
 Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin over every binding row and
-corner, and the best pair is kept. The gain and its range and steps come from the QA model of the first stage, the
-THD from both stages in the time domain with the interstage coupling taking out each slice's mean, the bandwidth
-from the first-stage and output poles with device, resistor body and a reserve of 30 fF per output and 10 fF per
-first-stage node, and the noise from the first-stage devices, R_int and R_b over linear frequency. The ladder's
-dV_31/V_R is the least common ratio of doc/ladder.rst raised by 5%, and its skew is the one share of each slice's
-offset that leaves the taps the most room at every corner. The supply current carries 0.6 mA for the bias core and
-1.0 mA for the VCM buffer as budgets. The stage-2 noise, the Miller capacitance of the recombination gates and the
-wiring beyond the reserve are not in the figures, and the schematic check that would measure them is not built
-yet, so every figure here is a prediction."""
+corner, and the best pair is kept. The gain and its range and steps come from the QA model of the first stage with
+each slice's own coupling ratio, the THD from both stages in the time domain with the interstage coupling taking out
+each slice's mean, the bandwidth from the first-stage and output poles with device, resistor body and a reserve of
+30 fF per output and 10 fF per first-stage node, and the noise from the first-stage devices, R_int and R_b over
+linear frequency. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
+gate, scaled by each slice's own slope, and N·g_m2·R_out at a recombination gate, whose drains all share the
+output. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by {margin:.0%}, and each ladder's
+skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the centre
+tap free to move inside the headroom window of its tail (from where the tail's output conductance has doubled up to
+where the pair keeps the least drain room of the tables). The supply current carries 0.6 mA for the bias core, 1.0
+mA for the VCM buffer and three ladder branches at code 31 as budgets. The stage-2 noise and the wiring beyond the
+reserve are not in the figures. The schematic check at the end of each kit's section measures the sized path with
+the kit's devices, resistors and MIM capacitors."""

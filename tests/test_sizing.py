@@ -101,11 +101,36 @@ def test_least_refuses_nothing():
 def test_skew_does_not_depend_on_the_order_of_corners(order):
     levels, spread, vdd = [0.60, 0.75, 0.55], [0.70, 0.62, 0.80], [1.08, 1.32, 1.08]
     found = sizing.skew(*([values[index] for index in order] for values in (levels, spread, vdd)))
-    assert found == sizing.skew(levels, spread, vdd)
-    share, margin = found
+    assert found[:2] == sizing.skew(levels, spread, vdd)[:2]
+    share, margin, centres = found
+    assert centres == [levels[index] for index in order]
     for centre, width, supply in zip(levels, spread, vdd):
         assert centre + share * width <= supply - 0.15 - margin + 1e-9
         assert centre - (1 - share) * width >= 0.04 + margin - 1e-9
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_headroom_windows_place_the_centres_where_one_level_each_cannot(order):
+    # a slow corner whose fixed centre sits high and a fast one whose centre sits low leave no share that
+    # fits both, and windows that let each centre move by 0.15 V fit both
+    levels, spread, vdd = [0.86, 0.65], [0.67, 0.92], [1.08, 1.32]
+    fixed = sizing.skew(*([values[index] for index in order] for values in (levels, spread, vdd)))
+    assert fixed[1] < 0
+    windows = [(level - 0.15, level + 0.15) for level in levels]
+    found = sizing.skew(*([values[index] for index in order] for values in (windows, spread, vdd)))
+    share, margin, centres = found
+    assert margin > 0 and margin > fixed[1]
+    for (low, high), centre, width, supply in zip([windows[index] for index in order], centres,
+                                                  [spread[index] for index in order], [vdd[index] for index in order]):
+        assert low - 1e-12 <= centre <= high + 1e-12
+        assert centre + share * width <= supply - 0.15 - margin + 1e-9
+        assert centre - (1 - share) * width >= 0.04 + margin - 1e-9
+    assert share == sizing.skew(windows, spread, vdd)[0]
+
+
+def test_empty_headroom_window_is_refused():
+    with pytest.raises(BohqaError, match="headroom window from 0.7 V down to 0.6 V is empty"):
+        sizing.skew([(0.7, 0.6)], [0.5], [1.2])
 
 
 # ---------------------------------------------------------------- hand checks
@@ -138,6 +163,24 @@ def test_code_zero_gain_is_the_product_of_the_stages(problem):
     hand = 15 * figures["ratio_in"] * gm1 * figures["middle_resistance"] * figures["ratio_inter"] * gm2 \
         * figures["out_resistance"]
     assert figures["codes"][0]["gain"] == pytest.approx(hand, rel=0.05)
+
+
+def test_coupling_ratios_take_each_gate_drain_capacitance_times_its_stage_gain(problem):
+    """Miller: a first-stage gate carries C_gd times g_m1 R_mid, a recombination gate C_gd times N g_m2 R_out."""
+    data = problem.data["tt"]
+    figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0,), thd=False)
+    vds = 0.9 - problem.kit.SLICE_TAIL_VOLTAGE
+    stages = ((DESIGN.density1, DESIGN.multiplier1, figures["gm1"] * figures["middle_resistance"]),
+              (DESIGN.density2, DESIGN.multiplier2, 15 * figures["gm2"] * figures["out_resistance"]))
+    for (density, multiplier, gain), found in zip(stages, (figures["gate1"], figures["gate2"])):
+        row = data.slice(density)
+        for kind, transconductance, tail in (("n", row["gm_n"], row["itail_n"]), ("p", row["gm_p"], row["itail_p"])):
+            width = slices.PAIR_WIDTH[kind] * multiplier
+            device = data.devices.at_gm_id(kind, problem.kit.L_MIN[kind], vds, transconductance / (tail / 2),
+                                           width=width)
+            assert gain > 0 and device["cgd_w"] > 0
+            assert found[kind] == pytest.approx((device["cgg_w"] + device["cgd_w"] * gain) * width, rel=0.02)
+            assert found[kind] > device["cgg_w"] * width
 
 
 def test_bandwidth_where_the_two_poles_give_half_the_power(problem):
@@ -243,3 +286,102 @@ def test_a_design_that_meets_every_row_is_written(tt_tables, tmp_path):
                                                       limits_file=limits, densities=(5.0, 20.0), iterations=60)
     assert margin >= 0 and (tmp_path / "sizing.json").exists()
     assert set(document["corners"]) == {"tt"} and len(document["corners"]["tt"]["predicted"]["gain_db"]) == 32
+
+
+# ---------------------------------------------------------------- headroom
+def headroom_data(kind="n", steep=3.0, tail=None, vdd=1.2):
+    """A corner whose tail conductance is STEEP times larger below 0.15 V than above it."""
+    kit = kits.load("sg13g2")
+    tail = numpy.linspace(0.05, 0.5, 91) if tail is None else tail
+    conductance = numpy.where(tail < 0.15, steep, 1.0) * 1e-6
+    current = 5e-6 + numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(tail) * conductance[1:])])
+    gate = 0.5 + 1.1 * tail if kind == "n" else 0.7 - 1.1 * tail
+    rows = pandas.DataFrame({"density_ua_um": 2.5, "v_tail": tail, f"gate_{kind}": gate, f"itail_{kind}": current})
+    data = sizing.CornerData.__new__(sizing.CornerData)
+    data.kit, data.corner, data.headroom_rows = kit, tables.Corner("tt", "tt", vdd, 27.0), rows
+    return data
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_tail_runs_down_to_where_its_conductance_doubles(kind):
+    (low, high), (least, greatest) = headroom_data(kind).headroom(2.5, kind, 0.54)
+    assert 0.145 <= low <= 0.16
+    assert high == pytest.approx(0.275 + 0.6 - 0.54)
+    levels = sorted([0.5 + 1.1 * low, 0.5 + 1.1 * high] if kind == "n" else [0.7 - 1.1 * low, 0.7 - 1.1 * high])
+    assert (least, greatest) == pytest.approx(levels)
+
+
+def test_tail_just_inside_its_conductance_limit_runs_to_the_sweep_start():
+    assert headroom_data(steep=1.9).headroom(2.5, "n", 0.54)[0][0] == pytest.approx(0.05)
+    assert headroom_data(steep=2.1).headroom(2.5, "n", 0.54)[0][0] > 0.14
+
+
+@pytest.mark.parametrize("tail, words", [
+    (numpy.linspace(0.5, 0.05, 91), "does not rise"),
+    (numpy.linspace(0.05, 0.25, 41), "does not reach the tables' tail voltage"),
+    (numpy.linspace(0.05, 0.3, 51), "below the tail's greatest"),
+    (numpy.array([0.05, numpy.nan, 0.5]), "not finite"),
+])
+def test_garbled_headroom_table_is_refused(tail, words):
+    with pytest.raises(BohqaError, match=words):
+        headroom_data(tail=tail).headroom(2.5, "n", 0.54)
+
+
+def test_headroom_of_a_missing_density_is_refused():
+    with pytest.raises(BohqaError, match="fewer than three points"):
+        headroom_data().headroom(5.0, "n", 0.54)
+
+
+# ---------------------------------------------------------------- ladder law and area
+def test_unit_current_keeps_the_ratio_through_the_step_resistance(problem):
+    """Replica law: 31 I_u R_u = (dV_31/V_R) V_R at the corner, and R_u carries the tt string current."""
+    law = problem.ladder_law(DESIGN.density1, DESIGN.ratio)
+    v_r = float(problem.data["tt"].slice(DESIGN.density1)["v_r"])
+    assert law["r_step_tt"] == pytest.approx(DESIGN.ratio * v_r / 50e-6)
+    entry = law["corners"]["tt"]
+    assert entry["r_step"] == pytest.approx(law["r_step_tt"], rel=1e-3)
+    assert 31 * entry["i_unit"] * entry["r_step"] == pytest.approx(DESIGN.ratio * v_r, rel=1e-9)
+    assert entry["string_31"] == pytest.approx(50e-6, rel=1e-3)
+
+
+def test_supply_carries_the_dac_and_both_strings_at_code_31(problem):
+    alone = sizing.predict(problem.kit, DESIGN, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
+    table, figures = problem.evaluate(DESIGN, codes=(0, 31), thd=False)
+    string = problem.ladder_law(DESIGN.density1, DESIGN.ratio)["corners"]["tt"]["string_31"]
+    assert figures["tt"]["supply_a"] == pytest.approx(alone["supply_a"] + 3 * string, rel=1e-9)
+
+
+def test_area_of_the_gate_resistors_and_capacitors_by_hand(problem):
+    """60 gate resistors: length from the sheet and end resistance, times width plus spacing; MIM plates with spacing."""
+    kit = problem.kit
+    passive = problem.data["tt"].passive
+    document = {"n": 15, "r_int_ohm": [1000.0] * 15, "r_out_ohm": 1000.0,
+                "coupling": {"c_in_f": 200e-15, "r_b_ohm": 1e6, "c_inter_f": 150e-15, "r_bi_ohm": 2e6,
+                             "bias_resistor": kit.BIAS_RESISTOR, "load_resistor": kit.LOAD_RESISTOR,
+                             "capacitor": "mim"},
+                "ladders": {"r_step_ohm_tt": 2000.0}}
+    found = sizing.area(kit, passive, document)
+    width = min(kit.RESISTOR_WIDTHS)
+    row = passive[(passive["device"] == kit.BIAS_RESISTOR) & numpy.isclose(passive["w"], width)].iloc[0]
+    length = width * (1e6 - row["end"]) / row["sheet"]
+    assert found["items_um2"]["gate_resistors"] == pytest.approx(60 * length * (width + kit.RESISTOR_SPACE), rel=1e-6)
+    mim = passive[passive["kind"] == "capacitor"].iloc[0]
+    side = math.sqrt(found["items_um2"]["input_capacitors"] / 60) - kit.MIM_SPACE
+    assert mim["cap_area"] * side ** 2 + 4 * mim["cap_perimeter"] * side == pytest.approx(200e-15, rel=1e-6)
+    assert found["total_um2"] == pytest.approx(sum(found["items_um2"].values()) - found["items_um2"]["ladder_strings"]
+                                               + 15000.0)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[spec]]\nname = "area"\nmax = 40000\nstretch = true\n', None),
+    ('[[spec]]\nname = "area"\nmax = "big"\nstretch = true\n', "no usable bound"),
+    ('[[spec]]\nname = "noise"\nmax = 15\n', "no stretch row area"),
+])
+def test_area_stretch_limit_is_read_or_refused(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    if words is None:
+        assert sizing.stretch_limit(path, "area") == ("max", 40000.0)
+    else:
+        with pytest.raises(BohqaError, match=words):
+            sizing.stretch_limit(path, "area")

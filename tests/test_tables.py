@@ -120,7 +120,8 @@ def test_capacitances_and_noise_match_a_single_device_deck(built, tmp_path, kit_
             ".control", f"ac lin 1 {frequency:g} {frequency:g}",
             f"let cgg = imag(i(vsg)) / {omega}", 'echo "cgg = $&cgg"', "destroy all",
             "alter vg ac = 0", "alter vd ac = 1", f"ac lin 1 {frequency:g} {frequency:g}",
-            f"let cdd = abs(imag(i(vsd))) / {omega}", 'echo "cdd = $&cdd"', "destroy all",
+            f"let cdd = abs(imag(i(vsd))) / {omega}", 'echo "cdd = $&cdd"',
+            f"let cgd = -imag(i(vsg)) / {omega}", 'echo "cgd = $&cgd"', "destroy all",
             "alter vg ac = 1", "alter vd ac = 0", "noise v(out) vg lin 2 1meg 100meg", "setplot noise1",
             "let low = onoise_spectrum[0]^2", "let high = onoise_spectrum[1]^2",
             'echo "sid_low = $&low"', 'echo "sid_high = $&high"', ".endc"]
@@ -128,6 +129,8 @@ def test_capacitances_and_noise_match_a_single_device_deck(built, tmp_path, kit_
     row = _row(pandas.read_csv(built[(kit_name, "tt")] / "device.csv"), kind, kit.TABLE_FINGER, length, vgs, vds)
     assert row["cgg_w"] == pytest.approx(second["cgg"] / kit.TABLE_FINGER, rel=0.02)
     assert row["cdd_w"] == pytest.approx(second["cdd"] / kit.TABLE_FINGER, rel=0.02)
+    assert 0 < row["cgd_w"] < row["cgg_w"]
+    assert row["cgd_w"] == pytest.approx(second["cgd"] / kit.TABLE_FINGER, rel=0.02)
     assert row["sid_1meg_w"] == pytest.approx(second["sid_low"] / kit.TABLE_FINGER, rel=0.02)
     assert row["sid_100meg_w"] == pytest.approx(second["sid_high"] / kit.TABLE_FINGER, rel=0.02)
 

@@ -178,6 +178,11 @@ CAPACITORS = {
 LOAD_RESISTOR = "rppd"
 BIAS_RESISTOR = "rhigh"
 
+# Spacing of the area estimate: GatPoly to GatPoly (Gat.b) between resistor
+# bodies and MIM to MIM (MIM.b), from the kit's KLayout rule deck
+RESISTOR_SPACE = 0.18
+MIM_SPACE      = 0.60
+
 
 def resistor_line(name, nets, kind, w, l):
     """One straight body, b counting the bends of the drawn resistor."""

@@ -209,6 +209,11 @@ CAPACITORS = {
 LOAD_RESISTOR = "res_high_po"
 BIAS_RESISTOR = "res_xhigh_po"
 
+# Spacing of the area estimate: precision poly resistor to resistor and MIM
+# to MIM (capm.2a), from the kit's Magic technology file
+RESISTOR_SPACE = 0.21
+MIM_SPACE      = 0.84
+
 
 def resistor_line(name, nets, kind, w, l):
     return f"X{name} {' '.join(nets)} {RESISTORS[kind]} w={w:.6g} l={l:.6g}"

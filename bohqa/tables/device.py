@@ -22,7 +22,8 @@ FINGER_COUNTS = (1, 8)
 
 # Row order of every device table, on which the lookup relies
 ORDER = ("w", "l", "vds", "vgs")
-COLUMNS = ("kind", "w", "l", "vds", "vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "sid_1meg_w", "sid_100meg_w")
+COLUMNS = ("kind", "w", "l", "vds", "vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "cgd_w", "sid_1meg_w",
+           "sid_100meg_w")
 
 
 def grid(vdd, points):
@@ -76,7 +77,9 @@ class Sweep:
                       f"wrdata dev_{kind}_dc.txt {currents}", "destroy all",
                       "unset wr_vecnames", "set appendwrite"]
             gate_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sg{kind}{index}))" for index in range(count))
-            drain_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sd{kind}{index}))" for index in range(count))
+            # The gate's current when the drain moves gives C_gd, the Miller term of a stage with gain
+            drain_terms = " ".join(f"real(i(vdev_sd{kind}{index})) imag(i(vdev_sd{kind}{index})) "
+                                   f"imag(i(vdev_sg{kind}{index}))" for index in range(count))
             noise_terms = " ".join(kit.noise_vector(f"xdev_{kind}{index}", kind) for index in range(count))
             for drain_level in drains:
                 lines.append(f"alter {drain} dc = {sign * drain_level:.6g}")
@@ -112,7 +115,7 @@ class Sweep:
             direct = read_columns(folder / f"dev_{kind}_dc.txt", shapes, points,
                                   scale=sign * numpy.tile(gates, len(drains)))
             gate = read_rows(folder / f"dev_{kind}_acg.txt", 2 * len(shapes), points)
-            drain = read_rows(folder / f"dev_{kind}_acd.txt", 2 * len(shapes), points)
+            drain = read_rows(folder / f"dev_{kind}_acd.txt", 3 * len(shapes), points)
             noise = read_rows(folder / f"dev_{kind}_noise.txt", len(shapes), 2 * points)
             for index, (fingers, length) in enumerate(shapes):
                 width = fingers * kit.TABLE_FINGER
@@ -123,9 +126,10 @@ class Sweep:
                     "kind": kind, "w": width, "l": length, "vds": vds, "vgs": vgs,
                     "id_w": direct[:, index] / width,
                     "gm_w": sign * gate[:, 2 * index] / width,
-                    "gds_w": sign * drain[:, 2 * index] / width,
+                    "gds_w": sign * drain[:, 3 * index] / width,
                     "cgg_w": gate[:, 2 * index + 1] / omega / width,
-                    "cdd_w": sign * drain[:, 2 * index + 1] / omega / width,
+                    "cdd_w": sign * drain[:, 3 * index + 1] / omega / width,
+                    "cgd_w": -drain[:, 3 * index + 2] / omega / width,
                     "sid_1meg_w": density[:, 0] ** 2 / width,
                     "sid_100meg_w": density[:, 1] ** 2 / width,
                 }))

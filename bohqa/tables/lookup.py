@@ -169,7 +169,8 @@ class Devices:
         # numpy.interp needs a rising abscissa, and gm/ID falls along the curve
         abscissa = ratio[falling][::-1]
         return {column: float(numpy.interp(gm_id, abscissa, curve[column][falling][::-1]))
-                for column in ("vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "sid_1meg_w", "sid_100meg_w")}
+                for column in ("vgs", "id_w", "gm_w", "gds_w", "cgg_w", "cdd_w", "cgd_w", "sid_1meg_w",
+                                "sid_100meg_w")}
 
     def at_gm_id(self, kind, length, vds, gm_id, width):
         """Device figures per um at a given gm/ID, length, V_DS and total width."""

@@ -44,8 +44,15 @@ CLIPPED = 0.1
 # Rises in gain below this part of the peak are solver noise
 NOISE = 1e-6
 
-COLUMNS       = ("density_ua_um", "itail_n", "itail_p", "gm_n", "gm_p", "gm_peak", "span", "v_r", "gate_n", "gate_p")
-CURVE_COLUMNS = ("density_ua_um", "vid", "iout", "gm")
+# Headroom: the gate-level replicas and the tail mirrors again, with every
+# tail at one swept voltage, from the footer's or header's rail
+HEADROOM_START = 0.05
+HEADROOM_STOP  = 0.5
+HEADROOM_STEP  = 0.005
+
+COLUMNS          = ("density_ua_um", "itail_n", "itail_p", "gm_n", "gm_p", "gm_peak", "span", "v_r", "gate_n", "gate_p")
+CURVE_COLUMNS    = ("density_ua_um", "vid", "iout", "gm")
+HEADROOM_COLUMNS = ("density_ua_um", "v_tail", "gate_n", "gate_p", "itail_n", "itail_p")
 
 
 def tail_current(density):
@@ -68,6 +75,11 @@ def sweep_grid():
 
 def wide_grid():
     return numpy.linspace(-WIDE_RANGE, WIDE_RANGE, WIDE_POINTS)
+
+
+def headroom_grid():
+    count = int(round((HEADROOM_STOP - HEADROOM_START) / HEADROOM_STEP)) + 1
+    return numpy.linspace(HEADROOM_START, HEADROOM_STOP, count)
 
 
 class Sweep:
@@ -119,6 +131,15 @@ class Sweep:
                                   "p", widths["p"], TAIL_LENGTH),
                       f"vslc_tp{tag} slc_hp{tag} slc_tp{tag} 0"]
 
+            # headroom: a second tail of each mirror with its drain on the replica's tail, so that sweeping the
+            # replica's tail source gives its gate level and the tail current at each tail voltage
+            lines += [device_line(kit, f"slc_htn{tag}", (f"slc_hdn{tag}", f"slc_bn{tag}", "0", "0"),
+                                  "n", widths["n"], TAIL_LENGTH),
+                      f"vslc_htn{tag} slc_sn{tag} slc_hdn{tag} 0",
+                      device_line(kit, f"slc_htp{tag}", (f"slc_hdp{tag}", f"slc_bp{tag}", "slc_vdd", "slc_vdd"),
+                                  "p", widths["p"], TAIL_LENGTH),
+                      f"vslc_htp{tag} slc_hdp{tag} slc_sp{tag} 0"]
+
             # split gates, +vid/2 on side a and -vid/2 on side b
             for kind in ("n", "p"):
                 lines += [f"eslc_g{kind}a{tag} slc_g{kind}a{tag} slc_g{kind}{tag} slc_vid 0 0.5",
@@ -156,13 +177,21 @@ class Sweep:
         wide = wide_grid()
         wide_step = wide[1] - wide[0]
         levels = " ".join(f"v(slc_gn{index}) v(slc_gp{index})" for index in range(count))
+        headroom = []
+        for index in range(count):
+            for kind, source in (("n", "sn"), ("p", "sp")):
+                headroom += [f"dc vslc_{source}{index} {HEADROOM_START:g} {HEADROOM_STOP + HEADROOM_STEP / 2:.9g} "
+                             f"{HEADROOM_STEP:g}",
+                             f"wrdata slc_headroom_{kind}{index}.txt v(slc_g{kind}{index}) i(vslc_ht{kind}{index})",
+                             "destroy all"]
         return ["op", f"wrdata slc_op.txt {tails}", f"wrdata slc_levels.txt {levels}", "destroy all",
                 f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", f"wrdata slc_ac.txt {drains}", "destroy all",
                 f"option reltol={SWEEP_RELTOL:g}",
                 f"dc vslc_vid {grid[0]:.9g} {stop:.9g} {step:.9g}", f"wrdata slc_dc.txt {loads}", "destroy all",
                 f"dc vslc_vid {wide[0]:.9g} {wide[-1] + wide_step / 2:.9g} {wide_step:.9g}",
                 f"wrdata slc_wide.txt {loads}", "destroy all",
-                f"option reltol={DEFAULT_RELTOL:g}"]
+                f"option reltol={DEFAULT_RELTOL:g}",
+                *headroom]
 
     # ------------------------------------------------------------ tables
     def read(self, context):
@@ -178,9 +207,12 @@ class Sweep:
         wide = wide_grid()
         wide_loads = read_columns(folder / "slc_wide.txt", range(2 * count), len(wide), scale=wide)
         outside = numpy.abs(wide) > SWEEP_RANGE + 1e-9
+        tail_grid = headroom_grid()
+        headroom = {(kind, index): read_columns(folder / f"slc_headroom_{kind}{index}.txt", range(2), len(tail_grid),
+                                                scale=tail_grid) for kind in ("n", "p") for index in range(count)}
         merged = numpy.concatenate([wide[outside & (wide < 0)], grid, wide[outside & (wide > 0)]])
 
-        rows, curves = [], []
+        rows, curves, margins = [], [], []
         for index, density in enumerate(DENSITIES):
             where = f"slice of {kit.NAME} {corner.name} at {density:g} uA/um"
             itail_n, itail_p = tails[2 * index], tails[2 * index + 1]
@@ -203,12 +235,18 @@ class Sweep:
                          "gm_peak": peak, "span": span, "v_r": span / peak,
                          "gate_n": levels[2 * index], "gate_p": levels[2 * index + 1]})
             curves.append(pandas.DataFrame({"density_ua_um": density, "vid": merged, "iout": output, "gm": gain}))
+            found = {kind: headroom[kind, index] for kind in ("n", "p")}
+            margins.append(pandas.DataFrame({"density_ua_um": density, "v_tail": tail_grid,
+                                             "gate_n": found["n"][:, 0], "gate_p": found["p"][:, 0],
+                                             "itail_n": found["n"][:, 1], "itail_p": found["p"][:, 1]}))
 
         # rows by density, curve points by density then vid
         table = pandas.DataFrame(rows).sort_values("density_ua_um", kind="stable", ignore_index=True)
         curve = pandas.concat(curves, ignore_index=True)
         curve = curve.sort_values(["density_ua_um", "vid"], kind="stable", ignore_index=True)
-        return {"slice": table[list(COLUMNS)], "slice_curve": curve[list(CURVE_COLUMNS)]}
+        headroom = pandas.concat(margins, ignore_index=True)
+        return {"slice": table[list(COLUMNS)], "slice_curve": curve[list(CURVE_COLUMNS)],
+                "slice_headroom": headroom[list(HEADROOM_COLUMNS)]}
 
 
 # ---------------------------------------------------------------- reading
