@@ -211,5 +211,6 @@ of each corner, so the recombination stage is taken as linear. The least ratio g
 keeps the least step. At code 31 each ladder's taps spread over (N-1)/2 dV_31, which must fit in the supply less
 {source:g} V for the DAC string source and {servo:g} V for the servo. The margin below is that room less the span,
 at the least common ratio, so a skewed ladder with the whole margin can be placed where the headroom windows allow.
-This document is written from the slice tables by ``python -m bohqa ladder-datasheet``, and the signal-path sizing
-that chooses the density and the skew is not built yet."""
+This document is written from the slice tables by ``python -m bohqa ladder-datasheet``. The sizing chooses the
+density, the ratio and each ladder's skew, and moves each corner's centre tap inside its tail's headroom window,
+so its margins (doc/sizing.rst) differ from the fixed-centre figures here."""

@@ -24,7 +24,9 @@ CELL   = "qavga_path"
 STAGES = ("qavga_stage1", "qavga_stage2")
 CODES  = qamodel.CODES
 
-CORNER_KEYS = ("vbn1", "vbp1", "vg2n", "vg2p", "vcm", "dv31", "skew_n", "skew_p", "trim_n1", "trim_p1")
+CORNER_KEYS = ("vbn1", "vbp1", "vg2n", "vg2p", "vcm", "dv31", "skew_n", "skew_p", "trim_n1", "trim_p1", "trim_n2",
+               "trim_p2")
+TRIMS       = ("trim_n1", "trim_p1", "trim_n2", "trim_p2")
 SKEWS       = ("skew_n", "skew_p")
 
 # Test load of the bandwidth row on each output
@@ -73,6 +75,8 @@ class Levels:
     skew_p: float
     trim_n1: float
     trim_p1: float
+    trim_n2: float
+    trim_p2: float
 
 
 @dataclass(frozen=True)
@@ -149,7 +153,7 @@ def load(path):
         for key in SKEWS:
             if values[key] > 1:
                 raise BohqaError(f"{where}: corners.{corner}.{key} must lie in 0 to 1, not {values[key]}")
-        for key in ("trim_n1", "trim_p1"):
+        for key in TRIMS:
             if values[key] == 0:
                 raise BohqaError(f"{where}: corners.{corner}.{key} must be greater than 0")
         levels[corner] = Levels(**values)
@@ -411,9 +415,10 @@ def bench(kit, corner, sizing, code, analysis, periods=1, tables_root=None):
             biases[net] = tap_level(centre, skew, index, step)
             lines.append(f"v{net} {net} 0 {biases[net]:.9g}")
 
-    # tail references, each the image of its stage's tail device; the first stage's carry the sizing's trim,
-    # which keeps each tail at the tables' current where its tail voltage differs from the tables'
-    trims = {("n", 1): levels.trim_n1, ("p", 1): levels.trim_p1}
+    # tail references, each the image of its stage's tail device, with the sizing's trims: the first stage's
+    # keep each tail at the tables' current where its tail voltage differs from the tables', and the
+    # recombination stage's set header and footer equal, as the common-mode loop of DR-20 will
+    trims = {("n", 1): levels.trim_n1, ("p", 1): levels.trim_p1, ("n", 2): levels.trim_n2, ("p", 2): levels.trim_p2}
     for number, (stage, name) in enumerate(zip((sizing.stage1, sizing.stage2), STAGES), start=1):
         cell = stage_cell(kit, stage, name)
         current = stage.multiplier * slices.tail_current(stage.density)

@@ -42,8 +42,10 @@ LADDER_BRANCHES   = 3
 # Area budgets of the items not drawn yet, from the plan's area table (section 2.7), in um2
 AREA_BUDGETS = {"slices": 6000.0, "ladders_and_dac": 3000.0, "bias_vcm_routing": 6000.0}
 
-# Window of dV_31/V_R: the least common ratio raised by this share
-RATIO_MARGIN = 0.12
+# Window of dV_31/V_R: the least common ratio raised by this share. At 12%
+# the SG13G2 schematic gave 15.7 dB where the prediction gave 16.8 dB, because
+# the QA model gives code 31 12 to 16% less gain than the schematic
+RATIO_MARGIN = 0.20
 
 # Output amplitude of the THD row: 400 mVppd differential
 THD_AMPLITUDE = 0.2
@@ -711,6 +713,9 @@ def record(problem, design, table, figures, placement, law):
             "vg2n": float(second["gate_n"]), "vg2p": float(second["gate_p"]), "vcm": corner.vdd / 2,
             "dv31": design.ratio * float(first["v_r"]), "skew_n": placement["n"]["skew"],
             "skew_p": placement["p"]["skew"], "trim_n1": ladders["n"]["trim"], "trim_p1": ladders["p"]["trim"],
+            # the common-mode loop of DR-20 sets both recombination tails to their mean
+            "trim_n2": float((second["itail_n"] + second["itail_p"]) / 2 / second["itail_n"]),
+            "trim_p2": float((second["itail_n"] + second["itail_p"]) / 2 / second["itail_p"]),
             "tail_n1_v": ladders["n"]["tail"], "tail_p1_v": ladders["p"]["tail"],
             "ladder": {"r_step_ohm": law["corners"][corner.name]["r_step"],
                        "i_unit_ua": law["corners"][corner.name]["i_unit"] * 1e6,

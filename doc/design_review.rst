@@ -64,8 +64,10 @@ as in the build order of the plan.
        500 ohm.
      - ``tests/test_sizing.py::test_output_time_constant_in_closed_form``
        recomputes the output time constant of the sizing at one point
-       within 2%. This is built. The ``ac`` bench at ss_cold on the
-       schematic (build step 6) is not built yet.
+       within 2%. The schematic check of the sized path (``make
+       pathcheck``, ``doc/sizing.rst``) gives at least 1.33 GHz (SKY130)
+       and 1.18 GHz (SG13G2) at ss_cold, code 0. This is built. The ``ac``
+       bench of the block (build step 6) is not built yet.
    * - DR-3
      - With only a PMOS header the NMOS half of a pair is unbounded and the
        slices expand. At SKY130 ss_cold a first-stage pair has a gain of 1.52
@@ -110,9 +112,12 @@ as in the build order of the plan.
      - ``bohqa/ladder.py`` finds the window of dV_31/V_R at all seven
        corners from the slice tables and the QA model, and
        ``tests/test_ladder.py`` picks its bounding corners with unequal
-       corners in every order (``doc/ladder.rst``), and the sizing holds one
-       ratio 5% above the least of them at every corner. This is built. The
-       ``ac`` bench at every corner (build step 6) is not built yet.
+       corners in every order (``doc/ladder.rst``). The sizing holds one
+       ratio 20% above the least of them at every corner, because at 12%
+       the SG13G2 schematic gave 15.7 dB; the schematic check now gives
+       16.8 to 17.1 dB at tt, ss_cold, ss_hot and ff_hot on both kits
+       (``doc/sizing.rst``). This is built. The ``ac`` bench at every
+       corner (build step 6) is not built yet.
    * - DR-6
      - At SG13G2 ss_cold a 10/20 um pass gate is 16 kohm at 0.6 V, and at
        ff_hot each terminal leaks 1.5 to 2 nA. The product does not depend on
@@ -151,11 +156,12 @@ as in the build order of the plan.
        body capacitance in the high-pass budget. SG13G2 is expected to miss
        the area stretch row, which is printed and gates nothing.
      - The sizing draws R_b for a high-pass corner below 1 MHz at the
-       lowest-resistance corner with its body included, and its 10 MHz gain
-       carries the corner's attenuation (``bohqa/sizing.py``). This is
-       built. The ``ac`` bench printing the gain at 10 MHz and 100 MHz at
-       code 0 (build step 6) and the coupling cells (build step 7) are not
-       built yet.
+       lowest-resistance corner with its body included, and its 10 MHz
+       gain carries the corner's attenuation (``bohqa/sizing.py``); the
+       schematic check runs the path with the kit's resistor and MIM
+       models. This is built. The ``ac`` bench printing the gain at 10 MHz
+       and 100 MHz at code 0 (build step 6) and the coupling cells (build
+       step 7) are not built yet.
    * - DR-9
      - Both loads are resistive, so cutting the recombination devices to a
        quarter width removes drain, gate and Miller capacitance. At tt the
@@ -214,10 +220,13 @@ as in the build order of the plan.
        DAC with its switches beside the rails, and the ladders are fixed resistor
        strings. This departs from the brief's switched segments, and the README
        states it.
-     - Ladder check of the DAC switch, compliance and span conditions at every
-       corner and code (build step 5, sizing and netlist writer), and the ``ac``
-       bench at every code and corner (build step 6, benches on the schematic).
-       Neither is built yet.
+     - The sizing writes the step resistance, the unit current at every
+       corner and each ladder's room at code 31 into ``sizing.json``
+       (``doc/sizing.rst``), and the schematic check drives the taps of
+       codes 0, 16 and 31 by sources. The ladder check of the DAC switch
+       and compliance conditions at every code (build step 5, once the DAC
+       is drawn) and the ``ac`` bench at every code and corner (build step
+       6) are not built yet.
    * - DR-13
      - The SG13G2 ladder does not fit 1.08 V at ss_hot. The span for 16 dB
        there is 0.70 V, and with 0.15 V of compliance at each rail a symmetric
@@ -228,14 +237,16 @@ as in the build order of the plan.
        corner.
      - ``bohqa/ladder.py`` gives the span margin of each ladder at every
        corner against the supply and both compliances
-       (``doc/ladder.rst``). With the slice tables' first stage it misses at
-       SG13G2 ss_hot by 65 mV at 5 uA/um and by more at higher densities,
-       and fits by 97 mV at 2.5 uA/um. The sizing chooses one skew per
-       ladder for all corners and checks the taps against both rails
-       (``tests/test_sizing.py`` holds a case just past the margin). On
-       SG13G2 the best design still misses at ss_cold by 6.3% of VDD, so
-       the kit is refused and stands in ``signoff/pending``. The ``ac``
-       bench at ss_hot (build step 6) is not built yet.
+       (``doc/ladder.rst``). The sizing chooses one skew per ladder and
+       places each corner's centre tap inside the headroom window of its
+       tail, read from a tail-voltage sweep of the slice tables, nearest
+       the tables' gate level that keeps the least room. With fixed
+       centres the best SG13G2 design missed by 8.5% of VDD; with the
+       windows and a 1.25 uA/um first stage both kits fit, with 116 mV
+       (SKY130) and 33 mV (SG13G2) of least room (``tests/test_sizing.py``
+       holds cases just past the margin and the windows in both orders).
+       This is built. The ``ac`` bench at ss_hot (build step 6) is not
+       built yet.
    * - DR-14
      - The window of DR-5 was stated in the wrong units. With V_R as the
        output span over the peak incremental gain, 16 dB falls at ΔV_31/V_R of
@@ -256,18 +267,23 @@ as in the build order of the plan.
        both kits.
      - high
      - The DAC unit current follows a replica of V_R.
-     - The sizing holds dV_31/V_R at one value over all seven corners, which
-       is what a replica of V_R gives, inside the window of
-       ``doc/ladder.rst``. This is built. The ``ac`` bench at every corner
-       once the bias core exists (build steps 6 and 7) is not built yet.
+     - The sizing holds dV_31/V_R at one value over all seven corners and
+       writes the law I_u = (dV_31/V_R)·V_R/(31·R_u) with R_u from a
+       matched resistor, and ``tests/test_sizing.py`` checks 31·I_u·R_u
+       against the ratio times V_R. This is built. The ``ac`` bench at
+       every corner once the bias core exists (build steps 6 and 7) is not
+       built yet.
    * - DR-16
      - A short THD window reads high, because the interstage coupling has a
        time constant near 300 ns. At SKY130 ff_hot code 31 an 80 ns window gave
        2.92% THD and a 400 ns window 2.55%.
      - medium
      - The ``thd`` bench starts from a settled state.
-     - A second ``thd`` run at one point with a longer window, which must agree
-       within 0.1% THD (build step 6). Not built yet.
+     - ``tests/test_path.py::test_thd_window_twice_as_long_agrees`` runs
+       the schematic THD bench at SKY130 tt code 31 with one and two
+       periods and holds them within 0.1 points. This is built for the
+       schematic path. The ``thd`` bench of the block (build step 6) is
+       not built yet.
    * - DR-17
      - Code 0 sets the THD row, and it trades against bandwidth at the slow
        corners. On SG13G2 a 16 uA first stage failed code-0 THD at ss_hot with
@@ -277,18 +293,23 @@ as in the build order of the plan.
      - The sizing raises gain-bandwidth with narrow recombination devices and a
        larger first stage, and prints the margin of both rows at every
        corner.
-     - The sizing predicts both rows at every code and corner from both
-       stages in the time domain and prints their margins
-       (``doc/sizing.rst``). This is built. Their schematic check at tt,
-       ss_cold, ss_hot and ff_hot (build step 5) is not built yet.
+     - The sizing predicts both rows at every code and corner and prints
+       their margins, and the schematic check measures them at tt,
+       ss_cold, ss_hot and ff_hot (``doc/sizing.rst``). SKY130 meets both
+       there. SG13G2 meets bandwidth (at least 1.18 GHz) and misses THD at
+       ss_hot code 0 with 3.05% against 3%, where the prediction was
+       2.90%, and stands in ``signoff/pending``.
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
      - medium
      - The area table holds them, and both kits are expected to miss the area
        stretch row, which gates nothing.
-     - The area figure of every sign-off run of the block (build step 8). Not
-       built yet.
+     - The sizing's area table gives every item of the plan's table, drawn
+       bodies as lower bounds and the undrawn items at the plan's budgets:
+       39,671 um2 on SKY130 and 79,752 um2 on SG13G2 against the 40,000
+       um2 stretch row (``doc/sizing.rst``). The area figure of every
+       sign-off run of the block (build step 8) is not built yet.
    * - DR-19
      - The noise figure depends on how it is averaged. Over linear frequency
        the worst code-0 noise was 6.6 nV/rtHz on SKY130, and averaged per decade
@@ -306,8 +327,12 @@ as in the build order of the plan.
        ss_hot is a few millivolts wide.
      - medium
      - A common-mode loop balances the recombination tails.
-     - The ``supply`` bench window check of the output common mode at every
-       corner (build step 6). Not built yet.
+     - The schematic check sets both recombination tails to their mean by
+       trims of their references, standing in for the loop; without them
+       the SG13G2 output sat 0.19 V below VCM at ff_hot and code-0 THD
+       read 4.98%. The common-mode loop and the ``supply`` bench window
+       check of the output common mode at every corner (build steps 6 and
+       7) are not built yet.
    * - DR-21
      - THD from a settled state does not fit the CI. The ``thd`` row is 448
        transients for both kits, a 400 ns settled run took 155 s on the SKY130
@@ -318,9 +343,12 @@ as in the build order of the plan.
        initial condition, the window stays at one or two periods, the bench uses
        the sparse solver and the coarsest accurate step, and the per-run cost is
        measured on an extracted slice before layout.
-     - The per-bench time budget in ``doc/``, measured on one extracted slice
-       before layout and on the block after (build steps 6 and 8), and the DR-16
-       window check. Not built yet.
+     - The schematic THD run from the settled start costs 13.1 s on SKY130
+       and 8.0 s on SG13G2 on one ngspice thread with the kit's resistor
+       models, so the thd row of both kits projects to 9.8 minutes on 8
+       cores (``doc/sizing.rst``), and the DR-16 window check is written.
+       The cost on an extracted slice and on the block (build steps 6 and
+       8) is not measured yet.
    * - DR-22
      - SKY130 bandwidth at ss_hot has no layout reserve. The one sized point
        reached 1.05 GHz at ss_hot on the schematic, and fell to 0.90 GHz with
@@ -329,10 +357,11 @@ as in the build order of the plan.
      - The sizing carries that reserve and must show a point meeting bandwidth
        with it at ss_cold and ss_hot before layout. R_int and the interstage
        capacitors sit in the slice column.
-     - The sizing carries the reserve in both poles, and its SKY130 design
-       keeps 27% of bandwidth margin at ss_hot with it. This is built. The
-       schematic check with the reserve applied (build step 5) and the
-       extracted ``ac`` bench (build step 8) are not built yet.
+     - The sizing carries the reserve in both poles, and the schematic
+       check adds it as capacitors and gives at least 1.16 GHz (SKY130)
+       and 1.18 GHz (SG13G2) at ss_cold and ss_hot (``doc/sizing.rst``).
+       This is built. The extracted ``ac`` bench (build step 8) is not
+       built yet.
    * - DR-23
      - With a DAC per ladder, opening a bit of the N-ladder's DAC leaves the
        P-ladder on the full code, so the step from code 1 to 2 stays a drop. Where
@@ -355,11 +384,11 @@ as in the build order of the plan.
      - The sizing computes every coupling ratio and pole with the kit's resistor
        bodies, and its schematic check uses the kit's resistor models.
      - The passive tables give the body capacitance of every resistor at
-       every corner (``bohqa/tables/passive.py``), and a 1 Mohm rhigh 0.5 um
-       wide carries 29.5 fF in them at tt. The sizing computes every
-       coupling ratio and pole with those bodies. This is built. The sizing
-       step's schematic check with kit resistors (build step 5) is not
-       built yet.
+       every corner (``bohqa/tables/passive.py``), and a 1 Mohm rhigh 0.5
+       um wide carries 29.5 fF in them at tt. The sizing computes every
+       coupling ratio and pole with those bodies, and the schematic check
+       uses the kit's resistor and MIM models. This is built. The coupling
+       cells (build step 7) are not drawn yet.
    * - DR-25
      - The settled THD start took the mean of each first-stage output. A sine
        that starts at zero phase also leaves charge on the input coupling
@@ -367,7 +396,9 @@ as in the build order of the plan.
        code 31.
      - medium
      - The settled start uses each coupled gate's own mean.
-     - The DR-16 window check (build step 6). Not built yet.
+     - The schematic THD bench sets each coupled gate from its own mean
+       before the window (``bohqa/path.py``), and the DR-16 window check
+       runs on it. The long-run check of T-8 is not built yet.
    * - DR-26
      - The string source needs more room than planned at 125 C. The mirrored
        source at the top of each SG13G2 string delivered 3.9% less than the DAC at
@@ -479,7 +510,12 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
        the pair and the header saturated at zero input. Keeping the pair
        saturated over the whole sweep needs a lower tail voltage or VCM,
        which the sizing step chooses.
-     - The sizing step's headroom check (build step 5), not built yet.
+     - The sizing keeps each first-stage tail inside a headroom window:
+       down to where the tail's output conductance has doubled, and up to
+       where the pair keeps the least drain room that the tables gave the
+       worst corner (``tests/test_sizing.py``). A check that the
+       conducting pair device stays saturated over the whole sweep is not
+       built yet.
    * - T-8
      - The settled THD start as the plan words it, one pre-run of 15 ns,
        leaves about 3 mV on the active recombination gates, because the

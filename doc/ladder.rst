@@ -14,13 +14,31 @@ of each corner, so the recombination stage is taken as linear. The least ratio g
 keeps the least step. At code 31 each ladder's taps spread over (N-1)/2 dV_31, which must fit in the supply less
 0.15 V for the DAC string source and 0.04 V for the servo. The margin below is that room less the span,
 at the least common ratio, so a skewed ladder with the whole margin can be placed where the headroom windows allow.
-This document is written from the slice tables by ``python -m bohqa ladder-datasheet``, and the signal-path sizing
-that chooses the density and the skew is not built yet.
+This document is written from the slice tables by ``python -m bohqa ladder-datasheet``. The sizing chooses the
+density, the ratio and each ladder's skew, and moves each corner's centre tap inside its tail's headroom window,
+so its margins (doc/sizing.rst) differ from the fixed-centre figures here.
 
 1  SKY130 at 1.8 V, gain range of 16 dB
 =======================================
 
-1.1  First stage at 2.5 uA/um
+1.1  First stage at 1.25 uA/um
+------------------------------
+
+Every corner takes dV_31/V_R from 0.426 (set by ff_hot) to 1.343 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.426. V_R and the spans are in mV.
+
+=======  ===  ===========  ==============  ====  ======
+Corner   V_R  Least ratio  Greatest ratio  Span  Margin
+=======  ===  ===========  ==============  ====  ======
+tt       239  0.423        1.404           711   +899
+ss_cold  207  0.422        1.343           617   +813
+ss_hot   280  0.425        1.412           835   +595
+ff_cold  198  0.421        1.377           590   +1200
+ff_hot   288  0.426        1.441           857   +933
+sf       238  0.423        1.405           711   +899
+fs       239  0.423        1.401           713   +897
+=======  ===  ===========  ==============  ====  ======
+
+1.2  First stage at 2.5 uA/um
 -----------------------------
 
 Every corner takes dV_31/V_R from 0.426 (set by ff_hot) to 1.297 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.426. V_R and the spans are in mV.
@@ -37,7 +55,7 @@ sf       260  0.424        1.345           776   +834
 fs       262  0.424        1.337           782   +828
 =======  ===  ===========  ==============  ====  ======
 
-1.2  First stage at 5 uA/um
+1.3  First stage at 5 uA/um
 ---------------------------
 
 Every corner takes dV_31/V_R from 0.427 (set by ff_hot) to 1.254 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.427. V_R and the spans are in mV.
@@ -54,7 +72,7 @@ sf       297  0.426        1.288           889   +721
 fs       301  0.426        1.282           901   +709
 =======  ===  ===========  ==============  ====  ======
 
-1.3  First stage at 10 uA/um
+1.4  First stage at 10 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.430 (set by ff_hot) to 1.188 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.430. V_R and the spans are in mV.
@@ -71,7 +89,7 @@ sf       360  0.428        1.218           1084  +526
 fs       367  0.429        1.217           1103  +507
 =======  ===  ===========  ==============  ====  ======
 
-1.4  First stage at 20 uA/um
+1.5  First stage at 20 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.433 (set by ff_hot) to 1.115 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.433. V_R and the spans are in mV.
@@ -91,7 +109,24 @@ fs       477  0.431        1.151           1447  +163
 2  SG13G2 at 1.2 V, gain range of 16 dB
 =======================================
 
-2.1  First stage at 2.5 uA/um
+2.1  First stage at 1.25 uA/um
+------------------------------
+
+Every corner takes dV_31/V_R from 0.428 (set by ff_hot) to 1.272 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.428. V_R and the spans are in mV.
+
+=======  ===  ===========  ==============  ====  ======
+Corner   V_R  Least ratio  Greatest ratio  Span  Margin
+=======  ===  ===========  ==============  ====  ======
+tt       198  0.422        1.337           594   +416
+ss_cold  164  0.416        1.272           492   +398
+ss_hot   229  0.425        1.327           687   +203
+ff_cold  177  0.418        1.348           532   +598
+ff_hot   241  0.428        1.386           723   +407
+sf       197  0.422        1.335           591   +419
+fs       197  0.422        1.336           590   +420
+=======  ===  ===========  ==============  ====  ======
+
+2.2  First stage at 2.5 uA/um
 -----------------------------
 
 Every corner takes dV_31/V_R from 0.432 (set by ff_hot) to 1.200 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.432. V_R and the spans are in mV.
@@ -108,7 +143,7 @@ sf       229  0.427        1.265           692   +318
 fs       229  0.427        1.267           692   +318
 =======  ===  ===========  ==============  ====  ======
 
-2.2  First stage at 5 uA/um
+2.3  First stage at 5 uA/um
 ---------------------------
 
 Every corner takes dV_31/V_R from 0.436 (set by ff_hot) to 1.129 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.436. V_R and the spans are in mV.
@@ -125,7 +160,7 @@ sf       275  0.433        1.192           839   +171
 fs       276  0.432        1.195           843   +167
 =======  ===  ===========  ==============  ====  ======
 
-2.3  First stage at 10 uA/um
+2.4  First stage at 10 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.441 (set by ff_cold) to 1.069 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.441. V_R and the spans are in mV.
@@ -142,7 +177,7 @@ sf       341  0.436        1.135           1052  -42
 fs       344  0.436        1.135           1060  -50
 =======  ===  ===========  ==============  ====  ======
 
-2.4  First stage at 20 uA/um
+2.5  First stage at 20 uA/um
 ----------------------------
 
 Every corner takes dV_31/V_R from 0.444 (set by ff_cold) to 1.025 (set by ss_cold). The table below gives each corner's window and the span and its margin at 0.444. V_R and the spans are in mV.

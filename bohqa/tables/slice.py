@@ -13,7 +13,7 @@ from bohqa.netlist import device_line
 from bohqa.tables import read_columns
 
 # Drain current of each NMOS pair device at zero input, per um of its width
-DENSITIES = (2.5, 5.0, 10.0, 20.0)
+DENSITIES = (1.25, 2.5, 5.0, 10.0, 20.0)
 
 PAIR_WIDTH   = {"n": 1.0, "p": 2.0}
 LOAD         = 1e3

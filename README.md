@@ -16,7 +16,7 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 `make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`.
 
-The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. SKY130 is sized. SG13G2 is refused, and stands in `signoff/pending` with its best figure. `make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`) and runs it at codes 0, 16 and 31 at tt, ss_cold, ss_hot and ff_hot, with sources standing in for the ladders, DACs and bias core, which are not drawn yet. It sets every predicted gain, bandwidth and THD against the schematic, and the misses stand in `signoff/pending` with their figures. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized. On the schematic SKY130 meets gain range, bandwidth and THD at every checked point; SG13G2 meets range and bandwidth and reads 3.05% THD at ss_hot code 0 against 3%, which stands in `signoff/pending`. `make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`) and runs it at codes 0, 16 and 31 at tt, ss_cold, ss_hot and ff_hot, with sources standing in for the ladders, DACs and bias core, which are not drawn yet. It sets every predicted gain, bandwidth and THD against the schematic, and the misses stand in `signoff/pending` with their figures. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
 
 The tests run pytest on the package, the layout structure check, the table runs, the QA model check, and `signoff run` for both kits in parallel:
 
