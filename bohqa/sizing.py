@@ -125,13 +125,10 @@ class CornerData:
         Returns (low, high) of the tail voltage and (low, high) of the gate level, the gate level rising with
         the tail voltage for NMOS and falling for PMOS.
         """
-        rows = self.headroom_rows[numpy.isclose(self.headroom_rows["density_ua_um"], density)]
         where = f"the headroom table of {self.corner.name} at {density:g} uA/um"
-        if len(rows) < 3:
+        tail, gate, current = self._headroom(density, kind)
+        if len(tail) < 3:
             raise BohqaError(f"{where} has fewer than three points")
-        tail = rows["v_tail"].to_numpy(dtype=float)
-        current = rows[f"itail_{kind}"].to_numpy(dtype=float)
-        gate = rows[f"gate_{kind}"].to_numpy(dtype=float)
         if not (numpy.isfinite(tail).all() and numpy.isfinite(current).all() and numpy.isfinite(gate).all()):
             raise BohqaError(f"{where} holds a value that is not finite")
         if (numpy.diff(tail) <= 0).any() or (current <= 0).any():
@@ -149,13 +146,17 @@ class CornerData:
         levels = numpy.interp([low, high], tail, gate)
         return (low, high), (float(levels.min()), float(levels.max()))
 
-    def tail_for_level(self, density, kind, level):
-        """The tail voltage at which one first-stage pair's gate sits at LEVEL."""
+    def _headroom(self, density, kind):
+        """Tail voltage, gate level and tail current of one pair's headroom sweep at DENSITY."""
         rows = self.headroom_rows[numpy.isclose(self.headroom_rows["density_ua_um"], density)]
-        gate = rows[f"gate_{kind}"].to_numpy(dtype=float)
-        tail = rows["v_tail"].to_numpy(dtype=float)
+        return tuple(rows[column].to_numpy(dtype=float) for column in ("v_tail", f"gate_{kind}", f"itail_{kind}"))
+
+    def tail_for_level(self, density, kind, level):
+        """The tail voltage at which one first-stage pair's gate sits at LEVEL, and its tail current there."""
+        tail, gate, current = self._headroom(density, kind)
         order = numpy.argsort(gate)
-        return float(numpy.interp(level, gate[order], tail[order]))
+        voltage = float(numpy.interp(level, gate[order], tail[order]))
+        return voltage, float(numpy.interp(voltage, tail, current))
 
     def resistor(self, kind):
         rows = self.passive[self.passive["device"] == kind]
@@ -429,13 +430,13 @@ class Problem:
         self.root, self.limits_file = str(root), limits_file
         self.corners = tables.corners(self.kit, limits_file)
         self.data = {corner.name: CornerData(self.kit, corner, root / corner.name) for corner in self.corners}
+        self.nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
         self.sheets = self._sheets()
         self._placements = {}
 
     def _sheets(self):
         """The tt passive table, from which every body is drawn, and the bias resistor's greatest fall from tt."""
-        nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
-        table = self.data[nominal.name].passive
+        table = self.data[self.nominal.name].passive
         width = min(self.kit.RESISTOR_WIDTHS)
 
         def sheet(data):
@@ -445,7 +446,7 @@ class Problem:
                 raise BohqaError(f"the passive table of {data.corner.name} has no {self.kit.BIAS_RESISTOR} "
                                  f"at w = {width:g} um")
             return float(rows["sheet"].iat[0])
-        reference = sheet(self.data[nominal.name])
+        reference = sheet(self.data[self.nominal.name])
         return {"nominal": table, "worst_bias_ratio": max(reference / sheet(data) for data in self.data.values())}
 
     def ratio(self, density):
@@ -480,9 +481,7 @@ class Problem:
             corners = {}
             for corner, centre, width in zip(self.corners, centres, spread):
                 data = self.data[corner.name]
-                tail = data.tail_for_level(density, kind, centre)
-                rows = data.headroom_rows[numpy.isclose(data.headroom_rows["density_ua_um"], density)]
-                current = float(numpy.interp(tail, rows["v_tail"], rows[f"itail_{kind}"]))
+                tail, current = data.tail_for_level(density, kind, centre)
                 room = min(corner.vdd - ladder.SOURCE_COMPLIANCE - centre - share * width,
                            centre - (1 - share) * width - ladder.SERVO_COMPLIANCE)
                 corners[corner.name] = {"centre": centre, "tail": tail, "room": room,
@@ -499,8 +498,7 @@ class Problem:
         STRING_CURRENT_31 in the kit's load resistor at its widest width; the upper steps of a string take
         the skew's share of R_u and the lower steps the rest.
         """
-        nominal = next((corner for corner in self.corners if corner.name == "tt"), self.corners[0])
-        v_r = float(self.data[nominal.name].slice(density)["v_r"])
+        v_r = float(self.data[self.nominal.name].slice(density)["v_r"])
         steps = qamodel.CODES - 1
         value_tt = ratio * v_r / STRING_CURRENT_31
         width = max(self.kit.RESISTOR_WIDTHS)
@@ -627,8 +625,7 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     law = problem.ladder_law(design.density1, design.ratio)
     margin, row, corner_name, code = least(table)
     document = record(problem, design, table, figures, placement, law)
-    nominal = next((corner for corner in problem.corners if corner.name == "tt"), problem.corners[0])
-    document["area"] = area(problem.kit, problem.data[nominal.name].passive, document)
+    document["area"] = area(problem.kit, problem.sheets["nominal"], document)
     side, bound = stretch_limit(problem.limits_file or tables.limits_path(problem.kit.NAME), "area")
     document["area"]["stretch_limit_um2"] = bound
     document["area"]["stretch_margin"] = 1 - document["area"]["total_um2"] / bound
@@ -699,8 +696,7 @@ class Infeasible(BohqaError):
 def record(problem, design, table, figures, placement, law):
     """sizing.json: the design, what the bench needs at each corner, and every prediction with its margin."""
     kit = problem.kit
-    nominal = problem.data[problem.corners[0].name]
-    bias = bias_resistors(kit, nominal, problem.sheets,
+    bias = bias_resistors(kit, problem.data[problem.nominal.name], problem.sheets,
                           {kind: 0.0 for kind in ("n", "p")}, {kind: 0.0 for kind in ("n", "p")})
     corners = {}
     for corner in problem.corners:
