@@ -14,7 +14,7 @@ from types import SimpleNamespace
 import numpy
 import pandas
 
-from bohqa import kits, qamodel, tables
+from bohqa import conditions, kits, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line, pair_subckt
 from bohqa.params import Device, PairCell
@@ -29,20 +29,17 @@ CORNER_KEYS = ("vbn1", "vbp1", "vg2n", "vg2p", "vcm", "dv31", "skew_n", "skew_p"
 TRIMS       = ("trim_n1", "trim_p1", "trim_n2", "trim_p2")
 SKEWS       = ("skew_n", "skew_p")
 
-# Test load of the bandwidth row on each output
-LOAD = 100e-15
-
-# ac bench
-AC_START  = 10e6
+# ac bench, whose first point gives the gain at the reference frequency
+AC_START  = conditions.REFERENCE_HZ
 AC_STOP   = 100e9
 AC_POINTS = 40
 
 # thd bench, swing in volts peak to peak of the differential fundamental
-FREQUENCY       = 100e6
+FREQUENCY       = conditions.THD_HZ
 PERIOD          = 1 / FREQUENCY
-SWING           = 0.4
-SWING_TOLERANCE = 0.02
-HARMONICS       = 9
+SWING           = conditions.THD_SWING_VPPD
+SWING_TOLERANCE = conditions.THD_SWING_TOLERANCE
+HARMONICS       = conditions.THD_HARMONICS
 STEP            = 40e-12
 PRE_RUN         = 15e-9
 
@@ -434,7 +431,7 @@ def bench(kit, corner, sizing, code, analysis, periods=1, tables_root=None):
     if analysis == "thd":
         sine = (f" sin(0 {{amp/2}} {FREQUENCY:g})", f" sin(0 {{-amp/2}} {FREQUENCY:g})")
     lines += [f"vinp inp 0 dc 0 ac 0.5{sine[0]}", f"vinn inn 0 dc 0 ac 0.5 180{sine[1]}"]
-    lines += [f"cloadp outp 0 {LOAD:g}", f"cloadn outn 0 {LOAD:g}",
+    lines += [f"cloadp outp 0 {conditions.LOAD_F:g}", f"cloadn outn 0 {conditions.LOAD_F:g}",
               f"xpath {' '.join('0' if port == 'vss' else port for port in ports(n))} {CELL}", ""]
 
     if analysis == "ac":
@@ -596,8 +593,12 @@ def run(kit_name, corner_name, sizing_path, code, analysis, folder, periods=1, t
     where = f"{analysis} run of {kit.NAME} {corner.name} code {code} (log {folder / 'tables.log'})"
     figures = read_figures(log, FIGURES[analysis], where)
     if analysis == "thd":
-        swing = figures["vout_mvppd"] / (SWING * 1e3)
-        if abs(swing - 1) > SWING_TOLERANCE:
-            raise BohqaError(f"{where} reached {figures['vout_mvppd']:.1f} mVppd at the output, not "
-                             f"{SWING * 1e3:g} mVppd within {SWING_TOLERANCE:.0%}")
+        check_swing(figures["vout_mvppd"], where)
     return figures
+
+
+def check_swing(vout_mvppd, where):
+    """Refuse a thd run whose output fundamental lies more than SWING_TOLERANCE off SWING."""
+    if not abs(vout_mvppd / (SWING * 1e3) - 1) <= SWING_TOLERANCE:
+        raise BohqaError(f"{where} reached {vout_mvppd:.1f} mVppd at the output, not {SWING * 1e3:g} mVppd within "
+                         f"{SWING_TOLERANCE:.0%}")

@@ -6,6 +6,7 @@ import numbers
 
 import numpy
 
+from bohqa import conditions
 from bohqa.errors import BohqaError
 
 # Ladder code of five bits
@@ -30,7 +31,7 @@ DRIVE_TOLERANCE = 1e-12
 # Greatest input drive tried, in the outermost offset plus the greatest V_R
 DRIVE_REACH = 1e6
 
-HARMONICS = 9
+HARMONICS = conditions.THD_HARMONICS
 SAMPLES   = 512
 
 

@@ -11,16 +11,15 @@ import numpy
 import pandas
 from scipy import optimize
 
-from bohqa import kits, ladder, qamodel, tables
+from bohqa import conditions, kits, ladder, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
-from bohqa.tables import lookup
+from bohqa.tables import device, lookup
 from bohqa.tables import slice as slices
 
 BOLTZMANN = 1.380649e-23
 
-# Loads and reserves: 100 fF per output is the specification's bench load
-LOAD_F           = 100e-15
+# Reserves beyond the bench load
 RESERVE_OUTPUT_F = 30e-15
 RESERVE_MIDDLE_F = 10e-15
 
@@ -47,12 +46,8 @@ AREA_BUDGETS = {"slices": 6000.0, "ladders_and_dac": 3000.0, "bias_vcm_routing":
 # the QA model gives code 31 12 to 16% less gain than the schematic
 RATIO_MARGIN = 0.20
 
-# Output amplitude of the THD row: 400 mVppd differential
-THD_AMPLITUDE = 0.2
-FREQUENCY_GAIN = 10e6
-
-# Noise band of the noise row, averaged over linear frequency
-NOISE_BAND = (1e6, 1e9)
+# Peak of the THD row's differential output fundamental
+THD_AMPLITUDE = conditions.THD_SWING_VPPD / 2
 
 # Codes and FFT length of the search, every code at full length being judged at the end
 SEARCH_CODES   = (0, 31)
@@ -81,11 +76,13 @@ class Design:
 # ---------------------------------------------------------------- limits
 def limits(kit_name, path=None):
     """Every binding row's limit, by name, from the copied limits file."""
-    found = tables.binding_limits(path or tables.limits_path(kit_name))
+    path = path or tables.limits_path(kit_name)
+    found = tables.binding_limits(path)
     needed = {"gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current"}
     missing = needed - set(found)
     if missing:
         raise BohqaError(f"limits file lacks the rows {', '.join(sorted(missing))}")
+    conditions.check(path)
     return found
 
 
@@ -239,8 +236,7 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     gate1 = {kind: first[kind]["cgg"] + first[kind]["cgd"] * miller1 for kind in ("n", "p")}
     gate2 = {kind: second[kind]["cgg"] + second[kind]["cgd"] * miller2 for kind in ("n", "p")}
 
-    # coupling ratios with gate, body and the high-pass corner at 10 MHz; R_b is drawn for the gate
-    # capacitance alone, which gives the larger R_b and the lower corner
+    # coupling ratios with gate, body and the high-pass corner at the reference frequency
     bias = bias_resistors(kit, data, sheets, {kind: first[kind]["cgg"] for kind in ("n", "p")},
                           {kind: second[kind]["cgg"] for kind in ("n", "p")})
     ratio_in = numpy.mean([INPUT_COUPLING_F / (INPUT_COUPLING_F + gate1[kind] + bias["input_body"] / 2)
@@ -249,11 +245,12 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
                               for kind in ("n", "p")])
     high_pass = 1.0
     for tau in (bias["input_tau"], bias["inter_tau"]):
-        omega = 2 * math.pi * FREQUENCY_GAIN * tau
+        omega = 2 * math.pi * conditions.REFERENCE_HZ * tau
         high_pass *= omega / math.sqrt(1 + omega ** 2)
 
     # output node: every recombination stage's drains and output conductance
-    out_capacitance = LOAD_F + RESERVE_OUTPUT_F + n * (second["n"]["cdd"] + second["p"]["cdd"]) + body_out / 2
+    out_capacitance = (conditions.LOAD_F + RESERVE_OUTPUT_F + n * (second["n"]["cdd"] + second["p"]["cdd"])
+                       + body_out / 2)
     tau_out = out_resistance * out_capacitance
 
     # first-stage middle node: its drains, the interstage caps in series with the gates, R_int's body
@@ -288,9 +285,10 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
             entry["thd_pct"] = 100 * path.thd(offsets, THD_AMPLITUDE, samples)
         figures["codes"].append(entry)
 
-    # noise at code 0, referred to the input over linear frequency
-    low, high = NOISE_BAND
-    flicker_share = low * math.log(high / low) / (high - low)
+    # noise at code 0, referred to the input over linear frequency, flicker falling as 1/f from the table's
+    # first noise frequency
+    low, high = conditions.NOISE_BAND_HZ
+    flicker_share = device.NOISE_FREQUENCIES[0] * math.log(high / low) / (high - low)
     white = sum(first[kind]["sid"][1] for kind in ("n", "p"))
     flicker = max(sum(first[kind]["sid"][0] for kind in ("n", "p")) - white, 0.0)
     density = {"devices": 2 * (white + flicker * flicker_share),
@@ -315,16 +313,25 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
 
 def _bias_noise_share(tau):
     """Share of R_b's 4kTR that reaches the gate, averaged over the noise band."""
-    low, high = NOISE_BAND
+    low, high = conditions.NOISE_BAND_HZ
     return (math.atan(2 * math.pi * high * tau) - math.atan(2 * math.pi * low * tau)) / (2 * math.pi * tau) / (high - low)
 
 
+def bias_value(coupling, sheets):
+    """The tt value of the bias resistor behind COUPLING, as drawn and as predicted.
+
+    It is drawn for the coupling capacitor alone, so that one value keeps the high-pass corner below
+    HIGH_PASS_HZ at every corner and the gate only lowers that corner further.
+    """
+    return 1 / (2 * math.pi * HIGH_PASS_HZ * HIGH_PASS_SHARE * coupling) * sheets["worst_bias_ratio"]
+
+
 def bias_resistors(kit, data, sheets, gate1, gate2):
-    """Input and interstage bias resistors, drawn so that the high-pass corner stays below HIGH_PASS_HZ everywhere."""
+    """Input and interstage bias resistors at this corner, with their bodies and the time constants of the gates."""
     found = {}
     for name, coupling, gates in (("input", INPUT_COUPLING_F, gate1), ("inter", INTER_COUPLING_F, gate2)):
         capacitance = coupling + max(gates.values())
-        value_tt = 1 / (2 * math.pi * HIGH_PASS_HZ * HIGH_PASS_SHARE * capacitance) * sheets["worst_bias_ratio"]
+        value_tt = bias_value(coupling, sheets)
         # drawn at the narrowest width, where a fixed value has the least body
         value, body, _, _ = resistor_body(data, kit.BIAS_RESISTOR, value_tt, sheets["nominal"],
                                           min(kit.RESISTOR_WIDTHS))
@@ -387,6 +394,7 @@ def margins(figures, limit, corner):
         found["gain_range"] = ((gains[0] - gains[-1]) / limit["gain_range"][1] - 1, 31)
         step = int(numpy.argmin(drops))
         found["gain_monotonic"] = (drops[step] / ladder.LEAST_STEP_DB - 1, step)
+        found["gain_monotonic_spec"] = ((drops[step] - limit["gain_monotonic"][1]) / ladder.LEAST_STEP_DB, step)
     worst_bw = min(codes, key=lambda entry: (entry["bw_ghz"], entry["code"]))
     found["bandwidth"] = (worst_bw["bw_ghz"] / limit["bandwidth"][1] - 1, worst_bw["code"])
     if "thd_pct" in codes[0]:
@@ -450,17 +458,12 @@ class Problem:
         return {"nominal": table, "worst_bias_ratio": max(reference / sheet(data) for data in self.data.values())}
 
     def ratio(self, density):
-        """dV_31/V_R for a first stage at DENSITY: the least common ratio raised by RATIO_MARGIN."""
+        """dV_31/V_R for a first stage at DENSITY, from the ladder window of every corner."""
         windows = []
         for corner in self.corners:
             array, v_r = ladder.array_from_tables(self.data[corner.name].folder, density, self.n)
             windows.append(ladder.window(array, v_r, self.limit["gain_range"][1], corner=corner.name))
-        lowest, highest = ladder.common_window(windows)
-        chosen = lowest.low * (1 + RATIO_MARGIN)
-        if chosen > highest.high:
-            raise BohqaError(f"at {density:g} uA/um no dV_31/V_R keeps both the range ({lowest.corner}) and the "
-                             f"least step ({highest.corner})")
-        return chosen
+        return ladder_ratio(windows, density)
 
     def placement(self, density, ratio):
         """Both ladders of a first stage at DENSITY and dV_31/V_R RATIO: per kind the skew, the least room, and
@@ -526,6 +529,16 @@ class Problem:
                 room = min(placement[kind]["corners"][corner.name]["room"] for kind in ("n", "p"))
                 table[corner.name]["ladder_span"] = (room / corner.vdd, 31)
         return table, figures
+
+
+def ladder_ratio(windows, density):
+    """The least common ratio of WINDOWS raised by RATIO_MARGIN, refused where it passes the greatest common one."""
+    lowest, highest = ladder.common_window(windows)
+    chosen = lowest.low * (1 + RATIO_MARGIN)
+    if not chosen <= highest.high:
+        raise BohqaError(f"at {density:g} uA/um no dV_31/V_R keeps both the range ({lowest.corner}) and the "
+                         f"least step ({highest.corner})")
+    return chosen
 
 
 def _search_pair(job):
@@ -634,7 +647,7 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     if margin < 0:
         raise Infeasible(f"no design meets every row: the best one misses {row} at {corner_name}"
                          f"{'' if code is None else f', code {code}'} by {-margin:.1%} of its limit "
-                         f"(its figures are in {refused})")
+                         f"(its figures are in {refused})", row, corner_name, code, margin)
     return margin, row, corner_name, code, document
 
 
@@ -690,20 +703,23 @@ def area(kit, nominal, document):
 
 
 class Infeasible(BohqaError):
-    """The best design misses a row at some corner."""
+    """The best design misses a row at some corner, named with its code and margin."""
+
+    def __init__(self, message, row, corner, code, margin):
+        super().__init__(message)
+        self.row, self.corner, self.code, self.margin = row, corner, code, margin
 
 
 def record(problem, design, table, figures, placement, law):
     """sizing.json: the design, what the bench needs at each corner, and every prediction with its margin."""
     kit = problem.kit
-    bias = bias_resistors(kit, problem.data[problem.nominal.name], problem.sheets,
-                          {kind: 0.0 for kind in ("n", "p")}, {kind: 0.0 for kind in ("n", "p")})
     corners = {}
     for corner in problem.corners:
         data = problem.data[corner.name]
         first, second = data.slice(design.density1), data.slice(design.density2)
         found = figures[corner.name]
         ladders = {kind: placement[kind]["corners"][corner.name] for kind in ("n", "p")}
+        gains = [20 * math.log10(entry["gain"]) for entry in found["codes"]]
         corners[corner.name] = {
             "vbn1": ladders["n"]["centre"], "vbp1": ladders["p"]["centre"],
             "vg2n": float(second["gate_n"]), "vg2p": float(second["gate_p"]), "vcm": corner.vdd / 2,
@@ -719,7 +735,7 @@ def record(problem, design, table, figures, placement, law):
                        "room_n_mv": placement["n"]["corners"][corner.name]["room"] * 1e3,
                        "room_p_mv": placement["p"]["corners"][corner.name]["room"] * 1e3},
             "predicted": {
-                "gain_db": [20 * math.log10(entry["gain"]) for entry in found["codes"]],
+                "gain_db": gains, "least_step_db": float(min(numpy.subtract(gains[:-1], gains[1:]))),
                 "bw_ghz": [entry["bw_ghz"] for entry in found["codes"]],
                 "thd_pct": [entry["thd_pct"] for entry in found["codes"]],
                 "noise_nv": found["noise_nv"], "supply_ma": found["supply_a"] * 1e3,
@@ -733,9 +749,9 @@ def record(problem, design, table, figures, placement, law):
         "stage1": {"density_ua_um": design.density1, "multiplier": float(design.multiplier1)},
         "stage2": {"density_ua_um": design.density2, "multiplier": float(design.multiplier2)},
         "r_int_ohm": [float(design.r_int)] * problem.n, "r_out_ohm": float(design.r_out), "ratio": design.ratio,
-        "coupling": {"c_in_f": INPUT_COUPLING_F, "r_b_ohm": bias["input_value_tt"], "c_inter_f": INTER_COUPLING_F,
-                     "r_bi_ohm": bias["inter_value_tt"], "bias_resistor": kit.BIAS_RESISTOR,
-                     "load_resistor": kit.LOAD_RESISTOR, "capacitor": "mim"},
+        "coupling": {"c_in_f": INPUT_COUPLING_F, "r_b_ohm": bias_value(INPUT_COUPLING_F, problem.sheets),
+                     "c_inter_f": INTER_COUPLING_F, "r_bi_ohm": bias_value(INTER_COUPLING_F, problem.sheets),
+                     "bias_resistor": kit.BIAS_RESISTOR, "load_resistor": kit.LOAD_RESISTOR, "capacitor": "mim"},
         "reserve": {"output_f": RESERVE_OUTPUT_F, "middle_f": RESERVE_MIDDLE_F},
         "budgets_ma": {"bias_core": BIAS_BUDGET_A * 1e3, "vcm_buffer": VCM_BUDGET_A * 1e3},
         "ladders": {
@@ -752,7 +768,8 @@ def record(problem, design, table, figures, placement, law):
 
 # ---------------------------------------------------------------- study
 CI_MINUTES = 60
-ROWS = ("gain_range", "gain_monotonic", "bandwidth", "thd", "noise", "supply_current", "ladder_span")
+ROWS = ("gain_range", "gain_monotonic", "gain_monotonic_spec", "bandwidth", "thd", "noise", "supply_current",
+        "ladder_span")
 
 
 def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
@@ -763,7 +780,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
             ".. sizing.rst   Sizing study (written by python -m bohqa sizing-datasheet)",
             ".. ---------------------------------------------------------------------------", "",
             "============", "Sizing Study", "============", "", STUDY.format(margin=RATIO_MARGIN), ""]
-    total = 0.0
+    total, workers = 0.0, set()
     for number, name in enumerate(kit_names, start=1):
         folder = Path(build) / name
         source = folder / "sizing.json"
@@ -797,15 +814,17 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
         for corner, entry in document["corners"].items():
             rows.append([corner] + [f"{100 * entry['margins'][row]['margin']:+.1f}" for row in ROWS])
         text += [*heading(f"{number}.2  Margins"),
-                 "The table below gives each row's least margin at each corner, in percent of its limit (of the "
-                 "0.05 dB designed step for gain_monotonic, and of VDD for ladder_span).", "",
+                 "The table below gives each row's least margin at each corner, in percent of its limit. The "
+                 f"margin of gain_monotonic is taken against the {ladder.LEAST_STEP_DB:g} dB designed step and "
+                 "that of gain_monotonic_spec against the specification's least step, both in percent of the "
+                 "designed step, and the margin of ladder_span is in percent of VDD.", "",
                  grid(["Corner", *ROWS], rows), ""]
         predicted = []
         for corner, entry in document["corners"].items():
             found = entry["predicted"]
             predicted.append([corner, f"{found['gain_db'][0]:.2f}", f"{found['gain_db'][-1]:.2f}",
-                              f"{min(found['bw_ghz']):.2f}", f"{max(found['thd_pct']):.2f}",
-                              f"{found['noise_nv']:.2f}", f"{found['supply_ma']:.2f}"])
+                              f"{found['least_step_db']:.3f}", f"{min(found['bw_ghz']):.2f}",
+                              f"{max(found['thd_pct']):.2f}", f"{found['noise_nv']:.2f}", f"{found['supply_ma']:.2f}"])
         ladders = document["ladders"]
         law = [[corner, f"{entry['vbn1']:.3f}", f"{entry['tail_n1_v']:.3f}", f"{entry['trim_n1']:.3f}",
                 f"{entry['vbp1']:.3f}", f"{entry['tail_p1_v']:.3f}", f"{entry['trim_p1']:.3f}",
@@ -821,9 +840,9 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                           f"{100 * document['area']['stretch_margin']:+.0f}%"])
         text += [*heading(f"{number}.3  Predictions"),
                  "The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least "
-                 "bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and "
-                 "the supply current in mA with the budgets of the undrawn cells.", "",
-                 grid(["Corner", "Gain 0", "Gain 31", "BW", "THD", "Noise", "Supply"], predicted), ""]
+                 "step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 "
+                 "noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.", "",
+                 grid(["Corner", "Gain 0", "Gain 31", "Step", "BW", "THD", "Noise", "Supply"], predicted), ""]
 
         text += [*heading(f"{number}.4  Ladder law and headroom"),
                  f"Each string has (N-1)/2 steps above its centre tap of {ladders['n']['skew']:.3f} (N) and "
@@ -857,15 +876,19 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  grid(["Corner", "Code", "Figure", "Predicted", "Schematic", "Difference"],
                       [[row.corner, str(row.code), row.figure, f"{row.predicted:.3f}", f"{row.schematic:.3f}",
                         f"{100 * row.difference:+.1f}%"] for row in frame.itertuples()]), ""]
-        cost = json.loads((folder / "pathcheck" / "cost.json").read_text())
-        minutes = cost["thd_seconds_mean"] * 32 * 7 / cost["workers"] / 60
-        total += minutes
-        text += [f"Each THD run of that check took {cost['thd_seconds_mean']:.1f} s on one ngspice thread, with "
-                 f"{cost['workers']} runs at a time on the kit's resistor models and no extraction, so the thd row's "
-                 f"224 runs of this kit project to {minutes:.1f} minutes on {cost['workers']} cores.", ""]
+        cost = thd_cost(folder / "pathcheck" / "cost.json", kit)
+        total += cost["minutes"]
+        workers.add(cost["workers"])
+        text += [f"The {cost['measured']} THD runs of that check took {cost['seconds']:.1f} s each on average on "
+                 f"one ngspice thread, with {cost['workers']} runs at a time on the kit's resistor models and no "
+                 f"extraction, so the thd row's {cost['runs']} runs of this kit ({qamodel.CODES} codes at "
+                 f"{cost['runs'] // qamodel.CODES} corners) project to {cost['minutes']:.1f} minutes on "
+                 f"{cost['workers']} cores.", ""]
     half = CI_MINUTES / 2
+    cores = " and ".join(str(count) for count in sorted(workers))
     text += [*heading(f"{len(kit_names) + 1}  THD cost", "="),
-             f"The thd row of both kits projects to {total:.1f} minutes on 8 cores from the schematic runs above, "
+             f"The thd row of {'both kits' if len(kit_names) == 2 else 'the kits above'} projects to {total:.1f} "
+             f"minutes on {cores} cores from the THD runs of the schematic checks above, "
              + (f"within half of the {CI_MINUTES}-minute CI limit. Extraction will add to it, and the per-bench budget "
                 "is measured again on the extracted block." if total <= half else
                 f"more than half of the {CI_MINUTES}-minute CI limit, so the thd bench must change before the block "
@@ -873,6 +896,26 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
     with atomic(path) as temporary:
         temporary.write_text("\n".join(text).rstrip() + "\n")
     return path
+
+
+def thd_cost(path, kit):
+    """The thd row's run count from the limits file and its projected minutes from the timed runs in PATH."""
+    if not Path(path).is_file():
+        raise BohqaError(f"no THD run times in {path}, so run make pathcheck first")
+    try:
+        cost = json.loads(Path(path).read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BohqaError(f"{path} is not valid JSON: {error}") from None
+    found = {}
+    for key, kind in (("thd_seconds_mean", float), ("thd_runs", int), ("workers", int)):
+        value = cost.get(key) if isinstance(cost, dict) else None
+        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0 or (kind is int and value != int(value))):
+            raise BohqaError(f"{path} gives no usable {key}: {value!r}")
+        found[key] = kind(value)
+    runs = qamodel.CODES * len(tables.corners(kit))
+    return {"seconds": found["thd_seconds_mean"], "measured": found["thd_runs"], "workers": found["workers"],
+            "runs": runs, "minutes": found["thd_seconds_mean"] * runs / found["workers"] / 60}
 
 
 STUDY = """The sizing step takes every kit number from the tables and every limit from the copied limits file. Both
@@ -883,7 +926,8 @@ corner, and the best pair is kept. The gain and its range and steps come from th
 each slice's own coupling ratio, the THD from both stages in the time domain with the interstage coupling taking out
 each slice's mean, the bandwidth from the first-stage and output poles with device, resistor body and a reserve of
 30 fF per output and 10 fF per first-stage node, and the noise from the first-stage devices, R_int and R_b over
-linear frequency. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
+linear frequency. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
+every corner. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
 gate, scaled by each slice's own slope, and N·g_m2·R_out at a recombination gate, whose drains all share the
 output. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by {margin:.0%}, and each ladder's
 skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the centre

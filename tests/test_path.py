@@ -15,8 +15,9 @@ import pytest
 
 from bohqa import kits, path, tables
 from bohqa.errors import BohqaError
-from bohqa.tables import device, lookup, passive
+from bohqa.tables import lookup
 from bohqa.tables import slice as slices
+from conftest import SPICE_RUNS, TABLE_CORNER
 
 ROOT  = Path(__file__).resolve().parents[1]
 KITS  = ("sky130", "sg13g2")
@@ -25,7 +26,7 @@ N     = 15
 
 # Codes of the gain law, and the corner of every real run here
 CODES  = (0, 16, 31)
-CORNER = "tt"
+CORNER = TABLE_CORNER
 
 # Hand check of the code-0 gain against the simulated one
 HAND_TOLERANCE = 0.20
@@ -39,31 +40,16 @@ CORES = 8
 
 # ---------------------------------------------------------------- helpers
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Slice and passive tables of both kits at tt under ROOT/KIT, and device tables under ROOT/devices/KIT.
-
-    The device sweep runs in its own deck, because the parked circuits of
-    the other sweeps make its loops several times slower.
-    """
-    root = tmp_path_factory.mktemp("tables")
-    jobs = [(root / kit, kit, (slices.Sweep, passive.Sweep)) for kit in KITS]
-    jobs += [(root / "devices" / kit, kit, (device.Sweep,)) for kit in KITS]
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        list(pool.map(lambda job: tables.build(job[1], CORNER, job[0], parts=[part() for part in job[2]]), jobs))
-    return root
-
-
-@pytest.fixture(scope="module")
-def gains(built, tmp_path_factory):
+def gains(tt_tables, tmp_path_factory):
     """The ac figures of both kits at every code of CODES."""
     out = tmp_path_factory.mktemp("ac")
     jobs = [(kit, code) for kit in KITS for code in CODES]
 
     def run(job):
         kit, code = job
-        return job, path.run(kit, CORNER, CASES[kit], code, "ac", out / f"{kit}_{code}", tables_root=built / kit)
+        return job, path.run(kit, CORNER, CASES[kit], code, "ac", out / f"{kit}_{code}", tables_root=tt_tables / kit)
 
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(min(SPICE_RUNS, len(jobs))) as pool:
         found = dict(pool.map(run, jobs))
     for (kit, code), figures in found.items():
         print(f"ac {kit} {CORNER} code {code:2d}: {figures['gain']:.4f} ({figures['gain_db']:+.2f} dB), "
@@ -85,10 +71,10 @@ def instances(text, models):
     return [line.split() for line in text.splitlines() if line.startswith("X") and set(line.split()) & set(models)]
 
 
-def netlist(built, kit="sky130", n=N, **options):
+def netlist(tt_tables, kit="sky130", n=N, **options):
     found = path.load(CASES[kit])
     found = replace(found, n=n, r_int=found.r_int[:n])
-    return path.netlist(kits.load(kit), found, built / kit, **options)
+    return path.netlist(kits.load(kit), found, tt_tables / kit, **options)
 
 
 # ---------------------------------------------------------------- sizing file
@@ -160,12 +146,12 @@ def test_bad_value_or_name_is_refused_by_name(write_params, keys, value, words):
 
 
 # ---------------------------------------------------------------- bodies
-def test_bodies_are_drawn_for_their_values_at_tt(built):
+def test_bodies_are_drawn_for_their_values_at_tt(tt_tables):
     for kit_name in KITS:
         kit = kits.load(kit_name)
         found = path.load(CASES[kit_name])
-        table = path.passive_table(kit, built / kit_name)
-        drawn = path.bodies(kit, found, built / kit_name)
+        table = path.passive_table(kit, tt_tables / kit_name)
+        drawn = path.bodies(kit, found, tt_tables / kit_name)
         for role, value in (("r_b", found.r_b), ("r_bi", found.r_bi), ("r_out", found.r_out / 2),
                             ("r_int_p0", found.r_int[N // 2] / 2)):
             body = drawn[role]
@@ -178,9 +164,9 @@ def test_bodies_are_drawn_for_their_values_at_tt(built):
                 pytest.approx(value, rel=1e-9)
 
 
-def test_value_below_the_ends_of_its_width_is_refused(built):
+def test_value_below_the_ends_of_its_width_is_refused(tt_tables):
     kit = kits.load("sky130")
-    table = path.passive_table(kit, built / "sky130")
+    table = path.passive_table(kit, tt_tables / "sky130")
     with pytest.raises(BohqaError, match="below the .* ohm of its ends"):
         path.resistor_body(table, "res_high_po", 0.35, 500)
 
@@ -192,17 +178,17 @@ def test_missing_passive_table_is_refused(tmp_path):
 
 # ---------------------------------------------------------------- netlist
 @pytest.mark.parametrize("kit_name", KITS)
-def test_netlist_has_no_ideal_resistor_or_capacitor(built, kit_name):
-    text = netlist(built, kit_name)
+def test_netlist_has_no_ideal_resistor_or_capacitor(tt_tables, kit_name):
+    text = netlist(tt_tables, kit_name)
     elements = [line for line in text.splitlines() if line and line[0] not in "*.+"]
     assert elements and all(line[0] in "Xx" for line in elements)
 
 
 @pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("n", [N, 5, 1])
-def test_netlist_holds_every_coupling_bias_and_pair_cell(built, kit_name, n):
+def test_netlist_holds_every_coupling_bias_and_pair_cell(tt_tables, kit_name, n):
     kit = kits.load(kit_name)
-    text = netlist(built, kit_name, n)
+    text = netlist(tt_tables, kit_name, n)
     capacitors = instances(text, kit.CAPACITORS.values())
     resistors = instances(text, kit.RESISTORS.values())
     assert len([line for line in capacitors if {"inp", "inn"} & set(line)]) == 4 * n
@@ -215,16 +201,17 @@ def test_netlist_holds_every_coupling_bias_and_pair_cell(built, kit_name, n):
 
 @pytest.mark.parametrize("n, taps", [(N, [f"m{i}" for i in range(7, 0, -1)] + [f"p{i}" for i in range(8)]),
                                      (5, ["m2", "m1", "p0", "p1", "p2"]), (1, ["p0"])])
-def test_taps_are_named_by_slice_index(built, n, taps):
-    header = next(line for line in netlist(built, "sky130", n).splitlines() if line.startswith(".subckt qavga_path"))
+def test_taps_are_named_by_slice_index(tt_tables, n, taps):
+    lines = netlist(tt_tables, "sky130", n).splitlines()
+    header = next(line for line in lines if line.startswith(".subckt qavga_path"))
     assert header.split()[2:] == ["inp", "inn", "outp", "outn", "vcm", *[f"tn_{tag}" for tag in taps],
                                   *[f"tp_{tag}" for tag in taps], "vg2n", "vg2p", "vbn1", "vbp1", "vbn2", "vbp2",
                                   "vdd", "vss"]
 
 
-def test_positive_gate_takes_tap_plus_i_and_negative_gate_tap_minus_i(built):
+def test_positive_gate_takes_tap_plus_i_and_negative_gate_tap_minus_i(tt_tables):
     kit = kits.load("sky130")
-    resistors = instances(netlist(built), kit.RESISTORS.values())
+    resistors = instances(netlist(tt_tables), kit.RESISTORS.values())
     sources = {line[2]: line[1] for line in resistors if line[2].startswith("g1")}
     for index in path.slice_indices(N):
         for kind in ("n", "p"):
@@ -232,9 +219,9 @@ def test_positive_gate_takes_tap_plus_i_and_negative_gate_tap_minus_i(built):
             assert sources[f"g1{kind}b_{path.tag(index)}"] == f"t{kind}_{path.tag(-index)}"
 
 
-def test_recombination_side_a_is_coupled_from_the_node_that_first_stage_side_b_drives(built):
+def test_recombination_side_a_is_coupled_from_the_node_that_first_stage_side_b_drives(tt_tables):
     kit = kits.load("sky130")
-    text = netlist(built)
+    text = netlist(tt_tables)
     drivers = {line[1]: line[2] for line in instances(text, kit.CAPACITORS.values()) if line[1].startswith("g2")}
     for index in path.slice_indices(N):
         name = path.tag(index)
@@ -245,16 +232,16 @@ def test_recombination_side_a_is_coupled_from_the_node_that_first_stage_side_b_d
             assert drivers[f"g2{kind}b_{name}"] == outn
 
 
-def test_reserve_capacitors_are_flagged_and_can_be_left_out(built):
+def test_reserve_capacitors_are_flagged_and_can_be_left_out(tt_tables):
     kit = kits.load("sky130")
-    full = instances(netlist(built), kit.CAPACITORS.values())
-    bare = instances(netlist(built, reserve=False), kit.CAPACITORS.values())
+    full = instances(netlist(tt_tables), kit.CAPACITORS.values())
+    bare = instances(netlist(tt_tables, reserve=False), kit.CAPACITORS.values())
     reserve = [line for line in full if line[0].startswith("Xreserve_")]
     assert len(reserve) == 2 * N + 2
     assert sorted(map(tuple, bare)) == sorted(tuple(line) for line in full if line not in reserve)
 
 
-def test_stage_devices_are_the_unit_slice_in_whole_fingers(built):
+def test_stage_devices_are_the_unit_slice_in_whole_fingers(tt_tables):
     kit = kits.load("sky130")
     found = path.load(CASES["sky130"])
     for stage, name in ((found.stage1, path.STAGES[0]), (found.stage2, path.STAGES[1])):
@@ -276,12 +263,12 @@ def test_skewed_taps_keep_the_differential_offset(skew):
         assert positive - 1.0 == pytest.approx(skew * index * step)
 
 
-def test_bench_drives_the_taps_of_its_code(built):
+def test_bench_drives_the_taps_of_its_code(tt_tables):
     kit = kits.load("sg13g2")
     found = path.load(CASES["sg13g2"])
     corner = tables.corner(kit, "ss_hot")
     levels = found.corners["ss_hot"]
-    lines = path.bench(kit, corner, found, 31, "ac", tables_root=built / "sg13g2")
+    lines = path.bench(kit, corner, found, 31, "ac", tables_root=tt_tables / "sg13g2")
     sources = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("vt")}
     assert sources["tn_p7"] - sources["tn_m7"] == pytest.approx(7 * levels.dv31)
     assert sources["tp_p0"] == pytest.approx(levels.vbp1)
@@ -290,17 +277,17 @@ def test_bench_drives_the_taps_of_its_code(built):
 
 @pytest.mark.parametrize("code, analysis, words", [(32, "ac", "ladder code 32"), (-1, "ac", "ladder code -1"),
                                                     (1.5, "ac", "ladder code 1.5"), (0, "noise", "unknown analysis")])
-def test_bench_refuses_a_code_or_analysis_it_has_not(built, code, analysis, words):
+def test_bench_refuses_a_code_or_analysis_it_has_not(tt_tables, code, analysis, words):
     kit = kits.load("sky130")
     with pytest.raises(BohqaError, match=words):
         path.bench(kit, tables.corner(kit, CORNER), path.load(CASES["sky130"]), code, analysis,
-                   tables_root=built / "sky130")
+                   tables_root=tt_tables / "sky130")
 
 
-def test_thd_bench_sets_every_coupled_gate_from_its_bias(built):
+def test_thd_bench_sets_every_coupled_gate_from_its_bias(tt_tables):
     kit = kits.load("sky130")
     lines = path.bench(kit, tables.corner(kit, CORNER), path.load(CASES["sky130"]), 31, "thd",
-                       tables_root=built / "sky130")
+                       tables_root=tt_tables / "sky130")
     conditions = [line for line in lines if line.startswith(".ic ")]
     assert len(conditions) == 8 * N
     assert "uic" not in " ".join(line for line in lines if line.startswith("tran"))
@@ -318,6 +305,22 @@ def test_missing_or_broken_figure_is_refused():
         path.read_figures(log + "bw_ghz = fast\n", path.FIGURES["ac"], "ac run")
 
 
+@pytest.mark.parametrize("swing, passes", [(408.1, False), (407.9, True), (392.1, True), (391.9, False)])
+def test_thd_swing_is_refused_just_past_two_percent_either_side_of_400_mvppd(swing, passes):
+    if passes:
+        path.check_swing(swing, "thd run")
+    else:
+        with pytest.raises(BohqaError, match=f"thd run reached {swing:.1f} mVppd at the output, not 400 mVppd "
+                                             "within 2%"):
+            path.check_swing(swing, "thd run")
+
+
+@pytest.mark.parametrize("swing", [float("nan"), 0.0, -400.0])
+def test_thd_swing_that_is_no_reading_is_refused(swing):
+    with pytest.raises(BohqaError, match="not 400 mVppd within 2%"):
+        path.check_swing(swing, "thd run")
+
+
 # ---------------------------------------------------------------- ac runs
 @pytest.mark.parametrize("kit", KITS)
 def test_gain_falls_with_the_code_and_the_band_is_finite(gains, kit):
@@ -332,14 +335,14 @@ def test_path_is_not_inverting(gains, kit):
 
 
 # ---------------------------------------------------------------- hand check
-def hand_gain(built, kit_name, conductance):
+def hand_gain(tt_tables, kit_name, conductance):
     """Code-0 gain from the tables: each stage's gm on its load, every gate behind its coupling divider."""
     kit = kits.load(kit_name)
     found = path.load(CASES[kit_name])
-    rows = pandas.read_csv(built / kit_name / CORNER / "slice.csv")
-    devices = lookup.load(built / "devices" / kit_name / CORNER / "device.csv")
-    table = path.passive_table(kit, built / kit_name)
-    drawn = path.bodies(kit, found, built / kit_name)
+    rows = pandas.read_csv(tt_tables / kit_name / CORNER / "slice.csv")
+    devices = lookup.load(tt_tables / "devices" / kit_name / CORNER / "device.csv")
+    table = path.passive_table(kit, tt_tables / kit_name)
+    drawn = path.bodies(kit, found, tt_tables / kit_name)
     levels = found.corners[CORNER]
     loads = {1: found.r_int[N // 2] / 2, 2: found.r_out / 2}
     copies = {1: 1, 2: found.n}
@@ -366,8 +369,8 @@ def hand_gain(built, kit_name, conductance):
     return stages[1] * stages[2], notes
 
 
-def _hand_check(built, gains, kit, conductance):
-    expected, notes = hand_gain(built, kit, conductance)
+def _hand_check(tt_tables, gains, kit, conductance):
+    expected, notes = hand_gain(tt_tables, kit, conductance)
     simulated = gains[kit, 0]["gain"]
     print(f"hand {kit}: {'; '.join(notes)}; product {expected:.3f} against {simulated:.3f} simulated, "
           f"{expected / simulated - 1:+.1%}")
@@ -381,13 +384,13 @@ GM_PEAK_MISS = ("listed miss: gm on R/2 alone leaves out the drain conductance o
 
 @pytest.mark.xfail(strict=True, reason=GM_PEAK_MISS)
 @pytest.mark.parametrize("kit", KITS)
-def test_code_0_gain_against_gm_on_half_the_load(built, gains, kit):
-    _hand_check(built, gains, kit, conductance=False)
+def test_code_0_gain_against_gm_on_half_the_load(tt_tables, gains, kit):
+    _hand_check(tt_tables, gains, kit, conductance=False)
 
 
 @pytest.mark.parametrize("kit", KITS)
-def test_code_0_gain_against_gm_on_half_the_load_and_the_drains(built, gains, kit):
-    _hand_check(built, gains, kit, conductance=True)
+def test_code_0_gain_against_gm_on_half_the_load_and_the_drains(tt_tables, gains, kit):
+    _hand_check(tt_tables, gains, kit, conductance=True)
 
 
 # ---------------------------------------------------------------- thd runs
@@ -396,25 +399,25 @@ def thd_times():
     return {}
 
 
-def test_thd_window_twice_as_long_agrees(built, tmp_path, thd_times):
+def test_thd_window_twice_as_long_agrees(tt_tables, tmp_path, thd_times):
     """DR-16 at SKY130 tt code 31, the first run timed alone."""
     started = time.monotonic()
-    short = path.run("sky130", CORNER, CASES["sky130"], 31, "thd", tmp_path / "short", tables_root=built / "sky130")
+    short = path.run("sky130", CORNER, CASES["sky130"], 31, "thd", tmp_path / "short", tables_root=tt_tables / "sky130")
     thd_times["sky130"] = time.monotonic() - started
     long = path.run("sky130", CORNER, CASES["sky130"], 31, "thd", tmp_path / "long", periods=2,
-                    tables_root=built / "sky130")
+                    tables_root=tt_tables / "sky130")
     print(f"thd sky130 {CORNER} code 31: {short['thd_pct']:.4f}% over one period, {long['thd_pct']:.4f}% over two, "
           f"at {short['vout_mvppd']:.1f} mVppd out from {short['vin_mvppd']:.1f} mVppd in")
     assert abs(short["thd_pct"] - long["thd_pct"]) < WINDOW_TOLERANCE
 
 
-def test_thd_run_time_projects_the_thd_row(built, tmp_path, thd_times):
+def test_thd_run_time_projects_the_thd_row(tt_tables, tmp_path, thd_times):
     started = time.monotonic()
-    found = path.run("sg13g2", CORNER, CASES["sg13g2"], 31, "thd", tmp_path / "run", tables_root=built / "sg13g2")
+    found = path.run("sg13g2", CORNER, CASES["sg13g2"], 31, "thd", tmp_path / "run", tables_root=tt_tables / "sg13g2")
     thd_times["sg13g2"] = time.monotonic() - started
     if "sky130" not in thd_times:
         started = time.monotonic()
-        path.run("sky130", CORNER, CASES["sky130"], 31, "thd", tmp_path / "sky130", tables_root=built / "sky130")
+        path.run("sky130", CORNER, CASES["sky130"], 31, "thd", tmp_path / "sky130", tables_root=tt_tables / "sky130")
         thd_times["sky130"] = time.monotonic() - started
 
     count = path.CODES * len(tables.corners(kits.load("sky130")))

@@ -2,6 +2,7 @@
 # test_sizing.py   Sizing budgets, picks, hand checks and refusals
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import re
 
@@ -9,7 +10,7 @@ import numpy
 import pandas
 import pytest
 
-from bohqa import kits, sizing, tables
+from bohqa import kits, ladder, path, sizing, tables
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 from bohqa.tables import lookup
@@ -18,26 +19,38 @@ from bohqa.tables import slice as slices
 ROOT = sizing.Path(__file__).resolve().parents[1]
 DESIGN = sizing.Design(5.0, 9.5, 1000.0, 20.0, 4.4, 1050.0, 0.45)
 
+# Hand checks against the prediction, which the hand figures follow term by term
+HAND_TOLERANCE = 1e-3
+
+# Search of the shared sizing: both stages at one density
+SEARCH_DENSITY    = 5.0
+SEARCH_ITERATIONS = 40
+
 
 # ---------------------------------------------------------------- helpers
 @pytest.fixture(scope="module")
-def tt_tables(tmp_path_factory):
-    """Every table of SKY130 at tt, and a limits file that names that corner alone."""
-    root = tmp_path_factory.mktemp("tables")
-    tables.build("sky130", "tt", root)
+def tt_limits(tmp_path_factory):
+    """A limits file of SKY130 that names the tt corner alone."""
     text = (ROOT / "signoff" / "qavga_sky130.limits.toml").read_text()
     rows = text.index("[[spec]]")
     blocks = re.split(r"(?=\[\[corner\]\])", text[:rows])
     kept = [blocks[0]] + [block for block in blocks[1:] if re.search(r'name\s*=\s*"tt"', block)]
-    limits = root / "limits.toml"
+    limits = tmp_path_factory.mktemp("limits") / "limits.toml"
     limits.write_text("".join(kept) + text[rows:])
-    return root, limits
+    return limits
 
 
 @pytest.fixture(scope="module")
-def problem(tt_tables):
-    root, limits = tt_tables
-    return sizing.Problem("sky130", 15, root, limits)
+def problem(tt_tables, tt_limits):
+    return sizing.Problem("sky130", 15, tt_tables / "sky130", tt_limits)
+
+
+@pytest.fixture(scope="module")
+def sized(tt_tables, tt_limits, tmp_path_factory):
+    """One small search at tt: one pair of densities and few iterations."""
+    out = tmp_path_factory.mktemp("sized") / "sizing.json"
+    return out, sizing.size("sky130", out, tables_root=tt_tables / "sky130", limits_file=tt_limits,
+                            densities=(SEARCH_DENSITY,), iterations=SEARCH_ITERATIONS)
 
 
 def _figures(bandwidth=1.5, thd=1.0, noise=5.0, supply=6e-3, span=0.1, range_db=18.0, step=0.1):
@@ -77,7 +90,48 @@ def test_least_step_is_held_to_the_designed_step(problem):
         assert numpy.sign(found[0]) == sign and found[1] == 4
 
 
+@pytest.mark.parametrize("step, sign", [(0.0001, 1), (-0.0001, -1), (0.0499, 1)])
+def test_least_step_is_held_to_the_specification(problem, step, sign):
+    """Against the row's 0 dB, in units of the designed step, so that a step below the designed one still passes."""
+    figures = _figures()
+    gains = [20 * math.log10(entry["gain"]) for entry in figures["codes"]]
+    gains[9] = gains[8] - step
+    for entry, gain in zip(figures["codes"], gains):
+        entry["gain"] = 10 ** (gain / 20)
+    found = sizing.margins(figures, problem.limit, problem.corners[0])["gain_monotonic_spec"]
+    assert numpy.sign(found[0]) == sign and found[1] == 8
+    assert found[0] == pytest.approx(step / 0.05)
+
+
 # ---------------------------------------------------------------- picks
+@pytest.mark.parametrize("reverse", [False, True])
+def test_margins_take_the_least_bandwidth_and_the_greatest_thd_over_codes(problem, reverse):
+    figures = _figures()
+    for entry in figures["codes"]:
+        entry["bw_ghz"] = {3: 1.10, 20: 1.30}.get(entry["code"], 1.50)
+        entry["thd_pct"] = {7: 2.50, 25: 2.00}.get(entry["code"], 1.00)
+    if reverse:
+        figures["codes"].reverse()
+    found = sizing.margins(figures, problem.limit, problem.corners[0])
+    assert found["bandwidth"] == (pytest.approx(0.10), 3)
+    assert found["thd"] == (pytest.approx(1 - 2.5 / 3), 7)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("share, refused", [(1.001, False), (0.999, True)])
+def test_ladder_ratio_is_refused_just_past_the_least_step(order, share, refused):
+    """tt sets the least common ratio and ss_hot the greatest; the chosen ratio lies RATIO_MARGIN above the least."""
+    chosen = 0.6 * (1 + sizing.RATIO_MARGIN)
+    windows = [ladder.Window("tt", 0.3, 0.6, 2.0), ladder.Window("ss_hot", 0.3, 0.5, chosen * share)]
+    windows = [windows[index] for index in order]
+    if refused:
+        with pytest.raises(BohqaError, match=r"at 5 uA/um no dV_31/V_R keeps both the range \(tt\) and the least "
+                                             r"step \(ss_hot\)"):
+            sizing.ladder_ratio(windows, 5.0)
+    else:
+        assert sizing.ladder_ratio(windows, 5.0) == pytest.approx(chosen)
+
+
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
 def test_least_margin_is_picked_in_either_order(order):
     rows = {"tt": {"bandwidth": (0.30, 0), "thd": (0.20, 31)}, "ss_hot": {"bandwidth": (0.10, 0), "thd": (0.40, 0)}}
@@ -154,33 +208,91 @@ def test_output_time_constant_in_closed_form(problem):
     assert figures["tau_out"] == pytest.approx(capacitance / conductance, rel=0.02)
 
 
-def test_code_zero_gain_is_the_product_of_the_stages(problem):
-    data = problem.data["tt"]
-    figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0,), thd=False)
-    stage1, stage2 = data.slice(DESIGN.density1), data.slice(DESIGN.density2)
-    gm1 = stage1["gm_peak"] * DESIGN.multiplier1
-    gm2 = (stage2["gm_n"] + stage2["gm_p"]) * DESIGN.multiplier2
-    hand = 15 * figures["ratio_in"] * gm1 * figures["middle_resistance"] * figures["ratio_inter"] * gm2 \
-        * figures["out_resistance"]
-    assert figures["codes"][0]["gain"] == pytest.approx(hand, rel=0.05)
+def hand(problem, design, n=15):
+    """Code-0 figures of DESIGN at tt from the tables and the circuit equations alone."""
+    kit, data = problem.kit, problem.data["tt"]
+    passive = data.passive
+    vds = problem.corners[0].vdd / 2 - kit.SLICE_TAIL_VOLTAGE
+
+    def resistor(kind, width, value):
+        row = passive[(passive["device"] == kind) & numpy.isclose(passive["w"], width)].iloc[0]
+        length = width * (value - row["end"]) / row["sheet"]
+        return row["sheet"] * length / width + row["end"], row["cap_area"] * width * length + row["cap_end"]
+
+    def pair(density, multiplier):
+        row = data.slice(density)
+        found = {}
+        for kind in ("n", "p"):
+            width = slices.PAIR_WIDTH[kind] * multiplier
+            figures = data.devices.at_gm_id(kind, kit.L_MIN[kind], vds, row[f"gm_{kind}"] / (row[f"itail_{kind}"] / 2),
+                                            width=width)
+            found[kind] = {key: figures[f"{key}_w"] * width for key in ("gds", "cgg", "cgd", "sid_1meg", "sid_100meg")}
+        return row, found
+
+    # transconductances at zero input, the first stage's from its swept curve
+    curve = pandas.read_csv(data.folder / "slice_curve.csv")
+    curve = curve[numpy.isclose(curve["density_ua_um"], design.density1)]
+    gm1 = float(numpy.interp(0.0, curve["vid"], curve["gm"])) * design.multiplier1
+    _, first = pair(design.density1, design.multiplier1)
+    row2, second = pair(design.density2, design.multiplier2)
+    gm2 = (row2["gm_n"] + row2["gm_p"]) * design.multiplier2
+
+    # loads: half of each resistor against the drains on its node
+    wide, narrow = max(kit.RESISTOR_WIDTHS), min(kit.RESISTOR_WIDTHS)
+    half_int = resistor(kit.LOAD_RESISTOR, wide, design.r_int / 2)[0]
+    half_out = resistor(kit.LOAD_RESISTOR, wide, design.r_out / 2)[0]
+    middle = 1 / (1 / half_int + first["n"]["gds"] + first["p"]["gds"])
+    output = 1 / (1 / half_out + n * (second["n"]["gds"] + second["p"]["gds"]))
+
+    # gates: C_gg and C_gd times the gain to the drain node
+    gate1 = {kind: first[kind]["cgg"] + first[kind]["cgd"] * gm1 * middle for kind in ("n", "p")}
+    gate2 = {kind: second[kind]["cgg"] + second[kind]["cgd"] * n * gm2 * output for kind in ("n", "p")}
+
+    # Bias resistors are drawn at tt for the coupling capacitor alone, at 0.8 of the 1 MHz corner. The
+    # model takes each network's time constant with the larger C_gg and no Miller part.
+    networks = {}
+    for name, coupling, gates, devices in (("input", 200e-15, gate1, first), ("inter", 150e-15, gate2, second)):
+        value, body = resistor(kit.BIAS_RESISTOR, narrow, 1 / (2 * math.pi * 0.8e6 * coupling))
+        tau = value * (coupling + max(devices[kind]["cgg"] for kind in ("n", "p")) + body / 2)
+        omega = 2 * math.pi * 10e6 * tau
+        networks[name] = {"value": value, "tau": tau, "high_pass": omega / math.sqrt(1 + omega ** 2),
+                          "ratio": numpy.mean([coupling / (coupling + gates[kind] + body / 2) for kind in ("n", "p")])}
+    ratio_in, ratio_inter = networks["input"]["ratio"], networks["inter"]["ratio"]
+    gain = (n * ratio_in * gm1 * middle * ratio_inter * gm2 * output * networks["input"]["high_pass"]
+            * networks["inter"]["high_pass"])
+
+    # noise over 1 MHz to 1 GHz: white and 1/f drain noise from the table's 1 MHz point, R_int's halves, and R_b
+    # through its coupling corner
+    kt = 1.380649e-23 * (27 + 273.15)
+    band = numpy.linspace(1e6, 1e9, 200001)
+
+    def mean(values):
+        return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(band)) / (band[-1] - band[0]))
+
+    white = sum(first[kind]["sid_100meg"] for kind in ("n", "p"))
+    flicker = max(sum(first[kind]["sid_1meg"] for kind in ("n", "p")) - white, 0.0)
+    drains = 2 * mean(white + flicker * 1e6 / band)
+    referred = (drains + 2 * 4 * kt / half_int) / (n * (ratio_in * gm1) ** 2)
+    tau = networks["input"]["tau"]
+    referred += (4 * kt * networks["input"]["value"] * mean(1 / (1 + (2 * math.pi * band * tau) ** 2))
+                 / (n * ratio_in ** 2))
+    return {"gain": gain, "gate1": gate1, "gate2": gate2, "noise_nv": math.sqrt(referred) * 1e9,
+            "flicker": flicker}
+
+
+def test_code_zero_gain_in_closed_form(problem):
+    """N slices of both stages' g_m on their loads, behind the coupling dividers and both high-pass corners."""
+    figures = sizing.predict(problem.kit, DESIGN, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
+    assert figures["codes"][0]["gain"] == pytest.approx(hand(problem, DESIGN)["gain"], rel=HAND_TOLERANCE)
 
 
 def test_coupling_ratios_take_each_gate_drain_capacitance_times_its_stage_gain(problem):
     """Miller: a first-stage gate carries C_gd times g_m1 R_mid, a recombination gate C_gd times N g_m2 R_out."""
-    data = problem.data["tt"]
-    figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0,), thd=False)
-    vds = 0.9 - problem.kit.SLICE_TAIL_VOLTAGE
-    stages = ((DESIGN.density1, DESIGN.multiplier1, figures["gm1"] * figures["middle_resistance"]),
-              (DESIGN.density2, DESIGN.multiplier2, 15 * figures["gm2"] * figures["out_resistance"]))
-    for (density, multiplier, gain), found in zip(stages, (figures["gate1"], figures["gate2"])):
-        row = data.slice(density)
-        for kind, transconductance, tail in (("n", row["gm_n"], row["itail_n"]), ("p", row["gm_p"], row["itail_p"])):
-            width = slices.PAIR_WIDTH[kind] * multiplier
-            device = data.devices.at_gm_id(kind, problem.kit.L_MIN[kind], vds, transconductance / (tail / 2),
-                                           width=width)
-            assert gain > 0 and device["cgd_w"] > 0
-            assert found[kind] == pytest.approx((device["cgg_w"] + device["cgd_w"] * gain) * width, rel=0.02)
-            assert found[kind] > device["cgg_w"] * width
+    figures = sizing.predict(problem.kit, DESIGN, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
+    found = hand(problem, DESIGN)
+    for stage in ("gate1", "gate2"):
+        for kind in ("n", "p"):
+            assert figures[stage][kind] == pytest.approx(found[stage][kind], rel=HAND_TOLERANCE)
 
 
 def test_bandwidth_where_the_two_poles_give_half_the_power(problem):
@@ -196,32 +308,12 @@ def test_bandwidth_where_the_two_poles_give_half_the_power(problem):
     assert figures["codes"][0]["bw_ghz"] < 1 / (2 * math.pi * max(taus)) / 1e9
 
 
-def test_noise_against_the_thermal_noise_of_the_first_stage_and_r_int(problem):
-    """White drain noise of the four first-stage devices and R_int's two halves, referred to the input.
-
-    R_b and flicker noise are left out of the hand figure, so it must sit a little below the prediction.
-    """
-    data = problem.data["tt"]
-    figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0,), thd=False)
-    kt = 1.380649e-23 * (27 + 273.15)
-    row = data.slice(DESIGN.density1)
-    vds = 0.9 - problem.kit.SLICE_TAIL_VOLTAGE
-    devices = 0.0
-    for kind, transconductance, tail in (("n", row["gm_n"], row["itail_n"]), ("p", row["gm_p"], row["itail_p"])):
-        width = slices.PAIR_WIDTH[kind] * DESIGN.multiplier1
-        found = data.devices.at_gm_id(kind, problem.kit.L_MIN[kind], vds, transconductance / (tail / 2), width=width)
-        devices += 2 * found["sid_100meg_w"] * width
-    resistor = 2 * 4 * kt / figures["middle_resistance"]
-    referred = (devices + resistor) / (15 * (figures["ratio_in"] * figures["gm1"]) ** 2)
-
-    # R_b through its coupling corner, averaged over a fine grid of the band
-    bias = sizing.bias_resistors(problem.kit, data, problem.sheets,
-                                 {kind: figures["gate1"][kind] for kind in ("n", "p")}, {"n": 0.0, "p": 0.0})
-    band = numpy.linspace(1e6, 1e9, 200001)
-    share = numpy.mean(1 / (1 + (2 * math.pi * band * bias["input_tau"]) ** 2))
-    referred += 4 * kt * bias["input_value"] * share / (15 * figures["ratio_in"] ** 2)
-    hand = math.sqrt(referred) * 1e9
-    assert figures["noise_nv"] == pytest.approx(hand, rel=0.05)
+def test_noise_in_closed_form(problem):
+    """Every term of the predicted noise, with the band averages taken on a fine grid, agrees with the prediction."""
+    figures = sizing.predict(problem.kit, DESIGN, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
+    found = hand(problem, DESIGN)
+    assert found["flicker"] > 0
+    assert figures["noise_nv"] == pytest.approx(found["noise_nv"], rel=HAND_TOLERANCE)
 
 
 def test_supply_is_the_sum_of_the_tails_and_budgets(problem):
@@ -267,24 +359,21 @@ def test_bad_limits_are_refused(tmp_path, text, words):
         sizing.limits("sky130", path)
 
 
-def test_a_specification_that_no_design_meets_is_refused_with_its_budget(tt_tables, tmp_path):
-    root, limits = tt_tables
-    text = limits.read_text()
+def test_a_specification_that_no_design_meets_is_refused_with_its_budget(tt_tables, tt_limits, tmp_path):
+    text = tt_limits.read_text()
     asking = tmp_path / "limits_100ghz.toml"
     asking.write_text(re.sub(r'(figure = "ac.bw_ghz"\nmin    = )1.0', r"\g<1>100", text))
     assert "min    = 100" in asking.read_text()
     with pytest.raises(sizing.Infeasible, match="misses bandwidth at tt"):
-        sizing.size("sky130", tmp_path / "sizing.json", tables_root=root, limits_file=asking,
+        sizing.size("sky130", tmp_path / "sizing.json", tables_root=tt_tables / "sky130", limits_file=asking,
                     densities=(10.0,), iterations=20)
     assert not (tmp_path / "sizing.json").exists()
     assert (tmp_path / "sizing.refused.json").exists()
 
 
-def test_a_design_that_meets_every_row_is_written(tt_tables, tmp_path):
-    root, limits = tt_tables
-    margin, row, corner, code, document = sizing.size("sky130", tmp_path / "sizing.json", tables_root=root,
-                                                      limits_file=limits, densities=(5.0, 20.0), iterations=60)
-    assert margin >= 0 and (tmp_path / "sizing.json").exists()
+def test_a_design_that_meets_every_row_is_written(sized):
+    out, (margin, row, corner, code, document) = sized
+    assert margin >= 0 and out.exists()
     assert set(document["corners"]) == {"tt"} and len(document["corners"]["tt"]["predicted"]["gain_db"]) == 32
 
 
@@ -372,6 +461,26 @@ def test_area_of_the_gate_resistors_and_capacitors_by_hand(problem):
                                                + 15000.0)
 
 
+@pytest.mark.parametrize("share, refused", [(0.999, False), (1.001, True)])
+def test_ladder_strings_over_their_budget_are_refused(problem, share, refused):
+    """Two strings of seven steps in the widest load resistor, their bodies against the 3000 um2 of ladders and DAC."""
+    kit = problem.kit
+    passive = problem.data["tt"].passive
+    width = max(kit.RESISTOR_WIDTHS)
+    row = passive[(passive["device"] == kit.LOAD_RESISTOR) & numpy.isclose(passive["w"], width)].iloc[0]
+    length = share * 3000.0 / (2 * (width + kit.RESISTOR_SPACE))
+    document = {"n": 15, "r_int_ohm": [1000.0] * 15, "r_out_ohm": 1000.0,
+                "coupling": {"c_in_f": 200e-15, "r_b_ohm": 1e6, "c_inter_f": 150e-15, "r_bi_ohm": 2e6,
+                             "bias_resistor": kit.BIAS_RESISTOR, "load_resistor": kit.LOAD_RESISTOR,
+                             "capacitor": "mim"},
+                "ladders": {"r_step_ohm_tt": (row["sheet"] * length / width + row["end"]) / 7}}
+    if refused:
+        with pytest.raises(BohqaError, match="ladder strings take 300[0-9] um2, more than the 3000 um2 budget"):
+            sizing.area(kit, passive, document)
+    else:
+        assert sizing.area(kit, passive, document)["items_um2"]["ladder_strings"] == pytest.approx(2997.0)
+
+
 @pytest.mark.parametrize("text, words", [
     ('[[spec]]\nname = "area"\nmax = 40000\nstretch = true\n', None),
     ('[[spec]]\nname = "area"\nmax = "big"\nstretch = true\n', "no usable bound"),
@@ -385,3 +494,94 @@ def test_area_stretch_limit_is_read_or_refused(tmp_path, text, words):
     else:
         with pytest.raises(BohqaError, match=words):
             sizing.stretch_limit(path, "area")
+
+
+# ---------------------------------------------------------------- record
+def test_record_draws_the_bias_resistors_that_the_prediction_takes(problem, sized, tt_tables, tmp_path, monkeypatch):
+    """R_b and R_bi of sizing.json, as the schematic draws them, are the values and bodies of the prediction."""
+    out, (*_, document) = sized
+    design = sizing.Design(document["stage1"]["density_ua_um"], document["stage1"]["multiplier"],
+                           document["r_int_ohm"][0], document["stage2"]["density_ua_um"],
+                           document["stage2"]["multiplier"], document["r_out_ohm"], document["ratio"])
+    taken, original = [], sizing.resistor_body
+
+    def spy(data, kind, value_tt, nominal, width):
+        found = original(data, kind, value_tt, nominal, width)
+        if kind == problem.kit.BIAS_RESISTOR:
+            taken.append((value_tt, found[2]))
+        return found
+
+    monkeypatch.setattr(sizing, "resistor_body", spy)
+    sizing.predict(problem.kit, design, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
+
+    # the schematic's loader asks for every corner of the kit, which the tt entry stands in for here
+    every = dict(document, corners={corner.name: document["corners"]["tt"] for corner in tables.corners(problem.kit)})
+    (tmp_path / "sizing.json").write_text(json.dumps(every))
+    drawn = path.bodies(problem.kit, path.load(tmp_path / "sizing.json"), tt_tables / "sky130")
+    coupling = document["coupling"]
+    assert [value for value, _ in taken] == pytest.approx([coupling["r_b_ohm"], coupling["r_bi_ohm"]], rel=1e-12)
+    assert [length for _, length in taken] == pytest.approx([drawn["r_b"].l, drawn["r_bi"].l], rel=1e-12)
+
+
+def test_record_gives_the_least_step_and_its_margin_against_the_specification(sized):
+    out, (*_, document) = sized
+    entry = document["corners"]["tt"]
+    gains = entry["predicted"]["gain_db"]
+    least = min(first - second for first, second in zip(gains, gains[1:]))
+    assert entry["predicted"]["least_step_db"] == pytest.approx(least)
+    assert entry["margins"]["gain_monotonic_spec"]["margin"] == pytest.approx(least / 0.05)
+    assert entry["margins"]["gain_monotonic"]["margin"] == pytest.approx(least / 0.05 - 1)
+
+
+# ---------------------------------------------------------------- study
+def cost_file(folder, seconds=5.0, runs=12, workers=4):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cost.json").write_text(json.dumps({"thd_seconds_mean": seconds, "thd_runs": runs,
+                                                  "workers": workers}))
+    return folder / "cost.json"
+
+
+def test_thd_cost_counts_every_code_at_every_corner_of_the_limits_file(tmp_path):
+    kit = kits.load("sky130")
+    corners = (ROOT / "signoff" / "qavga_sky130.limits.toml").read_text().count("[[corner]]")
+    found = sizing.thd_cost(cost_file(tmp_path), kit)
+    assert (found["runs"], found["measured"], found["workers"]) == (32 * corners, 12, 4)
+    assert found["minutes"] == pytest.approx(5.0 * 32 * corners / 4 / 60)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no THD run times"),
+    ('{"thd_seconds_mean": 5.0, "thd_runs": 12,', "not valid JSON"),
+    ('{"thd_seconds_mean": 5.0, "thd_runs": 12}', "no usable workers"),
+    ('{"thd_seconds_mean": 5.0, "thd_runs": 12, "workers": 0}', "no usable workers"),
+    ('{"thd_seconds_mean": 5.0, "thd_runs": 12, "workers": "8"}', "no usable workers"),
+    ('{"thd_seconds_mean": 5.0, "thd_runs": 1.5, "workers": 8}', "no usable thd_runs"),
+    ('{"thd_seconds_mean": NaN, "thd_runs": 12, "workers": 8}', "no usable thd_seconds_mean"),
+    ('[5.0, 12, 8]', "no usable thd_seconds_mean"),
+])
+def test_missing_or_garbled_thd_cost_is_refused(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "cost.json").write_text(text)
+    with pytest.raises(BohqaError, match=words):
+        sizing.thd_cost(tmp_path / "cost.json", kits.load("sky130"))
+
+
+@pytest.mark.parametrize("seconds, within", [(32.1, True), (32.2, False)])
+def test_study_projects_the_thd_row_on_the_workers_of_its_run(sized, tmp_path, seconds, within):
+    """224 runs at 4 workers reach half of the 60-minute CI limit at 32.14 s a run."""
+    out, (*_, document) = sized
+    folder = tmp_path / "build" / "sky130"
+    folder.mkdir(parents=True)
+    (folder / "sizing.json").write_text(json.dumps(document))
+    cost_file(folder / "pathcheck", seconds=seconds)
+    pandas.DataFrame([{"corner": "tt", "code": 0, "figure": "gain", "predicted": 17.0, "schematic": 16.5,
+                       "difference": 0.06}]).to_csv(folder / "pathcheck" / "pathcheck.csv", index=False)
+    text = sizing.datasheet(tmp_path / "sizing.rst", tmp_path / "build", ("sky130",)).read_text()
+    text = " ".join(text.split())
+    minutes = seconds * 224 / 4 / 60
+    assert f"The 12 THD runs of that check took {seconds:.1f} s each" in text
+    assert f"the thd row's 224 runs of this kit (32 codes at 7 corners) project to {minutes:.1f} minutes on 4 cores" \
+        in text
+    assert f"projects to {minutes:.1f} minutes on 4 cores" in text and "8 cores" not in text
+    assert ("within half of the 60-minute CI limit" in text) == within
+    assert ("more than half of the 60-minute CI limit" in text) == (not within)
