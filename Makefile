@@ -2,7 +2,8 @@
 # Makefile   Build, test and sign off the BOHQA cells
 # ---------------------------------------------------------------------------
 
-PYTHON ?= .venv/bin/python
+VENV   := .venv/bin/python
+PYTHON ?= $(VENV)
 KITS   := sky130 sg13g2
 PARAMS_sky130 := tests/cases/qa_pair_sky130.json
 PARAMS_sg13g2 := tests/cases/qa_pair_sg13g2.json
@@ -22,6 +23,12 @@ TABLE_FILES = $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),buil
 QA_CORNERS = tt ss_cold ff_hot
 QA_FILES = $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),build/$(kit)/qamodel/$(corner).csv))
 
+# Misses that the sizing and path-check gates expect
+MISSES ?= tests/cases/misses.csv
+
+# The project's interpreter is installed on first use, unless PYTHON names another
+INSTALLED := $(if $(filter $(VENV),$(PYTHON)),.venv/installed)
+
 .PHONY: all layouts tables sizing pathcheck qamodel ladder test pytest structure signoff characterise clean
 
 # ---------------------------------------------------------------- build
@@ -30,20 +37,20 @@ all: layouts tables sizing
 layouts: $(foreach kit,$(KITS),build/$(kit)/built)
 
 .SECONDEXPANSION:
-build/%/built: $(SOURCES) $$(PARAMS_$$*) $$(SIZES_$$*)
+build/%/built: $(SOURCES) $$(PARAMS_$$*) $$(SIZES_$$*) | $(INSTALLED)
 	$(foreach params,$(PARAMS_$*) $(SIZES_$*),$(PYTHON) -m bohqa netlist --kit $* --params $(params) --out build/$* &&) true
 	$(foreach params,$(PARAMS_$*) $(SIZES_$*),$(PYTHON) -m bohqa layout --kit $* --params $(params) --out build/$* &&) true
 	touch $@
 
 # ---------------------------------------------------------------- tables
-tables:
+tables: | $(INSTALLED)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j $(TABLE_WORKERS) $(TABLE_FILES); status=$$?; \
 	echo "tables: $$(( $$(date +%s) - start )) s wall on $(TABLE_WORKERS) workers, exit $$status"; \
 	exit $$status
 
 define table_rule
-build/$(1)/tables/$(2)/device.csv: $$(SOURCES) signoff/qavga_$(1).limits.toml
+build/$(1)/tables/$(2)/device.csv: $$(SOURCES) signoff/qavga_$(1).limits.toml | $$(INSTALLED)
 	$$(PYTHON) -m bohqa tables --kit $(1) --corner $(2) --out build/$(1)/tables
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(call corners,$(kit)),$(eval $(call table_rule,$(kit),$(corner)))))
@@ -56,43 +63,54 @@ qamodel: tables
 	exit $$status
 
 define qa_rule
-build/$(1)/qamodel/$(2).csv: build/$(1)/tables/$(2)/device.csv $$(SOURCES)
+build/$(1)/qamodel/$(2).csv: build/$(1)/tables/$(2)/device.csv $$(SOURCES) | $$(INSTALLED)
 	$$(PYTHON) -m bohqa qamodel --kit $(1) --corner $(2) --tables build/$(1)/tables --out build/$(1)/qamodel
 endef
 $(foreach kit,$(KITS),$(foreach corner,$(QA_CORNERS),$(eval $(call qa_rule,$(kit),$(corner)))))
 
 # ---------------------------------------------------------------- sizing
-# A kit that no design meets must have its row in signoff/pending, else the target fails
-sizing: tables
-	@$(foreach kit,$(KITS),start=$$(date +%s); \
-	$(PYTHON) -m bohqa size --kit $(kit) --out build/$(kit)/sizing.json; status=$$?; \
-	echo "size $(kit): $$(( $$(date +%s) - start )) s wall, exit $$status"; \
-	if [ $$status -eq 3 ] && grep -q '^bohqa:sizing:$(kit) ' signoff/pending; then \
-	  echo "size $(kit): listed in signoff/pending"; status=0; fi; \
-	[ $$status -eq 0 ] &&) true
+# A refusal passes only when it is the one listed in MISSES
+sizing: $(addprefix sizing-,$(KITS))
+
+sizing-%: tables | $(INSTALLED)
+	@start=$$(date +%s); \
+	$(PYTHON) -m bohqa size --kit $* --out build/$*/sizing.json --misses $(MISSES); status=$$?; \
+	echo "size $*: $$(( $$(date +%s) - start )) s wall, exit $$status"; \
+	exit $$status
 
 # ---------------------------------------------------------------- schematic check
-# A refused kit is checked on its best design; misses must stand in signoff/pending
-pathcheck: sizing
-	@$(foreach kit,$(KITS),start=$$(date +%s); sizing=build/$(kit)/sizing.json; \
-	[ -f $$sizing ] || sizing=build/$(kit)/sizing.refused.json; \
-	$(PYTHON) -m bohqa path-check --kit $(kit) --sizing $$sizing --out build/$(kit)/pathcheck; status=$$?; \
-	echo "path-check $(kit): $$(( $$(date +%s) - start )) s wall, exit $$status"; \
-	if [ $$status -eq 1 ] && grep -q '^bohqa:pathcheck:$(kit) ' signoff/pending; then \
-	  echo "path-check $(kit): listed in signoff/pending"; status=0; fi; \
-	[ $$status -eq 0 ] &&) true
+# A refused kit is checked on its best design, and its misses must be exactly the listed ones
+pathcheck: $(addprefix pathcheck-,$(KITS))
+
+pathcheck-%: sizing-% | $(INSTALLED)
+	@start=$$(date +%s); sizing=build/$*/sizing.json; \
+	[ -f $$sizing ] || sizing=build/$*/sizing.refused.json; \
+	$(PYTHON) -m bohqa path-check --kit $* --sizing $$sizing --out build/$*/pathcheck --misses $(MISSES); \
+	status=$$?; \
+	echo "path-check $*: $$(( $$(date +%s) - start )) s wall, exit $$status"; \
+	exit $$status
 
 # ---------------------------------------------------------------- ladder window
-ladder: tables
+ladder: tables | $(INSTALLED)
 	@$(foreach kit,$(KITS),$(PYTHON) -m bohqa ladder --kit $(kit) --tables build/$(kit)/tables &&) true
+
+# ---------------------------------------------------------------- python
+# A stamp stands for the environment, because .venv/bin/python links to a far older file
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --editable '.[test]'
+	touch $@
 
 # ---------------------------------------------------------------- checks
 test: pytest structure signoff characterise tables qamodel ladder sizing pathcheck
 
-pytest:
-	$(PYTHON) -m pytest -q
+pytest: | $(INSTALLED)
+	@start=$$(date +%s); \
+	$(PYTHON) -m pytest -q; status=$$?; \
+	echo "pytest: $$(( $$(date +%s) - start )) s wall, exit $$status"; \
+	exit $$status
 
-structure: layouts
+structure: layouts | $(INSTALLED)
 	$(foreach kit,$(KITS),$(PYTHON) -m bohqa check-structure --kit $(kit) build/$(kit)/*.gds &&) true
 
 signoff: $(addprefix signoff-,$(KITS))

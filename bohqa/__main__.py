@@ -10,11 +10,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 from bohqa import netlist, params
-from bohqa.errors import BohqaError
+from bohqa.errors import INFEASIBLE, MISSED, REFUSED, BohqaError
 
 
 def _build(arguments):
@@ -50,16 +49,23 @@ def _layout_under_klayout(arguments, design, cells):
                "cells": {cell: str(Path(path).resolve()) for cell, path in cells.items()}}
     script = root / "bohqa" / "layout" / "under_klayout.py"
     environment = dict(os.environ, KLAYOUT_PATH=str(library), PYTHONDONTWRITEBYTECODE="1")
+
+    # Remove earlier layouts first, because a file time cannot tell a layout written in the clock tick
+    # before the start from one this step wrote
+    for path in request["cells"].values():
+        try:
+            Path(path).unlink(missing_ok=True)
+        except OSError as error:
+            raise BohqaError(f"cannot remove the earlier layout {path}: {error.strerror or error}") from None
+
     # KLayout writes its settings under HOME, which CI may leave empty, so it gets a scratch one
-    started = int(time.time())
     with tempfile.TemporaryDirectory(prefix="bohqa-klayout-") as home:
         environment["HOME"] = home
         done = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"root={root}",
                                "-rd", f"request_json={json.dumps(request)}"],
                               env=environment, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
-    # A layout left by an earlier run must not pass for this one
-    written = all(Path(path).is_file() and Path(path).stat().st_mtime >= started for path in request["cells"].values())
+    written = all(Path(path).is_file() for path in request["cells"].values())
     if done.returncode != 0 or not written:
         reason = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else f"exit {done.returncode}"
         raise BohqaError(f"klayout layout step failed for {', '.join(cells)}: {reason}")
@@ -77,7 +83,77 @@ def _check(arguments):
             print(f"{path}: {problem}")
         print(f"{path}: {'FAIL' if problems else 'PASS'} structure")
         failures += bool(problems)
-    return 1 if failures else 0
+    return MISSED if failures else 0
+
+
+# ---------------------------------------------------------------- gates
+def _size(arguments):
+    """Size one kit; a refusal passes only when its row, corner and code are the listed ones."""
+    from bohqa import pathcheck, sizing
+    kit = arguments.kit
+    target = Path(arguments.out)
+    record = target.with_name(f"{target.stem}.misses.csv")
+    record.unlink(missing_ok=True)
+    listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("refusal",))
+    found = []
+    try:
+        margin, row, corner, code, document = sizing.size(kit, arguments.out, arguments.slices, arguments.tables,
+                                                          arguments.limits)
+    except sizing.Infeasible as error:
+        print(f"size {kit}: REFUSED, {error}")
+        found.append(pathcheck.Miss(kit, "refusal", error.row, error.corner,
+                                    None if error.code is None else int(error.code), float(error.margin)))
+    else:
+        for name, (least, where, at) in sizing.least_by_row(document).items():
+            print(f"size {kit}: {name} least margin {least:.1%} at {where}{'' if at is None else f', code {at}'}")
+        print(f"size {kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
+              f"{'' if code is None else f', code {code}'}")
+    pathcheck.write_misses(record, found, f"python -m bohqa size --kit {kit}")
+    passed, lines = pathcheck.judge(found, listed)
+    for line in lines:
+        print(f"size {kit}: {line}")
+    if passed:
+        return 0
+    keys = {miss.key for miss in listed}
+    return INFEASIBLE if any(miss.key not in keys for miss in found) else MISSED
+
+
+def _path_check(arguments):
+    """Schematic check of one kit; it passes only when its misses are exactly the listed ones."""
+    from bohqa import kits, pathcheck, sizing
+    kit = arguments.kit
+    listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("prediction", "limit"))
+    frame, found, _ = pathcheck.run(kit, arguments.sizing, arguments.out)
+    passed, lines = pathcheck.judge(found, listed)
+    for line in lines:
+        print(f"path-check {kit}: {line}")
+    miss = pathcheck.worst(frame)
+    cost = sizing.thd_cost(Path(arguments.out) / "cost.json", kits.load(kit))
+    print(f"path-check {kit}: worst {miss['figure']} at {miss['corner']} code {miss['code']}, "
+          f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}; one THD code takes {cost['seconds']:.1f} s "
+          f"over {cost['measured']} runs, so the thd row's {cost['runs']} runs take {cost['minutes']:.1f} min on "
+          f"{cost['workers']} workers")
+    return 0 if passed else MISSED
+
+
+def _collect_misses(arguments):
+    """One listed-miss file from the misses that the gates found under BUILD."""
+    from bohqa import pathcheck
+    found = []
+    for kit in ("sky130", "sg13g2"):
+        sources = (Path(arguments.build) / kit / "sizing.misses.csv",
+                   Path(arguments.build) / kit / "pathcheck" / "misses.csv")
+        for source in sources:
+            if not source.is_file():
+                raise BohqaError(f"{source} does not exist, so run make pathcheck first")
+            found += pathcheck.listed(source, kit, pathcheck.KINDS)
+
+        # a path check left from an earlier sizing would list the misses of another design
+        if sources[1].stat().st_mtime < sources[0].stat().st_mtime:
+            raise BohqaError(f"{sources[1]} is older than {sources[0]}, so run make pathcheck again")
+    print(pathcheck.write_misses(arguments.out, found, "python -m bohqa misses from the runs of make pathcheck",
+                                 "Misses that the sizing and path-check gates expect"))
+    return 0
 
 
 # Documents written from built runs: command, then module and function
@@ -122,6 +198,11 @@ def main(argv=None):
     check_path.add_argument("--kit", required=True)
     check_path.add_argument("--sizing", required=True)
     check_path.add_argument("--out", required=True)
+    for command in (size, check_path):
+        command.add_argument("--misses")
+    collect = commands.add_parser("misses")
+    collect.add_argument("--build", default="build")
+    collect.add_argument("--out", required=True)
     ladder_command = commands.add_parser("ladder")
     ladder_command.add_argument("--kit", required=True)
     ladder_command.add_argument("--tables", required=True)
@@ -142,37 +223,18 @@ def main(argv=None):
             passed, lines = qacheck.run(arguments.kit, arguments.corner, arguments.tables, arguments.out)
             print("\n".join(lines))
             print(f"qamodel {arguments.kit} {arguments.corner}: {'PASS' if passed else 'MISS'}")
-            return 0 if passed else 1
+            return 0 if passed else MISSED
         if arguments.command == "size":
-            from bohqa import sizing
-            try:
-                margin, row, corner, code, document = sizing.size(arguments.kit, arguments.out, arguments.slices,
-                                                                  arguments.tables, arguments.limits)
-            except sizing.Infeasible as error:
-                print(f"size {arguments.kit}: REFUSED, {error}")
-                return 3
-            for name, (least, where, at) in sizing.least_by_row(document).items():
-                print(f"size {arguments.kit}: {name} least margin {least:.1%} at {where}"
-                      f"{'' if at is None else f', code {at}'}")
-            print(f"size {arguments.kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
-                  f"{'' if code is None else f', code {code}'}")
-            return 0
+            return _size(arguments)
         if arguments.command == "path-check":
-            from bohqa import pathcheck
-            frame, miss, seconds = pathcheck.run(arguments.kit, arguments.sizing, arguments.out)
-            for row in frame[frame["difference"].abs() > pathcheck.TOLERANCE].itertuples():
-                print(f"path-check {arguments.kit}: MISS {row.figure} at {row.corner} code {row.code}: predicted "
-                      f"{row.predicted:.4g}, schematic {row.schematic:.4g} ({row.difference:+.1%})")
-            mean = sum(seconds) / len(seconds)
-            print(f"path-check {arguments.kit}: worst {miss['figure']} at {miss['corner']} code {miss['code']}, "
-                  f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}; one THD code takes {mean:.1f} s, "
-                  f"so the thd row's 224 runs take {mean * 224 / pathcheck.WORKERS / 60:.1f} min on "
-                  f"{pathcheck.WORKERS} cores")
-            return 0 if abs(miss["difference"]) <= pathcheck.TOLERANCE else 1
+            return _path_check(arguments)
+        if arguments.command == "misses":
+            return _collect_misses(arguments)
         if arguments.command == "ladder":
             from bohqa import ladder
-            print("\n".join(ladder.report(arguments.kit, arguments.tables)))
-            return 0
+            passed, lines = ladder.report(arguments.kit, arguments.tables)
+            print("\n".join(lines))
+            return 0 if passed else MISSED
         if arguments.command == "tables":
             from bohqa import tables
             print(tables.build(arguments.kit, arguments.corner, arguments.out, arguments.limits))
@@ -180,7 +242,7 @@ def main(argv=None):
         return _build(arguments)
     except BohqaError as error:
         print(f"bohqa: {error}", file=sys.stderr)
-        return 2
+        return REFUSED
 
 
 if __name__ == "__main__":

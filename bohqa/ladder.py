@@ -162,16 +162,22 @@ def study(kit_name, tables_root, density, n=15, limits=None):
 
 # ---------------------------------------------------------------- report
 def report(kit_name, tables_root, n=15):
-    """One line per density: the common window and the least span margin with its corner."""
+    """One line per density with the common window and the least span margin, and whether every window holds."""
     from bohqa.tables import slice as slices
-    lines = []
+    passed, lines = True, []
     for density in slices.DENSITIES:
         frame, lowest, highest = study(kit_name, tables_root, density, n)
         worst = frame.loc[frame["margin_at_low"].idxmin()]
-        lines.append(f"ladder {kit_name} {density:g} uA/um: dV_31/V_R from {lowest.low:.3f} ({lowest.corner}) to "
-                     f"{highest.high:.3f} ({highest.corner}), least span margin {worst['margin_at_low'] * 1e3:+.0f} mV "
-                     f"at {worst['corner']}")
-    return lines
+        where = f"ladder {kit_name} {density:g} uA/um"
+        if lowest.low > highest.high:
+            passed = False
+            lines.append(f"{where}: EMPTY, dV_31/V_R must reach {lowest.low:.3f} ({lowest.corner}) and stay below "
+                         f"{highest.high:.3f} ({highest.corner})")
+            continue
+        lines.append(f"{where}: dV_31/V_R from {lowest.low:.3f} ({lowest.corner}) to {highest.high:.3f} "
+                     f"({highest.corner}), least span margin {worst['margin_at_low'] * 1e3:+.0f} mV at "
+                     f"{worst['corner']}")
+    return passed, lines
 
 
 def datasheet(path, build="build", kit_names=("sky130", "sg13g2"), n=15):

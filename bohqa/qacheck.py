@@ -142,7 +142,7 @@ def compare(simulated, model, steps, v_r):
 
 
 def run(kit_name, corner_name, tables_root, out, n=SLICES, points=POINTS):
-    """Bench, model and comparison of one kit and corner, written to OUT/CORNER.csv."""
+    """Bench, model and comparison of one kit and corner, written to OUT/CORNER.csv on a pass only."""
     kit = kits.load(kit_name)
     corner = tables.corner(kit, corner_name)
     if n < 1 or n % 2 == 0:
@@ -151,16 +151,20 @@ def run(kit_name, corner_name, tables_root, out, n=SLICES, points=POINTS):
     steps = numpy.linspace(0, REACH * v_r, points)
     out = Path(out)
     target = out / f"{corner.name}.csv"
+    missed = out / f"{corner.name}.miss.csv"
     target.unlink(missing_ok=True)
+    missed.unlink(missing_ok=True)
 
     simulated, alone = simulate(kit, corner, out / f"{corner.name}.run", n, steps)
     frame = compare(simulated, array.gain_at_steps(steps), steps, v_r)
-    with atomic(target) as temporary:
-        frame.to_csv(temporary, index=False, float_format="%.6e")
-
     where = f"{kit.NAME} {corner.name}"
     ratio = simulated[0] / (n * alone[0])
     passed, miss = verdict(frame, ratio)
+
+    # make tracks CORNER.csv, so a miss goes to CORNER.miss.csv and the next make runs the check again
+    with atomic(target if passed else missed) as temporary:
+        frame.to_csv(temporary, index=False, float_format="%.6e")
+
     lines = [f"qamodel {where}: worst difference {miss['difference_db']:+.3f} dB at dV = {miss['step'] * 1e3:.1f} mV "
              f"({miss['step_v_r']:.2f} V_R), limit {TOLERANCE:g} dB",
              f"qamodel {where}: gain {frame['simulated'].iat[0]:.4f} at dV = 0 against N·A = {n * gain:.4f}, and "

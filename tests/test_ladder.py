@@ -5,7 +5,8 @@
 import numpy
 import pytest
 
-from bohqa import ladder, qamodel, tables
+from bohqa import errors, ladder, qamodel, tables
+from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 from bohqa.tables import slice as slices
 
@@ -69,6 +70,24 @@ def test_common_window_picks_the_bounding_corners_in_any_order(order):
                ladder.Window("ss_cold", 0.25, 0.425, 1.07)]
     lowest, highest = ladder.common_window([windows[index] for index in order])
     assert lowest.corner == "ss_hot" and highest.corner == "ss_cold"
+
+
+@pytest.mark.parametrize("windows, passed", [
+    ({"tt": (0.30, 0.699), "ss_hot": (0.70, 1.20)}, False),
+    ({"tt": (0.70, 1.20), "ss_hot": (0.30, 0.699)}, False),
+    ({"tt": (0.30, 0.70), "ss_hot": (0.70, 1.20)}, True),
+    ({"tt": (0.70, 1.20), "ss_hot": (0.30, 0.70)}, True),
+])
+def test_ladder_command_fails_when_the_corner_windows_do_not_meet(monkeypatch, capsys, windows, passed):
+    monkeypatch.setattr(ladder, "array_from_tables", lambda folder, density, n: (None, 0.3))
+    monkeypatch.setattr(ladder, "window", lambda array, v_r, range_db, corner="":
+                        ladder.Window(corner, v_r, *windows.get(corner, (0.2, 1.5))))
+    status = main(["ladder", "--kit", "sky130", "--tables", "tables"])
+    assert (status == 0) is passed
+    assert status in (0, errors.MISSED)
+    found, lines = ladder.report("sky130", "tables")
+    assert found is passed and len(lines) == len(slices.DENSITIES)
+    assert all(("EMPTY" in line) is not passed for line in lines)
 
 
 def test_common_window_refuses_nothing_or_a_bad_value():

@@ -2,11 +2,13 @@
 # test_qacheck.py   Slice-array bench and QA model check
 # ---------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy
 import pandas
 import pytest
 
-from bohqa import qacheck, tables
+from bohqa import errors, qacheck, tables
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 from bohqa.tables import slice as slices
@@ -90,6 +92,32 @@ def test_failed_ngspice_run_writes_no_result(slice_tables, tmp_path, monkeypatch
     with pytest.raises(BohqaError, match="failed"):
         qacheck.run("sky130", "tt", slice_tables / "sky130", tmp_path)
     assert not (tmp_path / "tt.csv").exists()
+
+
+def _replace_bench(monkeypatch, difference_db):
+    """The check with its model and bench replaced, the bench DIFFERENCE_DB below the model everywhere."""
+    model = numpy.full(qacheck.POINTS, 0.1)
+    simulated = model * 10 ** (-difference_db / 20)
+    array = SimpleNamespace(gain_at_steps=lambda steps: model[:len(steps)])
+    monkeypatch.setattr(qacheck, "model_from_tables", lambda folder, n: (array, 0.2, 0.1 / n))
+    monkeypatch.setattr(qacheck, "simulate", lambda kit, corner, folder, n, steps: (simulated, simulated / n))
+
+
+def test_a_failed_check_leaves_no_result_for_make(tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    arguments = ["qamodel", "--kit", "sky130", "--corner", "tt", "--tables", str(tmp_path), "--out", str(out)]
+    _replace_bench(monkeypatch, 0.5)
+    assert main(arguments) == 0 and (out / "tt.csv").is_file()
+
+    # make runs a check again only when its result is missing
+    _replace_bench(monkeypatch, 1.5)
+    for _ in range(2):
+        status = main(arguments)
+        assert not (out / "tt.csv").exists() and (out / "tt.miss.csv").is_file()
+        assert status == errors.MISSED
+
+    _replace_bench(monkeypatch, 0.5)
+    assert main(arguments) == 0 and (out / "tt.csv").is_file() and not (out / "tt.miss.csv").exists()
 
 
 @pytest.mark.parametrize("slices_count", [14, 0, -3])
