@@ -187,17 +187,19 @@ fs       258         0.115      1417         0.115       1.500
 
 Every kind of figure in these tables is compared at one point with a separate ngspice deck or a hand
 calculation, in the tests listed below. Each second deck loads the same models as the table run, so only the
-circuit differs. The device tables are also compared with ``signoff sim`` of ``benches/device_KIT.sp``.
+circuit differs. The device tables are also compared with ``signoff sim`` of ``benches/device_KIT.sp``, and V_R
+with the large-signal limit of the table run's own tail currents and transconductances.
 
-==========================================  ==================================================  =========  ======================================================================
-Figure                                      Compared with                                       Tolerance  Test in tests/
-==========================================  ==================================================  =========  ======================================================================
-I_D of one device at ss_cold                signoff sim of the device bench                     0.5%       test_tables.py::test_drain_current_matches_signoff_sim_at_ss_cold
-g_m and g_ds at one bias                    finite differences of I_D in a second deck          2%         test_tables.py::test_conductances_match_finite_differences
-C_gg, C_dd and drain noise at one bias      one device alone at 10 kHz, with its own noise run  2%         test_tables.py::test_capacitances_and_noise_match_a_single_device_deck
-Trip current of a 2/4 um inverter           separate deck at tt and ss_cold                     5%         test_tables.py::test_inverter_trip_current_matches_a_separate_deck
-V_R of one slice                            2(I_tail,n + I_tail,p)/(g_m,n + g_m,p)              10%        test_tables_slice.py::test_v_r_follows_the_operating_point
-Pass-gate on-resistance                     V/I of a separate deck                              2%         test_tables_passgate.py::test_on_resistance_matches_a_hand_deck
-Pass-gate leakage at SG13G2 ff_hot          the off gate in a separate deck                     5%         test_tables_passgate.py::test_leakage_matches_a_hand_deck
-Sheet resistance, body and MIM capacitance  the model cards' own terms                          5%         test_tables_passgate.py::test_KIT_passive_terms_follow_the_model_cards
-==========================================  ==================================================  =========  ======================================================================
+==========================================  =======================================================  =========  ======================================================================
+Figure                                      Compared with                                            Tolerance  Test in tests/
+==========================================  =======================================================  =========  ======================================================================
+I_D of one device at ss_cold                signoff sim of the device bench                          0.5%       test_tables.py::test_drain_current_matches_signoff_sim_at_ss_cold
+g_m and g_ds at one bias                    finite differences of I_D in a second deck               2%         test_tables.py::test_conductances_match_finite_differences
+C_gg, C_dd and drain noise at one bias      one device alone at 10 MHz, with its own noise run       2%         test_tables.py::test_capacitances_and_noise_match_a_single_device_deck
+Trip current of a 2/4 um inverter           separate deck at tt and ss_cold                          5%         test_tables.py::test_inverter_trip_current_matches_a_separate_deck
+V_R of one slice                            span over peak gain of the slice alone in a second deck  0.1%       test_tables_slice.py::test_v_r_matches_a_second_deck
+V_R against the operating point             2(I_tail,n + I_tail,p)/(g_m,n + g_m,p) of the same run   10%        test_tables_slice.py::test_v_r_follows_the_operating_point
+Pass-gate on-resistance                     V/I of a separate deck                                   2%         test_tables_passgate.py::test_on_resistance_matches_a_hand_deck
+Pass-gate leakage at SG13G2 ff_hot          the off gate in a separate deck                          5%         test_tables_passgate.py::test_leakage_matches_a_hand_deck
+Sheet resistance, body and MIM capacitance  the model cards' own terms                               5%         test_tables_passgate.py::test_KIT_passive_terms_follow_the_model_cards
+==========================================  =======================================================  =========  ======================================================================

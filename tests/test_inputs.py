@@ -210,13 +210,49 @@ def test_sg13g2_layout_with_no_pcells_in_the_kit_fails(capsys, tmp_path, monkeyp
     assert "SG13_dev is not loaded" in message
 
 
-def test_sg13g2_layout_left_by_an_earlier_run_does_not_pass(capsys, tmp_path, monkeypatch):
+def _fake_klayout(writes):
+    """A stand-in for klayout -zz that exits 0 after writing the layouts named in WRITES."""
+    def run(*arguments, **options):
+        for path in writes:
+            path.write_bytes(b"this run's layout")
+        return subprocess.CompletedProcess(arguments, 0, "", "")
+    return run
+
+
+@pytest.mark.parametrize("written", [1e9, None], ids=["long-before", "just-before"])
+def test_sg13g2_layout_left_by_an_earlier_run_does_not_pass(capsys, tmp_path, monkeypatch, written):
     out = tmp_path / "out"
     out.mkdir()
     for cell in ("qa_pair_s1", "qa_pair_s2"):
         (out / f"{cell}.gds").write_bytes(b"an earlier layout")
-        os.utime(out / f"{cell}.gds", (1e9, 1e9))
-    monkeypatch.setattr("subprocess.run", lambda *arguments, **options: subprocess.CompletedProcess(arguments, 0, "", ""))
+        if written is not None:
+            os.utime(out / f"{cell}.gds", (written, written))
+    monkeypatch.setattr("subprocess.run", _fake_klayout([]))
     status = main(["layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out)])
     assert status == 2
     assert "klayout layout step failed" in capsys.readouterr().err
+    assert not any(out.iterdir())
+
+
+@pytest.mark.parametrize("cells, status", [(("qa_pair_s1", "qa_pair_s2"), 0), (("qa_pair_s2",), 2)],
+                         ids=["both-written", "one-written"])
+def test_sg13g2_layout_passes_only_when_the_step_writes_every_cell(capsys, tmp_path, monkeypatch, cells, status):
+    out = tmp_path / "out"
+    out.mkdir()
+    for cell in ("qa_pair_s1", "qa_pair_s2"):
+        (out / f"{cell}.gds").write_bytes(b"an earlier layout")
+    monkeypatch.setattr("subprocess.run", _fake_klayout([out / f"{cell}.gds" for cell in cells]))
+    assert main(["layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out)]) == status
+    if status:
+        assert "klayout layout step failed" in capsys.readouterr().err
+    for cell in cells:
+        assert (out / f"{cell}.gds").read_bytes() == b"this run's layout"
+
+
+def test_sg13g2_layout_that_cannot_be_removed_is_refused(capsys, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    (out / "qa_pair_s1.gds").mkdir(parents=True)
+    monkeypatch.setattr("subprocess.run", _fake_klayout([]))
+    status = main(["layout", "--kit", "sg13g2", "--params", str(_case("sg13g2")), "--out", str(out)])
+    assert status == 2
+    assert "cannot remove the earlier layout" in capsys.readouterr().err

@@ -21,6 +21,7 @@ from bohqa.tables import device, lookup
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
 CORNERS = ("tt", "ss_cold")
+SINGLE_DEVICE_FREQUENCY = 10 * device.AC_FREQUENCY
 
 
 # ---------------------------------------------------------------- helpers
@@ -111,7 +112,7 @@ def test_capacitances_and_noise_match_a_single_device_deck(built, tmp_path, kit_
     vgs, vds = _bias(corner.vdd)
     sign = 1 if kind == "n" else -1
     rail = "0" if kind == "n" else "vdd"
-    frequency = 10 * device.AC_FREQUENCY
+    frequency = SINGLE_DEVICE_FREQUENCY
     omega = 2 * numpy.pi * frequency
     body = ["vdd vdd 0 {vdd}", f"vg g {rail} dc {sign * vgs} ac 1", f"vd d {rail} dc {sign * vds} ac 0",
             f"vsg g gi 0", f"vsd d di 0",
@@ -217,6 +218,38 @@ def test_a_rise_above_the_peak_is_named_and_a_falling_curve_is_not():
 def test_device_table_run_names_breaks(built):
     broken = pandas.read_csv(built[("sky130", "tt")] / "device_breaks.csv")
     assert set(broken.columns) >= {"kind", "l", "vds", "vgs_from", "vgs_to", "bin"}
+
+
+def test_sky130_pmos_break_at_tt_and_lookup_on_the_falling_branch(built):
+    """T-2: the 0.15 um PMOS at tt has a gm/ID that rises again, and a lookup there takes the falling branch."""
+    kit = kits.load("sky130")
+    length, width, vds = kit.TABLE_LENGTHS[0], kit.TABLE_FINGER, tables.corner(kit, "tt").vdd / 2
+    folder = built[("sky130", "tt")]
+    broken = pandas.read_csv(folder / "device_breaks.csv")
+    rows = broken[(broken["kind"] == "p") & numpy.isclose(broken["l"], length) & numpy.isclose(broken["w"], width)]
+    assert numpy.isclose(rows["vds"], vds).sum() == 1
+    row = rows[numpy.isclose(rows["vds"], vds)].iloc[0]
+    assert row["vgs_from"] < row["vgs_to"]
+    assert row["bin"] in {f"pshort_model.{number}" for number in range(28, 33)}
+
+    # A gm/ID taken inside the rise is met again below the rise and on the falling branch above it
+    devices = lookup.load(folder / "device.csv")
+    curve = devices.table[(devices.table["kind"] == "p") & numpy.isclose(devices.table["w"], width)
+                          & numpy.isclose(devices.table["l"], length) & numpy.isclose(devices.table["vds"], vds)]
+    gates = curve["vgs"].to_numpy()
+    ratio = (curve["gm_w"] / curve["id_w"]).to_numpy()
+    assert numpy.isfinite(ratio).all()
+    inside = numpy.flatnonzero((gates > row["vgs_from"] + 1e-9) & (gates < row["vgs_to"] - 1e-9))
+    assert len(inside)
+    gm_id = ratio[inside[len(inside) // 2]]
+    crossings = numpy.flatnonzero(numpy.diff(numpy.sign(ratio - gm_id)) != 0)
+    assert (gates[crossings] < row["vgs_from"]).any() and (gates[crossings] >= row["vgs_to"]).any()
+
+    found = devices.at_gm_id("p", length, vds, gm_id, width=width)["vgs"]
+    falling = crossings[gates[crossings] >= row["vgs_to"]]
+    assert len(falling) == 1
+    assert gates[falling[0]] <= found <= gates[falling[0] + 1]
+    assert (numpy.diff(ratio[gates >= gates[falling[0]]]) < 0).all()
 
 
 # ---------------------------------------------------------------- bad tables
@@ -347,6 +380,30 @@ def test_datasheet_without_tables_is_refused(tmp_path):
     with pytest.raises(BohqaError, match="run make tables first|does not exist"):
         datasheet.write(tmp_path / "tables.rst", tmp_path / "build")
     assert not (tmp_path / "tables.rst").exists()
+
+
+def _check_rows():
+    from bohqa.tables import datasheet
+    return {row[3]: row for row in datasheet.CHECK_ROWS}
+
+
+def test_check_rows_name_tests_that_exist():
+    for name in _check_rows():
+        file, function = name.split("::")
+        for kit_name in KITS if "KIT" in function else [None]:
+            named = function.replace("KIT", kit_name) if kit_name else function
+            assert f"def {named}(" in (ROOT / "tests" / file).read_text(), named
+
+
+def test_single_device_check_row_gives_the_frequency_of_its_deck():
+    row = _check_rows()["test_tables.py::test_capacitances_and_noise_match_a_single_device_deck"]
+    assert f"at {SINGLE_DEVICE_FREQUENCY / 1e6:g} MHz," in row[1]
+
+
+def test_v_r_check_rows_say_what_is_compared():
+    rows = _check_rows()
+    assert "second deck" in rows["test_tables_slice.py::test_v_r_matches_a_second_deck"][1]
+    assert "same run" in rows["test_tables_slice.py::test_v_r_follows_the_operating_point"][1]
 
 
 def test_datasheet_grid_fits_every_cell():
