@@ -23,6 +23,11 @@ sets the ladder current through a binary-weighted current DAC with its
 switches beside the rails, and the ladders are fixed resistor strings. Again
 no limit or corner moved.
 
+A further review after the sizing landed, with its schematic check and a
+measurement of the V_GS-difference replica at all seven corners of both kits,
+gave DR-28 to DR-32, and a study of the laws that can make the centre levels
+gave DR-33.
+
 
 1  Findings
 ===========
@@ -65,8 +70,8 @@ as in the build order of the plan.
      - ``tests/test_sizing.py::test_output_time_constant_in_closed_form``
        recomputes the output time constant of the sizing at one point
        within 2%. The schematic check of the sized path (``make
-       pathcheck``, ``doc/sizing.rst``) gives at least 1.33 GHz (SKY130)
-       and 1.18 GHz (SG13G2) at ss_cold, code 0. This is built. The ``ac``
+       pathcheck``, ``doc/sizing.rst``) gives 1.26 GHz (SKY130) and
+       1.16 GHz (SG13G2) at ss_cold, code 0. This is built. The ``ac``
        bench of the block (build step 6) is not built yet.
    * - DR-3
      - With only a PMOS header the NMOS half of a pair is unbounded and the
@@ -115,7 +120,7 @@ as in the build order of the plan.
        corners in every order (``doc/ladder.rst``). The sizing holds one
        ratio 20% above the least of them at every corner, because at 12%
        the SG13G2 schematic gave 15.7 dB; the schematic check now gives
-       16.8 to 17.1 dB at tt, ss_cold, ss_hot and ff_hot on both kits
+       16.7 to 17.0 dB at tt, ss_cold, ss_hot and ff_hot on both kits
        (``doc/sizing.rst``). This is built. The ``ac`` bench at every
        corner (build step 6) is not built yet.
    * - DR-6
@@ -218,8 +223,8 @@ as in the build order of the plan.
      - high
      - The code sets the ladder current through a 5-bit binary-weighted current
        DAC with its switches beside the rails, and the ladders are fixed resistor
-       strings. This departs from the brief's switched segments, and the README
-       states it.
+       strings. This departs from the switched segments of the requirements,
+       and the README states it.
      - The sizing writes the step resistance, the unit current at every
        corner and each ladder's room at code 31 into ``sizing.json``
        (``doc/sizing.rst``), and the schematic check drives the taps of
@@ -296,9 +301,12 @@ as in the build order of the plan.
      - The sizing predicts both rows at every code and corner and prints
        their margins, and the schematic check measures them at tt,
        ss_cold, ss_hot and ff_hot (``doc/sizing.rst``). SKY130 meets both
-       there. SG13G2 meets bandwidth (at least 1.18 GHz) and misses THD at
-       ss_hot code 0 with 3.05% against 3%, where the prediction was
-       2.90%, and stands in ``signoff/pending``.
+       there. SG13G2 read 3.05% THD at ss_hot code 0 while R_b was drawn
+       for its coupling capacitor alone but predicted with the gate
+       capacitance added. With one rule for both it meets both rows there,
+       with at least 1.16 GHz and at most 2.80% THD (ss_hot code 0,
+       predicted 2.74%). The other three corners wait on the per-code
+       check.
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
@@ -307,7 +315,7 @@ as in the build order of the plan.
        stretch row, which gates nothing.
      - The sizing's area table gives every item of the plan's table, drawn
        bodies as lower bounds and the undrawn items at the plan's budgets:
-       39,671 um2 on SKY130 and 79,752 um2 on SG13G2 against the 40,000
+       39,739 um2 on SKY130 and 79,755 um2 on SG13G2 against the 40,000
        um2 stretch row (``doc/sizing.rst``). The area figure of every
        sign-off run of the block (build step 8) is not built yet.
    * - DR-19
@@ -343,10 +351,11 @@ as in the build order of the plan.
        initial condition, the window stays at one or two periods, the bench uses
        the sparse solver and the coarsest accurate step, and the per-run cost is
        measured on an extracted slice before layout.
-     - The schematic THD run from the settled start costs 13.1 s on SKY130
-       and 8.0 s on SG13G2 on one ngspice thread with the kit's resistor
-       models, so the thd row of both kits projects to 9.8 minutes on 8
-       cores (``doc/sizing.rst``), and the DR-16 window check is written.
+     - The schematic THD run from the settled start costs 4.2 s on SKY130
+       and 3.5 s on SG13G2 on one ngspice thread with the kit's resistor
+       models and 8 runs at a time, so the thd row of both kits projects
+       to 3.6 minutes on 8 workers (``doc/sizing.rst``), and the DR-16
+       window check is written.
        The cost on an extracted slice and on the block (build steps 6 and
        8) is not measured yet.
    * - DR-22
@@ -358,8 +367,8 @@ as in the build order of the plan.
        with it at ss_cold and ss_hot before layout. R_int and the interstage
        capacitors sit in the slice column.
      - The sizing carries the reserve in both poles, and the schematic
-       check adds it as capacitors and gives at least 1.16 GHz (SKY130)
-       and 1.18 GHz (SG13G2) at ss_cold and ss_hot (``doc/sizing.rst``).
+       check adds it as capacitors and gives at least 1.12 GHz (SKY130)
+       and 1.16 GHz (SG13G2) at ss_cold and ss_hot (``doc/sizing.rst``).
        This is built. The extracted ``ac`` bench (build step 8) is not
        built yet.
    * - DR-23
@@ -418,6 +427,93 @@ as in the build order of the plan.
        at ff_hot, and the unit current is chosen with that margin.
      - The ladder check with a case just past the leakage condition (build
        step 5). Not built yet.
+   * - DR-28
+     - No circuit makes the per-corner centre levels. To fit the ladders the
+       sizing moved the SG13G2 V_BN by −88 mV at ss_cold and +106 mV at
+       ff_hot from the replica level, and V_BP by +87 mV and −100 mV, against
+       33 mV of ladder room. The SKY130 V_BP moves −158 mV at ff_hot against
+       116 mV of room. A replica held at a fixed tail voltage gives the
+       replica level, so one end of a ladder runs more than 50 mV past its
+       compliance.
+     - high
+     - The centre levels follow a law that a circuit builds from the
+       corner's own quantities, and the sizing places them by that law alone
+       and checks the span again.
+     - The window check of the bias core at every corner and the ladder
+       check of the span with the core's levels. Not built yet. The sizing
+       still places each centre freely inside its tail's headroom window.
+   * - DR-29
+     - The unit-current band is one-sided. The ±8% band came from the lower
+       edge of the window, while the upper edge is the ladder room over the
+       span, about +4% on SG13G2 at ss_hot and ff_hot, and a fixed +6% trim
+       over-corrects wherever the string source does not compress (string
+       to DAC ratio 0.978 to 0.995 at ff_hot). Over seven corners V_R/ΔV_GS
+       moves by 1.067 (SKY130) and 1.039 (SG13G2) for a PMOS replica at J
+       and 4J, and by 1.10 to 1.17 for the other replicas measured. With
+       ΔV_GS of 59 to 89 mV on SG13G2, 2 mV of offset costs 3%.
+     - high
+     - A PMOS replica at J and 4J, a band of −8% and + the least room over
+       the span, a compliance replica in place of the fixed 6%, and a
+       30-sample run of the core.
+     - The tracking check of the bias core per corner with its mismatch run,
+       and the ladder check of the span. Not built yet.
+   * - DR-30
+     - Schematic rounds would calibrate the prediction test away. With the
+       quarter-width fault patched into the writer alone, a sizing that
+       corrects its model from the schematic sees about 6 dB less gain,
+       corrects by that ratio and predicts the faulty gain, so the DR-9
+       catch is lost, and the gm/ID sort fault is partly absorbed too. A
+       fixed count of rounds can also stop on a design that was never run.
+     - high
+     - ``sizing.json`` keeps the raw model output, which the prediction
+       check and its faults read alone. Corrections change acceptance
+       margins only, and the rounds end when the last design passes on the
+       schematic, with a refusal at a cap.
+     - The quarter-width writer fault against the raw prediction, and a test
+       of the round loop that stops at its cap. Not built yet. The sizing
+       runs no schematic rounds today, so ``sizing.json`` holds only the raw
+       model output.
+   * - DR-31
+     - No step takes the sizing back to the block. The schematic check of
+       the sizing runs on ideal taps, gate levels and tail references, while
+       the bias core, the DAC compression and 0.39 LSB of off-cell leakage at
+       ff_hot come later. SG13G2 already reads 3.05% THD at ss_hot code 0 on
+       the ideal path, and an open ladder step drives taps to a rail before
+       the VCM buffer and loop exist.
+     - high
+     - Build step 5 stays open until each kit has a point that meets every
+       binding row on the schematic at all seven corners, and from build
+       step 10 the sizing's check and every fault run on the block
+       schematic.
+     - The block benches of build step 10 and the fault entries confirmed
+       there. Not built yet. On the ideal-source path SG13G2 now reads
+       2.80% THD at ss_hot code 0 at the four checked corners.
+   * - DR-32
+     - Noise is predicted at every code but measured at code 0 only, while
+       the requirements hold gain, bandwidth and noise to 20% at every code.
+     - medium
+     - The path check runs ``.noise`` at every code and the block's noise
+       bench prints every code. The noise row stays at code 0.
+     - The prediction check per code. Not built yet, and the path check
+       runs no noise analysis today.
+   * - DR-33
+     - The SG13G2 ladder room is bounded at 33 mV, and only a level law with
+       a reference reaches it. No centre leaves more room than
+       (VDD − 0.19 V − span)/2, which is 33.0 mV at SG13G2 ss_hot. The plain
+       replica level leaves −63 mV at ss_cold and ff_hot on SG13G2 and 13 mV
+       on SKY130. A law of the replica level plus terms in VDD and ΔV_31
+       reached 32.5 mV at ss_hot, about 12.5 mV short of covering offsets
+       above 20 mV, and no law without a reference kept positive room on
+       SG13G2. On SKY130 a replica with its tail held at a fixed fraction of
+       VDD kept 42 mV without a reference.
+     - high
+     - The sizing holds the ladder room net of the level law's error and
+       its 3σ offset as a constraint. Where SG13G2 lacks room it trades the
+       ratio's margin above the window (0.499 instead of 0.514 gives 24 mV
+       more room), the compliances, or both, and gain range keeps its own
+       margin. The SG13G2 bias core builds a law with VDD and ΔV_31 terms.
+     - The window and room check of the bias core at seven corners with its
+       30-sample run, and the ladder check of the span. Not built yet.
 
 
 2  Findings of the Table Runs
@@ -455,9 +551,15 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
        ``device_breaks.csv`` and prints it, and the lookup keeps to the
        falling part of the curve above the last rise, so a query in the
        broken part is refused.
-     - ``test_device_table_run_names_breaks``,
+     - ``tests/test_tables.py::test_sky130_pmos_break_at_tt_and_lookup_on_the_falling_branch``
+       builds the SKY130 tables at tt, finds the break of the PMOS at
+       0.15 um and checks that a lookup of a gm/ID inside its V_GS span
+       returns the falling branch. ``test_device_table_run_names_breaks``
+       checks the columns of ``device_breaks.csv``,
        ``test_a_rise_above_the_peak_is_named_and_a_falling_curve_is_not``
-       and ``test_lookup_refuses_a_query_outside_the_table``.
+       the naming of a break on made-up curves, and
+       ``test_lookup_refuses_a_query_outside_the_table`` the refusal of a
+       query outside the table.
    * - T-3
      - The plan states that the SKY130 10/20 um pass gate measures
        100 kohm at 0.85 V and 299 kohm at 0.90 V at ss_cold. The pass-gate
@@ -483,7 +585,10 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
        form it is about 50% off.
      - low
      - The check compares the table with the doubled form.
-     - ``test_tables_slice.py::test_v_r_follows_the_operating_point``.
+     - ``test_tables_slice.py::test_v_r_follows_the_operating_point``
+       compares the table with the doubled form at the run's own operating
+       point, and ``test_tables_slice.py::test_v_r_matches_a_second_deck``
+       with a separate one-slice deck.
    * - T-6
      - Clipped slices keep 0.5 to 3% of their peak gain, because the tail
        node rises with the input and the tail current grows with it. Across

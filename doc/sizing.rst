@@ -14,7 +14,8 @@ corner, and the best pair is kept. The gain and its range and steps come from th
 each slice's own coupling ratio, the THD from both stages in the time domain with the interstage coupling taking out
 each slice's mean, the bandwidth from the first-stage and output poles with device, resistor body and a reserve of
 30 fF per output and 10 fF per first-stage node, and the noise from the first-stage devices, R_int and R_b over
-linear frequency. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
+linear frequency. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
+every corner. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
 gate, scaled by each slice's own slope, and N·g_m2·R_out at a recombination gate, whose drains all share the
 output. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by 20%, and each ladder's
 skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the centre
@@ -37,10 +38,10 @@ The table below gives the design that the search chose.
 ====================  ============================
 Item                  Value
 ====================  ============================
-First stage           2.5 uA/um, 11.74 unit slices
-Recombination stage   5 uA/um, 8.09 unit slices
-R_int (every slice)   1691 ohm
-R_out                 1672 ohm
+First stage           2.5 uA/um, 11.04 unit slices
+Recombination stage   5 uA/um, 5.55 unit slices
+R_int (every slice)   2339 ohm
+R_out                 1611 ohm
 C_c and R_b           200 fF, 1.17 Mohm
 C_i and R_bi          150 fF, 1.56 Mohm
 dV_31/V_R             0.512
@@ -50,36 +51,36 @@ Ladder skew, N and P  0.285, 0.615
 1.2  Margins
 ------------
 
-The table below gives each row's least margin at each corner, in percent of its limit (of the 0.05 dB designed step for gain_monotonic, and of VDD for ladder_span).
+The table below gives each row's least margin at each corner, in percent of its limit. The margin of gain_monotonic is taken against the 0.05 dB designed step and that of gain_monotonic_spec against the specification's least step, both in percent of the designed step, and the margin of ladder_span is in percent of VDD.
 
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
-Corner   gain_range  gain_monotonic  bandwidth  thd    noise  supply_current  ladder_span
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
-tt       +9.8        +206.2          +40.5      +50.8  +80.0  +68.8           +15.9
-ss_cold  +10.0       +202.9          +24.5      +52.7  +83.5  +69.2           +7.2
-ss_hot   +9.6        +210.3          +7.5       +66.2  +76.2  +68.8           +7.2
-ff_cold  +10.1       +201.0          +91.5      +6.3   +83.2  +68.9           +19.7
-ff_hot   +9.5        +225.2          +59.9      +8.5   +75.1  +68.3           +5.9
-sf       +9.8        +207.4          +42.2      +49.7  +79.8  +68.8           +12.6
-fs       +9.8        +204.9          +40.0      +50.7  +79.8  +68.8           +11.5
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
+Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
+tt       +9.8        +205.9          +305.9               +35.9      +44.4  +80.7  +72.3           +15.9
+ss_cold  +9.9        +202.5          +302.5               +20.4      +21.2  +83.8  +72.6           +7.2
+ss_hot   +9.5        +209.9          +309.9               +6.2       +41.9  +76.9  +72.3           +7.2
+ff_cold  +10.1       +200.7          +300.7               +80.9      +9.3   +83.7  +72.3           +19.7
+ff_hot   +9.5        +225.0          +325.0               +54.9      +10.1  +76.2  +71.8           +5.9
+sf       +9.8        +207.1          +307.1               +37.2      +43.8  +80.4  +72.3           +12.6
+fs       +9.8        +204.6          +304.6               +35.5      +45.4  +80.4  +72.3           +11.5
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 1.3  Predictions
 ----------------
 
-The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
+The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
 
-=======  ======  =======  ====  ====  =====  ======
-Corner   Gain 0  Gain 31  BW    THD   Noise  Supply
-=======  ======  =======  ====  ====  =====  ======
-tt       10.95   -6.62    1.40  1.48  2.99   3.74
-ss_cold  14.46   -3.13    1.25  1.42  2.48   3.69
-ss_hot   11.89   -5.65    1.08  1.01  3.58   3.74
-ff_cold  9.80    -7.81    1.92  2.81  2.52   3.73
-ff_hot   7.01    -10.51   1.60  2.74  3.74   3.80
-sf       10.92   -6.65    1.42  1.51  3.03   3.74
-fs       10.87   -6.70    1.40  1.48  3.03   3.74
-=======  ======  =======  ====  ====  =====  ======
+=======  ======  =======  =====  ====  ====  =====  ======
+Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
+=======  ======  =======  =====  ====  ====  =====  ======
+tt       11.56   -6.00    0.153  1.36  1.67  2.90   3.33
+ss_cold  15.13   -2.46    0.151  1.20  2.36  2.43   3.28
+ss_hot   12.39   -5.14    0.155  1.06  1.74  3.46   3.33
+ff_cold  10.53   -7.08    0.150  1.81  2.72  2.45   3.32
+ff_hot   7.53    -9.98    0.162  1.55  2.70  3.57   3.39
+sf       11.54   -6.03    0.154  1.37  1.69  2.94   3.33
+fs       11.47   -6.09    0.152  1.36  1.64  2.94   3.33
+=======  ======  =======  =====  ====  ====  =====  ======
 
 1.4  Ladder law and headroom
 ----------------------------
@@ -110,12 +111,12 @@ input capacitors       6857   drawn bodies
 gate resistors         5332   drawn bodies
 interstage capacitors  5246   drawn bodies
 interstage resistors   7109   drawn bodies
-loads                  128    drawn bodies
+loads                  196    drawn bodies
 ladder strings         259    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  39671  stretch row 40000, margin +1%
+total                  39739  stretch row 40000, margin +1%
 =====================  =====  =============================
 
 1.6  Schematic check
@@ -126,45 +127,45 @@ The table below sets each prediction against the schematic of the same design, f
 =======  ====  =========  =========  =========  ==========
 Corner   Code  Figure     Predicted  Schematic  Difference
 =======  ====  =========  =========  =========  ==========
-ff_hot   0     gain       7.014      6.026      +12.0%
-ff_hot   0     bandwidth  1.599      1.905      -16.1%
-ff_hot   0     thd        2.744      2.457      +11.7%
-ff_hot   16    gain       -4.924     -5.504     +6.9%
-ff_hot   16    bandwidth  1.599      5.820      -72.5%
-ff_hot   16    thd        0.802      0.139      +477.6%
-ff_hot   31    gain       -10.507    -11.071    +6.7%
-ff_hot   31    bandwidth  1.599      11.277     -85.8%
-ff_hot   31    thd        0.714      0.416      +71.6%
-ss_cold  0     gain       14.460     14.076     +4.5%
-ss_cold  0     bandwidth  1.245      1.328      -6.2%
-ss_cold  0     thd        0.917      0.609      +50.5%
-ss_cold  16    gain       2.467      2.705      -2.7%
-ss_cold  16    bandwidth  1.245      3.258      -61.8%
-ss_cold  16    thd        1.140      0.517      +120.2%
-ss_cold  31    gain       -3.133     -2.846     -3.2%
-ss_cold  31    bandwidth  1.245      5.569      -77.6%
-ss_cold  31    thd        1.420      0.694      +104.7%
-ss_hot   0     gain       11.885     11.477     +4.8%
-ss_hot   0     bandwidth  1.075      1.161      -7.4%
-ss_hot   0     thd        0.885      0.694      +27.6%
-ss_hot   16    gain       -0.051     -0.017     -0.4%
-ss_hot   16    bandwidth  1.075      2.976      -63.9%
-ss_hot   16    thd        0.780      0.390      +99.9%
-ss_hot   31    gain       -5.645     -5.566     -0.9%
-ss_hot   31    bandwidth  1.075      5.174      -79.2%
-ss_hot   31    thd        1.014      0.547      +85.5%
-tt       0     gain       10.955     10.303     +7.8%
-tt       0     bandwidth  1.405      1.569      -10.5%
-tt       0     thd        1.476      1.141      +29.3%
-tt       16    gain       -1.015     -1.134     +1.4%
-tt       16    bandwidth  1.405      4.200      -66.5%
-tt       16    thd        0.917      0.288      +218.9%
-tt       31    gain       -6.616     -6.694     +0.9%
-tt       31    bandwidth  1.405      7.347      -80.9%
-tt       31    thd        0.986      0.244      +304.2%
+ff_hot   0     gain       7.534      6.733      +9.7%
+ff_hot   0     bandwidth  1.549      1.805      -14.2%
+ff_hot   0     thd        2.696      2.112      +27.7%
+ff_hot   16    gain       -4.401     -4.657     +3.0%
+ff_hot   16    bandwidth  1.549      4.994      -69.0%
+ff_hot   16    thd        1.261      0.432      +192.2%
+ff_hot   31    gain       -9.984     -10.227    +2.8%
+ff_hot   31    bandwidth  1.549      9.129      -83.0%
+ff_hot   31    thd        1.193      0.480      +148.5%
+ss_cold  0     gain       15.131     14.794     +4.0%
+ss_cold  0     bandwidth  1.204      1.259      -4.4%
+ss_cold  0     thd        0.976      0.546      +78.6%
+ss_cold  16    gain       3.142      3.600      -5.1%
+ss_cold  16    bandwidth  1.204      2.843      -57.6%
+ss_cold  16    thd        1.897      1.041      +82.2%
+ss_cold  31    gain       -2.458     -1.950     -5.7%
+ss_cold  31    bandwidth  1.204      4.776      -74.8%
+ss_cold  31    thd        2.364      1.484      +59.3%
+ss_hot   0     gain       12.389     12.071     +3.7%
+ss_hot   0     bandwidth  1.062      1.118      -5.0%
+ss_hot   0     thd        0.919      0.630      +45.8%
+ss_hot   16    gain       0.456      0.729      -3.1%
+ss_hot   16    bandwidth  1.062      2.640      -59.8%
+ss_hot   16    thd        1.331      0.794      +67.7%
+ss_hot   31    gain       -5.138     -4.821     -3.6%
+ss_hot   31    bandwidth  1.062      4.477      -76.3%
+ss_hot   31    thd        1.744      1.155      +50.9%
+tt       0     gain       11.563     11.014     +6.5%
+tt       0     bandwidth  1.359      1.488      -8.7%
+tt       0     thd        1.488      0.992      +50.1%
+tt       16    gain       -0.403     -0.266     -1.6%
+tt       16    bandwidth  1.359      3.657      -62.9%
+tt       16    thd        1.531      0.725      +111.2%
+tt       31    gain       -6.004     -5.826     -2.0%
+tt       31    bandwidth  1.359      6.245      -78.2%
+tt       31    thd        1.664      0.789      +111.0%
 =======  ====  =========  =========  =========  ==========
 
-Each THD run of that check took 13.1 s on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit project to 6.1 minutes on 8 cores.
+The 12 THD runs of that check took 4.2 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 2.0 minutes on 8 cores.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -179,10 +180,10 @@ The table below gives the design that the search chose.
 ====================  =============================
 Item                  Value
 ====================  =============================
-First stage           1.25 uA/um, 30.96 unit slices
-Recombination stage   10 uA/um, 11.07 unit slices
-R_int (every slice)   818 ohm
-R_out                 3580 ohm
+First stage           1.25 uA/um, 30.83 unit slices
+Recombination stage   10 uA/um, 11.86 unit slices
+R_int (every slice)   923 ohm
+R_out                 2181 ohm
 C_c and R_b           200 fF, 1.67 Mohm
 C_i and R_bi          150 fF, 2.23 Mohm
 dV_31/V_R             0.514
@@ -192,36 +193,36 @@ Ladder skew, N and P  0.257, 0.557
 2.2  Margins
 ------------
 
-The table below gives each row's least margin at each corner, in percent of its limit (of the 0.05 dB designed step for gain_monotonic, and of VDD for ladder_span).
+The table below gives each row's least margin at each corner, in percent of its limit. The margin of gain_monotonic is taken against the 0.05 dB designed step and that of gain_monotonic_spec against the specification's least step, both in percent of the designed step, and the margin of ladder_span is in percent of VDD.
 
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
-Corner   gain_range  gain_monotonic  bandwidth  thd    noise  supply_current  ladder_span
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
-tt       +9.1        +220.4          +7.3       +18.6  +82.9  +49.0           +10.5
-ss_cold  +9.8        +206.5          +8.0       +26.2  +86.6  +50.7           +3.1
-ss_hot   +9.3        +218.3          +11.0      +3.3   +78.7  +48.8           +3.1
-ff_cold  +9.5        +220.7          +7.7       +18.6  +85.6  +48.9           +14.9
-ff_hot   +8.6        +229.1          +8.0       +4.2   +77.6  +47.0           +2.5
-sf       +9.2        +219.3          +5.6       +21.3  +83.0  +49.3           +8.6
-fs       +9.2        +220.5          +8.3       +18.4  +83.0  +48.8           +7.8
-=======  ==========  ==============  =========  =====  =====  ==============  ===========
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
+Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
+tt       +9.1        +219.2          +319.2               +7.8       +21.2  +83.2  +47.1           +10.5
+ss_cold  +9.8        +205.1          +305.1               +6.5       +29.4  +86.8  +48.9           +3.1
+ss_hot   +9.3        +217.2          +317.2               +9.3       +8.7   +79.1  +46.9           +3.1
+ff_cold  +9.4        +219.5          +319.5               +9.8       +19.7  +85.9  +47.0           +14.9
+ff_hot   +8.6        +228.1          +328.1               +10.5      +6.2   +78.1  +45.1           +2.5
+sf       +9.1        +218.1          +318.1               +6.3       +23.7  +83.2  +47.4           +8.6
+fs       +9.1        +219.3          +319.3               +8.6       +21.2  +83.3  +46.9           +7.8
+=======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 2.3  Predictions
 ----------------
 
-The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
+The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
 
-=======  ======  =======  ====  ====  =====  ======
-Corner   Gain 0  Gain 31  BW    THD   Noise  Supply
-=======  ======  =======  ====  ====  =====  ======
-tt       8.92    -8.54    1.07  2.44  2.56   6.12
-ss_cold  10.77   -6.80    1.08  2.21  2.00   5.92
-ss_hot   7.06    -10.43   1.11  2.90  3.19   6.14
-ff_cold  9.80    -7.71    1.08  2.44  2.15   6.13
-ff_hot   6.74    -10.64   1.08  2.88  3.36   6.36
-sf       9.09    -8.38    1.06  2.36  2.56   6.09
-fs       8.97    -8.49    1.08  2.45  2.55   6.14
-=======  ======  =======  ====  ====  =====  ======
+=======  ======  =======  =====  ====  ====  =====  ======
+Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
+=======  ======  =======  =====  ====  ====  =====  ======
+tt       8.86    -8.60    0.160  1.08  2.36  2.52   6.34
+ss_cold  10.75   -6.81    0.153  1.07  2.12  1.98   6.14
+ss_hot   7.10    -10.39   0.159  1.09  2.74  3.13   6.37
+ff_cold  9.66    -7.85    0.160  1.10  2.41  2.12   6.36
+ff_hot   6.63    -10.74   0.164  1.10  2.81  3.29   6.59
+sf       9.01    -8.44    0.159  1.06  2.29  2.51   6.31
+fs       8.91    -8.54    0.160  1.09  2.36  2.51   6.37
+=======  ======  =======  =====  ====  ====  =====  ======
 
 2.4  Ladder law and headroom
 ----------------------------
@@ -252,12 +253,12 @@ input capacitors       8776   drawn bodies
 gate resistors         21023  drawn bodies
 interstage capacitors  6674   drawn bodies
 interstage resistors   28031  drawn bodies
-loads                  248    drawn bodies
+loads                  252    drawn bodies
 ladder strings         480    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  79752  stretch row 40000, margin -99%
+total                  79755  stretch row 40000, margin -99%
 =====================  =====  ==============================
 
 2.6  Schematic check
@@ -268,47 +269,47 @@ The table below sets each prediction against the schematic of the same design, f
 =======  ====  =========  =========  =========  ==========
 Corner   Code  Figure     Predicted  Schematic  Difference
 =======  ====  =========  =========  =========  ==========
-ff_hot   0     gain       6.737      5.414      +16.5%
-ff_hot   0     bandwidth  1.080      1.378      -21.7%
-ff_hot   0     thd        2.875      2.953      -2.6%
-ff_hot   16    gain       -5.279     -6.234     +11.6%
-ff_hot   16    bandwidth  1.080      5.251      -79.4%
-ff_hot   16    thd        0.206      0.451      -54.3%
-ff_hot   31    gain       -10.640    -11.558    +11.1%
-ff_hot   31    bandwidth  1.080      13.128     -91.8%
-ff_hot   31    thd        0.273      2.229      -87.8%
-ss_cold  0     gain       10.773     11.301     -5.9%
-ss_cold  0     bandwidth  1.080      1.178      -8.4%
-ss_cold  0     thd        2.166      2.063      +5.0%
-ss_cold  16    gain       -1.443     -0.477     -10.5%
-ss_cold  16    bandwidth  1.080      3.236      -66.6%
-ss_cold  16    thd        0.188      0.410      -54.3%
-ss_cold  31    gain       -6.801     -5.674     -12.2%
-ss_cold  31    bandwidth  1.080      6.709      -83.9%
-ss_cold  31    thd        0.308      0.682      -54.8%
-ss_hot   0     gain       7.061      7.679      -6.9%
-ss_hot   0     bandwidth  1.110      1.194      -7.0%
-ss_hot   0     thd        2.900      3.051      -5.0%
-ss_hot   16    gain       -4.957     -3.905     -11.4%
-ss_hot   16    bandwidth  1.110      3.846      -71.1%
-ss_hot   16    thd        0.262      1.018      -74.3%
-ss_hot   31    gain       -10.435    -9.150     -13.8%
-ss_hot   31    bandwidth  1.110      8.213      -86.5%
-ss_hot   31    thd        0.302      2.241      -86.5%
-tt       0     gain       8.922      8.508      +4.9%
-tt       0     bandwidth  1.073      1.264      -15.1%
-tt       0     thd        2.435      2.229      +9.2%
-tt       16    gain       -3.200     -3.204     +0.0%
-tt       16    bandwidth  1.073      4.013      -73.3%
-tt       16    thd        0.187      0.156      +20.1%
-tt       31    gain       -8.541     -8.448     -1.1%
-tt       31    bandwidth  1.073      8.977      -88.0%
-tt       31    thd        0.285      1.235      -77.0%
+ff_hot   0     gain       6.632      5.631      +12.2%
+ff_hot   0     bandwidth  1.105      1.397      -20.9%
+ff_hot   0     thd        2.814      2.725      +3.3%
+ff_hot   16    gain       -5.375     -5.962     +7.0%
+ff_hot   16    bandwidth  1.105      5.243      -78.9%
+ff_hot   16    thd        0.220      0.442      -50.2%
+ff_hot   31    gain       -10.736    -11.286    +6.5%
+ff_hot   31    bandwidth  1.105      12.991     -91.5%
+ff_hot   31    thd        0.293      2.105      -86.1%
+ss_cold  0     gain       10.755     11.608     -9.4%
+ss_cold  0     bandwidth  1.065      1.161      -8.3%
+ss_cold  0     thd        2.068      1.892      +9.3%
+ss_cold  16    gain       -1.448     -0.104     -14.3%
+ss_cold  16    bandwidth  1.065      3.133      -66.0%
+ss_cold  16    thd        0.212      0.412      -48.6%
+ss_cold  31    gain       -6.805     -5.298     -15.9%
+ss_cold  31    bandwidth  1.065      6.529      -83.7%
+ss_cold  31    thd        0.334      0.693      -51.8%
+ss_hot   0     gain       7.099      8.029      -10.1%
+ss_hot   0     bandwidth  1.093      1.180      -7.4%
+ss_hot   0     thd        2.738      2.797      -2.1%
+ss_hot   16    gain       -4.908     -3.496     -15.0%
+ss_hot   16    bandwidth  1.093      3.735      -70.7%
+ss_hot   16    thd        0.273      0.996      -72.6%
+ss_hot   31    gain       -10.386    -8.741     -17.3%
+ss_hot   31    bandwidth  1.093      7.958      -86.3%
+ss_hot   31    thd        0.321      2.147      -85.0%
+tt       0     gain       8.856      8.770      +1.0%
+tt       0     bandwidth  1.078      1.262      -14.6%
+tt       0     thd        2.356      2.045      +15.2%
+tt       16    gain       -3.255     -2.881     -4.2%
+tt       16    bandwidth  1.078      3.949      -72.7%
+tt       16    thd        0.205      0.155      +32.7%
+tt       31    gain       -8.595     -8.124     -5.3%
+tt       31    bandwidth  1.078      8.813      -87.8%
+tt       31    thd        0.307      1.195      -74.3%
 =======  ====  =========  =========  =========  ==========
 
-Each THD run of that check took 8.0 s on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit project to 3.7 minutes on 8 cores.
+The 12 THD runs of that check took 3.5 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 1.6 minutes on 8 cores.
 
 3  THD cost
 ===========
 
-The thd row of both kits projects to 9.8 minutes on 8 cores from the schematic runs above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.
+The thd row of both kits projects to 3.6 minutes on 8 cores from the THD runs of the schematic checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

@@ -2,13 +2,25 @@
 
 BOHQA sizes a quantized-analog variable-gain amplifier (QA-VGA) and carries it to a laid-out, extracted and signed-off block on SKY130 at 1.8 V and SG13G2 at 1.2 V. The circuit follows *A Wide Bandwidth, Low Power, Linear Quantized-Analog VGA in 28 nm CMOS Technology and 1.2V Supply* (sections II and III). Every slice of the block is built from one cell, the complementary tailed pair, and that cell is the part drawn and signed off so far, on both kits. DRC, LVS and extraction with wire resistance pass on SKY130 and on SG13G2 for its two variants and for nine size cells per kit (sizes that once failed a check and the edges of what the parameter reader takes). The rows of the specification stay open in `signoff/pending` until the block exists.
 
-The ladder departs from the customer brief. The brief shorts five binary-weighted segments of every ladder resistor with CMOS pass gates, and this design instead keeps fixed ladder resistors and sets the ladder current from a 5-bit binary-weighted current DAC, with every code switch beside a rail. The reason is the pass-gate dead zone. In the transistor-level study of the architecture document (*BOHQA architecture*, sections 1.4 and 2.5), a pass gate of W_n = 10 um and W_p = 20 um measured 78 kohm at 0.90 V on SKY130 at ss_cold and 17 kohm at 0.60 V on SG13G2 at ss_cold, which is where the ladder taps sit, and an SG13G2 pass gate leaked 1.5 to 2.5 nA per terminal at ff_hot. No switch width meets both the on-resistance and the leakage conditions at a tap on SG13G2. The binary-weighted code, the resistive ladder and the symmetric offsets around a fixed centre slice are kept.
+The ladder departs from the requirements, which short five binary-weighted segments of every ladder resistor with CMOS pass gates, and this design instead keeps fixed ladder resistors and sets the ladder current from a 5-bit binary-weighted current DAC, with every code switch beside a rail. The reason is the pass-gate dead zone. In the transistor-level study of the architecture document (*BOHQA architecture*, sections 1.4 and 2.5), a pass gate of W_n = 10 um and W_p = 20 um measured 78 kohm at 0.90 V on SKY130 at ss_cold and 17 kohm at 0.60 V on SG13G2 at ss_cold, which is where the ladder taps sit, and an SG13G2 pass gate leaked 1.5 to 2.5 nA per terminal at ff_hot. No switch width meets both the on-resistance and the leakage conditions at a tap on SG13G2. The binary-weighted code, the resistive ladder and the symmetric offsets around a fixed centre slice are kept.
 
 ## 1 Commands
 
-The main job builds every netlist and layout from source into `build/KIT/`, and the kit tables of every corner into `build/KIT/tables/CORNER/`:
+The main job works on a fresh clone. It first makes the Python environment `.venv/` from `pyproject.toml` (the stamp `.venv/installed` marks it done), then builds every netlist and layout from source, the kit tables of every corner and the sizing of both kits:
 
     make all
+
+It leaves the files below in `build/KIT/` for each kit (KIT is sky130 or sg13g2).
+
+| Path | Contents |
+|---|---|
+| `CELL.spice`, `CELL.gds` | netlist and layout of both pair variants and of every size cell |
+| `built` | stamp of the netlist and layout step |
+| `tables/CORNER/*.csv` | device, slice, headroom, pass-gate and passive tables of each corner |
+| `sizing.json` | the sized design with its predictions and margins, or `sizing.refused.json` for a listed refusal |
+| `sizing.misses.csv` | the refusal that the sizing gate found, if any |
+
+`make pathcheck` adds `build/KIT/pathcheck/` (the comparison `pathcheck.csv`, the misses found in `misses.csv`, the THD run times in `cost.json`, and one folder per ngspice run).
 
 The tables come from one ngspice run per kit and corner (`python -m bohqa tables --kit KIT --corner CORNER --out build/KIT/tables`), which loads the same models and corner settings as the sign-off runs. `make tables` runs them in parallel on `TABLE_WORKERS` workers (8 by default) and prints their wall time. Their datasheet, `doc/tables.rst`, is written from them by `python -m bohqa tables-datasheet --out doc/tables.rst`.
 
@@ -16,9 +28,22 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 `make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`.
 
-The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized. On the schematic SKY130 meets gain range, bandwidth and THD at every checked point; SG13G2 meets range and bandwidth and reads 3.05% THD at ss_hot code 0 against 3%, which stands in `signoff/pending`. `make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`) and runs it at codes 0, 16 and 31 at tt, ss_cold, ss_hot and ff_hot, with sources standing in for the ladders, DACs and bias core, which are not drawn yet. It sets every predicted gain, bandwidth and THD against the schematic, and the misses stand in `signoff/pending` with their figures. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized. `make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`) and runs it at codes 0, 16 and 31 at tt, ss_cold, ss_hot and ff_hot, with sources standing in for the ladders, DACs and bias core, which are not drawn yet. It sets every predicted gain, bandwidth and THD against the schematic, and every schematic figure against the limits of the gain_range, bandwidth and thd rows. On the schematic both kits meet gain range, bandwidth and THD at every checked point, and the greatest THD is 2.80% (SG13G2, ss_hot, code 0). `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
 
-The tests run pytest on the package, the layout structure check, the table runs, the QA model check, and `signoff run` for both kits in parallel:
+The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A prediction more than 10% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each within 2% of its listed figure, so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `python -m bohqa misses --out tests/cases/misses.csv` writes the list again from the runs of `make pathcheck`, and the rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
+
+The bench conditions that the limits file states in the text of its rows (100 fF on each output, the 10 MHz reference, 100 MHz at 400 mVppd within 2% with harmonics 2 to 9, and the noise band of 1 MHz to 1 GHz) are held once in `bohqa/conditions.py`, which the sizing and the path benches read. The sizing refuses a limits file whose text states other values.
+
+Every command exits with one of the statuses below. Python's own status 1 after an uncaught error is none of them, and no make rule forgives a status.
+
+| Status | Meaning |
+|---|---|
+| 0 | passed |
+| 2 | refused: a bad input, a missing or garbled file, or a failed simulation |
+| 3 | the sizing refused a kit at a row, corner or code that is not listed |
+| 4 | a check missed: misses other than the listed ones, a QA model miss, a structure failure or an empty ladder window |
+
+The tests run pytest on the package, the layout structure check, the table runs, the QA model check, the ladder window, the sizing and path-check gates, and `signoff run` for both kits, two at a time, and print the wall time of each step:
 
     make test
 
@@ -41,7 +66,7 @@ The table below lists what the flow uses. The Python packages are installed into
 | ngspice, magic, netgen, klayout | simulation, extraction, DRC and LVS, run by `signoff` |
 | signoff | DRC, LVS, extraction and the specification table |
 
-Every package that the brief names is served, so no substitute is used.
+Every package that the requirements name is served, so no substitute is used.
 
 ## 4 Layout
 
