@@ -13,7 +13,7 @@ SIZES_sg13g2  := tests/cases/sizes_sg13g2.json
 
 SOURCES := $(shell find bohqa -name '*.py')
 # Corner names are read from the locked limits, so the two cannot drift apart
-corners = $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/qavga_$(1).limits.toml)
+corners = $(or $(shell python3 -c 'import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb")).get("corner", [])))' signoff/qavga_$(1).limits.toml),$(error no corner read from signoff/qavga_$(1).limits.toml))
 
 # Table runs go in parallel by worker count, one ngspice thread each
 TABLE_WORKERS ?= 8

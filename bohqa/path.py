@@ -12,12 +12,12 @@ from pathlib import Path
 from types import SimpleNamespace
 
 import numpy
-import pandas
 
 from bohqa import conditions, kits, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line, pair_subckt
 from bohqa.params import Device, PairCell
+from bohqa.tables import passive
 from bohqa.tables import slice as slices
 
 CELL   = "qavga_path"
@@ -211,15 +211,7 @@ class Body:
 def passive_table(kit, tables_root=None):
     """The tt passive table of KIT, from which every body is drawn."""
     root = Path(tables_root) if tables_root is not None else tables.ROOT / "build" / kit.NAME / "tables"
-    path = root / "tt" / "passive.csv"
-    if not path.is_file():
-        raise BohqaError(f"passive table {path} does not exist, so run make tables first")
-    table = pandas.read_csv(path)
-    missing = [column for column in ("device", "w", "sheet", "end", "cap_area", "cap_end", "cap_perimeter")
-               if column not in table.columns]
-    if missing:
-        raise BohqaError(f"passive table {path} has no column {', '.join(missing)}")
-    return table
+    return tables.read_table(root / "tt" / "passive.csv", passive.COLUMNS, numbers=())
 
 
 def _row(table, kind, width=None):

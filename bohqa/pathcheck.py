@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pandas
 
-from bohqa import path, tables
+from bohqa import kits, path, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 
@@ -27,7 +27,8 @@ FIELDS = ("kit", "kind", "figure", "corner", "code", "measured", "predicted")
 KINDS  = ("refusal", "prediction", "limit")
 
 # A listed miss whose figure moves further than this belongs to another design, so the list is written again
-DRIFT = 0.02
+DRIFT    = 0.02
+DECIBELS = ("gain", "gain_range")
 
 # Figure, its key in the bench's print, and how a prediction is read from sizing.json
 FIGURES = (("gain", "gain_db", "gain_db"), ("bandwidth", "bw_ghz", "bw_ghz"), ("thd", "thd_pct", "thd_pct"))
@@ -98,7 +99,8 @@ def worst(frame):
 
 def run(kit_name, sizing_path, out, corners=CORNERS, codes=CODES, tables_root=None, limits_file=None):
     """Schematic check of one kit's sizing: the comparison table, its misses, and the THD run times."""
-    (Path(out) / "misses.csv").unlink(missing_ok=True)
+    for name in ("misses.csv", "pathcheck.csv", "cost.json"):
+        (Path(out) / name).unlink(missing_ok=True)
     sizing_path = Path(sizing_path)
     if not sizing_path.is_file():
         raise BohqaError(f"sizing {sizing_path} does not exist, so run make sizing first")
@@ -166,20 +168,24 @@ def limit_misses(frame, kit_name, limits):
         bounds[row] = limits[row][1]
     found = []
     for row in frame.itertuples():
+        if not math.isfinite(row.schematic):
+            raise BohqaError(f"the schematic gives {row.figure} = {row.schematic} at {row.corner} code {row.code}")
         if (row.figure == "thd" and row.schematic > bounds["thd"]) or \
                 (row.figure == "bandwidth" and row.schematic < bounds["bandwidth"]):
             found.append(Miss(kit_name, "limit", row.figure, row.corner, int(row.code), float(row.schematic),
                               float(row.predicted)))
 
-    # the range needs both end codes at one corner
+    # the range needs the gain of both end codes at every corner
     gains = frame[frame["figure"] == "gain"]
-    for corner in dict.fromkeys(gains["corner"]):
+    for corner in dict.fromkeys(frame["corner"]):
         ends = gains[gains["corner"] == corner].set_index("code")
-        if CODES[0] in ends.index and CODES[-1] in ends.index:
-            span = float(ends.at[CODES[0], "schematic"] - ends.at[CODES[-1], "schematic"])
-            if span < bounds["gain_range"]:
-                found.append(Miss(kit_name, "limit", "gain_range", corner, None, span,
-                                  float(ends.at[CODES[0], "predicted"] - ends.at[CODES[-1], "predicted"])))
+        if CODES[0] not in ends.index or CODES[-1] not in ends.index:
+            raise BohqaError(f"the schematic check has no gain of code {CODES[0]} and code {CODES[-1]} at {corner}, "
+                             "so its gain range cannot be judged")
+        span = float(ends.at[CODES[0], "schematic"] - ends.at[CODES[-1], "schematic"])
+        if span < bounds["gain_range"]:
+            found.append(Miss(kit_name, "limit", "gain_range", corner, None, span,
+                              float(ends.at[CODES[0], "predicted"] - ends.at[CODES[-1], "predicted"])))
     return found
 
 
@@ -187,8 +193,10 @@ def misses(frame, kit_name, limits):
     return prediction_misses(frame, kit_name) + limit_misses(frame, kit_name, limits)
 
 
-def drifted(measured, listed):
-    """True where a listed miss's figure has moved by more than DRIFT of the listed one."""
+def drifted(measured, listed, decibels=False):
+    """True where a listed miss's figure has moved by more than DRIFT of the listed one, as a ratio for a dB figure."""
+    if decibels:
+        return not abs(10 ** ((measured - listed) / 20) - 1) <= DRIFT
     return not abs(measured - listed) <= DRIFT * abs(listed)
 
 
@@ -199,10 +207,17 @@ def judge(found, listed):
     lines, moved = [], 0
     for key in sorted(found.keys() | listed.keys(), key=lambda key: (*key[:4], -1 if key[4] is None else key[4])):
         if key in found and key in listed:
-            if drifted(found[key].measured, listed[key].measured):
+            decibels = key[2] in DECIBELS
+            if drifted(found[key].measured, listed[key].measured, decibels):
                 moved += 1
                 lines.append(f"MISS {found[key].describe()} has moved from the listed {listed[key].measured:.4g} "
                              f"by more than {DRIFT:.0%}")
+            elif listed[key].predicted is not None and (found[key].predicted is None or
+                                                        drifted(found[key].predicted, listed[key].predicted,
+                                                                decibels)):
+                moved += 1
+                lines.append(f"MISS {found[key].describe()} has a prediction moved from the listed "
+                             f"{listed[key].predicted:.4g} by more than {DRIFT:.0%}")
             else:
                 lines.append(f"listed {found[key].describe()} (listed {listed[key].measured:.4g})")
         elif key in found:
@@ -234,6 +249,8 @@ def listed(path, kit_name, kinds):
             raise BohqaError(f"{where}: kind '{entry['kind']}' is none of {', '.join(KINDS)}")
         if not (entry["kit"] and entry["figure"] and entry["corner"]):
             raise BohqaError(f"{where} leaves its kit, figure or corner empty")
+        if entry["kit"] not in kits.KITS:
+            raise BohqaError(f"{where}: kit '{entry['kit']}' is none of {', '.join(sorted(kits.KITS))}")
         try:
             code = None if entry["code"] == "" else int(entry["code"])
             measured = float(entry["measured"])

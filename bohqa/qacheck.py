@@ -145,15 +145,15 @@ def run(kit_name, corner_name, tables_root, out, n=SLICES, points=POINTS):
     """Bench, model and comparison of one kit and corner, written to OUT/CORNER.csv on a pass only."""
     kit = kits.load(kit_name)
     corner = tables.corner(kit, corner_name)
-    if n < 1 or n % 2 == 0:
-        raise BohqaError(f"the slice array needs an odd number of slices, not {n}")
-    array, v_r, gain = model_from_tables(Path(tables_root) / corner.name, n)
-    steps = numpy.linspace(0, REACH * v_r, points)
     out = Path(out)
     target = out / f"{corner.name}.csv"
     missed = out / f"{corner.name}.miss.csv"
     target.unlink(missing_ok=True)
     missed.unlink(missing_ok=True)
+    if n < 1 or n % 2 == 0:
+        raise BohqaError(f"the slice array needs an odd number of slices, not {n}")
+    array, v_r, gain = model_from_tables(Path(tables_root) / corner.name, n)
+    steps = numpy.linspace(0, REACH * v_r, points)
 
     simulated, alone = simulate(kit, corner, out / f"{corner.name}.run", n, steps)
     frame = compare(simulated, array.gain_at_steps(steps), steps, v_r)

@@ -14,7 +14,7 @@ from scipy import optimize
 from bohqa import conditions, kits, ladder, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
-from bohqa.tables import device, lookup
+from bohqa.tables import device, lookup, passive
 from bohqa.tables import slice as slices
 
 BOLTZMANN = 1.380649e-23
@@ -95,13 +95,9 @@ class CornerData:
         self.corner = corner
         folder = Path(folder)
         self.devices = lookup.load(folder / "device.csv")
-        self.slice_rows = pandas.read_csv(folder / "slice.csv") if (folder / "slice.csv").is_file() else None
-        if self.slice_rows is None or not (folder / "passive.csv").is_file():
-            raise BohqaError(f"the tables of {corner.name} in {folder} are incomplete, so run make tables first")
-        self.passive = pandas.read_csv(folder / "passive.csv")
-        if not (folder / "slice_headroom.csv").is_file():
-            raise BohqaError(f"the tables of {corner.name} in {folder} have no slice_headroom.csv, so run make tables")
-        self.headroom_rows = pandas.read_csv(folder / "slice_headroom.csv")
+        self.slice_rows = tables.read_table(folder / "slice.csv", slices.COLUMNS)
+        self.passive = tables.read_table(folder / "passive.csv", passive.COLUMNS, numbers=())
+        self.headroom_rows = tables.read_table(folder / "slice_headroom.csv", slices.HEADROOM_COLUMNS)
         self.folder = folder
         self.shapes = {}
 
@@ -387,6 +383,12 @@ class SignalPath:
 def margins(figures, limit, corner):
     """Each binding row's margin at one corner, as a share of its limit, with the code that sets it."""
     codes = figures["codes"]
+    figured = [entry[key] for entry in codes for key in ("gain", "bw_ghz", "thd_pct") if key in entry]
+    figured += [figures["noise_nv"], figures["supply_a"], figures["span_margin"]]
+    if not codes or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in figured):
+        raise BohqaError(f"the prediction at {corner.name} holds a figure that is not a finite number")
+    if any(entry["gain"] <= 0 for entry in codes):
+        raise BohqaError(f"the prediction at {corner.name} holds a gain that is not positive")
     gains = numpy.array([20 * math.log10(entry["gain"]) for entry in codes])
     found = {}
     if len(codes) == qamodel.CODES:
@@ -411,6 +413,9 @@ def least(table):
     entries = [(margin, row, corner, code) for corner, rows in table.items() for row, (margin, code) in rows.items()]
     if not entries:
         raise BohqaError("no margins to judge")
+    for margin, row, corner, code in entries:
+        if not math.isfinite(margin):
+            raise BohqaError(f"the margin of {row} at {corner} is {margin}, which is no number")
     return min(entries, key=lambda entry: entry[0])
 
 
@@ -434,7 +439,7 @@ class Problem:
         self.kit = kits.load(kit_name)
         self.n = n
         self.limit = limits(kit_name, limits_file)
-        root = Path(tables_root or Path("build") / kit_name / "tables")
+        root = Path(tables_root or tables.ROOT / "build" / kit_name / "tables")
         self.root, self.limits_file = str(root), limits_file
         self.corners = tables.corners(self.kit, limits_file)
         self.data = {corner.name: CornerData(self.kit, corner, root / corner.name) for corner in self.corners}
@@ -862,9 +867,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  "around them, without heads, contacts, guard rings or wiring, so they are lower bounds. The "
                  "ladder strings are part of the ladders-and-DAC budget and not added again.", "",
                  grid(["Item", "Area", "Source"], area_rows), ""]
-        check = folder / "pathcheck" / "pathcheck.csv"
-        if not check.is_file():
-            raise BohqaError(f"no schematic check of {name} in {check.parent}, so run make pathcheck first")
+        check = schematic_check(folder, source)
         frame = pandas.read_csv(check)
         text += [*heading(f"{number}.6  Schematic check"),
                  f"The table below sets each prediction against the schematic of the same design, from "
@@ -896,6 +899,17 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
     with atomic(path) as temporary:
         temporary.write_text("\n".join(text).rstrip() + "\n")
     return path
+
+
+def schematic_check(folder, source):
+    """The comparison of the path check in FOLDER, refused where it or its run times are older than SOURCE."""
+    check = Path(folder) / "pathcheck" / "pathcheck.csv"
+    for result in (check, check.with_name("cost.json")):
+        if not result.is_file():
+            raise BohqaError(f"no schematic check in {check.parent}, so run make pathcheck first")
+        if result.stat().st_mtime < Path(source).stat().st_mtime:
+            raise BohqaError(f"{result} is older than {source}, so run make pathcheck again")
+    return check
 
 
 def thd_cost(path, kit):

@@ -17,17 +17,17 @@ KITS    = ("sky130", "sg13g2")
 PACKAGE = ROOT / "bohqa"
 HOME    = PACKAGE / "conditions.py"
 
-# A second copy of a condition in a module-level constant: the values that give it away, and for values
-# common in the package the name that must go with them
+# A second copy of a condition bound to a name: the values that give it away, and for values common in the
+# package the name that must go with them
 COPIES = (
     ("load",          (100e-15,),                None),
-    ("load",          (100.0,),                  r"LOAD"),
+    ("load",          (100.0,),                  r"LOAD|^CL"),
     ("reference",     (10e6,),                   None),
     ("thd frequency", (100e6,),                  None),
-    ("thd swing",     (0.4, 400.0, 0.2, 200.0),  r"SWING|AMPLITUDE|VPPD|MVPP"),
+    ("thd swing",     (0.4, 400.0, 0.2, 200.0),  r"SWING|AMPLITUDE|VPPD|MVPP|PEAK"),
     ("thd tolerance", (0.02, 2.0),               r"SWING"),
-    ("noise band",    (1e6, 1e9),                r"BAND"),
-    ("harmonics",     (9.0,),                    r"HARMONIC"),
+    ("noise band",    (1e6, 1e9),                r"BAND|NOISE.*(HZ|START|STOP|LOW|HIGH|EDGE)"),
+    ("harmonics",     (9.0,),                    r"HARMONIC|ORDER"),
 )
 NAMES = {name for name, _, _ in conditions.STATED}
 
@@ -53,35 +53,73 @@ def evaluate(node):
     return None
 
 
+def bindings(tree):
+    """Every name bound to an expression in TREE, at any depth: assignments, class attributes and defaults."""
+    for node in ast.walk(tree):
+        pairs = []
+        if isinstance(node, ast.Assign):
+            for target in node.targets:
+                if isinstance(target, (ast.Tuple, ast.List)) and isinstance(node.value, (ast.Tuple, ast.List)) \
+                        and len(target.elts) == len(node.value.elts):
+                    pairs += zip(target.elts, node.value.elts)
+                else:
+                    pairs.append((target, node.value))
+        elif isinstance(node, ast.AnnAssign) and node.value is not None:
+            pairs.append((node.target, node.value))
+        elif isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.Lambda)):
+            arguments = node.args
+            positional = arguments.posonlyargs + arguments.args
+            pairs += zip(positional[len(positional) - len(arguments.defaults):], arguments.defaults)
+            pairs += [(argument, default) for argument, default in zip(arguments.kwonlyargs, arguments.kw_defaults)
+                      if default is not None]
+        for target, value in pairs:
+            name = getattr(target, "id", None) or getattr(target, "attr", None) or getattr(target, "arg", None)
+            if name is not None:
+                yield value.lineno, name, value
+
+
+# Values and SPICE words that no other code of the package uses, so they are a copy wherever they stand
+DISTINCT = (100e-15, 10e6, 100e6)
+SPICE    = re.compile(r"(?<![\w.])(100f|10meg|100meg)(?![\w])", re.I)
+
+
 def copies(text, where):
-    """Module-level constants of TEXT that hold a copy of a condition, as 'WHERE:LINE NAME (condition)'."""
+    """Places in TEXT that hold a copy of a condition, as 'WHERE:LINE NAME (condition)'."""
+    tree = ast.parse(text)
     found = []
-    for statement in ast.parse(text).body:
-        if isinstance(statement, ast.Assign):
-            targets = [target.id for target in statement.targets if isinstance(target, ast.Name)]
-        elif isinstance(statement, ast.AnnAssign) and statement.value is not None and isinstance(statement.target,
-                                                                                                  ast.Name):
-            targets = [statement.target.id]
-        else:
-            continue
+    for line, target, expression in bindings(tree):
         # A tuple of table points shares values with the conditions by chance, so only a band is looked for there
-        value = evaluate(statement.value)
-        numbers = [] if isinstance(statement.value, (ast.Tuple, ast.List)) else [
-            float(node.value) for node in ast.walk(statement.value) if isinstance(node, ast.Constant)
+        value = evaluate(expression)
+        numbers = [] if isinstance(expression, (ast.Tuple, ast.List)) else [
+            float(node.value) for node in ast.walk(expression) if isinstance(node, ast.Constant)
             and isinstance(node.value, (int, float)) and not isinstance(node.value, bool)] + list(value or ())
-        for target in targets:
-            labels = []
-            if target in NAMES and value is not None:
-                labels.append("named as a condition")
-            for label, marks, pattern in COPIES:
-                if pattern is not None and not re.search(pattern, target.upper()):
-                    continue
-                if any(math.isclose(number, mark, rel_tol=1e-9) for number in numbers for mark in marks):
-                    labels.append(label)
-            if value is not None and all(any(math.isclose(number, edge, rel_tol=1e-9) for number in value)
-                                         for edge in conditions.NOISE_BAND_HZ):
-                labels.append("noise band")
-            found += [f"{where}:{statement.lineno} {target} ({label})" for label in dict.fromkeys(labels)]
+        labels = []
+        if target in NAMES and value is not None:
+            labels.append("named as a condition")
+        for label, marks, pattern in COPIES:
+            if pattern is not None and not re.search(pattern, target.upper()):
+                continue
+            if any(math.isclose(number, mark, rel_tol=1e-9) for number in numbers for mark in marks):
+                labels.append(label)
+        if value is not None and all(any(math.isclose(number, edge, rel_tol=1e-9) for number in value)
+                                     for edge in conditions.NOISE_BAND_HZ):
+            labels.append("noise band")
+        found += [f"{where}:{line} {target} ({label})" for label in dict.fromkeys(labels)]
+
+    # stray values and SPICE words outside any tuple of table points
+    inside = {id(element) for node in ast.walk(tree) if isinstance(node, (ast.Tuple, ast.List))
+              for element in node.elts}
+    lines = {int(entry.split()[0].rsplit(":", 1)[1]) for entry in found}
+    for node in ast.walk(tree):
+        if not isinstance(node, ast.Constant) or id(node) in inside or node.lineno in lines:
+            continue
+        if isinstance(node.value, str) and SPICE.search(node.value):
+            found.append(f"{where}:{node.lineno} '{SPICE.search(node.value)[0]}' (SPICE text)")
+            lines.add(node.lineno)
+        elif isinstance(node.value, (int, float)) and not isinstance(node.value, bool) and any(
+                math.isclose(node.value, mark, rel_tol=1e-9) for mark in DISTINCT):
+            found.append(f"{where}:{node.lineno} {node.value:g} (stray value)")
+            lines.add(node.lineno)
     return found
 
 
@@ -98,6 +136,27 @@ NOISE = (1e6, 1e9)
 BAND_LOW: float = 1e6
 REFERENCE_HZ = 20e6
 HARMONICS = 9
+LOAD_LINE = "cloadp outp 0 100f"
+LOAD_SIDE, START = 100e-15, 10e6
+
+
+class Bench:
+    LOAD_F = 100e-15
+
+
+def thd(amplitude=0.2, harmonics=9):
+    load = 100e-15
+    return f"ac lin 1 10meg 10meg {amplitude} {harmonics} {load}"
+
+
+def start():
+    return f"{10e6:g}"
+
+
+CL_FF = 100
+NOISE_START_HZ = 1e6
+OUTPUT_PEAK = 0.2
+LAST_ORDER = 9
 """
 
 UNRELATED = """
@@ -111,18 +170,20 @@ TOLERANCE = 0.02
 SPAN = 0.4
 SWING = conditions.THD_SWING_VPPD
 PERIOD = 1 / FREQUENCY
+CORNERS = (10e6, 100e6)
+ROW = "sid_100meg_w"
 
 
-def bench():
-    load = 100e-15
-    return f"cload 0 {load:g} {10e6:g}"
+def bench(load=conditions.LOAD_F, points=40):
+    stop = 100e9
+    return f"cload 0 {load:g} {stop:g} {points}"
 """
 
 
 def test_scan_finds_every_planted_copy():
     found = copies(PLANTED, "planted")
     lines = [int(entry.split()[0].split(":")[1]) for entry in found]
-    assert sorted(set(lines)) == list(range(2, 14)), found
+    assert sorted(set(lines)) == [*range(2, 16), 19, 22, 23, 24, 28, 31, 32, 33, 34], found
 
 
 def test_scan_passes_unrelated_numbers_and_references():

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from bohqa import errors, pathcheck, sizing, tables
+from bohqa import errors, kits, pathcheck, sizing, tables
 from bohqa.__main__ import main
 
 ROOT   = tables.ROOT
@@ -324,3 +324,108 @@ def test_a_path_check_older_than_its_sizing_is_not_collected(tmp_path, capsys):
         os.utime(tmp_path / kit / "pathcheck" / "misses.csv", (1e9, 1e9))
     assert main(["misses", "--build", str(tmp_path), "--out", str(tmp_path / "listed.csv")]) == errors.REFUSED
     assert "run make pathcheck again" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- holes found by a probe
+@pytest.mark.parametrize("predicted, passed", [(1.0199, True), (0.9801, True), (1.0201, False), (0.9799, False),
+                                               (None, False)])
+def test_a_listed_prediction_miss_whose_prediction_moves_fails(predicted, passed):
+    listed = pathcheck.Miss("sky130", "prediction", "bandwidth", "tt", 16, 3.0, 1.0)
+    found = pathcheck.Miss("sky130", "prediction", "bandwidth", "tt", 16, 3.0, predicted)
+    assert pathcheck.judge([found], [listed])[0] == passed
+
+
+@pytest.mark.parametrize("measured, passed", [(-6.0 + 0.17, True), (-6.0 - 0.17, True), (-6.0 + 0.18, False),
+                                              (-6.0 - 0.18, False)])
+def test_a_gain_miss_moves_as_a_ratio_of_its_gain(measured, passed):
+    """2% of the gain is 0.172 dB, whatever the gain in dB."""
+    listed = pathcheck.Miss("sky130", "prediction", "gain", "tt", 31, -6.0, -4.0)
+    found = pathcheck.Miss("sky130", "prediction", "gain", "tt", 31, measured, -4.0)
+    assert pathcheck.judge([found], [listed])[0] == passed
+
+
+def test_path_check_moved_prediction_fails_the_gate(sized, tmp_path, monkeypatch):
+    monkeypatch.setattr(pathcheck, "simulate", _simulated())
+    document = json.loads(sized.read_text())
+    document["corners"]["tt"]["predicted"]["bw_ghz"][16] = 0.22
+    sized.write_text(json.dumps(document))
+    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,bandwidth,tt,16,2.0,0.22")) == 0
+    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,bandwidth,tt,16,2.0,0.74")) \
+        == errors.MISSED
+
+
+def test_path_check_without_both_end_codes_is_refused(sized, tmp_path, monkeypatch):
+    monkeypatch.setattr(pathcheck, "simulate", _simulated())
+    with pytest.raises(errors.BohqaError, match="no gain of code 0 and code 31"):
+        pathcheck.run("sky130", sized, tmp_path / "out", codes=(0, 16))
+
+
+def test_a_failed_path_check_leaves_no_results_of_an_earlier_run(sized, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    monkeypatch.setattr(pathcheck, "simulate", _simulated())
+    pathcheck.run("sky130", sized, out)
+    assert all((out / name).is_file() for name in ("pathcheck.csv", "cost.json", "misses.csv"))
+
+    def failed(*arguments, **options):
+        raise errors.BohqaError("ngspice run failed")
+
+    monkeypatch.setattr(pathcheck, "simulate", failed)
+    with pytest.raises(errors.BohqaError, match="ngspice run failed"):
+        pathcheck.run("sky130", sized, out)
+    assert not any((out / name).exists() for name in ("pathcheck.csv", "cost.json", "misses.csv"))
+
+
+@pytest.mark.parametrize("kit", ["nokit", "sky130A"])
+def test_a_listed_record_of_an_unknown_kit_is_refused(tmp_path, kit):
+    with pytest.raises(errors.BohqaError, match=f"kit '{kit}' is none of sg13g2, sky130"):
+        pathcheck.listed(_listed(tmp_path, f"{kit},prediction,thd,tt,0,1.2,1.0"), "sky130", pathcheck.KINDS)
+
+
+@pytest.fixture
+def garbled_tables(tmp_path):
+    """Slice tables of one corner whose slice.csv has lost its v_r column."""
+    folder = tmp_path / "tables" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "slice.csv").write_text("density_ua_um,itail_n,itail_p,gm_n,gm_p,gm_peak,span,gate_n,gate_p\n"
+                                      "10,1e-5,1e-5,1e-4,1e-4,2e-4,1e-5,0.9,0.9\n")
+    (folder / "slice_curve.csv").write_text("density_ua_um,vid,iout,gm\n10,-0.1,-1e-5,1e-6\n10,0,0,2e-4\n"
+                                            "10,0.1,1e-5,1e-6\n")
+    return tmp_path / "tables"
+
+
+@pytest.mark.parametrize("command", ["ladder", "qamodel"])
+def test_a_garbled_slice_table_is_a_refusal(garbled_tables, tmp_path, capsys, command):
+    arguments = {"ladder": ["ladder", "--kit", "sky130", "--tables", str(garbled_tables)],
+                 "qamodel": ["qamodel", "--kit", "sky130", "--corner", "tt", "--tables", str(garbled_tables),
+                             "--out", str(tmp_path / "out")]}[command]
+    assert main(arguments) == errors.REFUSED
+    assert "has no column v_r" in capsys.readouterr().err
+
+
+def test_a_qa_check_that_cannot_read_its_tables_leaves_no_earlier_result(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "tt.csv").write_text("step,step_v_r,simulated,model,difference_db\n0,0,1,1,0\n")
+    status = main(["qamodel", "--kit", "sky130", "--corner", "tt", "--tables", str(tmp_path / "none"),
+                   "--out", str(out)])
+    assert status == errors.REFUSED and not (out / "tt.csv").exists()
+
+
+@pytest.mark.parametrize("spacing", ['name = "', 'name="'])
+def test_make_reads_every_corner_of_the_limits_file(fresh, tmp_path, spacing):
+    copy = tmp_path / "bohqa"
+    shutil.copytree(fresh, copy)
+    limits = copy / "signoff" / "qavga_sky130.limits.toml"
+    limits.write_text(limits.read_text().replace('name    = "', spacing))
+    done = _make(copy, "-n", "characterise-sky130", "PYTHON=true")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.count("signoff sim") == len(tables.corners(kits.load("sky130"), limits)) == 7
+
+
+def test_make_refuses_a_limits_file_without_corners(fresh, tmp_path):
+    copy = tmp_path / "bohqa"
+    shutil.copytree(fresh, copy)
+    limits = copy / "signoff" / "qavga_sky130.limits.toml"
+    limits.write_text(limits.read_text().replace("[[corner]]", "[[corners]]"))
+    done = _make(copy, "-n", "characterise-sky130", "PYTHON=true")
+    assert done.returncode != 0 and "no corner read from signoff/qavga_sky130.limits.toml" in done.stderr

@@ -77,12 +77,19 @@ def test_worst_of_two_unequal_misses_is_picked_in_either_order(order):
 
 
 # ---------------------------------------------------------------- limit misses
+def _ranged(*rows):
+    """ROWS with a gain range of 20 dB at every corner that they name, which no limit misses."""
+    corners = dict.fromkeys(row[0] for row in rows)
+    return _rows(*rows, *[(corner, code, "gain", gain, gain, 0.0) for corner in corners
+                          for code, gain in ((0, 20.0), (31, 0.0))])
+
+
 @pytest.mark.parametrize("figure, schematic, inside", [
     ("thd", 2.999, True), ("thd", 3.0, True), ("thd", 3.001, False),
     ("bandwidth", 1.001, True), ("bandwidth", 1.0, True), ("bandwidth", 0.999, False),
 ])
 def test_a_schematic_figure_just_past_its_limit_misses(figure, schematic, inside):
-    missed = pathcheck.limit_misses(_rows(("ss_hot", 0, figure, schematic, schematic, 0.0)), "sg13g2", LIMITS)
+    missed = pathcheck.limit_misses(_ranged(("ss_hot", 0, figure, schematic, schematic, 0.0)), "sg13g2", LIMITS)
     assert [miss.key for miss in missed] == ([] if inside else [("sg13g2", "limit", figure, "ss_hot", 0)])
 
 
@@ -96,9 +103,10 @@ def test_a_gain_range_just_short_of_its_limit_misses(low, inside):
         assert missed[0].measured == pytest.approx(10.0 - low) and missed[0].predicted == pytest.approx(17.0)
 
 
-def test_a_gain_range_needs_both_end_codes():
+def test_a_gain_range_without_both_end_codes_is_refused():
     frame = _rows(("tt", 0, "gain", 10.0, 10.0, 0.0), ("tt", 16, "gain", 2.0, 2.0, 0.0))
-    assert pathcheck.limit_misses(frame, "sky130", LIMITS) == []
+    with pytest.raises(BohqaError, match="no gain of code 0 and code 31 at tt"):
+        pathcheck.limit_misses(frame, "sky130", LIMITS)
 
 
 @pytest.mark.parametrize("row", ["thd", "bandwidth", "gain_range"])
@@ -112,7 +120,7 @@ def test_limits_without_a_measured_row_fail(row):
 
 
 def test_limits_come_from_the_copied_limits_file():
-    found = pathcheck.misses(_rows(("ss_hot", 0, "thd", 2.9, 3.05, -0.05)), "sg13g2",
+    found = pathcheck.misses(_ranged(("ss_hot", 0, "thd", 2.9, 3.05, -0.05)), "sg13g2",
                              tables.binding_limits(tables.limits_path("sg13g2")))
     assert [miss.key for miss in found] == [("sg13g2", "limit", "thd", "ss_hot", 0)]
 
@@ -120,3 +128,8 @@ def test_limits_come_from_the_copied_limits_file():
 def test_missing_sizing_is_refused(tmp_path):
     with pytest.raises(BohqaError, match="run make sizing first"):
         pathcheck.run("sky130", tmp_path / "sizing.json", tmp_path / "out")
+
+
+def test_a_limit_judged_on_a_figure_that_is_not_a_number_is_refused():
+    with pytest.raises(BohqaError, match="thd = nan at tt code 0"):
+        pathcheck.limit_misses(_ranged(("tt", 0, "thd", 1.0, float("nan"), 0.0)), "sky130", LIMITS)

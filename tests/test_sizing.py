@@ -4,6 +4,7 @@
 
 import json
 import math
+import os
 import re
 
 import numpy
@@ -149,6 +150,65 @@ def test_least_margin_of_each_row_is_picked_in_either_order(order):
 def test_least_refuses_nothing():
     with pytest.raises(BohqaError, match="no margins"):
         sizing.least({})
+
+
+@pytest.mark.parametrize("order", [("gain_range", "thd"), ("thd", "gain_range")])
+def test_least_refuses_a_margin_that_is_not_a_number_in_either_order(order):
+    rows = {"gain_range": (0.1, 31), "thd": (float("nan"), 0)}
+    with pytest.raises(BohqaError, match="margin of thd at tt is nan"):
+        sizing.least({"tt": {row: rows[row] for row in order}})
+
+
+@pytest.mark.parametrize("figure, code", [("thd_pct", 5), ("bw_ghz", 0), ("gain", 31), ("noise_nv", None),
+                                          ("supply_a", None), ("span_margin", None)])
+def test_margins_refuse_a_prediction_that_is_not_a_number(problem, figure, code):
+    figures = _figures()
+    (figures if code is None else figures["codes"][code])[figure] = float("nan")
+    with pytest.raises(BohqaError, match="not a finite number"):
+        sizing.margins(figures, problem.limit, problem.corners[0])
+
+
+def test_margins_refuse_a_gain_that_is_not_positive(problem):
+    figures = _figures()
+    figures["codes"][7]["gain"] = 0.0
+    with pytest.raises(BohqaError, match="gain that is not positive"):
+        sizing.margins(figures, problem.limit, problem.corners[0])
+
+
+class Read(Exception):
+    """The folder that the sizing would read its first tables from."""
+
+
+def test_default_tables_are_those_of_the_project_from_any_folder(tmp_path, monkeypatch):
+    def corner_data(kit, corner, folder):
+        raise Read(folder)
+
+    monkeypatch.setattr(sizing, "CornerData", corner_data)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(Read) as read:
+        sizing.Problem("sky130")
+    assert read.value.args[0] == tables.ROOT / "build" / "sky130" / "tables" / "tt"
+
+
+@pytest.mark.parametrize("stale", ["pathcheck.csv", "cost.json", None])
+def test_study_refuses_a_schematic_check_older_than_its_sizing(tmp_path, stale):
+    results = tmp_path / "pathcheck"
+    results.mkdir()
+    for name in ("pathcheck.csv", "cost.json"):
+        (results / name).write_text("\n")
+    source = tmp_path / "sizing.json"
+    source.write_text("{}\n")
+    os.utime(source, (2e9, 2e9))
+    for name in ("pathcheck.csv", "cost.json"):
+        os.utime(results / name, (1e9, 1e9) if name == stale else (3e9, 3e9))
+    if stale is None:
+        assert sizing.schematic_check(tmp_path, source) == results / "pathcheck.csv"
+    else:
+        with pytest.raises(BohqaError, match=f"{stale} is older than .*sizing.json"):
+            sizing.schematic_check(tmp_path, source)
+        (results / stale).unlink()
+        with pytest.raises(BohqaError, match="run make pathcheck first"):
+            sizing.schematic_check(tmp_path, source)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])

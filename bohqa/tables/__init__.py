@@ -188,6 +188,34 @@ def build(kit_name, corner_name, out, limits=None, parts=None):
 
 
 # ---------------------------------------------------------------- files
+def read_table(path, columns, numbers=None):
+    """A table that make tables wrote, refused unless it parses, holds COLUMNS and has finite NUMBERS.
+
+    NUMBERS are the columns that must hold a finite number in every row, all of COLUMNS unless given.
+    """
+    import pandas
+
+    path = Path(path)
+    if not path.is_file():
+        raise BohqaError(f"table {path} does not exist, so run make tables first")
+    try:
+        table = pandas.read_csv(path)
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise BohqaError(f"table {path} is not a readable CSV: {str(error).splitlines()[0]}") from None
+    missing = [column for column in columns if column not in table.columns]
+    if missing:
+        raise BohqaError(f"table {path} has no column {', '.join(missing)}")
+    if table.empty:
+        raise BohqaError(f"table {path} holds no rows")
+    for column in columns if numbers is None else numbers:
+        values = pandas.to_numeric(table[column], errors="coerce").to_numpy(dtype=float)
+        if not numpy.isfinite(values).all():
+            raise BohqaError(f"table {path}, column {column}: row {int(numpy.argmin(numpy.isfinite(values))) + 2} "
+                             "is not a finite number")
+        table[column] = values
+    return table
+
+
 def read_columns(path, columns, rows=None, scale=None):
     """A whitespace table written by wrdata with vector names, checked for its columns and length."""
     path = Path(path)

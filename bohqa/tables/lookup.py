@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 
 import math
-from pathlib import Path
 
 import numpy
 import pandas
 
 from bohqa.errors import BohqaError
+from bohqa.tables import read_table
 from bohqa.tables.device import COLUMNS, ORDER
 
 # Currents below this are leakage, where gm/ID is flat and noisy
@@ -20,23 +20,7 @@ TOLERANCE = 1e-9
 
 # ---------------------------------------------------------------- reading
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"device table {path} does not exist")
-    try:
-        table = pandas.read_csv(path)
-    except (pandas.errors.ParserError, pandas.errors.EmptyDataError, UnicodeDecodeError) as error:
-        raise BohqaError(f"device table {path} is not a readable CSV: {str(error).splitlines()[0]}") from None
-    for column in COLUMNS:
-        if column not in table.columns:
-            raise BohqaError(f"device table {path} has no column {column}")
-        if column == "kind":
-            continue
-        values = pandas.to_numeric(table[column], errors="coerce")
-        if values.isna().any() or not numpy.isfinite(values).all():
-            row = int(values.isna().idxmax()) if values.isna().any() else int((~numpy.isfinite(values)).idxmax())
-            raise BohqaError(f"device table {path}, column {column}: row {row + 2} is not a finite number")
-        table[column] = values
+    table = read_table(path, COLUMNS, [column for column in COLUMNS if column != "kind"])
     if not table["kind"].isin(["n", "p"]).all():
         raise BohqaError(f"device table {path}, column kind: holds a kind other than n and p")
     check_order(table, path)

@@ -10,7 +10,7 @@ import pandas
 from bohqa import qamodel
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
-from bohqa.tables import read_columns
+from bohqa.tables import read_columns, read_table
 
 # Drain current of each NMOS pair device at zero input, per um of its width
 DENSITIES = (1.25, 2.5, 5.0, 10.0, 20.0)
@@ -253,11 +253,8 @@ class Sweep:
 def load_shape(folder, density):
     """The QA-model shape of the slice at DENSITY in the slice tables of FOLDER, and its table row."""
     folder = Path(folder)
-    for name in ("slice", "slice_curve"):
-        if not (folder / f"{name}.csv").is_file():
-            raise BohqaError(f"slice table {folder / name}.csv does not exist, so run make tables first")
-    rows = pandas.read_csv(folder / "slice.csv")
-    curves = pandas.read_csv(folder / "slice_curve.csv")
+    rows = read_table(folder / "slice.csv", COLUMNS)
+    curves = read_table(folder / "slice_curve.csv", CURVE_COLUMNS)
     row = rows[numpy.isclose(rows["density_ua_um"], density)]
     curve = curves[numpy.isclose(curves["density_ua_um"], density)]
     if len(row) != 1 or curve.empty:
