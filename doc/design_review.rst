@@ -26,7 +26,9 @@ no limit or corner moved.
 A further review after the sizing landed, with its schematic check and a
 measurement of the V_GS-difference replica at all seven corners of both kits,
 gave DR-28 to DR-32, and a study of the laws that can make the centre levels
-gave DR-33.
+gave DR-33. Their figures are those of that review and study, whose decks are
+not part of this repository, and the checks named under each finding will
+measure them again.
 
 
 1  Findings
@@ -351,10 +353,10 @@ as in the build order of the plan.
        initial condition, the window stays at one or two periods, the bench uses
        the sparse solver and the coarsest accurate step, and the per-run cost is
        measured on an extracted slice before layout.
-     - The schematic THD run from the settled start costs 4.2 s on SKY130
-       and 3.5 s on SG13G2 on one ngspice thread with the kit's resistor
+     - The schematic THD run from the settled start costs 4.5 s on SKY130
+       and 4.0 s on SG13G2 on one ngspice thread with the kit's resistor
        models and 8 runs at a time, so the thd row of both kits projects
-       to 3.6 minutes on 8 workers (``doc/sizing.rst``), and the DR-16
+       to 4.0 minutes on 8 workers (``doc/sizing.rst``), and the DR-16
        window check is written.
        The cost on an extracted slice and on the block (build steps 6 and
        8) is not measured yet.

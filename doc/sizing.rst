@@ -165,7 +165,7 @@ tt       31    bandwidth  1.359      6.245      -78.2%
 tt       31    thd        1.664      0.789      +111.0%
 =======  ====  =========  =========  =========  ==========
 
-The 12 THD runs of that check took 4.2 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 2.0 minutes on 8 cores.
+The 12 THD runs of that check took 4.5 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 2.1 minutes on 8 cores.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -307,9 +307,9 @@ tt       31    bandwidth  1.078      8.813      -87.8%
 tt       31    thd        0.307      1.195      -74.3%
 =======  ====  =========  =========  =========  ==========
 
-The 12 THD runs of that check took 3.5 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 1.6 minutes on 8 cores.
+The 12 THD runs of that check took 4.0 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 1.9 minutes on 8 cores.
 
 3  THD cost
 ===========
 
-The thd row of both kits projects to 3.6 minutes on 8 cores from the THD runs of the schematic checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.
+The thd row of both kits projects to 4.0 minutes on 8 cores from the THD runs of the schematic checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

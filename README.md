@@ -20,7 +20,7 @@ It leaves the files below in `build/KIT/` for each kit (KIT is sky130 or sg13g2)
 | `sizing.json` | the sized design with its predictions and margins, or `sizing.refused.json` for a listed refusal |
 | `sizing.misses.csv` | the refusal that the sizing gate found, if any |
 
-`make pathcheck` adds `build/KIT/pathcheck/` (the comparison `pathcheck.csv`, the misses found in `misses.csv`, the THD run times in `cost.json`, and one folder per ngspice run).
+`make pathcheck` adds `build/KIT/pathcheck/` (the comparison `pathcheck.csv`, the misses found in `misses.csv`, the THD run times in `cost.json`, and one folder per ngspice run under `runs/`).
 
 The tables come from one ngspice run per kit and corner (`python -m bohqa tables --kit KIT --corner CORNER --out build/KIT/tables`), which loads the same models and corner settings as the sign-off runs. `make tables` runs them in parallel on `TABLE_WORKERS` workers (8 by default) and prints their wall time. Their datasheet, `doc/tables.rst`, is written from them by `python -m bohqa tables-datasheet --out doc/tables.rst`.
 
@@ -32,9 +32,9 @@ The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, r
 
 The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A prediction more than 10% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each within 2% of its listed figure, so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `python -m bohqa misses --out tests/cases/misses.csv` writes the list again from the runs of `make pathcheck`, and the rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
 
-The bench conditions that the limits file states in the text of its rows (100 fF on each output, the 10 MHz reference, 100 MHz at 400 mVppd within 2% with harmonics 2 to 9, and the noise band of 1 MHz to 1 GHz) are held once in `bohqa/conditions.py`, which the sizing and the path benches read. The sizing refuses a limits file whose text states other values.
+The bench conditions that the limits file states in the text of its rows (100 fF on each output, the 10 MHz reference, 100 MHz at 400 mVppd within 2% with harmonics 2 to 9, and the noise band of 1 MHz to 1 GHz) are held once in `bohqa/conditions.py`, which the sizing and the path benches read. The sizing refuses a limits file whose text states other values. The pair testbench decks under `benches/` are plain SPICE and state their own 100 fF load and 10 MHz point, because no row of the specification reads them.
 
-Every command exits with one of the statuses below. Python's own status 1 after an uncaught error is none of them, and no make rule forgives a status.
+The commands use the exit statuses below. An uncaught error ends in Python's own status 1, which is none of them, and no make rule forgives any status.
 
 | Status | Meaning |
 |---|---|
@@ -43,7 +43,7 @@ Every command exits with one of the statuses below. Python's own status 1 after 
 | 3 | the sizing refused a kit at a row, corner or code that is not listed |
 | 4 | a check missed: misses other than the listed ones, a QA model miss, a structure failure or an empty ladder window |
 
-The tests run pytest on the package, the layout structure check, the table runs, the QA model check, the ladder window, the sizing and path-check gates, and `signoff run` for both kits, two at a time, and print the wall time of each step:
+The tests run pytest on the package, the layout structure check, the table runs, the QA model check, the ladder window, the sizing and path-check gates, and `signoff run` for both kits. The table, QA model, pytest, sizing, path-check and sign-off steps print their wall time, and `.ci/run` runs the steps two at a time:
 
     make test
 
