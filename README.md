@@ -30,7 +30,7 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. It places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized. `make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`) and runs it at codes 0, 16 and 31 at tt, ss_cold, ss_hot and ff_hot, with sources standing in for the ladders, DACs and bias core, which are not drawn yet. It sets every predicted gain, bandwidth and THD against the schematic, and every schematic figure against the limits of the gain_range, bandwidth and thd rows. On the schematic both kits meet gain range, bandwidth and THD at every checked point, and the greatest THD is 2.80% (SG13G2, ss_hot, code 0). `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
 
-The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A prediction more than 10% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each within 2% of its listed figure, so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `python -m bohqa misses --out tests/cases/misses.csv` writes the list again from the runs of `make pathcheck`, and the rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
+The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A prediction more than 10% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each with its measured figure and its prediction within 2% of the listed ones (a gain in dB within 2% as a ratio), so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `make -k pathcheck` runs the checks of both kits even where one fails, `python -m bohqa path-check --kit KIT --sizing build/KIT/sizing.refused.json --out build/KIT/pathcheck` checks a kit whose sizing was refused, and `python -m bohqa misses --out tests/cases/misses.csv` then writes the list again from those runs. The rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
 
 The bench conditions that the limits file states in the text of its rows (100 fF on each output, the 10 MHz reference, 100 MHz at 400 mVppd within 2% with harmonics 2 to 9, and the noise band of 1 MHz to 1 GHz) are held once in `bohqa/conditions.py`, which the sizing and the path benches read. The sizing refuses a limits file whose text states other values. The pair testbench decks under `benches/` are plain SPICE and state their own 100 fF load and 10 MHz point, because no row of the specification reads them.
 
