@@ -138,19 +138,15 @@ def _path_check(arguments):
 
 def _collect_misses(arguments):
     """One listed-miss file from the misses that the gates found under BUILD."""
-    from bohqa import pathcheck
+    from bohqa import kits, pathcheck
+    from bohqa.output import fresh
     found = []
-    for kit in ("sky130", "sg13g2"):
-        sources = (Path(arguments.build) / kit / "sizing.misses.csv",
-                   Path(arguments.build) / kit / "pathcheck" / "misses.csv")
-        for source in sources:
-            if not source.is_file():
-                raise BohqaError(f"{source} does not exist, so run make pathcheck first")
-            found += pathcheck.listed(source, kit, pathcheck.KINDS)
+    for kit in kits.KITS:
+        sized = fresh(Path(arguments.build) / kit / "sizing.misses.csv", "make pathcheck")
 
         # a path check left from an earlier sizing would list the misses of another design
-        if sources[1].stat().st_mtime < sources[0].stat().st_mtime:
-            raise BohqaError(f"{sources[1]} is older than {sources[0]}, so run make pathcheck again")
+        checked = fresh(Path(arguments.build) / kit / "pathcheck" / "misses.csv", "make pathcheck", sized)
+        found += pathcheck.listed(sized, kit, pathcheck.KINDS) + pathcheck.listed(checked, kit, pathcheck.KINDS)
     print(pathcheck.write_misses(arguments.out, found, "python -m bohqa misses from the runs of make pathcheck",
                                  "Misses that the sizing and path-check gates expect"))
     return 0

@@ -7,6 +7,8 @@ import tempfile
 from contextlib import contextmanager
 from pathlib import Path
 
+from bohqa.errors import BohqaError
+
 
 @contextmanager
 def atomic(path):
@@ -22,3 +24,13 @@ def atomic(path):
     finally:
         if os.path.exists(temporary):
             os.unlink(temporary)
+
+
+def fresh(result, command, source=None):
+    """Refuse RESULT where COMMAND has not written it, or where it is older than the SOURCE it was written from."""
+    result = Path(result)
+    if not result.is_file():
+        raise BohqaError(f"{result} does not exist, so run {command} first")
+    if source is not None and result.stat().st_mtime < Path(source).stat().st_mtime:
+        raise BohqaError(f"{result} is older than {source}, so run {command} again")
+    return result

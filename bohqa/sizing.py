@@ -13,7 +13,7 @@ from scipy import optimize
 
 from bohqa import conditions, kits, ladder, qamodel, tables
 from bohqa.errors import BohqaError
-from bohqa.output import atomic
+from bohqa.output import atomic, fresh
 from bohqa.tables import device, lookup, passive
 from bohqa.tables import slice as slices
 
@@ -904,12 +904,8 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
 def schematic_check(folder, source):
     """The comparison of the path check in FOLDER, refused where it or its run times are older than SOURCE."""
     check = Path(folder) / "pathcheck" / "pathcheck.csv"
-    for result in (check, check.with_name("cost.json")):
-        if not result.is_file():
-            raise BohqaError(f"no schematic check in {check.parent}, so run make pathcheck first")
-        if result.stat().st_mtime < Path(source).stat().st_mtime:
-            raise BohqaError(f"{result} is older than {source}, so run make pathcheck again")
-    return check
+    fresh(check.with_name("cost.json"), "make pathcheck", source)
+    return fresh(check, "make pathcheck", source)
 
 
 def thd_cost(path, kit):

@@ -411,21 +411,24 @@ def test_a_qa_check_that_cannot_read_its_tables_leaves_no_earlier_result(tmp_pat
     assert status == errors.REFUSED and not (out / "tt.csv").exists()
 
 
-@pytest.mark.parametrize("spacing", ['name = "', 'name="'])
-def test_make_reads_every_corner_of_the_limits_file(fresh, tmp_path, spacing):
+def _with_limits(fresh, tmp_path, old, new):
+    """A copy of the fresh tree whose SKY130 limits file has OLD replaced by NEW."""
     copy = tmp_path / "bohqa"
     shutil.copytree(fresh, copy)
     limits = copy / "signoff" / "qavga_sky130.limits.toml"
-    limits.write_text(limits.read_text().replace('name    = "', spacing))
+    limits.write_text(limits.read_text().replace(old, new))
+    return copy, limits
+
+
+@pytest.mark.parametrize("spacing", ['name = "', 'name="'])
+def test_make_reads_every_corner_of_the_limits_file(fresh, tmp_path, spacing):
+    copy, limits = _with_limits(fresh, tmp_path, 'name    = "', spacing)
     done = _make(copy, "-n", "characterise-sky130", "PYTHON=true")
     assert done.returncode == 0, done.stderr
     assert done.stdout.count("signoff sim") == len(tables.corners(kits.load("sky130"), limits)) == 7
 
 
 def test_make_refuses_a_limits_file_without_corners(fresh, tmp_path):
-    copy = tmp_path / "bohqa"
-    shutil.copytree(fresh, copy)
-    limits = copy / "signoff" / "qavga_sky130.limits.toml"
-    limits.write_text(limits.read_text().replace("[[corner]]", "[[corners]]"))
+    copy, _ = _with_limits(fresh, tmp_path, "[[corner]]", "[[corners]]")
     done = _make(copy, "-n", "characterise-sky130", "PYTHON=true")
     assert done.returncode != 0 and "no corner read from signoff/qavga_sky130.limits.toml" in done.stderr
