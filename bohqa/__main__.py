@@ -120,19 +120,28 @@ def _size(arguments):
 
 def _path_check(arguments):
     """Schematic check of one kit; it passes only when its misses are exactly the listed ones."""
-    from bohqa import kits, pathcheck, sizing
+    from bohqa import pathcheck
     kit = arguments.kit
     listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("prediction", "limit"))
-    frame, found, _ = pathcheck.run(kit, arguments.sizing, arguments.out)
+    workers = pathcheck.WORKERS if arguments.workers is None else arguments.workers
+    frame, found, spent = pathcheck.run(kit, arguments.sizing, arguments.out, arguments.tables, arguments.limits,
+                                        workers)
     passed, lines = pathcheck.judge(found, listed)
     for line in lines:
         print(f"path-check {kit}: {line}")
+
+    agreement = pathcheck.agreement(frame)
+    within, count = agreement.pop("all")
+    print(f"path-check {kit}: {within} of {count} gain, bandwidth and noise predictions lie within "
+          f"{pathcheck.TOLERANCE:.0%} of the schematic ("
+          + ", ".join(f"{name} {inside} of {total}" for name, (inside, total) in agreement.items()) + ")")
     miss = pathcheck.worst(frame)
-    cost = sizing.thd_cost(Path(arguments.out) / "cost.json", kits.load(kit))
     print(f"path-check {kit}: worst {miss['figure']} at {miss['corner']} code {miss['code']}, "
-          f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}; one THD code takes {cost['seconds']:.1f} s "
-          f"over {cost['measured']} runs, so the thd row's {cost['runs']} runs take {cost['minutes']:.1f} min on "
-          f"{cost['workers']} workers")
+          f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}")
+
+    print(f"path-check {kit}: {spent['ac_runs']} ac and noise runs of {spent['ac_seconds_mean']:.1f} s and "
+          f"{spent['thd_runs']} thd runs of {spent['thd_seconds_mean']:.1f} s on average took "
+          f"{spent['wall_seconds']:.0f} s wall on {spent['workers']} workers")
     return 0 if passed else MISSED
 
 
@@ -194,6 +203,9 @@ def main(argv=None):
     check_path.add_argument("--kit", required=True)
     check_path.add_argument("--sizing", required=True)
     check_path.add_argument("--out", required=True)
+    check_path.add_argument("--tables")
+    check_path.add_argument("--limits")
+    check_path.add_argument("--workers", type=int)
     for command in (size, check_path):
         command.add_argument("--misses")
     collect = commands.add_parser("misses")

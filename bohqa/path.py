@@ -34,6 +34,10 @@ AC_START  = conditions.REFERENCE_HZ
 AC_STOP   = 100e9
 AC_POINTS = 40
 
+# noise analysis of the ac bench, points a decade over the noise band
+NOISE_POINTS   = 80
+NOISE_SPECTRUM = "noise.dat"
+
 # thd bench, swing in volts peak to peak of the differential fundamental
 FREQUENCY       = conditions.THD_HZ
 PERIOD          = 1 / FREQUENCY
@@ -48,7 +52,7 @@ PRE_RUN         = 15e-9
 LEAD = PERIOD / 2
 
 FIGURES = {
-    "ac":  ("gain_db", "gain", "bw_ghz", "phase_deg"),
+    "ac":  ("gain_db", "gain", "bw_ghz", "phase_deg", "peak_gain", "peak_ghz", "vn_in_nv"),
     "thd": ("thd_pct", "vout_mvppd", "vin_mvppd"),
 }
 
@@ -418,11 +422,10 @@ def bench(kit, corner, sizing, code, analysis, periods=1, tables_root=None):
                       device_line(kit, f"ref{kind}{number}", (gate, gate, rail, rail), kind, device.w, device.l,
                                   device.units * device.fingers)]
 
-    # input, load and path
-    sine = ("", "")
-    if analysis == "thd":
-        sine = (f" sin(0 {{amp/2}} {FREQUENCY:g})", f" sin(0 {{-amp/2}} {FREQUENCY:g})")
-    lines += [f"vinp inp 0 dc 0 ac 0.5{sine[0]}", f"vinn inn 0 dc 0 ac 0.5 180{sine[1]}"]
+    # One differential source drives both inputs through the halving E
+    # sources, so that the noise analysis can refer the output to it
+    sine = f" sin(0 {{amp}} {FREQUENCY:g})" if analysis == "thd" else ""
+    lines += [f"vin in 0 dc 0 ac 1{sine}", "einp inp 0 in 0 0.5", "einn inn 0 in 0 -0.5"]
     lines += [f"cloadp outp 0 {conditions.LOAD_F:g}", f"cloadn outn 0 {conditions.LOAD_F:g}",
               f"xpath {' '.join('0' if port == 'vss' else port for port in ports(n))} {CELL}", ""]
 
@@ -436,16 +439,32 @@ def bench(kit, corner, sizing, code, analysis, periods=1, tables_root=None):
 
 
 def _ac_control():
-    return [f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
-            "let out_ac = v(outp) - v(outn)",
-            "let out_mag = mag(out_ac)",
-            "let gain = out_mag[0]",
-            "let gain_db = db(gain)",
-            "let phase_deg = 180 / pi * ph(out_ac[0])",
-            "let corner_level = gain / sqrt(2)",
-            "meas ac f3db when out_mag=$&corner_level fall=1",
-            "let bw_ghz = f3db / 1e9",
-            *[f"print {name}" for name in FIGURES["ac"]]]
+    low, high = conditions.NOISE_BAND_HZ
+    lines = [f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+             "let out_ac = v(outp) - v(outn)",
+             "let out_mag = mag(out_ac)",
+             "let gain = out_mag[0]",
+             "let gain_db = db(gain)",
+             "let phase_deg = 180 / pi * ph(out_ac[0])",
+             "let corner_level = gain / sqrt(2)",
+             "meas ac f3db when out_mag=$&corner_level fall=1",
+             "let bw_ghz = f3db / 1e9",
+             "let peak_gain = vecmax(out_mag)",
+             "let peak_ghz = vecmax(real(frequency) * (out_mag ge peak_gain)) / 1e9",
+             *[f"print {name}" for name in FIGURES["ac"] if name != "vn_in_nv"]]
+
+    # ngspice refuses a noise analysis under KLU, so the solver changes to
+    # Sparse for it. Its total is the rms over the band, not a square.
+    lines += ["option sparse",
+              f"noise v(outp,outn) vin dec {NOISE_POINTS} {low:g} {high:g}",
+              "setplot noise1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {NOISE_SPECTRUM} inoise_spectrum",
+              "setplot noise2",
+              f"let vn_in_nv = 1e9 * inoise_total / sqrt({high - low:g})",
+              "print vn_in_nv"]
+    return lines
 
 
 def _initial_conditions(n, biases):
@@ -553,11 +572,13 @@ def _amplitude(scale):
 
 # ---------------------------------------------------------------- run
 def read_figures(log, names, where):
-    """The figures NAMES as printed in an ngspice log."""
+    """The figures NAMES as printed in an ngspice log, each exactly once."""
     found = {}
     for line in log.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match and match[1] in names:
+            if match[1] in found:
+                raise BohqaError(f"{where} printed {match[1]} more than once")
             try:
                 found[match[1]] = float(match[2])
             except ValueError:
@@ -570,11 +591,11 @@ def read_figures(log, names, where):
     return found
 
 
-def run(kit_name, corner_name, sizing_path, code, analysis, folder, periods=1, tables_root=None):
+def run(kit_name, corner_name, sizing_path, code, analysis, folder, periods=1, tables_root=None, limits_file=None):
     """Write and run one bench in FOLDER and return its printed figures."""
     kit = kits.load(kit_name)
     sizing = load(sizing_path)
-    corner = tables.corner(kit, corner_name)
+    corner = tables.corner(kit, corner_name, limits_file)
     lines = bench(kit, corner, sizing, code, analysis, periods, tables_root)
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
@@ -586,7 +607,16 @@ def run(kit_name, corner_name, sizing_path, code, analysis, folder, periods=1, t
     figures = read_figures(log, FIGURES[analysis], where)
     if analysis == "thd":
         check_swing(figures["vout_mvppd"], where)
+    else:
+        figures["peaking_db"] = peaking(figures["peak_gain"], figures["gain"], where)
     return figures
+
+
+def peaking(peak, gain, where):
+    """Largest gain of the sweep above the reference gain in dB, 0 where the reference gain is the largest."""
+    if not (gain > 0 and peak > 0):
+        raise BohqaError(f"{where} printed a gain of {gain:g} and a peak of {peak:g}, which give no peaking")
+    return max(0.0, 20 * math.log10(peak / gain))
 
 
 def check_swing(vout_mvppd, where):

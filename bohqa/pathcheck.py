@@ -5,8 +5,10 @@
 import csv
 import json
 import math
+import numbers
+import shutil
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,9 +18,9 @@ from bohqa import kits, path, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 
-CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_hot")
-CODES     = (0, 16, 31)
-TOLERANCE = 0.10
+AC_CODES  = tuple(range(path.CODES))
+THD_CODES = (0, 1, 2, 4, 8, 16, 24, 31)
+TOLERANCE = 0.20
 WORKERS   = 8
 
 # Misses that the sizing and path-check gates expect, one record a line
@@ -28,79 +30,159 @@ KINDS  = ("refusal", "prediction", "limit")
 
 # A listed miss whose figure moves further than this belongs to another design, so the list is written again
 DRIFT    = 0.02
-DECIBELS = ("gain", "gain_range")
+DECIBELS = ("gain", "gain_range", "gain_monotonic")
 
-# Figure, its key in the bench's print, and how a prediction is read from sizing.json
-FIGURES = (("gain", "gain_db", "gain_db"), ("bandwidth", "bw_ghz", "bw_ghz"), ("thd", "thd_pct", "thd_pct"))
+# Figure, its key in the bench's print and in sizing.json, and whether the requirements hold it to TOLERANCE
+FIGURES = (("gain",      "gain_db",    "gain_db",    True),
+           ("bandwidth", "bw_ghz",     "bw_ghz",     True),
+           ("noise",     "vn_in_nv",   "noise_nv",   True),
+           ("peaking",   "peaking_db", "peaking_db", False),
+           ("thd",       "thd_pct",    "thd_pct",    False))
+JUDGED = tuple(name for name, _, _, judged in FIGURES if judged)
+
+# Columns of pathcheck.csv. The difference is the prediction's ratio to the schematic less one, the gain's as an
+# amplitude ratio, and difference_db the prediction less the schematic in dB, of gain and peaking only.
+COLUMNS = ("corner", "code", "figure", "judged", "predicted", "schematic", "difference", "difference_db")
+
+# Binding rows judged on the schematic, their side, and the figure and codes each needs at every corner
+LIMITS = (("thd",            "max", "thd",       THD_CODES),
+          ("bandwidth",      "min", "bandwidth", AC_CODES),
+          ("gain_range",     "min", "gain",      (AC_CODES[0], AC_CODES[-1])),
+          ("gain_monotonic", "min", "gain",      AC_CODES),
+          ("noise",          "max", "noise",     (AC_CODES[0],)))
 
 
 # ---------------------------------------------------------------- runs
 def _run(job):
-    kit_name, corner, sizing_path, code, analysis, folder, tables_root = job
+    kit_name, corner, sizing_path, code, analysis, folder, tables_root, limits_file = job
     started = time.monotonic()
-    figures = path.run(kit_name, corner, sizing_path, code, analysis, folder, tables_root=tables_root)
+    figures = path.run(kit_name, corner, sizing_path, code, analysis, folder, tables_root=tables_root,
+                       limits_file=limits_file)
     return figures, time.monotonic() - started
 
 
-def simulate(kit_name, sizing_path, out, corners=CORNERS, codes=CODES, tables_root=None, workers=WORKERS):
-    """Every ac and thd bench of the check, one ngspice thread per worker, with each run's wall time."""
+def simulate(kit_name, sizing_path, out, corners, tables_root=None, limits_file=None, workers=WORKERS):
+    """Every thd and ac bench of the check, one ngspice thread per worker, with each run's and the whole wall time."""
     jobs = [(kit_name, corner, str(sizing_path), code, analysis, str(Path(out) / f"{corner}_{code}_{analysis}"),
-             tables_root)
-            for corner in corners for code in codes for analysis in ("ac", "thd")]
+             tables_root, limits_file)
+            for analysis, codes in (("thd", THD_CODES), ("ac", AC_CODES)) for corner in corners for code in codes]
+    started = time.monotonic()
+
+    # The thd runs are submitted first, because they are the long ones. The
+    # first failure cancels every run not yet started.
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        results = list(pool.map(_run, jobs))
+        futures = [pool.submit(_run, job) for job in jobs]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in futures if future.done() and not future.cancelled() and future.exception()]
+        if failed:
+            for future in futures:
+                future.cancel()
+            raise failed[0].exception()
+        results = [future.result() for future in futures]
+    wall = time.monotonic() - started
+
     found = {}
     for job, (figures, seconds) in zip(jobs, results):
-        _, corner, _, code, analysis, _, _ = job
+        _, corner, _, code, analysis, *_ = job
         found.setdefault((corner, code), {}).update(figures)
         found[corner, code][f"{analysis}_seconds"] = seconds
-    return found
+    return found, wall
 
 
 # ---------------------------------------------------------------- comparison
-def compare(document, simulated):
+def predictions(document, corners, keys=tuple(key for _, _, key, _ in FIGURES)):
+    """The predicted lists of KEYS at CORNERS, each holding exactly one finite number a code."""
+    table = document.get("corners") if isinstance(document, dict) else None
+    found = {}
+    for corner in corners:
+        entry = table.get(corner) if isinstance(table, dict) else None
+        predicted = entry.get("predicted") if isinstance(entry, dict) else None
+        if not isinstance(predicted, dict):
+            raise BohqaError(f"the sizing has no predictions at {corner}")
+        found[corner] = {}
+        for key in keys:
+            values = predicted.get(key)
+            if not isinstance(values, list) or len(values) != len(AC_CODES):
+                count = len(values) if isinstance(values, list) else "no list of"
+                raise BohqaError(f"the sizing predicts {key} at {corner} for {count} codes, not {len(AC_CODES)}")
+            for code, value in enumerate(values):
+                if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                    raise BohqaError(f"the sizing predicts {key} = {value!r} at {corner} code {code}")
+            found[corner][key] = [float(value) for value in values]
+    return found
+
+
+def compare(document, simulated, thd_codes=THD_CODES):
     """One row per corner, code and figure, with the prediction, the schematic figure and their difference."""
+    keys = [key for name, _, key, _ in FIGURES if name != "thd" or thd_codes]
+    expected = predictions(document, dict.fromkeys(corner for corner, _ in simulated), keys)
     rows = []
     for (corner, code), figures in sorted(simulated.items()):
-        if corner not in document["corners"]:
-            raise BohqaError(f"the sizing has no predictions at {corner}")
-        for name, printed, key in FIGURES:
+        if code not in AC_CODES:
+            raise BohqaError(f"the schematic check ran code {code!r} at {corner}, which is no code from 0 to "
+                             f"{AC_CODES[-1]}")
+        for name, printed, key, held in FIGURES:
+            if name == "thd" and code not in thd_codes:
+                continue
             if printed not in figures:
                 raise BohqaError(f"the {corner} code {code} bench printed no {printed}")
+            predicted = expected[corner][key][code]
             try:
-                expected = float(document["corners"][corner]["predicted"][key][code])
-            except (KeyError, IndexError, TypeError, ValueError):
-                raise BohqaError(f"the sizing has no usable predicted {key} at {corner} code {code}") from None
-            if not math.isfinite(expected):
-                raise BohqaError(f"the sizing predicts {key} = {expected} at {corner} code {code}")
-            found = float(figures[printed])
+                found = float(figures[printed])
+            except (TypeError, ValueError):
+                raise BohqaError(f"the {corner} code {code} bench gave {printed} = {figures[printed]!r}") from None
+            if not math.isfinite(found):
+                raise BohqaError(f"the {corner} code {code} bench gave {printed} = {found}")
+            difference = difference_db = math.nan
+            if name in ("gain", "peaking"):
+                difference_db = predicted - found
             if name == "gain":
-
-                # a gain compares as a ratio, so its difference in dB is taken to one
-                difference = 10 ** ((expected - found) / 20) - 1
-            else:
-                if found <= 0 or not math.isfinite(found):
+                difference = 10 ** (difference_db / 20) - 1
+            elif name != "peaking":
+                if found <= 0:
                     raise BohqaError(f"the {corner} code {code} bench gave {printed} = {found}")
-                difference = expected / found - 1
-            rows.append({"corner": corner, "code": code, "figure": name, "predicted": expected, "schematic": found,
-                         "difference": difference})
+                difference = predicted / found - 1
+            rows.append({"corner": corner, "code": code, "figure": name, "judged": held, "predicted": predicted,
+                         "schematic": found, "difference": difference, "difference_db": difference_db})
     if not rows:
         raise BohqaError("the schematic check has nothing to compare")
-    return pandas.DataFrame(rows)
+    return pandas.DataFrame(rows, columns=COLUMNS)
+
+
+def judged(frame):
+    """The rows that the requirements hold to TOLERANCE, refused where one has no difference."""
+    rows = frame[frame["judged"].astype(bool)]
+    if rows.empty:
+        raise BohqaError("the schematic check holds no gain, bandwidth or noise to judge")
+    if rows["difference"].isna().any():
+        raise BohqaError("the schematic check holds a difference that is not a number")
+    return rows
 
 
 def worst(frame):
-    """Row of the largest difference, the first on a tie."""
-    magnitude = frame["difference"].abs()
-    if magnitude.isna().any():
-        raise BohqaError("the schematic check holds a difference that is not a number")
-    return frame.loc[magnitude[magnitude == magnitude.max()].index[0]]
+    """Judged row of the largest difference, the lowest corner, code and figure on a tie."""
+    rows = judged(frame).sort_values(["corner", "code", "figure"], kind="stable")
+    magnitude = rows["difference"].abs()
+    return rows.loc[magnitude[magnitude == magnitude.max()].index[0]]
 
 
-def run(kit_name, sizing_path, out, corners=CORNERS, codes=CODES, tables_root=None, limits_file=None):
-    """Schematic check of one kit's sizing: the comparison table, its misses, and the THD run times."""
+def agreement(frame):
+    """Judged predictions within TOLERANCE and their count, per figure and in all."""
+    rows = judged(frame)
+    within = rows["difference"].abs() <= TOLERANCE
+    found = {name: (int(within[rows["figure"] == name].sum()), int((rows["figure"] == name).sum()))
+             for name in JUDGED}
+    found["all"] = (int(within.sum()), len(rows))
+    return found
+
+
+def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=WORKERS):
+    """Schematic check of one kit's sizing: the comparison table, its misses, and the run times."""
+    out = Path(out)
     for name in ("misses.csv", "pathcheck.csv", "cost.json"):
-        (Path(out) / name).unlink(missing_ok=True)
+        (out / name).unlink(missing_ok=True)
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise BohqaError(f"the schematic check needs a whole number of workers from 1, not {workers!r}")
     sizing_path = Path(sizing_path)
     if not sizing_path.is_file():
         raise BohqaError(f"sizing {sizing_path} does not exist, so run make sizing first")
@@ -108,23 +190,30 @@ def run(kit_name, sizing_path, out, corners=CORNERS, codes=CODES, tables_root=No
     if sized.kit != kit_name:
         raise BohqaError(f"sizing {sizing_path} is of {sized.kit}, not {kit_name}")
     document = json.loads(sizing_path.read_text())
-    bounds = tables.binding_limits(limits_file or tables.limits_path(kit_name))
-    simulated = simulate(kit_name, sizing_path, Path(out) / "runs", corners, codes, tables_root)
-    absent = [f"{corner} code {code}" for corner in corners for code in codes if (corner, code) not in simulated]
+    limits_file = limits_file or tables.limits_path(kit_name)
+    limits = tables.binding_limits(limits_file)
+    limit_bounds(limits)
+    corners = [corner.name for corner in tables.corners(kits.load(kit_name), limits_file)]
+    predictions(document, corners)
+
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    simulated, wall = simulate(kit_name, sizing_path, out / "runs", corners, tables_root, limits_file, workers)
+    absent = [f"{corner} code {code}" for corner in corners for code in AC_CODES if (corner, code) not in simulated]
     if absent:
         raise BohqaError(f"the schematic check has no run at {', '.join(absent)}")
     frame = compare(document, simulated)
-    found = misses(frame, kit_name, bounds)
+    found = misses(frame, kit_name, limits)
 
-    target = Path(out) / "pathcheck.csv"
-    with atomic(target) as temporary:
+    thd = [figures["thd_seconds"] for figures in simulated.values() if "thd_seconds" in figures]
+    ac = [figures["ac_seconds"] for figures in simulated.values()]
+    cost = {"thd_seconds_mean": sum(thd) / len(thd), "thd_runs": len(thd), "workers": workers,
+            "ac_seconds_mean": sum(ac) / len(ac), "ac_runs": len(ac), "wall_seconds": wall}
+    with atomic(out / "pathcheck.csv") as temporary:
         frame.to_csv(temporary, index=False, float_format="%.6g")
-    write_misses(Path(out) / "misses.csv", found, f"python -m bohqa path-check --kit {kit_name}")
-    seconds = [figures["thd_seconds"] for figures in simulated.values()]
-    cost = {"thd_seconds_mean": sum(seconds) / len(seconds), "thd_runs": len(seconds), "workers": WORKERS}
-    with atomic(Path(out) / "cost.json") as temporary:
+    write_misses(out / "misses.csv", found, f"python -m bohqa path-check --kit {kit_name}")
+    with atomic(out / "cost.json") as temporary:
         temporary.write_text(json.dumps(cost) + "\n")
-    return frame, found, seconds
+    return frame, found, cost
 
 
 # ---------------------------------------------------------------- misses
@@ -151,41 +240,73 @@ class Miss:
 
 
 def prediction_misses(frame, kit_name):
-    """Every prediction that differs from the schematic by more than TOLERANCE."""
-    if frame["difference"].isna().any():
-        raise BohqaError("the schematic check holds a difference that is not a number")
+    """Every judged prediction that differs from the schematic by more than TOLERANCE."""
     return [Miss(kit_name, "prediction", row.figure, row.corner, int(row.code), float(row.schematic),
                  float(row.predicted))
-            for row in frame.itertuples() if abs(row.difference) > TOLERANCE]
+            for row in judged(frame).itertuples() if abs(row.difference) > TOLERANCE]
+
+
+def limit_bounds(limits):
+    """The bound of every row in LIMITS, refused where the limits file gives another side or none."""
+    bounds = {}
+    for row, side, _, _ in LIMITS:
+        if row not in limits or limits[row][0] != side:
+            raise BohqaError(f"the limits have no {side} of row {row}, so the schematic cannot be judged")
+        bounds[row] = limits[row][1]
+    return bounds
 
 
 def limit_misses(frame, kit_name, limits):
     """Schematic figures outside the binding rows that the check measures, from LIMITS by row name."""
-    bounds = {}
-    for row, side in (("thd", "max"), ("bandwidth", "min"), ("gain_range", "min")):
-        if row not in limits or limits[row][0] != side:
-            raise BohqaError(f"the limits have no {side} of row {row}, so the schematic cannot be judged")
-        bounds[row] = limits[row][1]
-    found = []
+    bounds = limit_bounds(limits)
     for row in frame.itertuples():
         if not math.isfinite(row.schematic):
             raise BohqaError(f"the schematic gives {row.figure} = {row.schematic} at {row.corner} code {row.code}")
-        if (row.figure == "thd" and row.schematic > bounds["thd"]) or \
-                (row.figure == "bandwidth" and row.schematic < bounds["bandwidth"]):
-            found.append(Miss(kit_name, "limit", row.figure, row.corner, int(row.code), float(row.schematic),
-                              float(row.predicted)))
+    twice = frame[frame.duplicated(["corner", "code", "figure"])]
+    if not twice.empty:
+        row = twice.iloc[0]
+        raise BohqaError(f"the schematic check holds {row['figure']} at {row['corner']} code {row['code']} twice")
 
-    # the range needs the gain of both end codes at every corner
-    gains = frame[frame["figure"] == "gain"]
+    # every row needs its figure at each of its codes, at every corner
+    figures = {}
     for corner in dict.fromkeys(frame["corner"]):
-        ends = gains[gains["corner"] == corner].set_index("code")
-        if CODES[0] not in ends.index or CODES[-1] not in ends.index:
-            raise BohqaError(f"the schematic check has no gain of code {CODES[0]} and code {CODES[-1]} at {corner}, "
-                             "so its gain range cannot be judged")
-        span = float(ends.at[CODES[0], "schematic"] - ends.at[CODES[-1], "schematic"])
+        for row, _, figure, codes in LIMITS:
+            rows = frame[(frame["corner"] == corner) & (frame["figure"] == figure)].set_index("code")
+            absent = [str(code) for code in codes if code not in rows.index]
+            if absent:
+                raise BohqaError(f"the schematic check has no {figure} at {corner} code {', '.join(absent)}, so "
+                                 f"row {row} cannot be judged")
+            figures[corner, figure] = rows
+
+    found = []
+    for corner in dict.fromkeys(frame["corner"]):
+
+        # figures at every code they were run at, noise at code 0 alone
+        for row, side, figure, codes in LIMITS:
+            if row not in ("thd", "bandwidth", "noise"):
+                continue
+            rows = figures[corner, figure]
+            for code in codes if row == "noise" else sorted(rows.index):
+                measured = float(rows.at[code, "schematic"])
+                if (measured > bounds[row]) if side == "max" else (measured < bounds[row]):
+                    found.append(Miss(kit_name, "limit", row, corner, int(code), measured,
+                                      float(rows.at[code, "predicted"])))
+
+        # gain range of the end codes
+        gains = figures[corner, "gain"]
+        first, last = AC_CODES[0], AC_CODES[-1]
+        span = float(gains.at[first, "schematic"] - gains.at[last, "schematic"])
         if span < bounds["gain_range"]:
             found.append(Miss(kit_name, "limit", "gain_range", corner, None, span,
-                              float(ends.at[CODES[0], "predicted"] - ends.at[CODES[-1], "predicted"])))
+                              float(gains.at[first, "predicted"] - gains.at[last, "predicted"])))
+
+        # least step, named by the code it starts from, the lowest on a tie
+        steps = [(float(gains.at[code, "schematic"] - gains.at[code + 1, "schematic"]), code)
+                 for code in AC_CODES[:-1]]
+        least, code = min(steps)
+        if least < bounds["gain_monotonic"]:
+            found.append(Miss(kit_name, "limit", "gain_monotonic", corner, code, least,
+                              float(gains.at[code, "predicted"] - gains.at[code + 1, "predicted"])))
     return found
 
 

@@ -4,16 +4,15 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
-import pandas
 from scipy import optimize
 
-from bohqa import conditions, kits, ladder, qamodel, tables
+from bohqa import conditions, kits, ladder, largesignal, path, percode, qamodel, smallsignal, tables
 from bohqa.errors import BohqaError
-from bohqa.output import atomic, fresh
+from bohqa.output import atomic
 from bohqa.tables import device, lookup, passive
 from bohqa.tables import slice as slices
 
@@ -52,6 +51,9 @@ THD_AMPLITUDE = conditions.THD_SWING_VPPD / 2
 # Codes and FFT length of the search, every code at full length being judged at the end
 SEARCH_CODES   = (0, 31)
 SEARCH_SAMPLES = 64
+
+# Points per decade of the nodal model in the search, the final figures taking the model's own
+SEARCH_PER_DECADE = 10
 
 # Search workers, one ngspice-free Python process each
 WORKERS = 8
@@ -151,6 +153,13 @@ class CornerData:
         voltage = float(numpy.interp(level, gate[order], tail[order]))
         return voltage, float(numpy.interp(voltage, tail, current))
 
+    def model_data(self, nominal):
+        """What the nodal model reads of this corner, kept for every design of the search."""
+        if getattr(self, "_model_data", None) is None:
+            self._model_data = smallsignal.Corner(self.kit, self.corner, self.devices, self.slice_rows, self.passive,
+                                                  nominal)
+        return self._model_data
+
     def resistor(self, kind):
         rows = self.passive[self.passive["device"] == kind]
         if rows.empty:
@@ -187,7 +196,6 @@ def pair_devices(data, density, multiplier):
 # ---------------------------------------------------------------- passives
 def resistor_body(data, kind, value_tt, nominal, width):
     """Value and body capacitance at this corner of a resistor drawn for VALUE_TT at tt, as the netlist draws it."""
-    from bohqa import path
     body = path.resistor_body(nominal, kind, width, value_tt)
     row = data.passive[(data.passive["device"] == kind) & numpy.isclose(data.passive["w"], width)]
     if len(row) != 1:
@@ -195,6 +203,38 @@ def resistor_body(data, kind, value_tt, nominal, width):
     row = row.iloc[0]
     value = row["sheet"] * body.l / body.w + row["end"]
     return float(value), float(row["cap_area"] * body.w * body.l + row["cap_end"]), body.l, body.w
+
+
+# ---------------------------------------------------------------- levels
+def corner_levels(data, design, placement=None):
+    """Bench levels of one corner: the ladder centres and skews of PLACEMENT, or the tables' own gate levels with
+    an even skew where there is none, and the tail trims that keep the tables' currents."""
+    first, second = data.slice(design.density1), data.slice(design.density2)
+    found = {}
+    for kind in ("n", "p"):
+        if placement is None:
+            found[kind] = {"centre": float(first[f"gate_{kind}"]), "skew": 0.5, "trim": 1.0}
+        else:
+            entry = placement[kind]["corners"][data.corner.name]
+            found[kind] = {"centre": entry["centre"], "skew": placement[kind]["skew"], "trim": entry["trim"]}
+
+    # the common-mode loop of DR-20 sets both recombination tails to their mean
+    mean = float((second["itail_n"] + second["itail_p"]) / 2)
+    return path.Levels(vbn1=found["n"]["centre"], vbp1=found["p"]["centre"], vg2n=float(second["gate_n"]),
+                       vg2p=float(second["gate_p"]), vcm=data.corner.vdd / 2, dv31=design.ratio * float(first["v_r"]),
+                       skew_n=found["n"]["skew"], skew_p=found["p"]["skew"], trim_n1=found["n"]["trim"],
+                       trim_p1=found["p"]["trim"], trim_n2=mean / float(second["itail_n"]),
+                       trim_p2=mean / float(second["itail_p"]))
+
+
+def path_sizing(kit, design, n, sheets, levels):
+    """The path of DESIGN as the schematic draws it, with LEVELS by corner name."""
+    return path.Sizing(kit=kit.NAME, n=n, stage1=path.Stage(design.density1, design.multiplier1),
+                       stage2=path.Stage(design.density2, design.multiplier2), r_int=(float(design.r_int),) * n,
+                       r_out=float(design.r_out), c_in=INPUT_COUPLING_F, r_b=bias_value(INPUT_COUPLING_F, sheets),
+                       c_inter=INTER_COUPLING_F, r_bi=bias_value(INTER_COUPLING_F, sheets),
+                       bias_resistor=kit.BIAS_RESISTOR, load_resistor=kit.LOAD_RESISTOR, capacitor="mim",
+                       reserve_output=RESERVE_OUTPUT_F, reserve_middle=RESERVE_MIDDLE_F, corners=levels)
 
 
 # ---------------------------------------------------------------- one corner
@@ -206,15 +246,21 @@ def two_pole_bandwidth(tau1, tau2):
     return omega / (2 * math.pi)
 
 
-def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, samples=qamodel.SAMPLES):
-    """Predicted figures of one corner: per code gain, bandwidth and THD, and the code-0 noise and supply."""
+def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, samples=qamodel.SAMPLES,
+            levels=None, noise_codes=(0,), per_decade=smallsignal.PER_DECADE):
+    """Predicted figures of one corner: per code gain, bandwidth, peaking and THD, the noise at NOISE_CODES
+    and the supply.
+
+    The range and steps are judged on the QA model's gain, and the bandwidth, peaking and noise come from the
+    nodal model of the whole path at LEVELS, which also gives its own 10 MHz gain.
+    """
     corner = data.corner
     temperature = corner.temp + 273.15
     first, tails1, gm1, v_r1 = pair_devices(data, design.density1, design.multiplier1)
     second, tails2, _, _ = pair_devices(data, design.density2, design.multiplier2)
 
     # resistors as drawn for their tt values
-    load_kind, bias_kind = kit.LOAD_RESISTOR, kit.BIAS_RESISTOR
+    load_kind = kit.LOAD_RESISTOR
     load_width = max(kit.RESISTOR_WIDTHS)
     r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets["nominal"], load_width)
     r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets["nominal"], load_width)
@@ -262,8 +308,12 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     shape = data.shape(design.density1)
     array = qamodel.Array([slice_gain] * n, [shape.v_r / ratio_in] * n, shape)
     dv31 = design.ratio * v_r_input
-    path = SignalPath(shape, data.shape(design.density2), gm1, middle_resistance, ratio_in, ratio_inter, gm2,
-                      out_resistance * high_pass, n)
+    coupling = {"c_in": INPUT_COUPLING_F,
+                "c_gate": float(numpy.mean([first[kind]["cgg"] - first[kind]["cgd"] for kind in ("n", "p")]))
+                + bias["input_body"] / 2,
+                "c_gd": float(numpy.mean([first[kind]["cgd"] for kind in ("n", "p")]))}
+    signal = largesignal.SignalPath(shape, data.shape(design.density2), gm1, middle_resistance, coupling,
+                                    ratio_inter, gm2, out_resistance * high_pass, n)
     figures = {"codes": []}
     # A slice's own first-stage gain sets the Miller load of its gates, so a clipped slice couples more of
     # the input than the code-0 ratio gives; each slice's share is scaled by its own coupling ratio
@@ -274,15 +324,25 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
                              for kind in ("n", "p")], axis=0)
         return float(numpy.sum(slice_gain * ratios / ratio_in * slopes))
 
+    levels = levels or corner_levels(data, design)
+    model = smallsignal.Model(path_sizing(kit, design, n, sheets, {corner.name: levels}),
+                              data.model_data(sheets["nominal"]), per_decade=per_decade)
     for code in codes:
         offsets = qamodel.ladder_offsets(n, code / (qamodel.CODES - 1) * dv31)
-        entry = {"code": code, "gain": coupled_gain(offsets), "bw_ghz": bandwidth / 1e9}
+        nodal, _ = model.figures(code, noise=code in noise_codes)
+        entry = {"code": code, "gain": coupled_gain(offsets), "nodal_gain": nodal["gain"],
+                 "bw_ghz": nodal["bw_ghz"], "peaking_db": nodal["peaking_db"]}
+        if "noise_nv" in nodal:
+            entry["noise_nv"] = nodal["noise_nv"]
         if thd:
-            entry["thd_pct"] = 100 * path.thd(offsets, THD_AMPLITUDE, samples)
+            entry["thd_pct"] = 100 * signal.thd(numpy.asarray(offsets) * ratio_in, THD_AMPLITUDE, samples)
         figures["codes"].append(entry)
+    noise_entry = next((entry for entry in figures["codes"] if entry["code"] == 0 and "noise_nv" in entry), None)
+    noise = noise_entry["noise_nv"] if noise_entry else model.figures(0)[0]["noise_nv"]
 
-    # noise at code 0, referred to the input over linear frequency, flicker falling as 1/f from the table's
-    # first noise frequency
+    # First-stage estimate of the code-0 noise, referred to the input over linear frequency, flicker falling as
+    # 1/f from the table's first noise frequency. It leaves out the recombination stage and R_out, which the
+    # nodal model carries, and is kept to show what they add.
     low, high = conditions.NOISE_BAND_HZ
     flicker_share = device.NOISE_FREQUENCIES[0] * math.log(high / low) / (high - low)
     white = sum(first[kind]["sid"][1] for kind in ("n", "p"))
@@ -293,7 +353,7 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     # each side averages its two gates' R_b noise, and the two sides add
     bias_noise = (4 * BOLTZMANN * temperature * bias["input_value"] * _bias_noise_share(bias["input_tau"])
                   / (n * ratio_in ** 2))
-    noise = math.sqrt(input_noise + bias_noise) * 1e9
+    first_stage_noise = math.sqrt(input_noise + bias_noise) * 1e9
 
     # A stage's header current runs down through its footer, so each stage draws one tail
     supply = n * (tails1 + tails2) + BIAS_BUDGET_A + VCM_BUDGET_A
@@ -301,7 +361,8 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
                     "ratio_inter": ratio_inter, "miller1": miller1, "miller2": miller2, "tau_middle": tau_middle, "tau_out": tau_out,
                     "out_resistance": out_resistance, "out_capacitance": out_capacitance,
                     "middle_resistance": middle_resistance, "gm1": gm1, "gm2": gm2,
-                    "noise_nv": noise, "noise_density": density, "supply_a": supply,
+                    "noise_nv": noise, "noise_first_stage_nv": first_stage_noise, "noise_density": density,
+                    "bw_two_pole_ghz": bandwidth / 1e9, "supply_a": supply,
                     "tails_a": n * (tails1 + tails2), "span_margin": ladder.span_margin(
                         corner.vdd, v_r1, design.ratio, n)})
     return figures
@@ -336,47 +397,6 @@ def bias_resistors(kit, data, sheets, gate1, gate2):
         found[f"{name}_body"] = body
         found[f"{name}_tau"] = value * (capacitance + body / 2)
     return found
-
-
-# ---------------------------------------------------------------- large signal
-class SignalPath:
-    """Both stages of N slices in the time domain, with the interstage coupling taking out each slice's mean.
-
-    The first stage of slice i gives gm1·V_R1·s1((k_in·vin - off_i)/V_R1) into its middle resistance, the
-    coupling passes that less its mean over the period, scaled by k_i, and the recombination stage gives
-    gm2·V_R2·s2(v/V_R2) into the output resistance. Offsets are input-referred, as the QA model takes them.
-    """
-
-    def __init__(self, shape1, shape2, gm1, middle, ratio_in, ratio_inter, gm2, output, n):
-        self.shape1, self.shape2 = shape1, shape2
-        self.gm1, self.middle, self.ratio_in = gm1, middle, ratio_in
-        self.ratio_inter, self.gm2, self.output, self.n = ratio_inter, gm2, output, n
-
-    def wave(self, drive, offsets, samples):
-        phase = 2 * math.pi * numpy.arange(samples) / samples
-        vin = drive * numpy.sin(phase)
-        gate = self.ratio_in * (vin[None, :] - numpy.asarray(offsets)[:, None])
-        first = self.gm1 * self.shape1.v_r * self.shape1.value(gate / self.shape1.v_r) * self.middle
-        coupled = self.ratio_inter * (first - first.mean(axis=1, keepdims=True))
-        second = self.gm2 * self.shape2.v_r * self.shape2.value(coupled / self.shape2.v_r)
-        return self.output * (second - second.mean(axis=1, keepdims=True)).sum(axis=0)
-
-    def harmonics(self, drive, offsets, samples, count=qamodel.HARMONICS):
-        spectrum = numpy.abs(numpy.fft.rfft(self.wave(drive, offsets, samples))) * 2 / samples
-        return spectrum[1:count + 1]
-
-    def thd(self, offsets, amplitude, samples=qamodel.SAMPLES):
-        """THD of harmonics 2 to 9 at the drive that gives AMPLITUDE (peak) of fundamental."""
-        low, high = 0.0, 1e-3
-        while self.harmonics(high, offsets, samples)[0] < amplitude:
-            low, high = high, high * 2
-            if high > 100:
-                raise BohqaError(f"the path cannot reach {amplitude:g} V of output fundamental")
-        for _ in range(60):
-            middle = (low + high) / 2
-            low, high = (middle, high) if self.harmonics(middle, offsets, samples)[0] < amplitude else (low, middle)
-        found = self.harmonics(high, offsets, samples)
-        return float(numpy.sqrt(numpy.sum(found[1:] ** 2)) / found[0])
 
 
 # ---------------------------------------------------------------- margins
@@ -518,13 +538,15 @@ class Problem:
             corners[corner.name] = {"r_step": value, "i_unit": unit, "string_31": steps * unit}
         return {"r_step_tt": value_tt, "width": width, "corners": corners}
 
-    def evaluate(self, design, codes=SEARCH_CODES, thd=True, samples=SEARCH_SAMPLES):
+    def evaluate(self, design, codes=SEARCH_CODES, thd=True, samples=SEARCH_SAMPLES, noise_codes=(0,),
+                 per_decade=SEARCH_PER_DECADE):
         table, figures = {}, {}
         placement = self.placement(design.density1, design.ratio) if design.ratio > 0 else None
         law = self.ladder_law(design.density1, design.ratio) if design.ratio > 0 else None
         for corner in self.corners:
-            figures[corner.name] = predict(self.kit, design, self.data[corner.name], self.sheets, self.n, codes, thd,
-                                           samples)
+            data = self.data[corner.name]
+            figures[corner.name] = predict(self.kit, design, data, self.sheets, self.n, codes, thd, samples,
+                                           corner_levels(data, design, placement), noise_codes, per_decade)
             if law is not None:
                 ladders = LADDER_BRANCHES * law["corners"][corner.name]["string_31"]
                 figures[corner.name]["ladders_a"] = ladders
@@ -637,7 +659,9 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     target.unlink(missing_ok=True)
     refused.unlink(missing_ok=True)
     design = search(problem, densities, iterations=iterations)
-    table, figures = problem.evaluate(design, codes=range(qamodel.CODES), samples=qamodel.SAMPLES)
+    every = range(qamodel.CODES)
+    table, figures = problem.evaluate(design, codes=every, samples=qamodel.SAMPLES, noise_codes=every,
+                                      per_decade=smallsignal.PER_DECADE)
 
     placement = problem.placement(design.density1, design.ratio)
     law = problem.ladder_law(design.density1, design.ratio)
@@ -675,7 +699,6 @@ def area(kit, nominal, document):
     its plate with the kit's MIM spacing around it; heads, contacts, guard rings and wiring are left out,
     so these are lower bounds. The items not drawn yet carry the plan's budgets.
     """
-    from bohqa import path
     n = document["n"]
     coupling = document["coupling"]
     narrow, wide = min(kit.RESISTOR_WIDTHS), max(kit.RESISTOR_WIDTHS)
@@ -721,18 +744,12 @@ def record(problem, design, table, figures, placement, law):
     corners = {}
     for corner in problem.corners:
         data = problem.data[corner.name]
-        first, second = data.slice(design.density1), data.slice(design.density2)
         found = figures[corner.name]
         ladders = {kind: placement[kind]["corners"][corner.name] for kind in ("n", "p")}
         gains = [20 * math.log10(entry["gain"]) for entry in found["codes"]]
+        levels = corner_levels(data, design, placement)
         corners[corner.name] = {
-            "vbn1": ladders["n"]["centre"], "vbp1": ladders["p"]["centre"],
-            "vg2n": float(second["gate_n"]), "vg2p": float(second["gate_p"]), "vcm": corner.vdd / 2,
-            "dv31": design.ratio * float(first["v_r"]), "skew_n": placement["n"]["skew"],
-            "skew_p": placement["p"]["skew"], "trim_n1": ladders["n"]["trim"], "trim_p1": ladders["p"]["trim"],
-            # the common-mode loop of DR-20 sets both recombination tails to their mean
-            "trim_n2": float((second["itail_n"] + second["itail_p"]) / 2 / second["itail_n"]),
-            "trim_p2": float((second["itail_n"] + second["itail_p"]) / 2 / second["itail_p"]),
+            **{key: float(getattr(levels, key)) for key in path.CORNER_KEYS},
             "tail_n1_v": ladders["n"]["tail"], "tail_p1_v": ladders["p"]["tail"],
             "ladder": {"r_step_ohm": law["corners"][corner.name]["r_step"],
                        "i_unit_ua": law["corners"][corner.name]["i_unit"] * 1e6,
@@ -740,10 +757,14 @@ def record(problem, design, table, figures, placement, law):
                        "room_n_mv": placement["n"]["corners"][corner.name]["room"] * 1e3,
                        "room_p_mv": placement["p"]["corners"][corner.name]["room"] * 1e3},
             "predicted": {
-                "gain_db": gains, "least_step_db": float(min(numpy.subtract(gains[:-1], gains[1:]))),
+                "gain_db": [20 * math.log10(entry["nodal_gain"]) for entry in found["codes"]],
                 "bw_ghz": [entry["bw_ghz"] for entry in found["codes"]],
+                "peaking_db": [entry["peaking_db"] for entry in found["codes"]],
+                "noise_nv": [entry["noise_nv"] for entry in found["codes"]],
                 "thd_pct": [entry["thd_pct"] for entry in found["codes"]],
-                "noise_nv": found["noise_nv"], "supply_ma": found["supply_a"] * 1e3,
+                "qa_gain_db": gains, "least_step_db": float(min(numpy.subtract(gains[:-1], gains[1:]))),
+                "noise_first_stage_nv": found["noise_first_stage_nv"], "bw_two_pole_ghz": found["bw_two_pole_ghz"],
+                "supply_ma": found["supply_a"] * 1e3,
                 "ladders_ma": found.get("ladders_a", 0.0) * 1e3,
                 "tau_middle_ps": found["tau_middle"] * 1e12, "tau_out_ps": found["tau_out"] * 1e12},
             "margins": {row: {"margin": float(margin), "code": code}
@@ -829,7 +850,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
             found = entry["predicted"]
             predicted.append([corner, f"{found['gain_db'][0]:.2f}", f"{found['gain_db'][-1]:.2f}",
                               f"{found['least_step_db']:.3f}", f"{min(found['bw_ghz']):.2f}",
-                              f"{max(found['thd_pct']):.2f}", f"{found['noise_nv']:.2f}", f"{found['supply_ma']:.2f}"])
+                              f"{max(found['thd_pct']):.2f}", f"{found['noise_nv'][0]:.2f}", f"{found['supply_ma']:.2f}"])
         ladders = document["ladders"]
         law = [[corner, f"{entry['vbn1']:.3f}", f"{entry['tail_n1_v']:.3f}", f"{entry['trim_n1']:.3f}",
                 f"{entry['vbp1']:.3f}", f"{entry['tail_p1_v']:.3f}", f"{entry['trim_p1']:.3f}",
@@ -844,9 +865,10 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                           f"stretch row {document['area']['stretch_limit_um2']:.0f}, margin "
                           f"{100 * document['area']['stretch_margin']:+.0f}%"])
         text += [*heading(f"{number}.3  Predictions"),
-                 "The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least "
-                 "step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 "
-                 "noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.", "",
+                 "The table below gives the predicted figures, with the nodal model's gain in dB at codes 0 and 31, "
+                 "the QA model's least step in dB, the least bandwidth in GHz and the greatest THD in percent over "
+                 "the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the "
+                 "undrawn cells.", "",
                  grid(["Corner", "Gain 0", "Gain 31", "Step", "BW", "THD", "Noise", "Supply"], predicted), ""]
 
         text += [*heading(f"{number}.4  Ladder law and headroom"),
@@ -867,82 +889,41 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  "around them, without heads, contacts, guard rings or wiring, so they are lower bounds. The "
                  "ladder strings are part of the ladders-and-DAC budget and not added again.", "",
                  grid(["Item", "Area", "Source"], area_rows), ""]
-        check = schematic_check(folder, source)
-        frame = pandas.read_csv(check)
-        text += [*heading(f"{number}.6  Schematic check"),
-                 f"The table below sets each prediction against the schematic of the same design, from "
-                 f"``python -m bohqa path-check --kit {name} --sizing {source.relative_to(Path(build).parent) if Path(build).is_absolute() else source}``. "
-                 "The bench drives the ladder taps, gate levels and tail references with sources, because the "
-                 "DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The "
-                 "difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The "
-                 "THD runs start from a state settled by calculation.", "",
-                 grid(["Corner", "Code", "Figure", "Predicted", "Schematic", "Difference"],
-                      [[row.corner, str(row.code), row.figure, f"{row.predicted:.3f}", f"{row.schematic:.3f}",
-                        f"{100 * row.difference:+.1f}%"] for row in frame.itertuples()]), ""]
-        cost = thd_cost(folder / "pathcheck" / "cost.json", kit)
-        total += cost["minutes"]
-        workers.add(cost["workers"])
-        text += [f"The {cost['measured']} THD runs of that check took {cost['seconds']:.1f} s each on average on "
-                 f"one ngspice thread, with {cost['workers']} runs at a time on the kit's resistor models and no "
-                 f"extraction, so the thd row's {cost['runs']} runs of this kit ({qamodel.CODES} codes at "
-                 f"{cost['runs'] // qamodel.CODES} corners) project to {cost['minutes']:.1f} minutes on "
-                 f"{cost['workers']} cores.", ""]
+        shown = source.relative_to(Path(build).parent) if Path(build).is_absolute() else source
+        found, timed = percode.sections(number, 6, name, folder, source, shown)
+        text += found
+        total += timed["block_minutes"]
+        workers.add(timed["workers"])
     half = CI_MINUTES / 2
     cores = " and ".join(str(count) for count in sorted(workers))
-    text += [*heading(f"{len(kit_names) + 1}  THD cost", "="),
-             f"The thd row of {'both kits' if len(kit_names) == 2 else 'the kits above'} projects to {total:.1f} "
-             f"minutes on {cores} cores from the THD runs of the schematic checks above, "
-             + (f"within half of the {CI_MINUTES}-minute CI limit. Extraction will add to it, and the per-bench budget "
-                "is measured again on the extracted block." if total <= half else
-                f"more than half of the {CI_MINUTES}-minute CI limit, so the thd bench must change before the block "
+    text += [*heading(f"{len(kit_names) + 1}  Bench time", "="),
+             f"The block's ac and thd benches of {'both kits' if len(kit_names) == 2 else 'the kits above'} project "
+             f"to {total:.1f} minutes on {cores} cores from the path checks above, "
+             + (f"within half of the {CI_MINUTES}-minute CI limit. Extraction will add to it, and the per-bench "
+                "budget is measured again on the extracted block." if total <= half else
+                f"more than half of the {CI_MINUTES}-minute CI limit, so the benches must change before the block "
                 "is extracted."), ""]
     with atomic(path) as temporary:
         temporary.write_text("\n".join(text).rstrip() + "\n")
     return path
 
 
-def schematic_check(folder, source):
-    """The comparison of the path check in FOLDER, refused where it or its run times are older than SOURCE."""
-    check = Path(folder) / "pathcheck" / "pathcheck.csv"
-    fresh(check.with_name("cost.json"), "make pathcheck", source)
-    return fresh(check, "make pathcheck", source)
-
-
-def thd_cost(path, kit):
-    """The thd row's run count from the limits file and its projected minutes from the timed runs in PATH."""
-    if not Path(path).is_file():
-        raise BohqaError(f"no THD run times in {path}, so run make pathcheck first")
-    try:
-        cost = json.loads(Path(path).read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BohqaError(f"{path} is not valid JSON: {error}") from None
-    found = {}
-    for key, kind in (("thd_seconds_mean", float), ("thd_runs", int), ("workers", int)):
-        value = cost.get(key) if isinstance(cost, dict) else None
-        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                or value <= 0 or (kind is int and value != int(value))):
-            raise BohqaError(f"{path} gives no usable {key}: {value!r}")
-        found[key] = kind(value)
-    runs = qamodel.CODES * len(tables.corners(kit))
-    return {"seconds": found["thd_seconds_mean"], "measured": found["thd_runs"], "workers": found["workers"],
-            "runs": runs, "minutes": found["thd_seconds_mean"] * runs / found["workers"] / 60}
-
-
 STUDY = """The sizing step takes every kit number from the tables and every limit from the copied limits file. Both
 stages of a slice are unit slices of the slice tables, scaled in width, so their transfer, transconductance, gate
 levels and device capacitances all come from the tables of each corner. For every pair of table densities a
 Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin over every binding row and
-corner, and the best pair is kept. The gain and its range and steps come from the QA model of the first stage with
-each slice's own coupling ratio, the THD from both stages in the time domain with the interstage coupling taking out
-each slice's mean, the bandwidth from the first-stage and output poles with device, resistor body and a reserve of
-30 fF per output and 10 fF per first-stage node, and the noise from the first-stage devices, R_int and R_b over
-linear frequency. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
-every corner. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
-gate, scaled by each slice's own slope, and N·g_m2·R_out at a recombination gate, whose drains all share the
-output. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by {margin:.0%}, and each ladder's
-skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the centre
-tap free to move inside the headroom window of its tail (from where the tail's output conductance has doubled up to
-where the pair keeps the least drain room of the tables). The supply current carries 0.6 mA for the bias core, 1.0
-mA for the VCM buffer and three ladder branches at code 31 as budgets. The stage-2 noise and the wiring beyond the
-reserve are not in the figures. The schematic check at the end of each kit's section measures the sized path with
-the kit's devices, resistors and MIM capacitors."""
+corner, and the best pair is kept. The gain range and steps come from the QA model of the first stage with each
+slice's own coupling ratio. The bandwidth, peaking and noise of every code come from a nodal model of the whole path,
+solved per frequency, in which every first-stage device sits at its own operating point for the code (found from
+the device tables with each pair's tail current and R_int), every recombination stage at zero input, and every
+resistor with its body, the 100 fF load and a reserve of 30 fF per output and 10 fF per first-stage node. Its noise
+holds every device's drain noise and every resistor's thermal noise, averaged over linear frequency. The THD comes
+from both stages in the time domain, each first-stage gate driven by its charge and the interstage coupling taking
+out each slice's mean. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
+every corner. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by {margin:.0%}, and each
+ladder's skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the
+centre tap free to move inside the headroom window of its tail (from where the tail's output conductance has doubled
+up to where the pair keeps the least drain room of the tables). The supply current carries 0.6 mA for the bias core,
+1.0 mA for the VCM buffer and three ladder branches at code 31 as budgets. sizing.json keeps the raw figures of the
+models, and nothing measured on the schematic enters them. The schematic check at the end of each kit's section
+measures the sized path with the kit's devices, resistors and MIM capacitors."""

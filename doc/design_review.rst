@@ -71,10 +71,12 @@ as in the build order of the plan.
        500 ohm.
      - ``tests/test_sizing.py::test_output_time_constant_in_closed_form``
        recomputes the output time constant of the sizing at one point
-       within 2%. The schematic check of the sized path (``make
-       pathcheck``, ``doc/sizing.rst``) gives 1.26 GHz (SKY130) and
-       1.16 GHz (SG13G2) at ss_cold, code 0. This is built. The ``ac``
-       bench of the block (build step 6) is not built yet.
+       within 2%. The path check (``make pathcheck``, ``doc/sizing.rst``)
+       runs the ac bench of the sized path at all 32 codes at every
+       corner, ss_cold included, and reads at least 1.11 GHz (SKY130,
+       ss_hot) and 1.07 GHz (SG13G2, ss_cold), both at code 0. This is
+       built. The ``ac`` bench of the block (build step 10) is not built
+       yet.
    * - DR-3
      - With only a PMOS header the NMOS half of a pair is unbounded and the
        slices expand. At SKY130 ss_cold a first-stage pair has a gain of 1.52
@@ -327,10 +329,15 @@ as in the build order of the plan.
      - medium
      - The ``noise`` bench integrates the density over linear frequency, as the
        specification's row states.
-     - The sizing's noise prediction averages over linear frequency, and
-       ``tests/test_sizing.py`` checks it within 5% against the thermal
-       noise of the first-stage devices, R_int and R_b. This is built. The
-       ``noise`` bench (build step 6) is not built yet.
+     - The nodal model of the sizing averages the input noise over linear
+       frequency, and
+       ``tests/test_smallsignal.py::test_noise_of_a_flat_and_a_flicker_density_averages_over_linear_frequency``
+       checks that average against the closed form of a white and a 1/f
+       density within 1%. The path check runs ``.noise`` at every code and
+       corner, and ``tests/test_path.py`` checks its figure against a
+       trapezoid over linear frequency of the same run's spectrum within
+       2%. This is built. The ``noise`` bench of the block (build step 10)
+       is not built yet.
    * - DR-20
      - Header and footer mirrors differing by about 4% put the output common
        mode 20 to 40 mV above VCM on SG13G2, where the recombination PMOS window at
@@ -368,10 +375,10 @@ as in the build order of the plan.
      - The sizing carries that reserve and must show a point meeting bandwidth
        with it at ss_cold and ss_hot before layout. R_int and the interstage
        capacitors sit in the slice column.
-     - The sizing carries the reserve in both poles, and the schematic
-       check adds it as capacitors and gives at least 1.12 GHz (SKY130)
-       and 1.16 GHz (SG13G2) at ss_cold and ss_hot (``doc/sizing.rst``).
-       This is built. The extracted ``ac`` bench (build step 8) is not
+     - The sizing carries the reserve in the nodal model, and the path check
+       adds it as capacitors and reads at least 1.11 GHz (SKY130) and
+       1.07 GHz (SG13G2) over every code and corner (``doc/sizing.rst``).
+       This is built. The extracted ``ac`` bench (build step 12) is not
        built yet.
    * - DR-23
      - With a DAC per ladder, opening a bit of the N-ladder's DAC leaves the
@@ -471,10 +478,14 @@ as in the build order of the plan.
        check and its faults read alone. Corrections change acceptance
        margins only, and the rounds end when the last design passes on the
        schematic, with a refusal at a cap.
-     - The quarter-width writer fault against the raw prediction, and a test
-       of the round loop that stops at its cap. Not built yet. The sizing
-       runs no schematic rounds today, so ``sizing.json`` holds only the raw
-       model output.
+     - ``sizing.json`` keeps the raw output of the nodal and THD models.
+       ``tests/test_prediction_fault.py`` applies the quarter-width patch
+       ``tests/faults/recomb_quarter_width_writer.patch`` to a copy of the
+       package, runs the SKY130 example at tt code 0, and finds a gain miss
+       of 3.1 dB (+43%) against the raw prediction, while the unpatched
+       writer passes. The plan's "about 6 dB" is a listed miss (P-4). The
+       round loop of the sizing and its test at the cap (the second half of build step 6) are not
+       built yet.
    * - DR-31
      - No step takes the sizing back to the block. The schematic check of
        the sizing runs on ideal taps, gate levels and tail references, while
@@ -496,8 +507,12 @@ as in the build order of the plan.
      - medium
      - The path check runs ``.noise`` at every code and the block's noise
        bench prints every code. The noise row stays at code 0.
-     - The prediction check per code. Not built yet, and the path check
-       runs no noise analysis today.
+     - The path check runs ``.noise`` at all 32 codes at every corner on
+       both kits and sets every predicted noise figure against it with the
+       20% of the requirements (``make pathcheck``, ``doc/sizing.rst``):
+       183 of 224 within on SKY130 (P-3) and 224 of 224 on SG13G2. This is
+       built. The noise bench of the block prints every code from build
+       step 10, which is not built yet.
    * - DR-33
      - The SG13G2 ladder room is bounded at 33 mV, and only a level law with
        a reference reaches it. No centre leaves more room than
@@ -639,12 +654,103 @@ The table runs of build step 3 (``make tables``) gave the findings below. Each r
      - ``tests/test_path.py`` holds the window check. The long-run check,
        once per kit, is not built yet.
 
-3  Open Coverage
+3  Findings of the Per-Code Prediction
+=====================================
+
+The nodal model of the path and the path check over every code and corner
+(build step 6) gave the findings below. Each rests on ``make pathcheck`` and
+on the tests named in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - The low-gain codes peak because of the first-stage tail nodes, not
+       because of C_gd. A clipped pair's tail node carries its 1 um tail and
+       the source junctions, and above g_m/(2 pi C) of the conducting
+       device that capacitance holds the node still, so the conducting
+       device drives its middle node again. In the nodal model at ff_hot the
+       code-31 peaking falls from 6.9 to 2.1 dB (SKY130) and from 2.3 to
+       0.0 dB (SG13G2) without it, and grows without the first stage's
+       C_gd, whose feed-through is against the gain path.
+     - low
+     - None needed. The bandwidth row is set by code 0, and the peaking
+       lifts the low-gain codes to 5 to 14 GHz. A smaller tail-node
+       capacitance would need shorter or narrower tails, which leave the
+       clipped slices more residual gain (T-6) and cost gain range.
+     - ``tests/test_smallsignal.py::test_peaking_of_the_low_gain_code_is_set_by_the_first_stage_tail_nodes``
+       and the peaking tables of ``doc/sizing.rst``.
+   * - P-2
+     - Driving each first-stage gate by its charge, so that its share of the
+       input follows the slope of its slice through C_gd, moved the THD
+       model of the previous sizing's designs by less than 8% on SG13G2 and
+       1.2% on SKY130 against the fixed ratio, because C_gd is 17 fF and
+       1.6 fF against 220 to 270 fF of gate capacitance and the first
+       stage's gain is 0.6 to 1.1. It does not explain the schematic's 2.21
+       to 2.25% at SG13G2 code 31 (ff_hot, ss_hot), where the model reads
+       0.31 to 0.34%. The model leaves the tail nodes at AC ground and the
+       C_gs fixed, and the outer gates swing about 0.66 V from their taps
+       on a 1.2 V supply.
+     - medium
+     - The THD model is printed beside the schematic without a tolerance,
+       and only the schematic's figure is judged against the limit. The
+       sizing's check of its design on the schematic at its worst points
+       (the second half of build step 6) takes over the THD acceptance.
+     - ``tests/test_largesignal.py`` and the THD tables of
+       ``doc/sizing.rst``.
+   * - P-3
+     - SKY130 draws the body of res_xhigh_po as a behavioural resistor, to
+       which ngspice gives no thermal noise, so on the schematic R_b and
+       R_bi add about 2 uV of 416 uV of output noise at tt code 0 of the
+       example sizing, against about 150 uV in the nodal model. The model's
+       device noise of both stages also reads about 20% above the schematic
+       at that point, while the SG13G2 example agrees within 4% in total. Its tables are swept with each source on
+       its bulk, and the pair devices sit with their sources about 0.25 V
+       above their bulk, where the circuit needs 37 mV more V_GS for the
+       same current (SKY130 tt). On SKY130, 41 of 224 noise predictions
+       miss by more than 20%, by up to +31% at ss_cold code 0.
+     - medium
+     - The model keeps the thermal noise of every resistor, because the
+       drawn poly body has it. The misses stand in
+       ``tests/cases/misses.csv``. The SKY130 noise bench of the block reads
+       low by the bias resistors' share, which its datasheet must state.
+     - ``tests/test_smallsignal.py::test_noise_agrees_with_the_schematic``
+       (SKY130 a listed miss, SG13G2 within 10%) and the path check.
+       Device tables with the source off its bulk are not built yet.
+   * - P-4
+     - The quarter-width recombination fault lowers the SKY130 tt code-0 gain
+       of the example sizing by 3.1 dB, not about 6 dB as the plan expects,
+       because its recombination pair runs in moderate inversion (g_m/I_D of
+       12.9 and 9.7 per volt) rather than in the square law.
+     - low
+     - None needed, because 3.1 dB (+43% in amplitude) is well past the
+       20% of the prediction check.
+     - ``tests/test_prediction_fault.py``, with the 6 dB figure a listed
+       miss.
+   * - P-5
+     - The nodal model reads the bandwidth of the highest codes at the fast
+       corners low, by up to 42% at SKY130 ff_hot code 31 (8.0 against
+       13.7 GHz) and 25% on SG13G2. These codes sit at 5 to 14 GHz, where
+       the model's lumped resistor bodies, its equal source and drain
+       junctions and its quasi-static devices are weakest.
+     - low
+     - None needed for the rows, which code 0 sets near 1.1 GHz. The
+       misses stand in ``tests/cases/misses.csv``.
+     - The path check.
+
+4  Open Coverage
 ================
 
 The tables of build step 3 cover DR-1 in full and part of DR-3, DR-6 and
-DR-24, and the QA model check of build step 4 covers T-6 and part of DR-10
-and DR-14, as the tables say. The other tests, benches and fault entries do not
+DR-24, the QA model check of build step 4 covers T-6 and part of DR-10
+and DR-14, and the per-code prediction of build step 6 covers part of DR-2,
+DR-19, DR-22, DR-30 and DR-32, as the tables say. The other tests, benches and fault entries do not
 exist yet. Until each one lands, its finding stands in ``signoff/pending``, which lists every
 row, cell, bench and fault not yet built. The entries for DR-9 against
 ``spec:bandwidth`` and DR-10 against ``spec:gain_monotonic`` stay there as

@@ -10,20 +10,21 @@ The sizing step takes every kit number from the tables and every limit from the 
 stages of a slice are unit slices of the slice tables, scaled in width, so their transfer, transconductance, gate
 levels and device capacitances all come from the tables of each corner. For every pair of table densities a
 Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin over every binding row and
-corner, and the best pair is kept. The gain and its range and steps come from the QA model of the first stage with
-each slice's own coupling ratio, the THD from both stages in the time domain with the interstage coupling taking out
-each slice's mean, the bandwidth from the first-stage and output poles with device, resistor body and a reserve of
-30 fF per output and 10 fF per first-stage node, and the noise from the first-stage devices, R_int and R_b over
-linear frequency. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
-every corner. Each coupled gate carries its C_gd times the gain to its drain node: g_m1·R_mid at a first-stage
-gate, scaled by each slice's own slope, and N·g_m2·R_out at a recombination gate, whose drains all share the
-output. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by 20%, and each ladder's
-skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the centre
-tap free to move inside the headroom window of its tail (from where the tail's output conductance has doubled up to
-where the pair keeps the least drain room of the tables). The supply current carries 0.6 mA for the bias core, 1.0
-mA for the VCM buffer and three ladder branches at code 31 as budgets. The stage-2 noise and the wiring beyond the
-reserve are not in the figures. The schematic check at the end of each kit's section measures the sized path with
-the kit's devices, resistors and MIM capacitors.
+corner, and the best pair is kept. The gain range and steps come from the QA model of the first stage with each
+slice's own coupling ratio. The bandwidth, peaking and noise of every code come from a nodal model of the whole path,
+solved per frequency, in which every first-stage device sits at its own operating point for the code (found from
+the device tables with each pair's tail current and R_int), every recombination stage at zero input, and every
+resistor with its body, the 100 fF load and a reserve of 30 fF per output and 10 fF per first-stage node. Its noise
+holds every device's drain noise and every resistor's thermal noise, averaged over linear frequency. The THD comes
+from both stages in the time domain, each first-stage gate driven by its charge and the interstage coupling taking
+out each slice's mean. Each bias resistor is drawn at tt for its coupling capacitor alone, and that one value serves
+every corner. The ladder's dV_31/V_R is the least common ratio of doc/ladder.rst raised by 20%, and each
+ladder's skew is the one share of each slice's offset that leaves its taps the most room at every corner, with the
+centre tap free to move inside the headroom window of its tail (from where the tail's output conductance has doubled
+up to where the pair keeps the least drain room of the tables). The supply current carries 0.6 mA for the bias core,
+1.0 mA for the VCM buffer and three ladder branches at code 31 as budgets. sizing.json keeps the raw figures of the
+models, and nothing measured on the schematic enters them. The schematic check at the end of each kit's section
+measures the sized path with the kit's devices, resistors and MIM capacitors.
 
 1  SKY130 at 1.8 V
 ==================
@@ -38,10 +39,10 @@ The table below gives the design that the search chose.
 ====================  ============================
 Item                  Value
 ====================  ============================
-First stage           2.5 uA/um, 11.04 unit slices
-Recombination stage   5 uA/um, 5.55 unit slices
-R_int (every slice)   2339 ohm
-R_out                 1611 ohm
+First stage           2.5 uA/um, 22.16 unit slices
+Recombination stage   5 uA/um, 4.20 unit slices
+R_int (every slice)   1119 ohm
+R_out                 2132 ohm
 C_c and R_b           200 fF, 1.17 Mohm
 C_i and R_bi          150 fF, 1.56 Mohm
 dV_31/V_R             0.512
@@ -56,30 +57,30 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
-tt       +9.8        +205.9          +305.9               +35.9      +44.4  +80.7  +72.3           +15.9
-ss_cold  +9.9        +202.5          +302.5               +20.4      +21.2  +83.8  +72.6           +7.2
-ss_hot   +9.5        +209.9          +309.9               +6.2       +41.9  +76.9  +72.3           +7.2
-ff_cold  +10.1       +200.7          +300.7               +80.9      +9.3   +83.7  +72.3           +19.7
-ff_hot   +9.5        +225.0          +325.0               +54.9      +10.1  +76.2  +71.8           +5.9
-sf       +9.8        +207.1          +307.1               +37.2      +43.8  +80.4  +72.3           +12.6
-fs       +9.8        +204.6          +304.6               +35.5      +45.4  +80.4  +72.3           +11.5
+tt       +9.7        +204.1          +304.1               +37.3      +46.1  +64.5  +67.3           +15.9
+ss_cold  +9.8        +200.4          +300.4               +24.2      +23.0  +74.0  +67.7           +7.2
+ss_hot   +9.4        +208.1          +308.1               +7.3       +44.7  +58.8  +67.3           +7.2
+ff_cold  +10.0       +199.2          +299.2               +81.0      +8.3   +68.6  +67.4           +19.7
+ff_hot   +9.4        +223.6          +323.6               +54.0      +7.3   +47.5  +66.7           +5.9
+sf       +9.7        +205.3          +305.3               +38.2      +45.5  +64.8  +67.3           +12.6
+fs       +9.7        +202.9          +302.9               +36.4      +47.1  +63.9  +67.3           +11.5
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 1.3  Predictions
 ----------------
 
-The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
+The table below gives the predicted figures, with the nodal model's gain in dB at codes 0 and 31, the QA model's least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
 
 =======  ======  =======  =====  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
-tt       11.56   -6.00    0.153  1.36  1.67  2.90   3.33
-ss_cold  15.13   -2.46    0.151  1.20  2.36  2.43   3.28
-ss_hot   12.39   -5.14    0.155  1.06  1.74  3.46   3.33
-ff_cold  10.53   -7.08    0.150  1.81  2.72  2.45   3.32
-ff_hot   7.53    -9.98    0.162  1.55  2.70  3.57   3.39
-sf       11.54   -6.03    0.154  1.37  1.69  2.94   3.33
-fs       11.47   -6.09    0.152  1.36  1.64  2.94   3.33
+tt       9.91    -6.67    0.152  1.37  1.62  5.33   3.93
+ss_cold  13.29   -3.11    0.150  1.24  2.31  3.91   3.88
+ss_hot   10.53   -6.08    0.154  1.07  1.66  6.18   3.93
+ff_cold  9.17    -7.31    0.150  1.81  2.75  4.71   3.92
+ff_hot   5.69    -10.80   0.162  1.54  2.78  7.88   3.99
+sf       9.95    -6.60    0.153  1.38  1.63  5.29   3.93
+fs       9.80    -6.74    0.151  1.36  1.59  5.41   3.93
 =======  ======  =======  =====  ====  ====  =====  ======
 
 1.4  Ladder law and headroom
@@ -111,61 +112,134 @@ input capacitors       6857   drawn bodies
 gate resistors         5332   drawn bodies
 interstage capacitors  5246   drawn bodies
 interstage resistors   7109   drawn bodies
-loads                  196    drawn bodies
+loads                  70     drawn bodies
 ladder strings         259    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  39739  stretch row 40000, margin +1%
+total                  39614  stretch row 40000, margin +1%
 =====================  =====  =============================
 
-1.6  Schematic check
---------------------
+1.6  Prediction against the schematic
+-------------------------------------
 
-The table below sets each prediction against the schematic of the same design, from ``python -m bohqa path-check --kit sky130 --sizing build/sky130/sizing.json``. The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The THD runs start from a state settled by calculation.
+The path check runs the ac bench with ``.noise`` at every code and corner and the thd bench at codes 0, 1, 2, 4, 8, 16, 24, 31, on the schematic of the sized path with the kit's devices, resistors and MIM capacitors, from ``make pathcheck`` (``python -m bohqa path-check --kit sky130 --sizing build/sky130/sizing.json``). The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The table below counts the raw predictions of sizing.json that lie within 20% of the schematic and gives the largest difference of each figure, as the prediction's ratio to the schematic less one (the gain's in amplitude). Each miss stands in tests/cases/misses.csv.
 
-=======  ====  =========  =========  =========  ==========
-Corner   Code  Figure     Predicted  Schematic  Difference
-=======  ====  =========  =========  =========  ==========
-ff_hot   0     gain       7.534      6.733      +9.7%
-ff_hot   0     bandwidth  1.549      1.805      -14.2%
-ff_hot   0     thd        2.696      2.112      +27.7%
-ff_hot   16    gain       -4.401     -4.657     +3.0%
-ff_hot   16    bandwidth  1.549      4.994      -69.0%
-ff_hot   16    thd        1.261      0.432      +192.2%
-ff_hot   31    gain       -9.984     -10.227    +2.8%
-ff_hot   31    bandwidth  1.549      9.129      -83.0%
-ff_hot   31    thd        1.193      0.480      +148.5%
-ss_cold  0     gain       15.131     14.794     +4.0%
-ss_cold  0     bandwidth  1.204      1.259      -4.4%
-ss_cold  0     thd        0.976      0.546      +78.6%
-ss_cold  16    gain       3.142      3.600      -5.1%
-ss_cold  16    bandwidth  1.204      2.843      -57.6%
-ss_cold  16    thd        1.897      1.041      +82.2%
-ss_cold  31    gain       -2.458     -1.950     -5.7%
-ss_cold  31    bandwidth  1.204      4.776      -74.8%
-ss_cold  31    thd        2.364      1.484      +59.3%
-ss_hot   0     gain       12.389     12.071     +3.7%
-ss_hot   0     bandwidth  1.062      1.118      -5.0%
-ss_hot   0     thd        0.919      0.630      +45.8%
-ss_hot   16    gain       0.456      0.729      -3.1%
-ss_hot   16    bandwidth  1.062      2.640      -59.8%
-ss_hot   16    thd        1.331      0.794      +67.7%
-ss_hot   31    gain       -5.138     -4.821     -3.6%
-ss_hot   31    bandwidth  1.062      4.477      -76.3%
-ss_hot   31    thd        1.744      1.155      +50.9%
-tt       0     gain       11.563     11.014     +6.5%
-tt       0     bandwidth  1.359      1.488      -8.7%
-tt       0     thd        1.488      0.992      +50.1%
-tt       16    gain       -0.403     -0.266     -1.6%
-tt       16    bandwidth  1.359      3.657      -62.9%
-tt       16    thd        1.531      0.725      +111.2%
-tt       31    gain       -6.004     -5.826     -2.0%
-tt       31    bandwidth  1.359      6.245      -78.2%
-tt       31    thd        1.664      0.789      +111.0%
-=======  ====  =========  =========  =========  ==========
+=========  ==========  =======  ==============
+Figure     Within      Largest  At
+=========  ==========  =======  ==============
+gain       224 of 224  -8.3%    ss_cold code 0
+bandwidth  201 of 224  -41.9%   ff_hot code 31
+noise      183 of 224  +30.6%   ss_cold code 0
+=========  ==========  =======  ==============
 
-The 12 THD runs of that check took 4.5 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 2.1 minutes on 8 cores.
+1.7  Every code at ff_hot
+-------------------------
+
+The table below gives every code at ff_hot, the corner of the largest difference, from the same run: the 10 MHz gain in dB, the bandwidth in GHz, the peaking above the 10 MHz gain in dB and the input noise in nV/rtHz averaged over 1 MHz to 1 GHz, each as model then schematic. A star marks a figure outside the tolerance.
+
+====  ======  ======  ====  ======  ====  ====  =====  =====
+Code  Gain    Sch     BW    Sch     Peak  Sch   Noise  Sch
+====  ======  ======  ====  ======  ====  ====  =====  =====
+0     5.69    5.83    1.54  1.74    0.04  0.05  7.88   6.55*
+1     5.57    5.69    1.55  1.75    0.04  0.05  7.99   6.65*
+2     5.19    5.29    1.58  1.77    0.04  0.05  8.32   6.96
+3     4.60    4.65    1.64  1.82    0.04  0.05  8.87   7.48
+4     3.84    3.84    1.75  1.90    0.04  0.05  9.63   8.21
+5     2.96    2.91    1.90  2.03    0.04  0.05  10.57  9.11
+6     2.03    1.93    2.10  2.20    0.04  0.05  11.65  10.16
+7     1.09    0.96    2.36  2.44    0.04  0.05  12.82  11.31
+8     0.19    0.02    2.65  2.73    0.12  0.05  14.06  12.53
+9     -0.68   -0.86   2.95  3.07    0.33  0.05  15.31  13.79
+10    -1.49   -1.69   3.26  3.44    0.63  0.06  16.58  15.07
+11    -2.25   -2.45   3.57  3.83    0.98  0.13  17.84  16.35
+12    -2.95   -3.17   3.86  4.24    1.35  0.30  19.07  17.63
+13    -3.60   -3.83   4.14  4.66    1.73  0.51  20.26  18.89
+14    -4.22   -4.45   4.43  5.09    2.11  0.76  21.46  20.14
+15    -4.80   -5.03   4.69  5.52    2.49  1.03  22.64  21.37
+16    -5.34   -5.57   4.96  5.95    2.85  1.30  23.79  22.58
+17    -5.84   -6.08   5.20  6.40    3.20  1.58  24.90  23.77
+18    -6.32   -6.56   5.45  6.85*   3.55  1.85  25.98  24.95
+19    -6.77   -7.02   5.68  7.30*   3.87  2.12  27.03  26.10
+20    -7.19   -7.45   5.90  7.76*   4.19  2.39  28.06  27.24
+21    -7.59   -7.86   6.12  8.23*   4.50  2.65  29.08  28.36
+22    -7.98   -8.25   6.34  8.71*   4.79  2.90  30.08  29.46
+23    -8.34   -8.63   6.54  9.20*   5.07  3.15  31.04  30.55
+24    -8.69   -8.98   6.73  9.70*   5.34  3.40  31.98  31.62
+25    -9.02   -9.33   6.93  10.22*  5.60  3.63  32.91  32.67
+26    -9.34   -9.66   7.12  10.75*  5.86  3.87  33.83  33.71
+27    -9.65   -9.97   7.30  11.30*  6.09  4.09  34.77  34.73
+28    -9.95   -10.28  7.47  11.87*  6.32  4.31  35.70  35.75
+29    -10.24  -10.57  7.65  12.47*  6.53  4.52  36.63  36.74
+30    -10.52  -10.86  7.82  13.09*  6.74  4.73  37.54  37.73
+31    -10.80  -11.13  7.98  13.75*  6.93  4.94  38.47  38.70
+====  ======  ======  ====  ======  ====  ====  =====  =====
+
+1.8  THD
+--------
+
+The table below gives the THD in percent at each code of the thd bench, as model / schematic, from the same run. The model drives each first-stage gate by its charge, so that a gate whose slice clips loses its Miller load and takes more of the input, and it takes the recombination stage from the slice tables. The requirements hold only gain, bandwidth and noise to the 20%, so THD is printed without a tolerance, and the schematic's figure alone is judged against the limit.
+
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot       tt
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+0     2.73 / 1.81  2.78 / 2.22  1.52 / 1.03  1.55 / 1.03  0.98 / 0.56  0.94 / 0.66  1.52 / 1.03
+1     2.74 / 1.82  2.77 / 2.22  1.52 / 1.03  1.55 / 1.03  0.98 / 0.56  0.95 / 0.66  1.52 / 1.03
+2     2.75 / 1.85  2.72 / 2.20  1.53 / 1.05  1.55 / 1.05  0.98 / 0.57  0.95 / 0.67  1.52 / 1.05
+4     2.67 / 1.81  2.48 / 2.00  1.47 / 1.02  1.49 / 1.01  0.98 / 0.57  0.90 / 0.64  1.47 / 1.01
+8     2.03 / 1.13  1.72 / 1.15  1.21 / 0.65  1.24 / 0.66  1.03 / 0.49  0.80 / 0.45  1.22 / 0.65
+16    1.63 / 0.51  1.22 / 0.36  1.45 / 0.64  1.50 / 0.67  1.84 / 0.97  1.27 / 0.71  1.48 / 0.65
+24    1.58 / 0.42  1.16 / 0.25  1.58 / 0.69  1.62 / 0.74  2.25 / 1.32  1.56 / 0.93  1.61 / 0.72
+31    1.57 / 0.38  1.15 / 0.47  1.59 / 0.68  1.63 / 0.74  2.31 / 1.36  1.66 / 1.02  1.62 / 0.71
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+1.9  Peaking
+------------
+
+The low-gain codes peak above their 10 MHz gain. The table below gives the nodal model at ff_hot for code 31 and code 16 (peaking in dB and bandwidth in GHz) and the code-0 bandwidth in GHz, with the capacitance from each first-stage tail node to ground (the tail's drain and the pair's source junctions) scaled, and with the first stage's C_gd left out, from ``bohqa.percode.peaking_study`` on the sizing and tables of ``make pathcheck`` (``python -m bohqa path-check --kit sky130 --sizing build/sky130/sizing.json``).
+
+===================  =======  =====  =======  =====  =====
+First stage          Peak 31  BW 31  Peak 16  BW 16  BW 0
+===================  =======  =====  =======  =====  =====
+tail nodes at 100%   6.93     7.98   2.85     4.96   1.540
+tail nodes at 50%    5.04     7.38   1.49     4.43   1.540
+tail nodes at 0%     2.06     5.80   0.06     3.25   1.540
+no first-stage C_gd  7.57     8.65   3.22     5.38   1.552
+===================  =======  =====  =======  =====  =====
+
+A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
+source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
+conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
+that capacitance the peaking of code 31 falls from 6.9 to 2.1 dB, and without the first stage's C_gd
+it grows to 7.6 dB, because the gate-drain feed-through is against the gain path. Halving the tail-node capacitance would need a shorter or narrower
+tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
+input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
+code 31. The peaking raises the bandwidth of the low-gain codes far above the bandwidth row, which code 0 sets, so
+no binding row gains from reducing it.
+
+1.10  Noise
+-----------
+
+The table below splits the code-0 input noise of the nodal model at ff_hot, the corner of the greatest predicted noise, by source, each averaged over linear frequency as the total is, in nV/rtHz and in percent of the total power.
+
+===================  =====  =====
+Source               Noise  Share
+===================  =====  =====
+recombination pairs  6.67   72
+R_bi                 2.22   8
+first-stage pairs    2.05   7
+R_int                2.02   7
+R_out                1.88   6
+R_b                  0.95   1
+recombination tails  0.00   0
+first-stage tails    0.00   0
+total                7.88   100
+===================  =====  =====
+
+1.11  Run time
+--------------
+
+The path check took 56 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (5.8 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 3.0 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -180,10 +254,10 @@ The table below gives the design that the search chose.
 ====================  =============================
 Item                  Value
 ====================  =============================
-First stage           1.25 uA/um, 30.83 unit slices
-Recombination stage   10 uA/um, 11.86 unit slices
-R_int (every slice)   923 ohm
-R_out                 2181 ohm
+First stage           1.25 uA/um, 24.83 unit slices
+Recombination stage   10 uA/um, 9.08 unit slices
+R_int (every slice)   1017 ohm
+R_out                 3088 ohm
 C_c and R_b           200 fF, 1.67 Mohm
 C_i and R_bi          150 fF, 2.23 Mohm
 dV_31/V_R             0.514
@@ -198,30 +272,30 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
-tt       +9.1        +219.2          +319.2               +7.8       +21.2  +83.2  +47.1           +10.5
-ss_cold  +9.8        +205.1          +305.1               +6.5       +29.4  +86.8  +48.9           +3.1
-ss_hot   +9.3        +217.2          +317.2               +9.3       +8.7   +79.1  +46.9           +3.1
-ff_cold  +9.4        +219.5          +319.5               +9.8       +19.7  +85.9  +47.0           +14.9
-ff_hot   +8.6        +228.1          +328.1               +10.5      +6.2   +78.1  +45.1           +2.5
-sf       +9.1        +218.1          +318.1               +6.3       +23.7  +83.2  +47.4           +8.6
-fs       +9.1        +219.3          +319.3               +8.6       +21.2  +83.3  +46.9           +7.8
+tt       +9.3        +222.8          +322.8               +13.8      +18.8  +69.2  +55.7           +10.5
+ss_cold  +10.0       +209.4          +309.4               +11.0      +27.0  +78.6  +57.1           +3.1
+ss_hot   +9.5        +220.5          +320.5               +13.8      +4.1   +61.1  +55.6           +3.1
+ff_cold  +9.6        +223.3          +323.3               +17.0      +18.0  +73.9  +55.6           +14.9
+ff_hot   +8.7        +231.0          +331.0               +17.8      +2.9   +52.0  +54.0           +2.5
+sf       +9.3        +221.7          +321.7               +12.7      +21.4  +69.3  +55.9           +8.6
+fs       +9.3        +222.9          +322.9               +14.2      +18.7  +69.6  +55.5           +7.8
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 2.3  Predictions
 ----------------
 
-The table below gives the predicted figures, with the gain in dB at codes 0 and 31, the least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
+The table below gives the predicted figures, with the nodal model's gain in dB at codes 0 and 31, the QA model's least step in dB, the least bandwidth in GHz and the greatest THD in percent over the codes, the code-0 noise in nV/rtHz and the supply current in mA with the budgets of the undrawn cells.
 
 =======  ======  =======  =====  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
-tt       8.86    -8.60    0.160  1.08  2.36  2.52   6.34
-ss_cold  10.75   -6.81    0.153  1.07  2.12  1.98   6.14
-ss_hot   7.10    -10.39   0.159  1.09  2.74  3.13   6.37
-ff_cold  9.66    -7.85    0.160  1.10  2.41  2.12   6.36
-ff_hot   6.63    -10.74   0.164  1.10  2.81  3.29   6.59
-sf       9.01    -8.44    0.159  1.06  2.29  2.51   6.31
-fs       8.91    -8.54    0.160  1.09  2.36  2.51   6.37
+tt       9.03    -7.83    0.161  1.14  2.44  4.62   5.31
+ss_cold  11.24   -5.66    0.155  1.11  2.19  3.21   5.14
+ss_hot   7.26    -9.50    0.160  1.14  2.88  5.84   5.33
+ff_cold  9.86    -7.04    0.162  1.17  2.46  3.92   5.32
+ff_hot   6.44    -10.03   0.166  1.18  2.91  7.19   5.52
+sf       9.15    -7.74    0.161  1.13  2.36  4.61   5.29
+fs       9.13    -7.73    0.161  1.14  2.44  4.57   5.33
 =======  ======  =======  =====  ====  ====  =====  ======
 
 2.4  Ladder law and headroom
@@ -253,63 +327,136 @@ input capacitors       8776   drawn bodies
 gate resistors         21023  drawn bodies
 interstage capacitors  6674   drawn bodies
 interstage resistors   28031  drawn bodies
-loads                  252    drawn bodies
+loads                  290    drawn bodies
 ladder strings         480    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  79755  stretch row 40000, margin -99%
+total                  79794  stretch row 40000, margin -99%
 =====================  =====  ==============================
 
-2.6  Schematic check
---------------------
+2.6  Prediction against the schematic
+-------------------------------------
 
-The table below sets each prediction against the schematic of the same design, from ``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.json``. The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The difference is the prediction's, so a positive one is optimistic for gain and bandwidth. The THD runs start from a state settled by calculation.
+The path check runs the ac bench with ``.noise`` at every code and corner and the thd bench at codes 0, 1, 2, 4, 8, 16, 24, 31, on the schematic of the sized path with the kit's devices, resistors and MIM capacitors, from ``make pathcheck`` (``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.json``). The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The table below counts the raw predictions of sizing.json that lie within 20% of the schematic and gives the largest difference of each figure, as the prediction's ratio to the schematic less one (the gain's in amplitude). Each miss stands in tests/cases/misses.csv.
 
-=======  ====  =========  =========  =========  ==========
-Corner   Code  Figure     Predicted  Schematic  Difference
-=======  ====  =========  =========  =========  ==========
-ff_hot   0     gain       6.632      5.631      +12.2%
-ff_hot   0     bandwidth  1.105      1.397      -20.9%
-ff_hot   0     thd        2.814      2.725      +3.3%
-ff_hot   16    gain       -5.375     -5.962     +7.0%
-ff_hot   16    bandwidth  1.105      5.243      -78.9%
-ff_hot   16    thd        0.220      0.442      -50.2%
-ff_hot   31    gain       -10.736    -11.286    +6.5%
-ff_hot   31    bandwidth  1.105      12.991     -91.5%
-ff_hot   31    thd        0.293      2.105      -86.1%
-ss_cold  0     gain       10.755     11.608     -9.4%
-ss_cold  0     bandwidth  1.065      1.161      -8.3%
-ss_cold  0     thd        2.068      1.892      +9.3%
-ss_cold  16    gain       -1.448     -0.104     -14.3%
-ss_cold  16    bandwidth  1.065      3.133      -66.0%
-ss_cold  16    thd        0.212      0.412      -48.6%
-ss_cold  31    gain       -6.805     -5.298     -15.9%
-ss_cold  31    bandwidth  1.065      6.529      -83.7%
-ss_cold  31    thd        0.334      0.693      -51.8%
-ss_hot   0     gain       7.099      8.029      -10.1%
-ss_hot   0     bandwidth  1.093      1.180      -7.4%
-ss_hot   0     thd        2.738      2.797      -2.1%
-ss_hot   16    gain       -4.908     -3.496     -15.0%
-ss_hot   16    bandwidth  1.093      3.735      -70.7%
-ss_hot   16    thd        0.273      0.996      -72.6%
-ss_hot   31    gain       -10.386    -8.741     -17.3%
-ss_hot   31    bandwidth  1.093      7.958      -86.3%
-ss_hot   31    thd        0.321      2.147      -85.0%
-tt       0     gain       8.856      8.770      +1.0%
-tt       0     bandwidth  1.078      1.262      -14.6%
-tt       0     thd        2.356      2.045      +15.2%
-tt       16    gain       -3.255     -2.881     -4.2%
-tt       16    bandwidth  1.078      3.949      -72.7%
-tt       16    thd        0.205      0.155      +32.7%
-tt       31    gain       -8.595     -8.124     -5.3%
-tt       31    bandwidth  1.078      8.813      -87.8%
-tt       31    thd        0.307      1.195      -74.3%
-=======  ====  =========  =========  =========  ==========
+=========  ==========  =======  ==============
+Figure     Within      Largest  At
+=========  ==========  =======  ==============
+gain       224 of 224  +14.0%   ff_hot code 31
+bandwidth  215 of 224  -25.4%   ff_hot code 31
+noise      224 of 224  +9.7%    ss_hot code 0
+=========  ==========  =======  ==============
 
-The 12 THD runs of that check took 4.0 s each on average on one ngspice thread, with 8 runs at a time on the kit's resistor models and no extraction, so the thd row's 224 runs of this kit (32 codes at 7 corners) project to 1.9 minutes on 8 cores.
+2.7  Every code at ff_hot
+-------------------------
 
-3  THD cost
-===========
+The table below gives every code at ff_hot, the corner of the largest difference, from the same run: the 10 MHz gain in dB, the bandwidth in GHz, the peaking above the 10 MHz gain in dB and the input noise in nV/rtHz averaged over 1 MHz to 1 GHz, each as model then schematic. A star marks a figure outside the tolerance.
 
-The thd row of both kits projects to 4.0 minutes on 8 cores from the THD runs of the schematic checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.
+====  ======  ======  ====  =====  ====  ====  =====  =====
+Code  Gain    Sch     BW    Sch    Peak  Sch   Noise  Sch
+====  ======  ======  ====  =====  ====  ====  =====  =====
+0     6.44    5.84    1.18  1.26   0.02  0.02  7.19   7.22
+1     6.31    5.70    1.18  1.27   0.02  0.02  7.29   7.33
+2     5.91    5.27    1.21  1.29   0.02  0.02  7.61   7.68
+3     5.27    4.60    1.25  1.32   0.02  0.02  8.15   8.27
+4     4.44    3.74    1.31  1.38   0.02  0.02  8.90   9.09
+5     3.50    2.75    1.41  1.48   0.02  0.03  9.84   10.12
+6     2.50    1.72    1.53  1.60   0.02  0.03  10.93  11.32
+7     1.51    0.70    1.70  1.77   0.02  0.03  12.11  12.63
+8     0.56    -0.27   1.88  1.97   0.02  0.03  13.35  14.00
+9     -0.33   -1.17   2.10  2.20   0.06  0.03  14.62  15.40
+10    -1.15   -2.01   2.32  2.45   0.18  0.04  15.89  16.81
+11    -1.91   -2.78   2.55  2.73   0.36  0.14  17.15  18.21
+12    -2.61   -3.49   2.79  3.02   0.57  0.30  18.40  19.59
+13    -3.25   -4.14   3.02  3.32   0.78  0.50  19.63  20.95
+14    -3.83   -4.75   3.26  3.64   0.99  0.72  20.82  22.29
+15    -4.38   -5.31   3.50  3.96   1.19  0.95  22.01  23.61
+16    -4.88   -5.84   3.74  4.29   1.37  1.18  23.16  24.91
+17    -5.36   -6.33   3.98  4.63   1.53  1.41  24.33  26.19
+18    -5.81   -6.80   4.21  4.98   1.68  1.63  25.50  27.45
+19    -6.23   -7.23   4.45  5.33   1.81  1.84  26.65  28.70
+20    -6.62   -7.65   4.68  5.68   1.91  2.05  27.80  29.94
+21    -6.99   -8.04   4.91  6.04   1.99  2.23  28.95  31.17
+22    -7.36   -8.42   5.15  6.40   2.07  2.41  30.13  32.40
+23    -7.71   -8.77   5.40  6.77*  2.13  2.56  31.32  33.63
+24    -8.04   -9.12   5.64  7.14*  2.18  2.70  32.52  34.86
+25    -8.36   -9.44   5.89  7.52*  2.22  2.83  33.72  36.09
+26    -8.66   -9.76   6.14  7.90*  2.24  2.94  34.90  37.34
+27    -8.96   -10.06  6.39  8.30*  2.26  3.03  36.09  38.59
+28    -9.24   -10.35  6.64  8.70*  2.28  3.11  37.29  39.85
+29    -9.51   -10.63  6.90  9.11*  2.30  3.17  38.49  41.13
+30    -9.78   -10.91  7.16  9.52*  2.30  3.23  39.71  42.41
+31    -10.03  -11.17  7.42  9.95*  2.31  3.28  40.91  43.71
+====  ======  ======  ====  =====  ====  ====  =====  =====
+
+2.8  THD
+--------
+
+The table below gives the THD in percent at each code of the thd bench, as model / schematic, from the same run. The model drives each first-stage gate by its charge, so that a gate whose slice clips loses its Miller load and takes more of the input, and it takes the recombination stage from the slice tables. The requirements hold only gain, bandwidth and noise to the 20%, so THD is printed without a tolerance, and the schematic's figure alone is judged against the limit.
+
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot       tt
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+0     2.41 / 2.23  2.91 / 2.91  2.41 / 2.16  2.32 / 2.16  2.09 / 2.04  2.87 / 3.02  2.41 / 2.19
+1     2.43 / 2.26  2.91 / 2.92  2.43 / 2.18  2.34 / 2.19  2.12 / 2.06  2.88 / 3.03  2.43 / 2.21
+2     2.46 / 2.32  2.87 / 2.92  2.44 / 2.22  2.36 / 2.22  2.18 / 2.13  2.87 / 3.05  2.44 / 2.25
+4     2.26 / 2.20  2.53 / 2.59  2.22 / 2.09  2.15 / 2.09  2.07 / 2.11  2.59 / 2.88  2.22 / 2.11
+8     1.00 / 0.86  1.22 / 1.23  1.01 / 0.95  0.96 / 0.94  0.89 / 1.10  1.26 / 1.78  1.00 / 0.96
+16    0.17 / 0.30  0.22 / 0.44  0.19 / 0.15  0.19 / 0.15  0.19 / 0.44  0.28 / 1.02  0.19 / 0.15
+24    0.17 / 0.47  0.21 / 1.41  0.22 / 0.51  0.21 / 0.51  0.25 / 0.45  0.31 / 1.52  0.22 / 0.53
+31    0.23 / 0.66  0.31 / 2.21  0.32 / 1.19  0.32 / 1.18  0.35 / 0.68  0.34 / 2.25  0.33 / 1.21
+====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+2.9  Peaking
+------------
+
+The low-gain codes peak above their 10 MHz gain. The table below gives the nodal model at ff_hot for code 31 and code 16 (peaking in dB and bandwidth in GHz) and the code-0 bandwidth in GHz, with the capacitance from each first-stage tail node to ground (the tail's drain and the pair's source junctions) scaled, and with the first stage's C_gd left out, from ``bohqa.percode.peaking_study`` on the sizing and tables of ``make pathcheck`` (``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.json``).
+
+===================  =======  =====  =======  =====  =====
+First stage          Peak 31  BW 31  Peak 16  BW 16  BW 0
+===================  =======  =====  =======  =====  =====
+tail nodes at 100%   2.31     7.42   1.37     3.74   1.178
+tail nodes at 50%    0.39     6.83   0.11     3.07   1.178
+tail nodes at 0%     0.02     5.83   0.02     1.91   1.178
+no first-stage C_gd  4.93     5.25   2.79     3.84   1.190
+===================  =======  =====  =======  =====  =====
+
+A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
+source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
+conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
+that capacitance the peaking of code 31 falls from 2.3 to 0.0 dB, and without the first stage's C_gd
+it grows to 4.9 dB, because the gate-drain feed-through is against the gain path. Halving the tail-node capacitance would need a shorter or narrower
+tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
+input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
+code 31. The peaking raises the bandwidth of the low-gain codes far above the bandwidth row, which code 0 sets, so
+no binding row gains from reducing it.
+
+2.10  Noise
+-----------
+
+The table below splits the code-0 input noise of the nodal model at ff_hot, the corner of the greatest predicted noise, by source, each averaged over linear frequency as the total is, in nV/rtHz and in percent of the total power.
+
+===================  =====  =====
+Source               Noise  Share
+===================  =====  =====
+recombination pairs  5.06   49
+R_bi                 3.30   21
+R_int                3.03   18
+first-stage pairs    2.15   9
+R_b                  0.97   2
+R_out                0.68   1
+recombination tails  0.00   0
+first-stage tails    0.00   0
+total                7.19   100
+===================  =====  =====
+
+2.11  Run time
+--------------
+
+The path check took 44 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (4.0 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.1 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
+
+3  Bench time
+=============
+
+The block's ac and thd benches of both kits project to 5.1 minutes on 8 cores from the path checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

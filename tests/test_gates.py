@@ -16,9 +16,11 @@ ROOT   = tables.ROOT
 HEADER = "kit,kind,figure,corner,code,measured,predicted\n"
 
 # Predicted figures of the test sizing, the same at every corner
-GAIN_DB  = [10.0 - 0.6 * code for code in range(32)]
-BW_GHZ   = 2.0
-THD_PCT  = 1.0
+GAIN_DB    = [10.0 - 0.6 * code for code in range(32)]
+BW_GHZ     = 2.0
+NOISE_NV   = 5.0
+PEAKING_DB = 0.5
+THD_PCT    = 1.0
 
 
 # ---------------------------------------------------------------- helpers
@@ -41,7 +43,8 @@ def sized(tmp_path):
     """A sizing file of SKY130 with the test predictions at every corner."""
     document = json.loads((ROOT / "tests" / "cases" / "sizing_example_sky130.json").read_text())
     for levels in document["corners"].values():
-        levels["predicted"] = {"gain_db": GAIN_DB, "bw_ghz": [BW_GHZ] * 32, "thd_pct": [THD_PCT] * 32}
+        levels["predicted"] = {"gain_db": GAIN_DB, "bw_ghz": [BW_GHZ] * 32, "noise_nv": [NOISE_NV] * 32,
+                               "peaking_db": [PEAKING_DB] * 32, "thd_pct": [THD_PCT] * 32}
     target = tmp_path / "sizing.json"
     target.write_text(json.dumps(document))
     return target
@@ -49,16 +52,18 @@ def sized(tmp_path):
 
 def _simulated(changes=None, absent=()):
     """A stand-in for the schematic runs that meets every prediction except CHANGES."""
-    def simulate(kit_name, sizing_path, out, corners, codes, tables_root=None):
+    def simulate(kit_name, sizing_path, out, corners, tables_root=None, limits_file=None, workers=None):
         found = {}
         for corner in corners:
-            for code in codes:
+            for code in pathcheck.AC_CODES:
                 if (corner, code) in absent:
                     continue
-                found[corner, code] = {"gain_db": GAIN_DB[code], "bw_ghz": BW_GHZ, "thd_pct": THD_PCT,
-                                       "ac_seconds": 1.0, "thd_seconds": 2.0,
-                                       **(changes or {}).get((corner, code), {})}
-        return found
+                figures = {"gain_db": GAIN_DB[code], "bw_ghz": BW_GHZ, "vn_in_nv": NOISE_NV, "peaking_db": PEAKING_DB,
+                           "ac_seconds": 1.0}
+                if code in pathcheck.THD_CODES:
+                    figures.update(thd_pct=THD_PCT, thd_seconds=2.0)
+                found[corner, code] = {**figures, **(changes or {}).get((corner, code), {})}
+        return found, 60.0
     return simulate
 
 
@@ -201,21 +206,21 @@ def test_path_check_passes_with_nothing_missed_and_nothing_listed(sized, tmp_pat
 
 
 def test_path_check_fails_on_an_unlisted_miss(sized, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(pathcheck, "simulate", _simulated({("tt", 16): {"thd_pct": 1.2}}))
+    monkeypatch.setattr(pathcheck, "simulate", _simulated({("tt", 16): {"vn_in_nv": 6.5}}))
     assert _path_check(sized, tmp_path, _listed(tmp_path)) == errors.MISSED
-    assert "prediction miss of thd at tt code 16, schematic 1.2, predicted 1, not listed" in capsys.readouterr().out
+    assert "prediction miss of noise at tt code 16, schematic 6.5, predicted 5, not listed" in capsys.readouterr().out
 
 
 def test_path_check_passes_a_listed_miss(sized, tmp_path, monkeypatch):
-    monkeypatch.setattr(pathcheck, "simulate", _simulated({("tt", 16): {"thd_pct": 1.2}}))
-    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,thd,tt,16,1.2,1")) == 0
+    monkeypatch.setattr(pathcheck, "simulate", _simulated({("tt", 16): {"vn_in_nv": 6.5}}))
+    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,noise,tt,16,6.5,5")) == 0
     assert [miss.key for miss in pathcheck.listed(tmp_path / "out" / "misses.csv", "sky130", pathcheck.KINDS)] == \
-        [("sky130", "prediction", "thd", "tt", 16)]
+        [("sky130", "prediction", "noise", "tt", 16)]
 
 
 def test_path_check_fails_on_a_listed_miss_that_now_passes(sized, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pathcheck, "simulate", _simulated())
-    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,thd,tt,16,1.2,1")) == errors.MISSED
+    assert _path_check(sized, tmp_path, _listed(tmp_path, "sky130,prediction,noise,tt,16,6.5,5")) == errors.MISSED
     assert "no longer misses" in capsys.readouterr().out
 
 
@@ -231,7 +236,7 @@ def test_path_check_judges_the_limits_as_well(sized, tmp_path, monkeypatch):
 
 def test_path_check_leaves_the_misses_of_another_kit_alone(sized, tmp_path, monkeypatch):
     monkeypatch.setattr(pathcheck, "simulate", _simulated())
-    assert _path_check(sized, tmp_path, _listed(tmp_path, "sg13g2,prediction,thd,tt,16,1.2,1")) == 0
+    assert _path_check(sized, tmp_path, _listed(tmp_path, "sg13g2,prediction,noise,tt,16,6.5,5")) == 0
 
 
 def test_path_check_refuses_a_garbled_sizing_file(sized, tmp_path, monkeypatch):
@@ -355,9 +360,9 @@ def test_path_check_moved_prediction_fails_the_gate(sized, tmp_path, monkeypatch
 
 
 def test_path_check_without_both_end_codes_is_refused(sized, tmp_path, monkeypatch):
-    monkeypatch.setattr(pathcheck, "simulate", _simulated())
-    with pytest.raises(errors.BohqaError, match="no gain of code 0 and code 31"):
-        pathcheck.run("sky130", sized, tmp_path / "out", codes=(0, 16))
+    monkeypatch.setattr(pathcheck, "simulate", _simulated(absent=[("tt", 31)]))
+    with pytest.raises(errors.BohqaError, match="no run at tt code 31"):
+        pathcheck.run("sky130", sized, tmp_path / "out")
 
 
 def test_a_failed_path_check_leaves_no_results_of_an_earlier_run(sized, tmp_path, monkeypatch):

@@ -13,7 +13,7 @@ import numpy
 import pandas
 import pytest
 
-from bohqa import kits, path, tables
+from bohqa import conditions, kits, path, tables
 from bohqa.errors import BohqaError
 from bohqa.tables import lookup
 from bohqa.tables import slice as slices
@@ -31,6 +31,9 @@ CORNER = TABLE_CORNER
 # Hand check of the code-0 gain against the simulated one
 HAND_TOLERANCE = 0.20
 
+# Hand integration of the printed noise spectrum against the noise figure
+NOISE_TOLERANCE = 0.02
+
 # Window check of DR-16, in points of THD
 WINDOW_TOLERANCE = 0.1
 
@@ -40,20 +43,29 @@ CORES = 8
 
 # ---------------------------------------------------------------- helpers
 @pytest.fixture(scope="module")
-def gains(tt_tables, tmp_path_factory):
-    """The ac figures of both kits at every code of CODES."""
-    out = tmp_path_factory.mktemp("ac")
+def ac_runs(tmp_path_factory):
+    """Folder of the ac runs, one KIT_CODE folder each."""
+    return tmp_path_factory.mktemp("ac")
+
+
+@pytest.fixture(scope="module")
+def gains(tt_tables, ac_runs):
+    """The ac and noise figures of both kits at every code of CODES."""
     jobs = [(kit, code) for kit in KITS for code in CODES]
 
     def run(job):
         kit, code = job
-        return job, path.run(kit, CORNER, CASES[kit], code, "ac", out / f"{kit}_{code}", tables_root=tt_tables / kit)
+        started = time.monotonic()
+        figures = path.run(kit, CORNER, CASES[kit], code, "ac", ac_runs / f"{kit}_{code}", tables_root=tt_tables / kit)
+        return job, {**figures, "seconds": time.monotonic() - started}
 
     with ThreadPoolExecutor(min(SPICE_RUNS, len(jobs))) as pool:
         found = dict(pool.map(run, jobs))
     for (kit, code), figures in found.items():
         print(f"ac {kit} {CORNER} code {code:2d}: {figures['gain']:.4f} ({figures['gain_db']:+.2f} dB), "
-              f"{figures['bw_ghz']:.3f} GHz, {figures['phase_deg']:+.1f} degrees at 10 MHz")
+              f"{figures['bw_ghz']:.3f} GHz, {figures['phase_deg']:+.1f} degrees at 10 MHz, peaking "
+              f"{figures['peaking_db']:.2f} dB at {figures['peak_ghz']:.3f} GHz, {figures['vn_in_nv']:.2f} nV/rtHz, "
+              f"{figures['seconds']:.1f} s")
     return found
 
 
@@ -305,6 +317,37 @@ def test_missing_or_broken_figure_is_refused():
         path.read_figures(log + "bw_ghz = fast\n", path.FIGURES["ac"], "ac run")
 
 
+def test_a_figure_printed_twice_is_refused():
+    log = "".join(f"{name} = 1.0\n" for name in path.FIGURES["ac"])
+    assert path.read_figures(log, path.FIGURES["ac"], "ac run")["vn_in_nv"] == 1.0
+    with pytest.raises(BohqaError, match="ac run printed vn_in_nv more than once"):
+        path.read_figures(log + "vn_in_nv = 2.0\n", path.FIGURES["ac"], "ac run")
+
+
+def test_ac_bench_takes_the_noise_of_the_band_from_one_differential_source(tt_tables):
+    kit = kits.load("sky130")
+    lines = path.bench(kit, tables.corner(kit, CORNER), path.load(CASES["sky130"]), 0, "ac",
+                       tables_root=tt_tables / "sky130")
+    assert [line for line in lines if line[:1] in ("v", "e") and line.split()[1] in ("in", "inp", "inn")] == \
+        ["vin in 0 dc 0 ac 1", "einp inp 0 in 0 0.5", "einn inn 0 in 0 -0.5"]
+    assert f"noise v(outp,outn) vin dec {path.NOISE_POINTS} 1e+06 1e+09" in lines
+    lines = path.bench(kit, tables.corner(kit, CORNER), path.load(CASES["sky130"]), 0, "thd",
+                       tables_root=tt_tables / "sky130")
+    assert f"vin in 0 dc 0 ac 1 sin(0 {{amp}} {path.FREQUENCY:g})" in lines
+
+
+@pytest.mark.parametrize("peak, gain, expected", [(2.0, 1.0, 6.0206), (1.0, 1.0, 0.0), (0.999, 1.0, 0.0),
+                                                  (1.001, 1.0, 0.00868)])
+def test_peaking_is_the_largest_gain_over_the_reference_gain(peak, gain, expected):
+    assert path.peaking(peak, gain, "ac run") == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("peak, gain", [(1.0, 0.0), (0.0, 1.0), (1.0, -1.0)])
+def test_peaking_without_a_gain_is_refused(peak, gain):
+    with pytest.raises(BohqaError, match="ac run printed a gain of .* which give no peaking"):
+        path.peaking(peak, gain, "ac run")
+
+
 @pytest.mark.parametrize("swing, passes", [(408.1, False), (407.9, True), (392.1, True), (391.9, False)])
 def test_thd_swing_is_refused_just_past_two_percent_either_side_of_400_mvppd(swing, passes):
     if passes:
@@ -332,6 +375,50 @@ def test_gain_falls_with_the_code_and_the_band_is_finite(gains, kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_path_is_not_inverting(gains, kit):
     assert all(abs(gains[kit, code]["phase_deg"]) < 30 for code in CODES)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_peaking_is_read_from_the_printed_peak(gains, kit):
+    for code in CODES:
+        figures = gains[kit, code]
+        assert figures["peak_gain"] >= figures["gain"]
+        assert figures["peaking_db"] == pytest.approx(20 * math.log10(figures["peak_gain"] / figures["gain"]))
+
+
+# ---------------------------------------------------------------- noise
+@pytest.mark.parametrize("kit", KITS)
+def test_noise_is_the_rms_average_over_linear_frequency(gains, ac_runs, kit):
+    """The printed figure against the spectrum of the same run, integrated by trapezoid over linear frequency."""
+    spectrum = pandas.read_csv(ac_runs / f"{kit}_0" / path.NOISE_SPECTRUM, sep=r"\s+")
+    frequency, density = spectrum["frequency"].to_numpy(), spectrum["inoise_spectrum"].to_numpy()
+    assert (frequency[0], frequency[-1]) == pytest.approx(conditions.NOISE_BAND_HZ)
+    linear = math.sqrt(numpy.trapezoid(density ** 2, frequency) / (frequency[-1] - frequency[0])) * 1e9
+    logarithmic = math.sqrt(numpy.trapezoid(density ** 2, numpy.log(frequency))
+                            / math.log(frequency[-1] / frequency[0])) * 1e9
+    found = gains[kit, 0]["vn_in_nv"]
+    print(f"noise {kit} {CORNER} code 0: {found:.3f} nV/rtHz printed, {linear:.3f} by trapezoid over linear "
+          f"frequency ({found / linear - 1:+.2%}), {logarithmic:.3f} over log frequency, {len(frequency)} points")
+    assert found == pytest.approx(linear, rel=NOISE_TOLERANCE)
+    assert abs(logarithmic / linear - 1) > 5 * NOISE_TOLERANCE
+
+
+# ---------------------------------------------------------------- failed runs
+def test_a_measure_that_fails_is_refused(tt_tables, tmp_path, monkeypatch):
+    """The sweep stops below the bandwidth, so no -3 dB crossing is found, though the noise after it runs."""
+    monkeypatch.setattr(path, "AC_STOP", 3e8)
+    with pytest.raises(BohqaError, match=r"ngspice run of sky130 tt .* failed: Error: measure +f3db"):
+        path.run("sky130", CORNER, CASES["sky130"], 0, "ac", tmp_path / "run", tables_root=tt_tables / "sky130")
+    assert "vn_in_nv = " in (tmp_path / "run" / "tables.log").read_text()
+
+
+def test_a_noise_analysis_that_fails_after_a_good_sweep_is_refused(tt_tables, tmp_path, monkeypatch):
+    """The noise analysis is left under KLU, which ngspice refuses, after the ac figures are printed."""
+    bench = path.bench
+    monkeypatch.setattr(path, "bench", lambda *arguments, **options: [
+        line for line in bench(*arguments, **options) if line != "option sparse"])
+    with pytest.raises(BohqaError, match="ngspice run of sky130 tt .* failed: Error: Noise simulation"):
+        path.run("sky130", CORNER, CASES["sky130"], 0, "ac", tmp_path / "run", tables_root=tt_tables / "sky130")
+    assert "bw_ghz = " in (tmp_path / "run" / "tables.log").read_text()
 
 
 # ---------------------------------------------------------------- hand check

@@ -4,17 +4,15 @@
 
 import json
 import math
-import os
 import re
 
 import numpy
 import pandas
 import pytest
 
-from bohqa import kits, ladder, path, sizing, tables
+from bohqa import kits, ladder, path, sizing, smallsignal, tables
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
-from bohqa.tables import lookup
 from bohqa.tables import slice as slices
 
 ROOT = sizing.Path(__file__).resolve().parents[1]
@@ -190,27 +188,6 @@ def test_default_tables_are_those_of_the_project_from_any_folder(tmp_path, monke
     assert read.value.args[0] == tables.ROOT / "build" / "sky130" / "tables" / "tt"
 
 
-@pytest.mark.parametrize("stale", ["pathcheck.csv", "cost.json", None])
-def test_study_refuses_a_schematic_check_older_than_its_sizing(tmp_path, stale):
-    results = tmp_path / "pathcheck"
-    results.mkdir()
-    for name in ("pathcheck.csv", "cost.json"):
-        (results / name).write_text("\n")
-    source = tmp_path / "sizing.json"
-    source.write_text("{}\n")
-    os.utime(source, (2e9, 2e9))
-    for name in ("pathcheck.csv", "cost.json"):
-        os.utime(results / name, (1e9, 1e9) if name == stale else (3e9, 3e9))
-    if stale is None:
-        assert sizing.schematic_check(tmp_path, source) == results / "pathcheck.csv"
-    else:
-        with pytest.raises(BohqaError, match=f"{stale} is older than .*sizing.json"):
-            sizing.schematic_check(tmp_path, source)
-        (results / stale).unlink()
-        with pytest.raises(BohqaError, match="run make pathcheck first"):
-            sizing.schematic_check(tmp_path, source)
-
-
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
 def test_skew_does_not_depend_on_the_order_of_corners(order):
     levels, spread, vdd = [0.60, 0.75, 0.55], [0.70, 0.62, 0.80], [1.08, 1.32, 1.08]
@@ -364,16 +341,33 @@ def test_bandwidth_where_the_two_poles_give_half_the_power(problem):
         middle = math.sqrt(low * high)
         power = 1 / math.prod(1 + (2 * math.pi * middle * tau) ** 2 for tau in taus)
         low, high = (middle, high) if power > 0.5 else (low, middle)
-    assert figures["codes"][0]["bw_ghz"] == pytest.approx(low / 1e9, rel=0.01)
-    assert figures["codes"][0]["bw_ghz"] < 1 / (2 * math.pi * max(taus)) / 1e9
+    assert figures["bw_two_pole_ghz"] == pytest.approx(low / 1e9, rel=0.01)
+    assert figures["bw_two_pole_ghz"] < 1 / (2 * math.pi * max(taus)) / 1e9
 
 
-def test_noise_in_closed_form(problem):
-    """Every term of the predicted noise, with the band averages taken on a fine grid, agrees with the prediction."""
+def test_first_stage_noise_in_closed_form(problem):
+    """Every term of the first-stage noise estimate, with the band averages taken on a fine grid, agrees with it."""
     figures = sizing.predict(problem.kit, DESIGN, problem.data["tt"], problem.sheets, 15, codes=(0,), thd=False)
     found = hand(problem, DESIGN)
     assert found["flicker"] > 0
-    assert figures["noise_nv"] == pytest.approx(found["noise_nv"], rel=HAND_TOLERANCE)
+    assert figures["noise_first_stage_nv"] == pytest.approx(found["noise_nv"], rel=HAND_TOLERANCE)
+
+
+def test_bandwidth_peaking_and_noise_come_from_the_nodal_model(problem):
+    """The figures that the margins judge are the nodal model's at the same levels, and its noise holds more
+    than the first-stage estimate, because the recombination stage and R_out add to it."""
+    data = problem.data["tt"]
+    levels = sizing.corner_levels(data, DESIGN)
+    figures = sizing.predict(problem.kit, DESIGN, data, problem.sheets, 15, codes=(0, 31), thd=False, levels=levels)
+    model = smallsignal.Model(sizing.path_sizing(problem.kit, DESIGN, 15, problem.sheets, {"tt": levels}),
+                              data.model_data(problem.sheets["nominal"]))
+    for entry in figures["codes"]:
+        found, _ = model.figures(entry["code"])
+        assert entry["bw_ghz"] == found["bw_ghz"]
+        assert entry["peaking_db"] == found["peaking_db"]
+        assert entry["nodal_gain"] == found["gain"]
+    assert figures["noise_nv"] == model.figures(0)[0]["noise_nv"]
+    assert figures["noise_nv"] > figures["noise_first_stage_nv"]
 
 
 def test_supply_is_the_sum_of_the_tails_and_budgets(problem):
@@ -584,9 +578,10 @@ def test_record_draws_the_bias_resistors_that_the_prediction_takes(problem, size
 
 
 def test_record_gives_the_least_step_and_its_margin_against_the_specification(sized):
+    """The range and steps are judged on the QA model's gain, which sizing.json keeps beside the nodal one."""
     out, (*_, document) = sized
     entry = document["corners"]["tt"]
-    gains = entry["predicted"]["gain_db"]
+    gains = entry["predicted"]["qa_gain_db"]
     least = min(first - second for first, second in zip(gains, gains[1:]))
     assert entry["predicted"]["least_step_db"] == pytest.approx(least)
     assert entry["margins"]["gain_monotonic_spec"]["margin"] == pytest.approx(least / 0.05)
@@ -594,54 +589,48 @@ def test_record_gives_the_least_step_and_its_margin_against_the_specification(si
 
 
 # ---------------------------------------------------------------- study
-def cost_file(folder, seconds=5.0, runs=12, workers=4):
+def cost_file(folder, thd_seconds=5.0, ac_seconds=1.0, workers=4):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cost.json").write_text(json.dumps({"thd_seconds_mean": seconds, "thd_runs": runs,
-                                                  "workers": workers}))
+    (folder / "cost.json").write_text(json.dumps({"thd_seconds_mean": thd_seconds, "thd_runs": 56,
+                                                  "ac_seconds_mean": ac_seconds, "ac_runs": 224,
+                                                  "workers": workers, "wall_seconds": 120.0}))
     return folder / "cost.json"
 
 
-def test_thd_cost_counts_every_code_at_every_corner_of_the_limits_file(tmp_path):
-    kit = kits.load("sky130")
-    corners = (ROOT / "signoff" / "qavga_sky130.limits.toml").read_text().count("[[corner]]")
-    found = sizing.thd_cost(cost_file(tmp_path), kit)
-    assert (found["runs"], found["measured"], found["workers"]) == (32 * corners, 12, 4)
-    assert found["minutes"] == pytest.approx(5.0 * 32 * corners / 4 / 60)
+def check_file(folder):
+    """A path check at tt alone, every code of the ac bench and the thd codes, every prediction 5% high."""
+    rows = []
+    for code in range(32):
+        for figure, value in (("gain", 10.0 - code * 0.55), ("bandwidth", 1.5 + code * 0.1), ("noise", 5.0 + code),
+                              ("peaking", 0.1 * code)):
+            judged = figure != "peaking"
+            rows.append({"corner": "tt", "code": code, "figure": figure, "judged": judged,
+                         "predicted": value * 1.05, "schematic": value, "difference": 0.05,
+                         "difference_db": 0.42 if figure == "gain" else ""})
+    for code in (0, 1, 2, 4, 8, 16, 24, 31):
+        rows.append({"corner": "tt", "code": code, "figure": "thd", "judged": False, "predicted": 1.05,
+                     "schematic": 1.0, "difference": 0.05, "difference_db": ""})
+    pandas.DataFrame(rows).to_csv(folder / "pathcheck.csv", index=False)
 
 
-@pytest.mark.parametrize("text, words", [
-    (None, "no THD run times"),
-    ('{"thd_seconds_mean": 5.0, "thd_runs": 12,', "not valid JSON"),
-    ('{"thd_seconds_mean": 5.0, "thd_runs": 12}', "no usable workers"),
-    ('{"thd_seconds_mean": 5.0, "thd_runs": 12, "workers": 0}', "no usable workers"),
-    ('{"thd_seconds_mean": 5.0, "thd_runs": 12, "workers": "8"}', "no usable workers"),
-    ('{"thd_seconds_mean": 5.0, "thd_runs": 1.5, "workers": 8}', "no usable thd_runs"),
-    ('{"thd_seconds_mean": NaN, "thd_runs": 12, "workers": 8}', "no usable thd_seconds_mean"),
-    ('[5.0, 12, 8]', "no usable thd_seconds_mean"),
-])
-def test_missing_or_garbled_thd_cost_is_refused(tmp_path, text, words):
-    if text is not None:
-        (tmp_path / "cost.json").write_text(text)
-    with pytest.raises(BohqaError, match=words):
-        sizing.thd_cost(tmp_path / "cost.json", kits.load("sky130"))
-
-
-@pytest.mark.parametrize("seconds, within", [(32.1, True), (32.2, False)])
-def test_study_projects_the_thd_row_on_the_workers_of_its_run(sized, tmp_path, seconds, within):
-    """224 runs at 4 workers reach half of the 60-minute CI limit at 32.14 s a run."""
+@pytest.mark.parametrize("seconds, within", [(12.8, True), (12.9, False)])
+def test_study_projects_the_block_benches_on_the_workers_of_its_run(sized, tt_tables, tmp_path, seconds, within):
+    """224 ac and 224 thd runs at 4 workers reach half of the 60-minute CI limit at 32.14 s a pair of runs."""
     out, (*_, document) = sized
     folder = tmp_path / "build" / "sky130"
     folder.mkdir(parents=True)
-    (folder / "sizing.json").write_text(json.dumps(document))
-    cost_file(folder / "pathcheck", seconds=seconds)
-    pandas.DataFrame([{"corner": "tt", "code": 0, "figure": "gain", "predicted": 17.0, "schematic": 16.5,
-                       "difference": 0.06}]).to_csv(folder / "pathcheck" / "pathcheck.csv", index=False)
+    # the schematic's loader asks for every corner of the kit, which the tt entry stands in for here
+    every = dict(document, corners={corner.name: document["corners"]["tt"] for corner in tables.corners(kits.load("sky130"))})
+    (folder / "sizing.json").write_text(json.dumps(every))
+    (folder / "tables").symlink_to(tt_tables / "sky130")
+    cost_file(folder / "pathcheck", thd_seconds=seconds, ac_seconds=32.14 - 12.85)
+    check_file(folder / "pathcheck")
     text = sizing.datasheet(tmp_path / "sizing.rst", tmp_path / "build", ("sky130",)).read_text()
     text = " ".join(text.split())
-    minutes = seconds * 224 / 4 / 60
-    assert f"The 12 THD runs of that check took {seconds:.1f} s each" in text
-    assert f"the thd row's 224 runs of this kit (32 codes at 7 corners) project to {minutes:.1f} minutes on 4 cores" \
-        in text
-    assert f"projects to {minutes:.1f} minutes on 4 cores" in text and "8 cores" not in text
+    minutes = (seconds + 32.14 - 12.85) * 224 / 4 / 60
+    assert f"{seconds:.1f} s each" in text
+    assert f"224 runs of each, which at these times project to {minutes:.1f} minutes on 4 cores" in text
+    assert f"project to {minutes:.1f} minutes on 4 cores from the path checks above" in text
     assert ("within half of the 60-minute CI limit" in text) == within
     assert ("more than half of the 60-minute CI limit" in text) == (not within)
+    assert "32 of 32" in text and "+5.0%" in text
