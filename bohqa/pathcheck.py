@@ -117,6 +117,10 @@ def compare(document, simulated, thd_codes=THD_CODES):
     keys = [key for name, _, key, _ in FIGURES if name != "thd" or thd_codes]
     expected = predictions(document, dict.fromkeys(corner for corner, _ in simulated), keys)
     rows = []
+    for corner, code in simulated:
+        if not isinstance(code, int) or isinstance(code, bool) or code not in AC_CODES:
+            raise BohqaError(f"the schematic check ran code {code!r} at {corner}, which is no code from 0 to "
+                             f"{AC_CODES[-1]}")
     for (corner, code), figures in sorted(simulated.items()):
         if code not in AC_CODES:
             raise BohqaError(f"the schematic check ran code {code!r} at {corner}, which is no code from 0 to "

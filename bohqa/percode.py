@@ -26,13 +26,30 @@ COST_KEYS = (("thd_seconds_mean", float), ("thd_runs", int), ("ac_seconds_mean",
 
 
 # ---------------------------------------------------------------- inputs
-def check_frame(folder, source):
-    """The comparison of the path check in FOLDER, refused where it or its run times are older than SOURCE."""
+def check_frame(folder, source, corners=None):
+    """The comparison of the path check in FOLDER, refused where it or its run times are older than SOURCE, or
+    where it lacks, repeats or adds a point of the check at CORNERS (the kit's corners, read from the tables
+    folder's kit when not given)."""
     check = Path(folder) / "pathcheck" / "pathcheck.csv"
     fresh(check.with_name("cost.json"), "make pathcheck", source)
     frame = tables.read_table(fresh(check, "make pathcheck", source), pathcheck.COLUMNS,
                               ("code", "predicted", "schematic"))
+    if not (frame["code"] == frame["code"].round()).all():
+        raise BohqaError(f"{check}, column code: holds a code that is no whole number")
     frame["code"] = frame["code"].astype(int)
+    if corners is not None:
+        expected = {(corner, code, figure) for corner in corners for code in pathcheck.AC_CODES
+                    for figure, _, _, _ in pathcheck.FIGURES if figure != "thd"}
+        expected |= {(corner, code, "thd") for corner in corners for code in pathcheck.THD_CODES}
+        found = list(zip(frame["corner"], frame["code"], frame["figure"]))
+        repeated = {key for key in found if found.count(key) > 1} if len(set(found)) != len(found) else set()
+        missing, stray = expected - set(found), set(found) - expected
+        for words, keys in (("repeats", repeated), ("lacks", missing), ("holds a stray", stray)):
+            if keys:
+                corner, code, figure = sorted(keys)[0]
+                raise BohqaError(f"{check} {words} {figure} at {corner} code {code}"
+                                 f"{f' and {len(keys) - 1} more' if len(keys) > 1 else ''}, so run make "
+                                 "pathcheck again")
     if frame["judged"].dtype != bool:
         raise BohqaError(f"{check}, column judged: holds a value that is neither True nor False")
     differences = pandas.to_numeric(frame["difference"], errors="coerce")
@@ -53,6 +70,9 @@ def cost(path_or_folder, kit):
         found = json.loads(target.read_text())
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise BohqaError(f"{target} is not valid JSON: {error}") from None
+    if isinstance(found, dict) and set(found) - {key for key, _ in COST_KEYS}:
+        raise BohqaError(f"{target} holds keys {', '.join(sorted(set(found) - {key for key, _ in COST_KEYS}))} "
+                         "that no path check writes")
     values = {}
     for key, kind in COST_KEYS:
         value = found.get(key) if isinstance(found, dict) else None
@@ -62,6 +82,9 @@ def cost(path_or_folder, kit):
         values[key] = kind(value)
     corners = len(tables.corners(kit))
     runs = qamodel.CODES * corners
+    for key, count in (("ac_runs", runs), ("thd_runs", len(pathcheck.THD_CODES) * corners)):
+        if values[key] != count:
+            raise BohqaError(f"{target} gives {key} = {values[key]}, not the {count} of a whole path check")
     values["block_runs"] = runs
     values["block_minutes"] = ((values["ac_seconds_mean"] + values["thd_seconds_mean"]) * runs
                                / values["workers"] / 60)
@@ -70,20 +93,20 @@ def cost(path_or_folder, kit):
 
 # ---------------------------------------------------------------- tables
 def counts(frame):
-    """Per judged figure: predictions within the tolerance, all of them, and the largest miss with its point."""
+    """Per judged figure: predictions within the tolerance, all of them, and the largest difference with its
+    point, the lowest corner and code on a tie as the path check picks it."""
     found = {}
     for figure in pathcheck.JUDGED:
         rows = frame[frame["figure"] == figure]
         if rows.empty:
             raise BohqaError(f"the path check holds no {figure} rows")
         inside = int((rows["difference"].abs() <= pathcheck.TOLERANCE).sum())
-        worst = rows.loc[rows["difference"].abs().idxmax()]
-        found[figure] = (inside, len(rows), worst)
+        found[figure] = (inside, len(rows), pathcheck.worst(rows))
     return found
 
 
 def worst_corner(frame):
-    """Corner of the largest judged difference, the first in the table on a tie."""
+    """Corner of the largest judged difference, the lowest corner, code and figure on a tie."""
     judged = frame[frame["figure"].isin(pathcheck.JUDGED)]
     return str(pathcheck.worst(judged)["corner"])
 
@@ -134,7 +157,8 @@ def peaking_study(kit, source, corner_name, tables_root):
     and the code's peaking by case name."""
     rows, peaks = [], {}
     for name, knobs in ([(f"tail nodes at {share:.0%}", {"tail_node": share}) for share in TAIL_SHARES]
-                        + [("no first-stage C_gd", {"gate_drain": 0.0})]):
+                        + [("no first-stage C_gd", {"gate_drain": 0.0}),
+                           ("first-stage C_gs to ground", {"gate_source": 0.0})]):
         found = model(kit, source, corner_name, tables_root, **knobs)
         low = found.figures(PEAKING_CODE, noise=False)[0]
         middle = found.figures(PEAKING_CODE // 2 + 1, noise=False)[0]
@@ -157,7 +181,7 @@ def noise_rows(kit, source, corner_name, tables_root):
 def sections(number, first, name, folder, source, shown):
     """The per-code sections of one kit's study, numbered NUMBER.FIRST onwards, and the run times of its check."""
     kit = kits.load(name)
-    frame = check_frame(folder, source)
+    frame = check_frame(folder, source, [corner.name for corner in tables.corners(kit)])
     found = counts(frame)
     corner = worst_corner(frame)
     tables_root = Path(folder) / "tables"
@@ -201,7 +225,10 @@ def sections(number, first, name, folder, source, shown):
              grid(["First stage", f"Peak {PEAKING_CODE}", f"BW {PEAKING_CODE}", f"Peak {PEAKING_CODE // 2 + 1}",
                    f"BW {PEAKING_CODE // 2 + 1}", "BW 0"], rows), "",
              PEAKING.format(code=PEAKING_CODE, drawn=peaks[f"tail nodes at {TAIL_SHARES[0]:.0%}"],
-                            bare=peaks[f"tail nodes at {TAIL_SHARES[-1]:.0%}"], open=peaks["no first-stage C_gd"]),
+                            bare=peaks[f"tail nodes at {TAIL_SHARES[-1]:.0%}"], open=peaks["no first-stage C_gd"],
+                            grounded=peaks["first-stage C_gs to ground"],
+                            schematic=float(frame[(frame["corner"] == corner) & (frame["code"] == PEAKING_CODE)
+                                                  & (frame["figure"] == "peaking")]["schematic"].iat[0])),
              ""]
 
     noise_corner = max(dict.fromkeys(frame["corner"]), key=lambda name: float(
@@ -227,7 +254,10 @@ PEAKING = """A clipped slice's first-stage tail node carries the capacitance of 
 source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
 conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
 that capacitance the peaking of code {code} falls from {drawn:.1f} to {bare:.1f} dB, and without the first stage's C_gd
-it grows to {open:.1f} dB, because the gate-drain feed-through is against the gain path. Halving the tail-node capacitance would need a shorter or narrower
+it grows to {open:.1f} dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
+apart from C_gs, so the model puts all of C_gg less C_gd of each first-stage device between its gate and the tail
+node. With that capacitance to ground instead the peaking reads {grounded:.1f} dB, against {schematic:.1f} dB on the
+schematic, so the split of the gate capacitance sets the model's peaking as much as the tail node does. Halving the tail-node capacitance would need a shorter or narrower
 tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
 input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
 code 31. The peaking raises the bandwidth of the low-gain codes far above the bandwidth row, which code 0 sets, so

@@ -28,6 +28,9 @@ NEWTON_STEPS      = 4
 NEWTON_V          = 1e-5
 SOLVED            = 1e-7
 UNSOLVED          = 1e-4
+
+# An off device may sit as far below the table's first V_GS as the table spans above it, where its current,
+# g_m, g_ds and noise carry on along their subthreshold slope and its capacitances stay those of the first V_GS
 SETTLE            = 30
 SETTLED_V         = 1e-5
 
@@ -59,33 +62,60 @@ class Grid:
     def __init__(self, devices, kind, length, width, cache=None):
         cache = {} if cache is None else cache
         self.kind, self.width = kind, width
-        values = {}
+        values, axes = {}, []
         for table_width, share in devices._widths(kind, width):
             key = (kind, float(table_width), float(length))
             if key not in cache:
                 cache[key] = _stack(devices, *key)
             self.vds, self.vgs, stacks = cache[key]
+            axes.append((self.vds, self.vgs))
             for column, stack in stacks.items():
                 values[column] = values.get(column, 0.0) + share * stack
+        for vds, vgs in axes[1:]:
+            if vds.shape != axes[0][0].shape or vgs.shape != axes[0][1].shape or \
+                    not (numpy.allclose(vds, axes[0][0]) and numpy.allclose(vgs, axes[0][1])):
+                raise BohqaError(f"device table {devices.where} holds the widths of {kind} at l = {length} on "
+                                 "different V_DS or V_GS grids")
         self.values = values
+        self.where = f"device table {devices.where}, {kind} at w = {width:g} um and l = {length:g} um"
+
+    def check(self, vgs, vds, what):
+        """Refuse a bias outside the table, but for a gate at most the table's span below it."""
+        vgs, vds = numpy.asarray(vgs, dtype=float), numpy.asarray(vds, dtype=float)
+        margin = 1e-9
+        outside = ((vds < self.vds[0] - margin) | (vds > self.vds[-1] + margin) | (vgs > self.vgs[-1] + margin)
+                   | (vgs < self.vgs[0] - (self.vgs[-1] - self.vgs[0]) - margin))
+        if outside.any():
+            index = numpy.unravel_index(int(numpy.argmax(outside)), outside.shape) if outside.ndim else ()
+            raise BohqaError(f"{what} sits at V_GS {float(vgs[index]):.3f} V and V_DS {float(vds[index]):.3f} V, "
+                             f"outside the {self.where}")
 
     @staticmethod
-    def _weights(axis, value):
+    def _weights(axis, value, below=False):
+        """Upper index and share along a uniform axis, clipped to it, or carried on below its start if BELOW."""
         step = axis[1] - axis[0]
-        place = numpy.minimum(numpy.maximum((value - axis[0]) / step, 0.0), len(axis) - 1)
-        upper = numpy.minimum(place.astype(int) + 1, len(axis) - 1)
+        place = numpy.minimum((value - axis[0]) / step, len(axis) - 1)
+        if not below:
+            place = numpy.maximum(place, 0.0)
+        upper = numpy.clip(place.astype(int) + 1, 1, len(axis) - 1)
         return upper, place - (upper - 1)
 
     def at(self, vgs, vds, columns=LOGARITHMIC + LINEAR):
-        """Figures of the whole device (per-um figures times its width) at any bias, clipped to the table."""
+        """Figures of the whole device (per-um figures times its width) at any bias, clipped to the table, but
+        for a gate below the table, where the logarithmic columns carry on along their subthreshold slope."""
         row, down = self._weights(self.vds, numpy.asarray(vds, dtype=float))
-        column, across = self._weights(self.vgs, numpy.asarray(vgs, dtype=float))
-        corners = ((row - 1, column - 1, (1 - down) * (1 - across)), (row - 1, column, (1 - down) * across),
-                   (row, column - 1, down * (1 - across)), (row, column, down * across))
+        vgs = numpy.asarray(vgs, dtype=float)
         found = {}
         for name in columns:
+            column, across = self._weights(self.vgs, vgs, below=name in LOGARITHMIC)
             table = self.values[name]
-            value = sum(weight * table[first, second] for first, second, weight in corners)
+            sides = []
+            for level in (row - 1, row):
+                start, rise = table[level, column - 1], table[level, column] - table[level, column - 1]
+
+                # a figure that falls toward the table's first V_GS stays there below it
+                sides.append(start + across * numpy.where(across < 0, numpy.maximum(rise, 0.0), rise))
+            value = (1 - down) * sides[0] + down * sides[1]
             found[name[:-2]] = (numpy.exp(value) if name in LOGARITHMIC else value) * self.width
         return found
 
@@ -100,6 +130,9 @@ def _stack(devices, kind, width, length):
     gates = numpy.asarray(curves[0]["vgs"], dtype=float)
     if len(levels) < 2 or len(gates) < 2 or any(len(curve["vgs"]) != len(gates) for curve in curves):
         raise BohqaError(f"device table {devices.where} holds no full V_DS by V_GS grid of {kind} at l = {length}")
+    if any(not numpy.allclose(curve["vgs"], gates, rtol=0, atol=1e-6) for curve in curves):
+        raise BohqaError(f"device table {devices.where} holds the drain levels of {kind} at l = {length} on "
+                         "different V_GS grids")
     for axis, name in ((numpy.array(levels, dtype=float), "V_DS"), (gates, "V_GS")):
         if not numpy.allclose(numpy.diff(axis), axis[1] - axis[0], rtol=0, atol=1e-3 * (axis[1] - axis[0])):
             raise BohqaError(f"device table {devices.where} holds {kind} at l = {length} on an uneven {name} grid")
@@ -206,6 +239,7 @@ def tail_figures(grid, current, vds, vdd, where="a tail"):
         return math.log(current) - numpy.log(numpy.maximum(grid.current(gate, vds), FLOOR))
     low, high = numpy.zeros(vds.shape), numpy.full(vds.shape, vdd)
     gate = _newton(excess, _bisect(excess, low, high, COARSE_BISECTIONS), low, high, where)
+    grid.check(gate, vds, where)
     return grid.at(gate, vds)
 
 
@@ -232,10 +266,13 @@ class Model:
 
     CAPACITANCES False leaves every device capacitance out, GATE_DRAIN scales the first stage's C_gd and
     TAIL_NODE the capacitance from each first-stage tail node to ground (the tail's drain and the pair's source
-    junctions), so that a study can show what each sets.
+    junctions), so that a study can show what each sets. The tables hold no C_gb apart from C_gs, so C_gg less
+    C_gd goes from gate to source, and GATE_SOURCE is the share of it that the first stage keeps there, the rest
+    going to ground.
     """
 
-    def __init__(self, sizing, data, capacitances=True, per_decade=PER_DECADE, gate_drain=1.0, tail_node=1.0):
+    def __init__(self, sizing, data, capacitances=True, per_decade=PER_DECADE, gate_drain=1.0, tail_node=1.0,
+                 gate_source=1.0):
         self.sizing, self.data = sizing, data
         self.kit, self.corner = data.kit, data.corner
         if sizing.kit != self.kit.NAME:
@@ -248,7 +285,7 @@ class Model:
         self.n = sizing.n
         self.first_row = data.slice(sizing.stage1.density)
         self.capacitances = capacitances
-        self.gate_drain, self.tail_node = gate_drain, tail_node
+        self.gate_drain, self.tail_node, self.gate_source = gate_drain, tail_node, gate_source
         self.frequencies = numpy.logspace(*DECADES, (DECADES[1] - DECADES[0]) * per_decade + 1)
         self._passives()
         self._recombination()
@@ -287,6 +324,7 @@ class Model:
             where = f"the {kind} recombination pair at {self.corner.name}"
             source = float(pair_point(pair[kind], (numpy.array(gate), numpy.array(gate)),
                                       (numpy.array(drain), numpy.array(drain)), current, vdd, where=where))
+            pair[kind].check(gate - source, drain - source, where)
             device = pair[kind].at(gate - source, drain - source)
             self.stage2[kind] = {"device": device, "source": source,
                                  "tail": tail_figures(tail[kind], current, source, vdd, f"{where}'s tail")}
@@ -333,6 +371,8 @@ class Model:
             for side in ("a", "b"):
                 gate = referred(kind, gates[kind, side])
                 drain = referred(kind, middle[DRIVES[side]])
+                pair[kind].check(gate - sources[kind], drain - sources[kind],
+                                 f"a {kind} first-stage device of side {side} at {self.corner.name} code {code}")
                 devices[kind, side] = pair[kind].at(gate - sources[kind], drain - sources[kind])
             devices[kind, "tail"] = tail_figures(tail[kind], currents[kind], sources[kind], vdd,
                                                  f"the {kind} first-stage tails at {self.corner.name} code {code}")
@@ -360,7 +400,7 @@ class Model:
                 matrix[:, first, second] -= value
                 matrix[:, second, first] -= value
 
-        def device(figures, drain, gate, source, role, overlap=1.0, junction_share=1.0):
+        def device(figures, drain, gate, source, role, overlap=1.0, junction_share=1.0, gate_share=1.0):
             gm, gds = numpy.broadcast_to(figures["gm"], (n,)), numpy.broadcast_to(figures["gds"], (n,))
             conductance[:, drain, gate] += gm
             conductance[:, drain, source] -= gm + gds
@@ -370,7 +410,9 @@ class Model:
             conductance[:, source, drain] -= gds
             junction = keep * numpy.maximum(figures["cdd"] - figures["cgd"], 0.0)
             between(capacitance, gate, drain, keep * overlap * figures["cgd"])
-            between(capacitance, gate, source, keep * numpy.maximum(figures["cgg"] - figures["cgd"], 0.0))
+            rest = keep * numpy.maximum(figures["cgg"] - figures["cgd"], 0.0)
+            between(capacitance, gate, source, gate_share * rest)
+            between(capacitance, gate, None, (1 - gate_share) * rest)
             between(capacitance, drain, None, junction)
             between(capacitance, source, None, junction_share * junction)
             noise.append((role, drain, source, figures["sid_100meg"], figures["sid_1meg"] - figures["sid_100meg"]))
@@ -390,7 +432,7 @@ class Model:
             for side in ("a", "b"):
                 gate1, gate2 = G1[kind, side], G2[kind, side]
                 device(point["devices"][kind, side], MIDDLE[DRIVES[side]], gate1, S1[kind], "first-stage pairs",
-                       self.gate_drain, self.tail_node)
+                       self.gate_drain, self.tail_node, self.gate_source)
                 device(self.stage2[kind]["device"], OUT[DRIVES[side]], gate2, S2[kind], "recombination pairs")
                 between(capacitance, gate1, None, sizing.c_in)
                 resistor(gate1, self.r_b, self.body_b, "R_b")
@@ -473,6 +515,9 @@ def figures(frequencies, gain, density, where):
     """Gain at the reference frequency, bandwidth against it, peaking in dB and the rms input noise."""
     frequencies = numpy.asarray(frequencies, dtype=float)
     magnitude = numpy.abs(numpy.asarray(gain))
+    if frequencies.ndim != 1 or magnitude.shape != frequencies.shape or not (numpy.diff(frequencies) > 0).all():
+        raise BohqaError(f"the frequency grid of {where} does not rise from point to point, or its gain does not "
+                         "match it")
     reference = numpy.flatnonzero(numpy.isclose(frequencies, conditions.REFERENCE_HZ, rtol=1e-9))
     if len(reference) != 1:
         raise BohqaError(f"the frequency grid of {where} holds no point at {conditions.REFERENCE_HZ:g} Hz")
@@ -501,6 +546,9 @@ def figures(frequencies, gain, density, where):
     inside = (frequencies >= band_low * (1 - 1e-9)) & (frequencies <= band_high * (1 + 1e-9))
     if not (numpy.isclose(frequencies[inside][0], band_low) and numpy.isclose(frequencies[inside][-1], band_high)):
         raise BohqaError(f"the frequency grid of {where} does not span the noise band {band_low:g} to {band_high:g} Hz")
+    density = numpy.asarray(density, dtype=float)
+    if density.shape != frequencies.shape or not (numpy.isfinite(density) & (density >= 0)).all():
+        raise BohqaError(f"the noise density of {where} holds a value that is no positive number")
     referred = density[inside] / magnitude[inside] ** 2
     found["noise_nv"] = math.sqrt(numpy.trapezoid(referred, frequencies[inside]) / (band_high - band_low)) * 1e9
     return found

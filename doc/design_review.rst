@@ -123,10 +123,10 @@ as in the build order of the plan.
        ``tests/test_ladder.py`` picks its bounding corners with unequal
        corners in every order (``doc/ladder.rst``). The sizing holds one
        ratio 20% above the least of them at every corner, because at 12%
-       the SG13G2 schematic gave 15.7 dB; the schematic check now gives
-       16.7 to 17.0 dB at tt, ss_cold, ss_hot and ff_hot on both kits
-       (``doc/sizing.rst``). This is built. The ``ac`` bench at every
-       corner (build step 6) is not built yet.
+       the SG13G2 schematic gave 15.7 dB; the path check now gives at least
+       16.73 dB (SKY130) and 16.87 dB (SG13G2) at every corner
+       (``doc/sizing.rst``). This is built. The ``ac`` bench of the block
+       (build step 10) is not built yet.
    * - DR-6
      - At SG13G2 ss_cold a 10/20 um pass gate is 16 kohm at 0.6 V, and at
        ff_hot each terminal leaks 1.5 to 2 nA. The product does not depend on
@@ -231,11 +231,11 @@ as in the build order of the plan.
        and the README states it.
      - The sizing writes the step resistance, the unit current at every
        corner and each ladder's room at code 31 into ``sizing.json``
-       (``doc/sizing.rst``), and the schematic check drives the taps of
-       codes 0, 16 and 31 by sources. The ladder check of the DAC switch
-       and compliance conditions at every code (build step 5, once the DAC
-       is drawn) and the ``ac`` bench at every code and corner (build step
-       6) are not built yet.
+       (``doc/sizing.rst``), and the path check drives the taps of every
+       code by sources at every corner. The ladder check of the DAC switch
+       and compliance conditions at every code (build step 8, once the DAC
+       is drawn) and the ``ac`` bench of the block (build step 10) are not
+       built yet.
    * - DR-13
      - The SG13G2 ladder does not fit 1.08 V at ss_hot. The span for 16 dB
        there is 0.70 V, and with 0.15 V of compliance at each rail a symmetric
@@ -303,14 +303,14 @@ as in the build order of the plan.
        larger first stage, and prints the margin of both rows at every
        corner.
      - The sizing predicts both rows at every code and corner and prints
-       their margins, and the schematic check measures them at tt,
-       ss_cold, ss_hot and ff_hot (``doc/sizing.rst``). SKY130 meets both
-       there. SG13G2 read 3.05% THD at ss_hot code 0 while R_b was drawn
-       for its coupling capacitor alone but predicted with the gate
-       capacitance added. With one rule for both it meets both rows there,
-       with at least 1.16 GHz and at most 2.80% THD (ss_hot code 0,
-       predicted 2.74%). The other three corners wait on the per-code
-       check.
+       their margins, and the path check measures them at every corner
+       (``doc/sizing.rst``). SKY130 meets both at every point, with at
+       least 1.11 GHz and at most 2.22% THD. SG13G2 reads at least
+       1.07 GHz but 3.02 to 3.05% THD at ss_hot codes 0 to 2 (predicted
+       2.87%), each a listed limit miss, because the search stops raising
+       the THD margin once it passes the ladder room. The sizing checked on
+       the schematic at its worst points (the second half of build step 6)
+       is not built yet.
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
@@ -360,13 +360,13 @@ as in the build order of the plan.
        initial condition, the window stays at one or two periods, the bench uses
        the sparse solver and the coarsest accurate step, and the per-run cost is
        measured on an extracted slice before layout.
-     - The schematic THD run from the settled start costs 4.5 s on SKY130
+     - The schematic THD run from the settled start costs 5.1 s on SKY130
        and 4.0 s on SG13G2 on one ngspice thread with the kit's resistor
-       models and 8 runs at a time, so the thd row of both kits projects
-       to 4.0 minutes on 8 workers (``doc/sizing.rst``), and the DR-16
-       window check is written.
-       The cost on an extracted slice and on the block (build steps 6 and
-       8) is not measured yet.
+       models and 8 runs at a time, and with the ac runs the block's ac and
+       thd benches of both kits project to 4.7 minutes on 8 workers
+       (``doc/sizing.rst``). The DR-16 window check is written.
+       The cost on an extracted slice and on the block (build steps 10 and
+       12) is not measured yet.
    * - DR-22
      - SKY130 bandwidth at ss_hot has no layout reserve. The one sized point
        reached 1.05 GHz at ss_hot on the schematic, and fell to 0.90 GHz with
@@ -499,8 +499,9 @@ as in the build order of the plan.
        step 10 the sizing's check and every fault run on the block
        schematic.
      - The block benches of build step 10 and the fault entries confirmed
-       there. Not built yet. On the ideal-source path SG13G2 now reads
-       2.80% THD at ss_hot code 0 at the four checked corners.
+       there. Not built yet. On the ideal-source path, now run at every code
+       and corner, SG13G2 reads 3.02 to 3.05% THD at ss_hot codes 0 to 2
+       (DR-17).
    * - DR-32
      - Noise is predicted at every code but measured at code 0 only, while
        the requirements hold gain, bandwidth and noise to 20% at every code.
@@ -676,9 +677,14 @@ on the tests named in it.
        the source junctions, and above g_m/(2 pi C) of the conducting
        device that capacitance holds the node still, so the conducting
        device drives its middle node again. In the nodal model at ff_hot the
-       code-31 peaking falls from 6.9 to 2.1 dB (SKY130) and from 2.3 to
+       code-31 peaking falls from 7.0 to 2.1 dB (SKY130) and from 2.5 to
        0.0 dB (SG13G2) without it, and grows without the first stage's
-       C_gd, whose feed-through is against the gain path.
+       C_gd, whose feed-through is against the gain path. The tables hold
+       no C_gb apart from C_gs, so the model puts all of C_gg less C_gd
+       between gate and tail node. With it to ground instead the model
+       reads 3.3 dB (SKY130) and 0.0 dB (SG13G2) against 4.9 and 3.3 dB on
+       the schematic, so that split sets the model's peaking as much as the
+       tail node does.
      - low
      - None needed. The bandwidth row is set by code 0, and the peaking
        lifts the low-gain codes to 5 to 14 GHz. A smaller tail-node
@@ -736,9 +742,10 @@ on the tests named in it.
    * - P-5
      - The nodal model reads the bandwidth of the highest codes at the fast
        corners low, by up to 42% at SKY130 ff_hot code 31 (8.0 against
-       13.7 GHz) and 25% on SG13G2. These codes sit at 5 to 14 GHz, where
+       13.7 GHz) and 21% on SG13G2. These codes sit at 5 to 14 GHz, where
        the model's lumped resistor bodies, its equal source and drain
-       junctions and its quasi-static devices are weakest.
+       junctions, its split of the gate capacitance (P-1) and its
+       quasi-static devices are weakest.
      - low
      - None needed for the rows, which code 0 sets near 1.1 GHz. The
        misses stand in ``tests/cases/misses.csv``.

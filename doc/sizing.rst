@@ -76,9 +76,9 @@ Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
 tt       9.91    -6.67    0.152  1.37  1.62  5.33   3.93
 ss_cold  13.29   -3.11    0.150  1.24  2.31  3.91   3.88
-ss_hot   10.53   -6.08    0.154  1.07  1.66  6.18   3.93
+ss_hot   10.53   -6.09    0.154  1.07  1.66  6.18   3.93
 ff_cold  9.17    -7.31    0.150  1.81  2.75  4.71   3.92
-ff_hot   5.69    -10.80   0.162  1.54  2.78  7.88   3.99
+ff_hot   5.69    -10.87   0.162  1.54  2.78  7.88   3.99
 sf       9.95    -6.60    0.153  1.38  1.63  5.29   3.93
 fs       9.80    -6.74    0.151  1.36  1.59  5.41   3.93
 =======  ======  =======  =====  ====  ====  =====  ======
@@ -129,7 +129,7 @@ The path check runs the ac bench with ``.noise`` at every code and corner and th
 Figure     Within      Largest  At
 =========  ==========  =======  ==============
 gain       224 of 224  -8.3%    ss_cold code 0
-bandwidth  201 of 224  -41.9%   ff_hot code 31
+bandwidth  201 of 224  -41.6%   ff_hot code 31
 noise      183 of 224  +30.6%   ss_cold code 0
 =========  ==========  =======  ==============
 
@@ -158,21 +158,21 @@ Code  Gain    Sch     BW    Sch     Peak  Sch   Noise  Sch
 14    -4.22   -4.45   4.43  5.09    2.11  0.76  21.46  20.14
 15    -4.80   -5.03   4.69  5.52    2.49  1.03  22.64  21.37
 16    -5.34   -5.57   4.96  5.95    2.85  1.30  23.79  22.58
-17    -5.84   -6.08   5.20  6.40    3.20  1.58  24.90  23.77
-18    -6.32   -6.56   5.45  6.85*   3.55  1.85  25.98  24.95
-19    -6.77   -7.02   5.68  7.30*   3.87  2.12  27.03  26.10
-20    -7.19   -7.45   5.90  7.76*   4.19  2.39  28.06  27.24
-21    -7.59   -7.86   6.12  8.23*   4.50  2.65  29.08  28.36
-22    -7.98   -8.25   6.34  8.71*   4.79  2.90  30.08  29.46
-23    -8.34   -8.63   6.54  9.20*   5.07  3.15  31.04  30.55
-24    -8.69   -8.98   6.73  9.70*   5.34  3.40  31.98  31.62
-25    -9.02   -9.33   6.93  10.22*  5.60  3.63  32.91  32.67
-26    -9.34   -9.66   7.12  10.75*  5.86  3.87  33.83  33.71
-27    -9.65   -9.97   7.30  11.30*  6.09  4.09  34.77  34.73
-28    -9.95   -10.28  7.47  11.87*  6.32  4.31  35.70  35.75
-29    -10.24  -10.57  7.65  12.47*  6.53  4.52  36.63  36.74
-30    -10.52  -10.86  7.82  13.09*  6.74  4.73  37.54  37.73
-31    -10.80  -11.13  7.98  13.75*  6.93  4.94  38.47  38.70
+17    -5.85   -6.08   5.21  6.40    3.21  1.58  24.91  23.77
+18    -6.33   -6.56   5.45  6.85*   3.56  1.85  26.00  24.95
+19    -6.78   -7.02   5.69  7.30*   3.89  2.12  27.07  26.10
+20    -7.21   -7.45   5.91  7.76*   4.21  2.39  28.11  27.24
+21    -7.62   -7.86   6.14  8.23*   4.52  2.65  29.14  28.36
+22    -8.01   -8.25   6.35  8.71*   4.82  2.90  30.15  29.46
+23    -8.38   -8.63   6.56  9.20*   5.11  3.15  31.13  30.55
+24    -8.73   -8.98   6.76  9.70*   5.38  3.40  32.09  31.62
+25    -9.07   -9.33   6.96  10.22*  5.65  3.63  33.04  32.67
+26    -9.39   -9.66   7.15  10.75*  5.91  3.87  33.98  33.71
+27    -9.71   -9.97   7.33  11.30*  6.14  4.09  34.92  34.73
+28    -10.02  -10.28  7.51  11.87*  6.37  4.31  35.88  35.75
+29    -10.31  -10.57  7.69  12.47*  6.60  4.52  36.82  36.74
+30    -10.60  -10.86  7.87  13.09*  6.81  4.73  37.76  37.73
+31    -10.87  -11.13  8.03  13.75*  7.00  4.94  38.71  38.70
 ====  ======  ======  ====  ======  ====  ====  =====  =====
 
 1.8  THD
@@ -198,20 +198,24 @@ Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot   
 
 The low-gain codes peak above their 10 MHz gain. The table below gives the nodal model at ff_hot for code 31 and code 16 (peaking in dB and bandwidth in GHz) and the code-0 bandwidth in GHz, with the capacitance from each first-stage tail node to ground (the tail's drain and the pair's source junctions) scaled, and with the first stage's C_gd left out, from ``bohqa.percode.peaking_study`` on the sizing and tables of ``make pathcheck`` (``python -m bohqa path-check --kit sky130 --sizing build/sky130/sizing.json``).
 
-===================  =======  =====  =======  =====  =====
-First stage          Peak 31  BW 31  Peak 16  BW 16  BW 0
-===================  =======  =====  =======  =====  =====
-tail nodes at 100%   6.93     7.98   2.85     4.96   1.540
-tail nodes at 50%    5.04     7.38   1.49     4.43   1.540
-tail nodes at 0%     2.06     5.80   0.06     3.25   1.540
-no first-stage C_gd  7.57     8.65   3.22     5.38   1.552
-===================  =======  =====  =======  =====  =====
+==========================  =======  =====  =======  =====  =====
+First stage                 Peak 31  BW 31  Peak 16  BW 16  BW 0
+==========================  =======  =====  =======  =====  =====
+tail nodes at 100%          7.00     8.03   2.85     4.96   1.540
+tail nodes at 50%           5.11     7.44   1.49     4.43   1.540
+tail nodes at 0%            2.12     5.85   0.06     3.25   1.540
+no first-stage C_gd         7.65     8.71   3.22     5.38   1.552
+first-stage C_gs to ground  3.33     7.31   0.16     3.99   1.540
+==========================  =======  =====  =======  =====  =====
 
 A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
 source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
 conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
-that capacitance the peaking of code 31 falls from 6.9 to 2.1 dB, and without the first stage's C_gd
-it grows to 7.6 dB, because the gate-drain feed-through is against the gain path. Halving the tail-node capacitance would need a shorter or narrower
+that capacitance the peaking of code 31 falls from 7.0 to 2.1 dB, and without the first stage's C_gd
+it grows to 7.6 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
+apart from C_gs, so the model puts all of C_gg less C_gd of each first-stage device between its gate and the tail
+node. With that capacitance to ground instead the peaking reads 3.3 dB, against 4.9 dB on the
+schematic, so the split of the gate capacitance sets the model's peaking as much as the tail node does. Halving the tail-node capacitance would need a shorter or narrower
 tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
 input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
 code 31. The peaking raises the bandwidth of the low-gain codes far above the bandwidth row, which code 0 sets, so
@@ -239,7 +243,7 @@ total                7.88   100
 1.11  Run time
 --------------
 
-The path check took 56 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (5.8 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 3.0 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
+The path check took 50 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.5 s each on average) and 56 thd runs (5.1 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.6 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -291,9 +295,9 @@ Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
 tt       9.03    -7.83    0.161  1.14  2.44  4.62   5.31
 ss_cold  11.24   -5.66    0.155  1.11  2.19  3.21   5.14
-ss_hot   7.26    -9.50    0.160  1.14  2.88  5.84   5.33
+ss_hot   7.26    -9.51    0.160  1.14  2.88  5.84   5.33
 ff_cold  9.86    -7.04    0.162  1.17  2.46  3.92   5.32
-ff_hot   6.44    -10.03   0.166  1.18  2.91  7.19   5.52
+ff_hot   6.44    -10.37   0.166  1.18  2.91  7.19   5.52
 sf       9.15    -7.74    0.161  1.13  2.36  4.61   5.29
 fs       9.13    -7.73    0.161  1.14  2.44  4.57   5.33
 =======  ======  =======  =====  ====  ====  =====  ======
@@ -340,13 +344,13 @@ total                  79794  stretch row 40000, margin -99%
 
 The path check runs the ac bench with ``.noise`` at every code and corner and the thd bench at codes 0, 1, 2, 4, 8, 16, 24, 31, on the schematic of the sized path with the kit's devices, resistors and MIM capacitors, from ``make pathcheck`` (``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.json``). The bench drives the ladder taps, gate levels and tail references with sources, because the DACs, ladders and bias core are not drawn yet, and it adds the reserve as capacitors. The table below counts the raw predictions of sizing.json that lie within 20% of the schematic and gives the largest difference of each figure, as the prediction's ratio to the schematic less one (the gain's in amplitude). Each miss stands in tests/cases/misses.csv.
 
-=========  ==========  =======  ==============
+=========  ==========  =======  ===============
 Figure     Within      Largest  At
-=========  ==========  =======  ==============
-gain       224 of 224  +14.0%   ff_hot code 31
-bandwidth  215 of 224  -25.4%   ff_hot code 31
+=========  ==========  =======  ===============
+gain       224 of 224  +12.1%   ff_cold code 14
+bandwidth  221 of 224  -21.0%   ff_hot code 31
 noise      224 of 224  +9.7%    ss_hot code 0
-=========  ==========  =======  ==============
+=========  ==========  =======  ===============
 
 2.7  Every code at ff_hot
 -------------------------
@@ -367,27 +371,27 @@ Code  Gain    Sch     BW    Sch    Peak  Sch   Noise  Sch
 8     0.56    -0.27   1.88  1.97   0.02  0.03  13.35  14.00
 9     -0.33   -1.17   2.10  2.20   0.06  0.03  14.62  15.40
 10    -1.15   -2.01   2.32  2.45   0.18  0.04  15.89  16.81
-11    -1.91   -2.78   2.55  2.73   0.36  0.14  17.15  18.21
-12    -2.61   -3.49   2.79  3.02   0.57  0.30  18.40  19.59
-13    -3.25   -4.14   3.02  3.32   0.78  0.50  19.63  20.95
-14    -3.83   -4.75   3.26  3.64   0.99  0.72  20.82  22.29
-15    -4.38   -5.31   3.50  3.96   1.19  0.95  22.01  23.61
-16    -4.88   -5.84   3.74  4.29   1.37  1.18  23.16  24.91
-17    -5.36   -6.33   3.98  4.63   1.53  1.41  24.33  26.19
-18    -5.81   -6.80   4.21  4.98   1.68  1.63  25.50  27.45
-19    -6.23   -7.23   4.45  5.33   1.81  1.84  26.65  28.70
-20    -6.62   -7.65   4.68  5.68   1.91  2.05  27.80  29.94
-21    -6.99   -8.04   4.91  6.04   1.99  2.23  28.95  31.17
-22    -7.36   -8.42   5.15  6.40   2.07  2.41  30.13  32.40
-23    -7.71   -8.77   5.40  6.77*  2.13  2.56  31.32  33.63
-24    -8.04   -9.12   5.64  7.14*  2.18  2.70  32.52  34.86
-25    -8.36   -9.44   5.89  7.52*  2.22  2.83  33.72  36.09
-26    -8.66   -9.76   6.14  7.90*  2.24  2.94  34.90  37.34
-27    -8.96   -10.06  6.39  8.30*  2.26  3.03  36.09  38.59
-28    -9.24   -10.35  6.64  8.70*  2.28  3.11  37.29  39.85
-29    -9.51   -10.63  6.90  9.11*  2.30  3.17  38.49  41.13
-30    -9.78   -10.91  7.16  9.52*  2.30  3.23  39.71  42.41
-31    -10.03  -11.17  7.42  9.95*  2.31  3.28  40.91  43.71
+11    -1.91   -2.78   2.55  2.73   0.36  0.14  17.16  18.21
+12    -2.62   -3.49   2.80  3.02   0.57  0.30  18.43  19.59
+13    -3.28   -4.14   3.04  3.32   0.80  0.50  19.69  20.95
+14    -3.89   -4.75   3.29  3.64   1.02  0.72  20.93  22.29
+15    -4.45   -5.31   3.54  3.96   1.23  0.95  22.16  23.61
+16    -4.98   -5.84   3.79  4.29   1.43  1.18  23.37  24.91
+17    -5.48   -6.33   4.05  4.63   1.61  1.41  24.59  26.19
+18    -5.94   -6.80   4.30  4.98   1.77  1.63  25.82  27.45
+19    -6.38   -7.23   4.56  5.33   1.91  1.84  27.04  28.70
+20    -6.80   -7.65   4.81  5.68   2.02  2.05  28.26  29.94
+21    -7.19   -8.04   5.06  6.04   2.12  2.23  29.48  31.17
+22    -7.57   -8.42   5.32  6.40   2.21  2.41  30.73  32.40
+23    -7.93   -8.77   5.59  6.77   2.28  2.56  31.98  33.63
+24    -8.28   -9.12   5.86  7.14   2.34  2.70  33.25  34.86
+25    -8.61   -9.44   6.13  7.52   2.38  2.83  34.53  36.09
+26    -8.94   -9.76   6.41  7.90   2.43  2.94  35.81  37.34
+27    -9.24   -10.06  6.69  8.30   2.46  3.03  37.09  38.59
+28    -9.54   -10.35  6.98  8.70   2.49  3.11  38.39  39.85
+29    -9.83   -10.63  7.27  9.11*  2.51  3.17  39.68  41.13
+30    -10.11  -10.91  7.56  9.52*  2.53  3.23  40.98  42.41
+31    -10.37  -11.17  7.86  9.95*  2.54  3.28  42.29  43.71
 ====  ======  ======  ====  =====  ====  ====  =====  =====
 
 2.8  THD
@@ -413,20 +417,24 @@ Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot   
 
 The low-gain codes peak above their 10 MHz gain. The table below gives the nodal model at ff_hot for code 31 and code 16 (peaking in dB and bandwidth in GHz) and the code-0 bandwidth in GHz, with the capacitance from each first-stage tail node to ground (the tail's drain and the pair's source junctions) scaled, and with the first stage's C_gd left out, from ``bohqa.percode.peaking_study`` on the sizing and tables of ``make pathcheck`` (``python -m bohqa path-check --kit sg13g2 --sizing build/sg13g2/sizing.json``).
 
-===================  =======  =====  =======  =====  =====
-First stage          Peak 31  BW 31  Peak 16  BW 16  BW 0
-===================  =======  =====  =======  =====  =====
-tail nodes at 100%   2.31     7.42   1.37     3.74   1.178
-tail nodes at 50%    0.39     6.83   0.11     3.07   1.178
-tail nodes at 0%     0.02     5.83   0.02     1.91   1.178
-no first-stage C_gd  4.93     5.25   2.79     3.84   1.190
-===================  =======  =====  =======  =====  =====
+==========================  =======  =====  =======  =====  =====
+First stage                 Peak 31  BW 31  Peak 16  BW 16  BW 0
+==========================  =======  =====  =======  =====  =====
+tail nodes at 100%          2.54     7.86   1.43     3.79   1.178
+tail nodes at 50%           0.56     7.30   0.14     3.12   1.178
+tail nodes at 0%            0.02     6.34   0.02     1.93   1.178
+no first-stage C_gd         5.22     5.40   2.87     3.88   1.190
+first-stage C_gs to ground  0.02     6.66   0.02     2.53   1.178
+==========================  =======  =====  =======  =====  =====
 
 A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
 source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
 conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
-that capacitance the peaking of code 31 falls from 2.3 to 0.0 dB, and without the first stage's C_gd
-it grows to 4.9 dB, because the gate-drain feed-through is against the gain path. Halving the tail-node capacitance would need a shorter or narrower
+that capacitance the peaking of code 31 falls from 2.5 to 0.0 dB, and without the first stage's C_gd
+it grows to 5.2 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
+apart from C_gs, so the model puts all of C_gg less C_gd of each first-stage device between its gate and the tail
+node. With that capacitance to ground instead the peaking reads 0.0 dB, against 3.3 dB on the
+schematic, so the split of the gate capacitance sets the model's peaking as much as the tail node does. Halving the tail-node capacitance would need a shorter or narrower
 tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
 input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
 code 31. The peaking raises the bandwidth of the low-gain codes far above the bandwidth row, which code 0 sets, so
@@ -454,9 +462,9 @@ total                7.19   100
 2.11  Run time
 --------------
 
-The path check took 44 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (4.0 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.1 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
+The path check took 43 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.5 s each on average) and 56 thd runs (4.0 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.1 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
 
 3  Bench time
 =============
 
-The block's ac and thd benches of both kits project to 5.1 minutes on 8 cores from the path checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.
+The block's ac and thd benches of both kits project to 4.7 minutes on 8 cores from the path checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

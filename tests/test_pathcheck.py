@@ -381,3 +381,12 @@ def test_a_worker_count_that_is_no_whole_number_from_1_is_refused(sized, tmp_pat
 def test_missing_sizing_is_refused(tmp_path):
     with pytest.raises(BohqaError, match="run make sizing first"):
         pathcheck.run("sky130", tmp_path / "sizing.json", tmp_path / "out")
+
+
+@pytest.mark.parametrize("code", [True, 1.0, "1"])
+def test_a_code_that_is_no_whole_number_is_refused_by_the_comparison(code):
+    document = {"corners": {"tt": {"predicted": {key: [1.0] * 32 for key in
+                                                 ("gain_db", "bw_ghz", "noise_nv", "peaking_db", "thd_pct")}}}}
+    figures = {"gain_db": 1.0, "bw_ghz": 1.0, "vn_in_nv": 1.0, "peaking_db": 1.0, "thd_pct": 1.0}
+    with pytest.raises(BohqaError, match="which is no code from 0 to 31"):
+        pathcheck.compare(document, {("tt", code): figures})

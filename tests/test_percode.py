@@ -8,7 +8,7 @@ import os
 import pandas
 import pytest
 
-from bohqa import kits, pathcheck, percode
+from bohqa import kits, pathcheck, percode, tables
 from bohqa.errors import BohqaError
 
 COST = {"thd_seconds_mean": 5.0, "thd_runs": 56, "ac_seconds_mean": 1.5, "ac_runs": 224, "workers": 8,
@@ -139,3 +139,70 @@ def test_a_thd_code_missing_at_one_corner_is_refused():
     rows = frame({("tt", 0, "thd"): 0.0, ("ss_hot", 0, "thd"): 0.0, ("tt", 31, "thd"): 0.0})
     with pytest.raises(BohqaError, match="no THD at ss_hot code 31"):
         percode.thd_rows(rows)
+
+
+# ---------------------------------------------------------------- a whole check
+CORNERS = [corner.name for corner in tables.corners(kits.load("sky130"))]
+
+
+def whole():
+    """Every point of a path check on SKY130, every prediction equal to the schematic."""
+    rows = [{"corner": corner, "code": code, "figure": figure, "judged": figure != "peaking", "predicted": 1.0,
+             "schematic": 1.0, "difference": 0.0 if figure != "peaking" else float("nan"), "difference_db": ""}
+            for corner in CORNERS for code in range(32) for figure in ("gain", "bandwidth", "noise", "peaking")]
+    rows += [{"corner": corner, "code": code, "figure": "thd", "judged": False, "predicted": 1.0, "schematic": 1.0,
+              "difference": 0.0, "difference_db": ""} for corner in CORNERS for code in pathcheck.THD_CODES]
+    return pandas.DataFrame(rows, columns=pathcheck.COLUMNS)
+
+
+def _written(tmp_path, frame):
+    (tmp_path / "pathcheck").mkdir()
+    frame.to_csv(tmp_path / "pathcheck" / "pathcheck.csv", index=False)
+    (tmp_path / "pathcheck" / "cost.json").write_text(json.dumps(COST))
+    source = tmp_path / "sizing.json"
+    source.write_text("{}\n")
+    os.utime(source, (1e9, 1e9))
+    return source
+
+
+def test_a_whole_path_check_is_read(tmp_path):
+    source = _written(tmp_path, whole())
+    assert len(percode.check_frame(tmp_path, source, CORNERS)) == 7 * (32 * 4 + 8)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda frame: pandas.concat([frame, frame.iloc[[1]]]), "repeats bandwidth at tt code 0"),
+    (lambda frame: frame[frame["corner"] != "ss_cold"], "lacks bandwidth at ss_cold code 0 and 135 more"),
+    (lambda frame: frame[~((frame["figure"] == "thd") & (frame["code"] == 24))], "lacks thd at ff_cold code 24"),
+    (lambda frame: pandas.concat([frame, frame.iloc[[2]].assign(figure="phase")]), "holds a stray phase"),
+    (lambda frame: frame.assign(code=frame["code"].astype(float).where(frame.index != 1, 0.5)),
+     "holds a code that is no whole number"),
+])
+def test_a_repeated_missing_stray_or_fractional_point_of_the_path_check_is_refused(tmp_path, change, words):
+    source = _written(tmp_path, change(whole()))
+    with pytest.raises(BohqaError, match=words):
+        percode.check_frame(tmp_path, source, CORNERS)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_largest_miss_of_a_figure_agrees_with_the_worst_point_on_a_tie(order):
+    frame = whole()
+    for corner, code, sign in (("ss_hot", 3, -1), ("ff_hot", 7, 1)):
+        chosen = (frame["corner"] == corner) & (frame["code"] == code) & (frame["figure"] == "noise")
+        frame.loc[chosen, "difference"] = 0.25 * sign
+    if order:
+        frame = frame.iloc[::-1].reset_index(drop=True)
+    picked = percode.counts(frame)["noise"][2]
+    assert (picked["corner"], int(picked["code"])) == ("ff_hot", 7)
+    assert percode.worst_corner(frame) == "ff_hot"
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"ac_runs": 223}, "ac_runs = 223, not the 224 of a whole path check"),
+    ({"thd_runs": 57}, "thd_runs = 57, not the 56 of a whole path check"),
+    ({"thd_seconds": 5.0}, "holds keys thd_seconds that no path check writes"),
+])
+def test_run_times_of_a_partial_or_garbled_check_are_refused(tmp_path, change, words):
+    (tmp_path / "cost.json").write_text(json.dumps({**COST, **change}))
+    with pytest.raises(BohqaError, match=words):
+        percode.cost(tmp_path / "cost.json", kits.load("sky130"))

@@ -598,18 +598,20 @@ def cost_file(folder, thd_seconds=5.0, ac_seconds=1.0, workers=4):
 
 
 def check_file(folder):
-    """A path check at tt alone, every code of the ac bench and the thd codes, every prediction 5% high."""
+    """A whole path check, every prediction 5% high at tt and 1% high elsewhere, so that tt is the worst corner."""
     rows = []
-    for code in range(32):
-        for figure, value in (("gain", 10.0 - code * 0.55), ("bandwidth", 1.5 + code * 0.1), ("noise", 5.0 + code),
-                              ("peaking", 0.1 * code)):
-            judged = figure != "peaking"
-            rows.append({"corner": "tt", "code": code, "figure": figure, "judged": judged,
-                         "predicted": value * 1.05, "schematic": value, "difference": 0.05,
-                         "difference_db": 0.42 if figure == "gain" else ""})
-    for code in (0, 1, 2, 4, 8, 16, 24, 31):
-        rows.append({"corner": "tt", "code": code, "figure": "thd", "judged": False, "predicted": 1.05,
-                     "schematic": 1.0, "difference": 0.05, "difference_db": ""})
+    for corner in [corner.name for corner in tables.corners(kits.load("sky130"))]:
+        share = 0.05 if corner == "tt" else 0.01
+        for code in range(32):
+            for figure, value in (("gain", 10.0 - code * 0.55), ("bandwidth", 1.5 + code * 0.1),
+                                  ("noise", 5.0 + code), ("peaking", 0.1 * code)):
+                judged = figure != "peaking"
+                rows.append({"corner": corner, "code": code, "figure": figure, "judged": judged,
+                             "predicted": value * (1 + share), "schematic": value,
+                             "difference": share if judged else "", "difference_db": ""})
+        for code in (0, 1, 2, 4, 8, 16, 24, 31):
+            rows.append({"corner": corner, "code": code, "figure": "thd", "judged": False,
+                         "predicted": 1.0 + share, "schematic": 1.0, "difference": share, "difference_db": ""})
     pandas.DataFrame(rows).to_csv(folder / "pathcheck.csv", index=False)
 
 
@@ -633,4 +635,4 @@ def test_study_projects_the_block_benches_on_the_workers_of_its_run(sized, tt_ta
     assert f"project to {minutes:.1f} minutes on 4 cores from the path checks above" in text
     assert ("within half of the 60-minute CI limit" in text) == within
     assert ("more than half of the 60-minute CI limit" in text) == (not within)
-    assert "32 of 32" in text and "+5.0%" in text
+    assert "224 of 224" in text and "+5.0%" in text and "Every code at tt" in text

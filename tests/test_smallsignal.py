@@ -4,13 +4,16 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy
+import pandas
 import pytest
 
 from bohqa import conditions, kits, path, smallsignal, tables
 from bohqa.errors import BohqaError
+from bohqa.tables import lookup
 from conftest import TABLE_CORNER
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -195,6 +198,43 @@ def test_noise_agrees_with_the_schematic(tt_tables, schematic, kit):
     assert figures["noise_nv"] == pytest.approx(schematic[kit]["vn_in_nv"], rel=SCHEMATIC_NOISE)
 
 
+def test_noise_shares_add_to_the_total(tt_tables):
+    found = model(tt_tables, "sky130")
+    shares = found.noise_shares(0)
+    total = found.figures(0)[0]["noise_nv"]
+    assert set(shares) == {"first-stage pairs", "first-stage tails", "R_b", "R_int", "recombination pairs",
+                           "recombination tails", "R_bi", "R_out"}
+    assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total, rel=1e-9)
+
+
+def test_peaking_of_the_low_gain_code_is_set_by_the_first_stage_tail_nodes(tt_tables):
+    """A clipped pair's tail node is shunted by its capacitance above g_m/(2 pi C), so its conducting device
+    gains again there. Without that capacitance the peaking of code 31 goes, and without C_gd1 it grows,
+    because the gate-drain feed-through is against the gain path."""
+    kit = kits.load("sky130")
+    data = smallsignal.Corner.from_tables(kit, tables.corner(kit, TABLE_CORNER), tt_tables / "sky130")
+    sizing = path.load(CASES["sky130"])
+    found = {name: smallsignal.Model(sizing, data, **knobs).figures(31, noise=False)[0]["peaking_db"]
+             for name, knobs in (("as drawn", {}), ("no tail node", {"tail_node": 0.0}),
+                                 ("no C_gd1", {"gate_drain": 0.0}))}
+    print(", ".join(f"{name} {value:.2f} dB" for name, value in found.items()))
+    assert found["no tail node"] < 0.25 * found["as drawn"]
+    assert found["no C_gd1"] > found["as drawn"]
+
+
+def test_the_gate_capacitance_moved_to_ground_keeps_its_total(tt_tables):
+    kit = kits.load("sky130")
+    data = smallsignal.Corner.from_tables(kit, tables.corner(kit, TABLE_CORNER), tt_tables / "sky130")
+    sizing = path.load(CASES["sky130"])
+    found = {}
+    for share in (1.0, 0.0):
+        model_ = smallsignal.Model(sizing, data, gate_source=share)
+        found[share] = model_.matrices(model_.operating_point(31))[1]
+    gate, source = smallsignal.G1["n", "a"], smallsignal.S1["n"]
+    assert found[1.0][:, gate, gate] == pytest.approx(found[0.0][:, gate, gate], rel=1e-12)
+    assert (found[1.0][:, gate, source] < 0).all() and (found[0.0][:, gate, source] == 0).all()
+
+
 # ---------------------------------------------------------------- operating point
 def test_mirrored_slices_share_their_operating_point(tt_tables):
     point = model(tt_tables, "sky130").operating_point(31)
@@ -266,6 +306,82 @@ def test_a_tail_current_that_no_bias_in_the_table_carries_is_refused(tt_tables):
         smallsignal.pair_point(grid, gates, drains, 3 * most, 1.8, where="a test pair")
     with pytest.raises(BohqaError, match="carries the current of a test tail"):
         smallsignal.tail_figures(grid, 3 * most, numpy.array(0.5), 1.8, "a test tail")
+
+
+def _shifted(tt_tables, tmp_path, chosen):
+    """The SKY130 tt device table with the gate levels of the CHOSEN rows moved by 25 mV."""
+    table = pandas.read_csv(tt_tables / "devices" / "sky130" / TABLE_CORNER / "device.csv")
+    table.loc[chosen(table), "vgs"] += 0.025
+    table.to_csv(tmp_path / "device.csv", index=False)
+    return lookup.load(tmp_path / "device.csv")
+
+
+def test_a_drain_level_on_its_own_gate_grid_is_refused(tt_tables, tmp_path):
+    devices = _shifted(tt_tables, tmp_path, lambda table: (table["kind"] == "n") & (table["w"] == 8.0)
+                       & (table["l"] == 0.15) & numpy.isclose(table["vds"], 0.9))
+    with pytest.raises(BohqaError, match="drain levels of n at l = 0.15 on different V_GS grids"):
+        smallsignal.Grid(devices, "n", 0.15, 8.0)
+
+
+def test_table_widths_on_different_gate_grids_are_refused(tt_tables, tmp_path):
+    devices = _shifted(tt_tables, tmp_path, lambda table: (table["kind"] == "n") & (table["w"] == 1.0)
+                       & (table["l"] == 0.15))
+    with pytest.raises(BohqaError, match="widths of n at l = 0.15 on different V_DS or V_GS grids"):
+        smallsignal.Grid(devices, "n", 0.15, 3.0)
+
+
+def test_a_bias_outside_the_device_table_is_refused_and_an_off_gate_below_it_carries_on(tt_tables):
+    grid = model(tt_tables, "sky130").grids1[0]["n"]
+    low, high = grid.vgs[0], grid.vgs[-1]
+    span = high - low
+    grid.check(numpy.array([high, low - span + 1e-3]), numpy.array([0.9, 0.9]), "a device")
+    for vgs, vds in ((high + 1e-3, 0.9), (low - span - 1e-3, 0.9), (0.8, grid.vds[-1] + 1e-3),
+                     (0.8, -1e-3)):
+        with pytest.raises(BohqaError, match="a device sits at .* outside the device table"):
+            grid.check(numpy.array([vgs]), numpy.array([vds]), "a device")
+
+    # below the table the current keeps its subthreshold slope and the capacitances their first value
+    first, second, below = (grid.at(numpy.array(level), numpy.array(0.9))
+                            for level in (low, grid.vgs[1], low - 0.1))
+    slope = math.log(second["id"] / first["id"]) / (grid.vgs[1] - low)
+    assert slope > 0
+    assert math.log(below["id"] / first["id"]) == pytest.approx(-0.1 * slope, rel=1e-6)
+    assert below["cgg"] == pytest.approx(first["cgg"], rel=1e-12)
+
+
+def test_a_figure_that_falls_toward_the_first_gate_level_stays_flat_below_it(tt_tables):
+    """Leakage can make a current fall as V_GS rises from the table's first level; extrapolating that slope
+    would make an off device carry more the further it is turned off."""
+    grid = model(tt_tables, "sky130").grids1[0]["n"]
+    grid.values["id_w"][:, 0] = grid.values["id_w"][:, 1] + 1.0
+    first = grid.at(numpy.array(grid.vgs[0]), numpy.array(0.9))["id"]
+    assert grid.at(numpy.array(grid.vgs[0] - 0.5), numpy.array(0.9))["id"] == pytest.approx(first, rel=1e-12)
+
+
+def test_an_unsorted_grid_is_refused():
+    frequencies = numpy.logspace(*smallsignal.DECADES, 101)
+    order = numpy.arange(101)
+    order[[40, 41]] = order[[41, 40]]
+    gain = 1 / (1 + 1j * frequencies / 2e9)
+    with pytest.raises(BohqaError, match="does not rise from point to point"):
+        smallsignal.figures(frequencies[order], gain[order], numpy.full(101, 1e-17), "a shuffled grid")
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1e-17])
+def test_a_noise_density_that_is_no_positive_number_is_refused(bad):
+    frequencies = numpy.logspace(*smallsignal.DECADES, 101)
+    density = numpy.full(101, 1e-17)
+    density[50] = bad
+    with pytest.raises(BohqaError, match="noise density of a path holds a value that is no positive number"):
+        smallsignal.figures(frequencies, 1 / (1 + 1j * frequencies / 2e9), density, "a path")
+
+
+def test_every_test_that_the_design_review_names_exists():
+    text = re.sub(r"\s*\n\s*", "", (ROOT / "doc" / "design_review.rst").read_text())
+    named = re.findall(r"tests/(test_\w+\.py)::(test_\w+)", text)
+    assert named
+    for file, name in named:
+        assert f"def {name}(" in (ROOT / "tests" / file).read_text(), f"{file}::{name}"
 
 
 def test_a_sizing_of_another_kit_is_refused(tt_tables):

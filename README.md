@@ -28,9 +28,9 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 `make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`.
 
-The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. The gain range and steps come from the QA model. The bandwidth, peaking and noise of every code come from a nodal model of the whole path (`bohqa/smallsignal.py`), in which every first-stage device sits at its own operating point for the code, found from the device tables, and every resistor carries its body. The THD comes from both stages in the time domain (`bohqa/largesignal.py`), each first-stage gate driven by its charge so that its share of the input follows the slope of its slice. `sizing.json` keeps these raw figures, and nothing measured on a schematic enters them. The sizing places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized.
+The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. The gain range and steps come from the QA model. The bandwidth, peaking and noise of every code come from a nodal model of the whole path (`bohqa/smallsignal.py`), in which every first-stage device sits at its own operating point for the code, found from the device tables, and every resistor carries its body. The tables start at V_GS = 0, so an off device of a clipped slice, whose gate sits below its source, takes its current, g_m, g_ds and noise along their subthreshold slope below that point and its capacitances from it, and a bias above the tables or outside their V_DS is refused. The THD comes from both stages in the time domain (`bohqa/largesignal.py`), each first-stage gate driven by its charge so that its share of the input follows the slope of its slice. `sizing.json` keeps these raw figures, and nothing measured on a schematic enters them. The sizing places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized.
 
-`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (608 on SKY130 and 663 on SG13G2 in the run of `doc/sizing.rst`). On the schematic SKY130 meets every judged row at every point, and SG13G2 reads 3.02 to 3.05% THD at ss_hot codes 0 to 2 against the 3% limit, which stands as a listed miss in `signoff/pending`. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (608 on SKY130 and 669 on SG13G2 in the run of `doc/sizing.rst`). On the schematic SKY130 meets every judged row at every point, and SG13G2 reads 3.02 to 3.05% THD at ss_hot codes 0 to 2 against the 3% limit, which stands as a listed miss in `signoff/pending`. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
 
 The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A gain, bandwidth or noise prediction more than 20% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each with its measured figure and its prediction within 2% of the listed ones (a gain in dB within 2% as a ratio), so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `make -k pathcheck` runs the checks of both kits even where one fails, `python -m bohqa path-check --kit KIT --sizing build/KIT/sizing.refused.json --out build/KIT/pathcheck` checks a kit whose sizing was refused, and `python -m bohqa misses --out tests/cases/misses.csv` then writes the list again from those runs. The rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
 
