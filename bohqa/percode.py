@@ -111,6 +111,14 @@ def worst_corner(frame):
     return str(pathcheck.worst(judged)["corner"])
 
 
+def loudest_corner(frame):
+    """Corner of the greatest predicted code-0 noise, the lowest corner name on a tie."""
+    rows = frame[(frame["figure"] == "noise") & (frame["code"] == 0)].sort_values("corner", kind="stable")
+    if rows.empty:
+        raise BohqaError("the path check holds no code-0 noise")
+    return str(rows.loc[rows["predicted"].idxmax(), "corner"])
+
+
 def by_code(frame, corner):
     """One row per code at CORNER: model and schematic of gain, bandwidth, peaking and noise."""
     rows = []
@@ -231,8 +239,7 @@ def sections(number, first, name, folder, source, shown):
                                                   & (frame["figure"] == "peaking")]["schematic"].iat[0])),
              ""]
 
-    noise_corner = max(dict.fromkeys(frame["corner"]), key=lambda name: float(
-        frame[(frame["corner"] == name) & (frame["figure"] == "noise") & (frame["code"] == 0)]["predicted"].iat[0]))
+    noise_corner = loudest_corner(frame)
     text += [*heading(f"{number}.{first + 4}  Noise"),
              f"The table below splits the code-0 input noise of the nodal model at {noise_corner}, the corner of "
              "the greatest predicted noise, by source, each averaged over linear frequency as the total is, in "

@@ -206,3 +206,13 @@ def test_run_times_of_a_partial_or_garbled_check_are_refused(tmp_path, change, w
     (tmp_path / "cost.json").write_text(json.dumps({**COST, **change}))
     with pytest.raises(BohqaError, match=words):
         percode.cost(tmp_path / "cost.json", kits.load("sky130"))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_noise_study_takes_the_corner_of_the_greatest_predicted_noise_in_either_order(order):
+    frame = whole()
+    for corner, value in (("ss_hot", 6.0), ("ff_hot", 7.5)):
+        frame.loc[(frame["corner"] == corner) & (frame["code"] == 0) & (frame["figure"] == "noise"), "predicted"] = value
+    if order:
+        frame = frame.iloc[::-1].reset_index(drop=True)
+    assert percode.loudest_corner(frame) == "ff_hot"

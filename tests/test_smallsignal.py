@@ -207,6 +207,20 @@ def test_noise_shares_add_to_the_total(tt_tables):
     assert math.sqrt(sum(value ** 2 for value in shares.values())) == pytest.approx(total, rel=1e-9)
 
 
+@pytest.mark.parametrize("kit", KITS)
+def test_output_resistor_noise_share_by_hand(tt_tables, kit):
+    """Each half of R_out drives its thermal current into R_out/2 against the recombination drains, and the two
+    halves add; referred to the input by the 10 MHz gain, the density is flat across the band within 10%."""
+    found = model(tt_tables, kit)
+    second = {kind: found.stage2[kind]["device"] for kind in ("n", "p")}
+    load = 1 / (1 / found.r_out + found.n * sum(second[kind]["gds"] for kind in ("n", "p")))
+    thermal = 4 * 1.380649e-23 * (found.corner.temp + 273.15) / found.r_out
+    hand = math.sqrt(2 * thermal) * load / found.figures(0)[0]["gain"] * 1e9
+    share = found.noise_shares(0)["R_out"]
+    print(f"{kit}: R_out share {share:.3f} nV/rtHz, hand {hand:.3f} nV/rtHz")
+    assert share == pytest.approx(hand, rel=0.10)
+
+
 def test_peaking_of_the_low_gain_code_is_set_by_the_first_stage_tail_nodes(tt_tables):
     """A clipped pair's tail node is shunted by its capacitance above g_m/(2 pi C), so its conducting device
     gains again there. Without that capacitance the peaking of code 31 goes, and without C_gd1 it grows,
