@@ -9,14 +9,13 @@ from pathlib import Path
 
 import numpy
 from scipy import optimize
+from scipy.constants import Boltzmann as BOLTZMANN
 
 from bohqa import conditions, kits, ladder, largesignal, path, percode, qamodel, smallsignal, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 from bohqa.tables import device, lookup, passive
 from bohqa.tables import slice as slices
-
-BOLTZMANN = 1.380649e-23
 
 # Reserves beyond the bench load
 RESERVE_OUTPUT_F = 30e-15
@@ -195,14 +194,11 @@ def pair_devices(data, density, multiplier):
 
 # ---------------------------------------------------------------- passives
 def resistor_body(data, kind, value_tt, nominal, width):
-    """Value and body capacitance at this corner of a resistor drawn for VALUE_TT at tt, as the netlist draws it."""
+    """Value and body capacitance at this corner of a resistor drawn for VALUE_TT at tt, as the netlist draws it,
+    with its drawn length and width."""
     body = path.resistor_body(nominal, kind, width, value_tt)
-    row = data.passive[(data.passive["device"] == kind) & numpy.isclose(data.passive["w"], width)]
-    if len(row) != 1:
-        raise BohqaError(f"the passive table of {data.corner.name} has no {kind} at w = {width:g} um")
-    row = row.iloc[0]
-    value = row["sheet"] * body.l / body.w + row["end"]
-    return float(value), float(row["cap_area"] * body.w * body.l + row["cap_end"]), body.l, body.w
+    value, capacitance = data.model_data(nominal).resistor(kind, width, value_tt)
+    return float(value), float(capacitance), body.l, body.w
 
 
 # ---------------------------------------------------------------- levels

@@ -8,14 +8,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
+from scipy.constants import Boltzmann as BOLTZMANN
 
 from bohqa import conditions, kits, path, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.tables import lookup, passive
 from bohqa.tables.device import NOISE_FREQUENCIES
 from bohqa.tables import slice as slices
-
-BOLTZMANN = 1.380649e-23
 
 # Frequency grid, decades from the bottom of the noise band, and points per decade
 DECADES    = (6, 11)
@@ -154,7 +153,7 @@ class Corner:
     slice_rows: object
     passive: object
     nominal: object
-    grids: dict = field(default_factory=dict)
+    cache: dict = field(default_factory=dict)
 
     @classmethod
     def from_tables(cls, kit, corner, root):
@@ -173,23 +172,24 @@ class Corner:
 
     def _row(self, table, kind, width, where):
         key = (where, kind, width)
-        if key not in self.grids:
+        if key not in self.cache:
             rows = table[(table["device"] == kind) & numpy.isclose(table["w"], width)]
             if len(rows) != 1:
                 raise BohqaError(f"the {where} passive table has no single {kind} row at w = {width:g} um")
-            self.grids[key] = {column: float(rows.iloc[0][column]) for column in ("sheet", "end", "cap_area",
+            self.cache[key] = {column: float(rows.iloc[0][column]) for column in ("sheet", "end", "cap_area",
                                                                                    "cap_end")}
-        return self.grids[key]
+        return self.cache[key]
 
     def resistor(self, kind, width, value_tt):
-        """Value and body capacitance at this corner of a resistor drawn in KIND at WIDTH for VALUE_TT at tt."""
-        drawn = self._row(self.nominal, kind, width, "tt")
-        length = width * (value_tt - drawn["end"]) / drawn["sheet"]
-        if not length > 0:
-            raise BohqaError(f"{value_tt:g} ohm in {kind} at w = {width:g} um is below the "
-                             f"{drawn['end']:.4g} ohm of its ends")
-        row = self._row(self.passive, kind, width, self.corner.name)
-        return row["sheet"] * length / width + row["end"], row["cap_area"] * width * length + row["cap_end"]
+        """Value and body capacitance at this corner of a resistor drawn in KIND at WIDTH for VALUE_TT at tt, its
+        body drawn as the netlist draws it."""
+        key = ("resistor", kind, width, value_tt)
+        if key not in self.cache:
+            body = path.resistor_body(self.nominal, kind, width, value_tt)
+            row = self._row(self.passive, kind, width, self.corner.name)
+            self.cache[key] = (row["sheet"] * body.l / body.w + row["end"],
+                               row["cap_area"] * body.w * body.l + row["cap_end"])
+        return self.cache[key]
 
 
 # ---------------------------------------------------------------- operating point
@@ -305,7 +305,7 @@ class Model:
     def _grids(self, stage):
         kit = self.kit
         unit = slices.unit_slice(kit, stage.density)
-        devices, cache = self.data.devices, self.data.grids
+        devices, cache = self.data.devices, self.data.cache
         pair = {kind: Grid(devices, kind, kit.L_MIN[kind], slices.PAIR_WIDTH[kind] * stage.multiplier, cache)
                 for kind in ("n", "p")}
         tail = {kind: Grid(devices, kind, slices.TAIL_LENGTH, unit.devices[f"tail_{kind}"].w * stage.multiplier,
