@@ -2,6 +2,7 @@
 # output.py   Atomic writes of built files
 # ---------------------------------------------------------------------------
 
+import json
 import os
 import tempfile
 from contextlib import contextmanager
@@ -24,6 +25,17 @@ def atomic(path):
     finally:
         if os.path.exists(temporary):
             os.unlink(temporary)
+
+
+def read_json(path, label, missing=None):
+    """The JSON at PATH, refused with LABEL where it is missing or garbled, and with MISSING where given."""
+    path = Path(path)
+    if not path.is_file():
+        raise BohqaError(missing or f"{label} {path} does not exist")
+    try:
+        return json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BohqaError(f"{label} {path} is not valid JSON: {error}") from None
 
 
 def fresh(result, command, source=None):

@@ -2,13 +2,13 @@
 # params.py   Cell parameter files, read and checked
 # ---------------------------------------------------------------------------
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from bohqa import kits
 from bohqa.errors import BohqaError
+from bohqa.output import read_json
 
 ROLES = ("pair_n", "pair_p", "tail_n", "tail_p")
 GRID = 0.005
@@ -103,12 +103,7 @@ def _device(kit, where, role, entry):
 # ---------------------------------------------------------------- design
 def load(path, kit_name=None):
     path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"parameter file {path} does not exist")
-    try:
-        data = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BohqaError(f"parameter file {path} is not valid JSON: {error}") from None
+    data = read_json(path, "parameter file")
     if not isinstance(data, dict):
         raise BohqaError(f"parameter file {path} must hold a JSON object")
 

@@ -2,7 +2,6 @@
 # path.py   Signal path of N slices with its ac and thd benches
 # ---------------------------------------------------------------------------
 
-import json
 import math
 import numbers
 import re
@@ -16,6 +15,7 @@ import numpy
 from bohqa import conditions, kits, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line, pair_subckt
+from bohqa.output import read_json
 from bohqa.params import Device, PairCell
 from bohqa.tables import passive
 from bohqa.tables import slice as slices
@@ -103,12 +103,7 @@ class Sizing:
 def load(path):
     """The sizing file at PATH, every key checked."""
     path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"sizing file {path} does not exist")
-    try:
-        data = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BohqaError(f"sizing file {path} is not valid JSON: {error}") from None
+    data = read_json(path, "sizing file")
     where = f"sizing file {path}"
     if not isinstance(data, dict):
         raise BohqaError(f"{where} must hold a JSON object")

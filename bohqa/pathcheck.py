@@ -122,9 +122,6 @@ def compare(document, simulated, thd_codes=THD_CODES):
             raise BohqaError(f"the schematic check ran code {code!r} at {corner}, which is no code from 0 to "
                              f"{AC_CODES[-1]}")
     for (corner, code), figures in sorted(simulated.items()):
-        if code not in AC_CODES:
-            raise BohqaError(f"the schematic check ran code {code!r} at {corner}, which is no code from 0 to "
-                             f"{AC_CODES[-1]}")
         for name, printed, key, held in FIGURES:
             if name == "thd" and code not in thd_codes:
                 continue

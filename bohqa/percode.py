@@ -2,8 +2,8 @@
 # percode.py   Per-code prediction study against the schematic
 # ---------------------------------------------------------------------------
 
-import json
 import math
+from collections import Counter
 from pathlib import Path
 
 import numpy
@@ -11,7 +11,7 @@ import pandas
 
 from bohqa import kits, path, pathcheck, qamodel, smallsignal, tables
 from bohqa.errors import BohqaError
-from bohqa.output import fresh
+from bohqa.output import fresh, read_json
 from bohqa.tables.datasheet import grid, heading
 
 # Tail-node share of the peaking study, and the code whose peaking it takes
@@ -42,7 +42,7 @@ def check_frame(folder, source, corners=None):
                     for figure, _, _, _ in pathcheck.FIGURES if figure != "thd"}
         expected |= {(corner, code, "thd") for corner in corners for code in pathcheck.THD_CODES}
         found = list(zip(frame["corner"], frame["code"], frame["figure"]))
-        repeated = {key for key in found if found.count(key) > 1} if len(set(found)) != len(found) else set()
+        repeated = {key for key, count in Counter(found).items() if count > 1}
         missing, stray = expected - set(found), set(found) - expected
         for words, keys in (("repeats", repeated), ("lacks", missing), ("holds a stray", stray)):
             if keys:
@@ -64,12 +64,7 @@ def cost(path_or_folder, kit):
     """Run times of one path check and their projection on the block's ac and thd benches."""
     target = Path(path_or_folder)
     target = target / "pathcheck" / "cost.json" if target.is_dir() else target
-    if not target.is_file():
-        raise BohqaError(f"no run times in {target}, so run make pathcheck first")
-    try:
-        found = json.loads(target.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BohqaError(f"{target} is not valid JSON: {error}") from None
+    found = read_json(target, "run-time file", f"no run times in {target}, so run make pathcheck first")
     if isinstance(found, dict) and set(found) - {key for key, _ in COST_KEYS}:
         raise BohqaError(f"{target} holds keys {', '.join(sorted(set(found) - {key for key, _ in COST_KEYS}))} "
                          "that no path check writes")

@@ -13,7 +13,7 @@ from scipy.constants import Boltzmann as BOLTZMANN
 
 from bohqa import conditions, kits, ladder, largesignal, path, percode, qamodel, smallsignal, tables
 from bohqa.errors import BohqaError
-from bohqa.output import atomic
+from bohqa.output import atomic, read_json
 from bohqa.tables import device, lookup, passive
 from bohqa.tables import slice as slices
 
@@ -811,7 +811,7 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
             source = folder / "sizing.refused.json"
         if not source.is_file():
             raise BohqaError(f"no sizing of {name} in {folder}, so run make sizing first")
-        document = json.loads(source.read_text())
+        document = read_json(source, "sizing file")
         kit = kits.load(name)
         text += heading(f"{number}  {kit.NAME.upper()} at {kit.VDD} V", "=")
         verdict = ("No design meets every row on this kit, so ``python -m bohqa size`` refuses it and writes no "

@@ -636,3 +636,12 @@ def test_study_projects_the_block_benches_on_the_workers_of_its_run(sized, tt_ta
     assert ("within half of the 60-minute CI limit" in text) == within
     assert ("more than half of the 60-minute CI limit" in text) == (not within)
     assert "224 of 224" in text and "+5.0%" in text and "Every code at tt" in text
+
+
+def test_study_refuses_a_garbled_sizing(tmp_path):
+    folder = tmp_path / "build" / "sky130"
+    folder.mkdir(parents=True)
+    (folder / "sizing.json").write_text('{"kit": "sky130",')
+    with pytest.raises(BohqaError, match="sizing file .*sizing.json is not valid JSON"):
+        sizing.datasheet(tmp_path / "sizing.rst", tmp_path / "build", ("sky130",))
+    assert not (tmp_path / "sizing.rst").exists()
