@@ -95,17 +95,29 @@ def _size(arguments):
     record = target.with_name(f"{target.stem}.misses.csv")
     record.unlink(missing_ok=True)
     listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("refusal",))
+    for miss in listed:
+        if miss.figure not in sizing.KNOWN_ROWS:
+            raise BohqaError(f"the listed-miss file names row {miss.figure}, which the sizing does not know "
+                             f"(known: {', '.join(sizing.KNOWN_ROWS)})")
+    cap = sizing.rounds.CAP if arguments.rounds is None else arguments.rounds
     found = []
     try:
         margin, row, corner, code, document = sizing.size(kit, arguments.out, arguments.slices, arguments.tables,
-                                                          arguments.limits)
+                                                          arguments.limits, cap=cap)
     except sizing.Infeasible as error:
         print(f"size {kit}: REFUSED, {error}")
         found.append(pathcheck.Miss(kit, "refusal", error.row, error.corner,
                                     None if error.code is None else int(error.code), float(error.margin)))
     else:
-        for name, (least, where, at) in sizing.least_by_row(document).items():
-            print(f"size {kit}: {name} least margin {least:.1%} at {where}{'' if at is None else f', code {at}'}")
+        for entry in document.get("rounds", []):
+            print(f"size {kit}: round {entry['round']}, {len(entry['runs'])} schematic runs, "
+                  f"{'passed' if entry['passed'] else 'missed'} in {entry['search_seconds']:.0f} s of search and "
+                  f"{entry['schematic_seconds']:.0f} s of schematic")
+        for variable, rows in document.get("moves", {}).items():
+            print(f"size {kit}: {variable} moves {', '.join(rows) if rows else 'no row'}")
+        for name, (least, where, at) in sizing.least_by_row(document, "accepted_margins").items():
+            print(f"size {kit}: {name} least accepted margin {least:.1%} at {where}"
+                  f"{'' if at is None else f', code {at}'}")
         print(f"size {kit}: {arguments.out}, least margin {margin:.1%} in {row} at {corner}"
               f"{'' if code is None else f', code {code}'}")
     pathcheck.write_misses(record, found, f"python -m bohqa size --kit {kit}")
@@ -122,7 +134,7 @@ def _path_check(arguments):
     """Schematic check of one kit; it passes only when its misses are exactly the listed ones."""
     from bohqa import pathcheck
     kit = arguments.kit
-    listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("prediction", "limit"))
+    listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("prediction", "limit", "check"))
     workers = pathcheck.WORKERS if arguments.workers is None else arguments.workers
     frame, found, spent = pathcheck.run(kit, arguments.sizing, arguments.out, arguments.tables, arguments.limits,
                                         workers)
@@ -139,6 +151,15 @@ def _path_check(arguments):
     print(f"path-check {kit}: worst {miss['figure']} at {miss['corner']} code {miss['code']}, "
           f"{miss['difference']:+.1%} against {pathcheck.TOLERANCE:.0%}")
 
+    checks = json.loads((Path(arguments.out) / "checks.json").read_text())
+    for row in checks["round_ratios"]:
+        print(f"path-check {kit}: correction ratio of {row['row']} at {row['corner']} code {row['code']}: "
+              f"{row['recomputed']:.5f} from this check's run against {row['recorded']:.5f} recorded, "
+              f"{row['difference']:+.3%} against {pathcheck.RATIO_TOLERANCE:.1%}")
+    window = checks["thd_window"]
+    print(f"path-check {kit}: worst THD at {window['corner']} code {window['code']} reads {window['short']:.3f}% "
+          f"in one period and {window['long']:.3f}% in {window['periods']}, {window['difference']:+.3f} points "
+          f"against {pathcheck.WINDOW_TOLERANCE:g}")
     print(f"path-check {kit}: {spent['ac_runs']} ac and noise runs of {spent['ac_seconds_mean']:.1f} s and "
           f"{spent['thd_runs']} thd runs of {spent['thd_seconds_mean']:.1f} s on average took "
           f"{spent['wall_seconds']:.0f} s wall on {spent['workers']} workers")
@@ -199,6 +220,7 @@ def main(argv=None):
     size.add_argument("--slices", type=int, default=15)
     size.add_argument("--tables")
     size.add_argument("--limits")
+    size.add_argument("--rounds", type=int)
     check_path = commands.add_parser("path-check")
     check_path.add_argument("--kit", required=True)
     check_path.add_argument("--sizing", required=True)

@@ -4,7 +4,7 @@
 
 import math
 import numbers
-from collections.abc import Mapping
+from collections.abc import Mapping, Sequence
 
 import numpy
 
@@ -35,40 +35,68 @@ class SignalPath:
     """Both stages of N slices in the time domain, each first-stage gate coupled by its charge.
 
     Every gate node keeps its charge over the period, so the differential gate voltage x of slice i follows
-    x·(C_c + C_g + C_gd) + C_gd·f(x) = C_c·v_in + q_i, where f(x) = gm1·V_R1·s1(x/V_R1)·R_mid is the first-stage
-    output and its drain moves against the gate. A gate whose slice is clipped has lost its Miller load and takes
-    a larger share of the input. The bias resistor holds the mean of x at minus the slice's gate offset, which
-    sets q_i. The interstage coupling passes the first-stage output less its mean, scaled by ratio_inter, into
-    the recombination stage gm2·V_R2·s2(v/V_R2), whose output less its mean is summed over the slices.
+    x·(C_c + C_g + C_gd) + C_gd·f_i(x) = C_c·v_in + q_i, where f_i(x) = gm1·V_R1·s1(x/V_R1)·R_mid,i is the
+    first-stage output and its drain moves against the gate. A gate whose slice is clipped has lost its Miller
+    load and takes a larger share of the input. The bias resistor holds the mean of x at minus the slice's gate
+    offset, which sets q_i. The interstage coupling passes the first-stage output less its mean, scaled by
+    ratio_inter, into the recombination stage gm2·V_R2·s2(v/V_R2), whose output less its mean is summed over the
+    slices.
+
+    The middle resistance R_mid is one number for every slice or a sequence of N, one per slice in the order of
+    qamodel.ladder_offsets. Slices of equal R_mid share one charge table.
     """
 
     def __init__(self, shape1, shape2, gm1, middle, coupling, ratio_inter, gm2, output, n):
         for name, shape in (("first", shape1), ("recombination", shape2)):
             if not isinstance(shape, qamodel.Shape) or not _positive(shape.v_r):
                 raise BohqaError(f"the {name} stage needs a slice shape with a positive V_R, not {shape!r}")
-        for name, value in (("gm1", gm1), ("the middle resistance", middle), ("ratio_inter", ratio_inter),
-                            ("gm2", gm2), ("the output resistance", output)):
+        for name, value in (("gm1", gm1), ("ratio_inter", ratio_inter), ("gm2", gm2),
+                            ("the output resistance", output)):
             if not _positive(value):
                 raise BohqaError(f"{name} must be a positive finite number, not {value!r}")
         if not isinstance(n, numbers.Integral) or isinstance(n, bool) or n < 1:
             raise BohqaError(f"the number of slices must be a positive whole number, not {n!r}")
         self.shape1, self.shape2 = shape1, shape2
-        self.gm1, self.middle, self.ratio_inter = float(gm1), float(middle), float(ratio_inter)
+        self.gm1, self.ratio_inter = float(gm1), float(ratio_inter)
         self.gm2, self.output, self.n = float(gm2), float(output), int(n)
+        self.middle = _middle(middle, self.n)
         self.c_in, self.c_gate, self.c_gd = _coupling(coupling)
         self.total = self.c_in + self.c_gate + self.c_gd
         self._table = None
 
+        # slices of one middle resistance, each group with its own row of the charge table
+        levels, rows = numpy.unique(numpy.broadcast_to(self.middle, (self.n,)), return_inverse=True)
+        self._levels, self._rows = levels, rows.reshape(self.n, 1)
+
     # ------------------------------------------------------------ first stage
     def first(self, x):
-        """Differential first-stage output at the differential gate voltage X."""
-        v_r = self.shape1.v_r
-        return self.gm1 * v_r * self.shape1.value(numpy.asarray(x, dtype=float) / v_r) * self.middle
+        """Differential first-stage output at the differential gate voltage X.
+
+        With a middle resistance per slice, the first axis of X runs over the slices.
+        """
+        x = numpy.asarray(x, dtype=float)
+        return self._first(x, self._along(x))
 
     def charge(self, x):
         """Charge of the gate node at X, less the part that the input brings."""
         x = numpy.asarray(x, dtype=float)
-        return x * self.total + self.c_gd * self.first(x)
+        return self._charge(x, self._along(x))
+
+    def _first(self, x, middle):
+        v_r = self.shape1.v_r
+        return self.gm1 * v_r * self.shape1.value(x / v_r) * middle
+
+    def _charge(self, x, middle):
+        return x * self.total + self.c_gd * self._first(x, middle)
+
+    def _along(self, x):
+        """Middle resistance that broadcasts against X, whose first axis runs over the slices."""
+        if isinstance(self.middle, float):
+            return self.middle
+        if x.ndim == 0 or x.shape[0] != self.n:
+            raise BohqaError(f"a path of {self.n} slices, each with its own middle resistance, needs the slices "
+                             f"along the first axis, not an array of shape {x.shape}")
+        return self.middle.reshape((self.n,) + (1,) * (x.ndim - 1))
 
     def gates(self, drive, offsets, samples):
         """Differential voltage of every first-stage gate over one period, of shape (N, samples)."""
@@ -93,11 +121,11 @@ class SignalPath:
             if high > DRIVE_LIMIT:
                 raise BohqaError(f"the path cannot reach {amplitude:g} V of output fundamental")
         for _ in range(DRIVE_BISECTIONS):
-            middle = (low + high) / 2
-            if self._harmonics(middle, offsets, samples)[0] < amplitude:
-                low = middle
+            trial = (low + high) / 2
+            if self._harmonics(trial, offsets, samples)[0] < amplitude:
+                low = trial
             else:
-                high = middle
+                high = trial
         found = self._harmonics(high, offsets, samples)
         return float(numpy.sqrt(numpy.sum(found[1:] ** 2)) / found[0])
 
@@ -118,8 +146,7 @@ class SignalPath:
 
         # each slice's charge, bracketed one grid step beyond the input's own swing
         step = self._step(drive, offsets)
-        low, charge, high = self.charge(numpy.concatenate([-offsets - step, -offsets, -offsets + step])
-                                        ).reshape(3, -1)
+        low, charge, high = self._charge(numpy.stack([-offsets - step, -offsets, -offsets + step]), self.middle)
         low, high = low - self.c_in * drive, high + self.c_in * drive
         table = self._charge_table(step, float(low.min()) - self.c_in * drive,
                                    float(high.max()) + self.c_in * drive)
@@ -151,7 +178,10 @@ class SignalPath:
         return step
 
     def _charge_table(self, step, low, high):
-        """Gate voltage on the charges k·STEP·(C_c + C_g + C_gd), reaching at least from LOW to HIGH."""
+        """Gate voltage on the charges k·STEP·(C_c + C_g + C_gd), reaching at least from LOW to HIGH.
+
+        The table holds one row per middle resistance, all rows on the same charges.
+        """
         pitch = step * self.total
         table = self._table
         if table is not None and table[0] == pitch and table[1] * pitch <= low and table[2] * pitch >= high:
@@ -160,33 +190,47 @@ class SignalPath:
         # room for the drives to come, as the drive search doubles the drive
         width = high - low
         low, high = low - width, high + width
+        start, stop = math.floor(low / pitch), math.ceil(high / pitch)
+        charges = numpy.arange(start, stop + 1) * pitch
+
+        gate = numpy.empty((len(self._levels), len(charges)))
+        for row, level in enumerate(self._levels):
+            gate[row] = self._level_table(step, pitch, low, high, float(level), charges)
+
+        # The rows are read through one flat index, which is about twice as fast as indexing by row and column.
+        # Each row of slopes is padded to the length of a row of gate voltages, so that the index serves both.
+        slopes = numpy.zeros_like(gate)
+        slopes[:, :-1] = numpy.diff(gate, axis=1) / pitch
+        self._table = (pitch, start, stop, gate.ravel(), slopes.ravel(), self._rows * len(charges))
+        return self._table
+
+    def _level_table(self, step, pitch, low, high, level, charges):
+        """Gate voltage on CHARGES for the slices of middle resistance LEVEL."""
 
         # Both grids sit on whole steps from zero, so that every table of one step agrees where it is defined
         # and a wave does not depend on the drives that came before it.
-        bound = self.c_gd * self.gm1 * self.shape1.v_r * self.middle
+        bound = self.c_gd * self.gm1 * self.shape1.v_r * level
         first = math.floor((low - bound) / pitch) - 2
         last = math.ceil((high + bound) / pitch) + 2
         for _ in range(64):
             x = numpy.arange(first, last + 1) * step
-            charge = self.charge(x)
+            charge = self._charge(x, level)
             short_low, short_high = charge[0] > low - pitch, charge[-1] < high + pitch
             if not (short_low or short_high):
                 break
             width = last - first
             first, last = first - width * short_low, last + width * short_high
         else:
-            raise BohqaError(f"the gate charge does not reach from {low:.4g} C to {high:.4g} C")
+            raise BohqaError(f"the gate charge does not reach from {low:.4g} C to {high:.4g} C "
+                             f"at R_mid = {level:.4g} ohm")
 
         rises = numpy.diff(charge)
         if (rises <= 0).any():
             where = x[int(numpy.argmin(rises))]
-            raise BohqaError(f"the gate charge of the first stage falls near {where:.4g} V, where C_gd times "
-                             f"gm1·R_mid and the falling slope of the slice outweighs C_c + C_g + C_gd, so the gate "
-                             f"voltage does not follow from the input")
-        start, stop = math.floor(low / pitch), math.ceil(high / pitch)
-        gate = numpy.interp(numpy.arange(start, stop + 1) * pitch, charge, x)
-        self._table = (pitch, start, stop, gate, numpy.diff(gate) / pitch)
-        return self._table
+            raise BohqaError(f"the gate charge of the first stage falls near {where:.4g} V at R_mid = {level:.4g} "
+                             f"ohm, where C_gd times gm1·R_mid and the falling slope of the slice outweighs "
+                             f"C_c + C_g + C_gd, so the gate voltage does not follow from the input")
+        return numpy.interp(charges, charge, x)
 
     def _offsets(self, offsets):
         try:
@@ -202,16 +246,38 @@ class SignalPath:
 
 # ---------------------------------------------------------------- helpers
 def _invert(table, charge):
-    """Gate voltage at CHARGE by the table, with its slope in V/C."""
-    pitch, start, _, gate, slopes = table
+    """Gate voltage at CHARGE, of shape (N, samples), by the table row of each slice, with its slope in V/C."""
+    pitch, start, stop, gate, slopes, rows = table
     place = charge / pitch - start
-    index = numpy.clip(place.astype(int), 0, len(slopes) - 1)
-    slope = slopes[index]
-    return gate[index] + (place - index) * pitch * slope, slope
+    index = numpy.clip(place.astype(int), 0, stop - start - 1)
+    at = index + rows
+    slope = slopes.take(at)
+    return gate.take(at) + (place - index) * pitch * slope, slope
 
 
 def _positive(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def _middle(middle, n):
+    """One middle resistance as a float, or one per slice as a read-only array."""
+    if isinstance(middle, numbers.Real) and not isinstance(middle, bool):
+        if not _positive(middle):
+            raise BohqaError(f"the middle resistance must be a positive finite number, not {middle!r}")
+        return float(middle)
+    vector = isinstance(middle, numpy.ndarray) and middle.ndim == 1
+    if not (vector or isinstance(middle, Sequence) and not isinstance(middle, (str, bytes))):
+        raise BohqaError(f"the middle resistance must be one number or a sequence of {n}, one per slice, "
+                         f"not {middle!r}")
+    if len(middle) != n:
+        raise BohqaError(f"{len(middle)} middle resistances do not fit a path of {n} slices")
+    for column, value in enumerate(middle):
+        if not _positive(value):
+            raise BohqaError(f"the middle resistance of {qamodel.slice_name(column - (n - 1) // 2)} must be a "
+                             f"positive finite number, not {value!r}")
+    values = numpy.array(middle, dtype=float)
+    values.flags.writeable = False
+    return values
 
 
 def _drive(drive):

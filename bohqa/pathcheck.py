@@ -14,11 +14,11 @@ from pathlib import Path
 
 import pandas
 
-from bohqa import kits, path, tables
+from bohqa import benches, kits, path, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 
-AC_CODES  = tuple(range(path.CODES))
+AC_CODES  = tuple(range(benches.CODES))
 THD_CODES = (0, 1, 2, 4, 8, 16, 24, 31)
 TOLERANCE = 0.20
 WORKERS   = 8
@@ -26,7 +26,14 @@ WORKERS   = 8
 # Misses that the sizing and path-check gates expect, one record a line
 MISSES = tables.ROOT / "tests" / "cases" / "misses.csv"
 FIELDS = ("kit", "kind", "figure", "corner", "code", "measured", "predicted")
-KINDS  = ("refusal", "prediction", "limit")
+KINDS  = ("refusal", "prediction", "limit", "check")
+
+# Second runs of what the sizing's rounds report: each correction ratio of the last round recomputed from the
+# check's own run, and the worst THD run again with a window of WINDOW_PERIODS periods
+RATIO_TOLERANCE  = 1e-3
+WINDOW_TOLERANCE = 0.1
+WINDOW_PERIODS   = 2
+RATIO_FIGURES    = {"thd": "thd", "bandwidth": "bandwidth", "noise": "noise"}
 
 # A listed miss whose figure moves further than this belongs to another design, so the list is written again
 DRIFT    = 0.02
@@ -54,22 +61,30 @@ LIMITS = (("thd",            "max", "thd",       THD_CODES),
 
 # ---------------------------------------------------------------- runs
 def _run(job):
-    kit_name, corner, sizing_path, code, analysis, folder, tables_root, limits_file = job
+    kit_name, corner, sizing_path, code, analysis, folder, tables_root, limits_file, periods = job
     started = time.monotonic()
-    figures = path.run(kit_name, corner, sizing_path, code, analysis, folder, tables_root=tables_root,
-                       limits_file=limits_file)
+    figures = benches.run(kit_name, corner, sizing_path, code, analysis, folder, periods=periods,
+                          tables_root=tables_root, limits_file=limits_file)
     return figures, time.monotonic() - started
 
 
 def simulate(kit_name, sizing_path, out, corners, tables_root=None, limits_file=None, workers=WORKERS):
     """Every thd and ac bench of the check, one ngspice thread per worker, with each run's and the whole wall time."""
-    jobs = [(kit_name, corner, str(sizing_path), code, analysis, str(Path(out) / f"{corner}_{code}_{analysis}"),
-             tables_root, limits_file)
-            for analysis, codes in (("thd", THD_CODES), ("ac", AC_CODES)) for corner in corners for code in codes]
-    started = time.monotonic()
+    runs = [(corner, code, analysis) for analysis, codes in (("thd", THD_CODES), ("ac", AC_CODES))
+            for corner in corners for code in codes]
+    return run_benches(kit_name, sizing_path, out, runs, tables_root, limits_file, workers)
 
-    # The thd runs are submitted first, because they are the long ones. The
-    # first failure cancels every run not yet started.
+
+def run_benches(kit_name, sizing_path, out, runs, tables_root=None, limits_file=None, workers=WORKERS, periods=1):
+    """The bench RUNS, each (corner, code, analysis), in a pool of WORKERS: their figures by (corner, code), each
+    run's time beside them, and the whole wall time. The thd runs go first, because they are the long ones, and
+    the first failure cancels every run not yet started."""
+    runs = sorted(runs, key=lambda run: run[2] != "thd")
+    if not runs:
+        raise BohqaError("no bench run was asked for")
+    jobs = [(kit_name, corner, str(sizing_path), code, analysis, str(Path(out) / f"{corner}_{code}_{analysis}"),
+             tables_root, limits_file, periods) for corner, code, analysis in runs]
+    started = time.monotonic()
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         futures = [pool.submit(_run, job) for job in jobs]
         wait(futures, return_when=FIRST_EXCEPTION)
@@ -82,8 +97,7 @@ def simulate(kit_name, sizing_path, out, corners, tables_root=None, limits_file=
     wall = time.monotonic() - started
 
     found = {}
-    for job, (figures, seconds) in zip(jobs, results):
-        _, corner, _, code, analysis, *_ = job
+    for (corner, code, analysis), (figures, seconds) in zip(runs, results):
         found.setdefault((corner, code), {}).update(figures)
         found[corner, code][f"{analysis}_seconds"] = seconds
     return found, wall
@@ -180,7 +194,7 @@ def agreement(frame):
 def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=WORKERS):
     """Schematic check of one kit's sizing: the comparison table, its misses, and the run times."""
     out = Path(out)
-    for name in ("misses.csv", "pathcheck.csv", "cost.json"):
+    for name in ("misses.csv", "pathcheck.csv", "cost.json", "checks.json"):
         (out / name).unlink(missing_ok=True)
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise BohqaError(f"the schematic check needs a whole number of workers from 1, not {workers!r}")
@@ -196,6 +210,7 @@ def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=
     limit_bounds(limits)
     corners = [corner.name for corner in tables.corners(kits.load(kit_name), limits_file)]
     predictions(document, corners)
+    last_round(document)
 
     shutil.rmtree(out / "runs", ignore_errors=True)
     simulated, wall = simulate(kit_name, sizing_path, out / "runs", corners, tables_root, limits_file, workers)
@@ -204,6 +219,13 @@ def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=
         raise BohqaError(f"the schematic check has no run at {', '.join(absent)}")
     frame = compare(document, simulated)
     found = misses(frame, kit_name, limits)
+    ratios = round_ratios(document, frame)
+    window = thd_window(kit_name, frame, sizing_path, out / "window", tables_root, limits_file)
+    found += [Miss(kit_name, "check", f"{row['row']}_ratio", row["corner"], row["code"], row["recomputed"],
+                   row["recorded"]) for row in ratios if not abs(row["difference"]) <= RATIO_TOLERANCE]
+    if not abs(window["difference"]) <= WINDOW_TOLERANCE:
+        found.append(Miss(kit_name, "check", "thd_window", window["corner"], window["code"], window["long"],
+                          window["short"]))
 
     thd = [figures["thd_seconds"] for figures in simulated.values() if "thd_seconds" in figures]
     ac = [figures["ac_seconds"] for figures in simulated.values()]
@@ -214,7 +236,76 @@ def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=
     write_misses(out / "misses.csv", found, f"python -m bohqa path-check --kit {kit_name}")
     with atomic(out / "cost.json") as temporary:
         temporary.write_text(json.dumps(cost) + "\n")
+    with atomic(out / "checks.json") as temporary:
+        temporary.write_text(json.dumps({"round_ratios": ratios, "thd_window": window}, indent=1) + "\n")
     return frame, found, cost
+
+
+# ---------------------------------------------------------------- second runs
+def last_round(document):
+    """The measured rows of the sizing's last round, or None where the sizing was refused before any schematic
+    run; refused where the rounds are missing or garbled."""
+    history = document.get("rounds") if isinstance(document, dict) else None
+    if not isinstance(history, list) or not history or not isinstance(history[-1], dict):
+        raise BohqaError("the sizing records no schematic round, so its correction ratios cannot be recomputed")
+    last = history[-1]
+    least = last.get("least_accepted")
+    if "runs" not in last and isinstance(least, dict) and isinstance(least.get("margin"), (int, float)) \
+            and least["margin"] < 0 and last.get("round") == 1:
+        return None
+    measured = last.get("measured")
+    if not isinstance(measured, list):
+        raise BohqaError("the sizing's last round holds no list of measured rows")
+    for entry in measured:
+        if not (isinstance(entry, dict) and isinstance(entry.get("row"), str) and isinstance(entry.get("corner"), str)
+                and isinstance(entry.get("code"), int) and not isinstance(entry.get("code"), bool)):
+            raise BohqaError(f"the sizing's last round holds a measured row that names no row, corner and code: "
+                             f"{entry!r}")
+    return measured
+
+
+def round_ratios(document, frame):
+    """Each correction ratio of the sizing's last round at a point that the check ran, recomputed from the check's
+    schematic figure and the raw prediction, beside the ratio that the round recorded. A sizing refused before
+    any schematic run has no ratio to recompute."""
+    last = last_round(document)
+    if last is None:
+        return []
+    keyed = frame.set_index(["corner", "code", "figure"])
+    rows = []
+    for entry in last:
+        if entry["row"] not in RATIO_FIGURES:
+            continue
+        key = (entry["corner"], entry["code"], RATIO_FIGURES[entry["row"]])
+        if key not in keyed.index:
+            continue
+        recorded = entry.get("ratio")
+        if isinstance(recorded, bool) or not isinstance(recorded, (int, float)) or not recorded > 0:
+            raise BohqaError(f"the sizing's last round records the ratio of {entry['row']} at {key[0]} code "
+                             f"{key[1]} as {recorded!r}")
+        recomputed = float(keyed.at[key, "schematic"]) / float(keyed.at[key, "predicted"])
+        rows.append({"row": entry["row"], "corner": key[0], "code": key[1], "recorded": float(recorded),
+                     "recomputed": recomputed, "difference": recomputed / recorded - 1})
+    if not rows:
+        raise BohqaError("no correction ratio of the sizing's last round lies at a point of the path check")
+    return rows
+
+
+def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None):
+    """The worst THD of the check, the earliest corner and code on a tie, run again with a window of
+    WINDOW_PERIODS periods, and the difference in percentage points."""
+    rows = frame[frame["figure"] == "thd"].sort_values(["corner", "code"], kind="stable")
+    if rows.empty:
+        raise BohqaError("the schematic check holds no THD to run again")
+    if not all(math.isfinite(value) for value in rows["schematic"]):
+        raise BohqaError("the schematic check holds a THD that is not a number")
+    worst = rows.loc[rows["schematic"].idxmax()]
+    corner, code = worst["corner"], int(worst["code"])
+    found, _ = run_benches(kit_name, sizing_path, out, [(corner, code, "thd")], tables_root, limits_file, 1,
+                           WINDOW_PERIODS)
+    long = float(found[corner, code]["thd_pct"])
+    return {"corner": corner, "code": code, "periods": WINDOW_PERIODS, "short": float(worst["schematic"]),
+            "long": long, "difference": long - float(worst["schematic"])}
 
 
 # ---------------------------------------------------------------- misses

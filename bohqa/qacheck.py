@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import numpy
 import pandas
 
-from bohqa import kits, netlist, qamodel, tables
+from bohqa import kits, netlist, qamodel, spice, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 from bohqa.tables import slice as slices
@@ -103,14 +103,14 @@ def simulate(kit, corner, folder, n, steps):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     context = SimpleNamespace(kit=kit, corner=corner, folder=folder, notes=[])
-    tables.simulate(context, tables.deck(context, [Bench(n, steps)]))
+    spice.simulate(context, tables.deck(context, [Bench(n, steps)]))
     values = read_gains(folder / "qa_gain.txt", len(steps))
     return values[:, 0], values[:, 1]
 
 
 def read_gains(path, rows):
     """Array and single-slice gain magnitudes at every step."""
-    return numpy.abs(tables.read_rows(path, 2, rows))
+    return numpy.abs(spice.read_rows(path, 2, rows))
 
 
 # ---------------------------------------------------------------- model

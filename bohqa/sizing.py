@@ -4,14 +4,16 @@
 
 import json
 import math
-from dataclasses import dataclass
+import shutil
+import time
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
 from scipy import optimize
 from scipy.constants import Boltzmann as BOLTZMANN
 
-from bohqa import conditions, kits, ladder, largesignal, path, percode, qamodel, smallsignal, tables
+from bohqa import conditions, kits, ladder, largesignal, netlist, path, percode, qamodel, rounds, smallsignal, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic, read_json
 from bohqa.tables import device, lookup, passive
@@ -57,6 +59,23 @@ SEARCH_PER_DECADE = 10
 # Search workers, one ngspice-free Python process each
 WORKERS = 8
 
+# The search holds the ladder room as a constraint, because only the first-stage density and the ladder ratio
+# move it, and raises every other row, each next least weighted by NEXT_WEIGHT of the one before. The spec's
+# least step shadows the designed one, so only the designed one is ranked.
+HELD        = ("ladder_span",)
+SHADOWS     = ("gain_monotonic_spec",)
+NEXT_WEIGHT = 0.1
+
+# Iterations of each pair's search in the rounds after the first, which start where the round before ended
+LATER_ITERATIONS = 60
+
+# R_int tapers tried once the search has chosen the sizes
+TAPERS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+
+# Change of each variable by which the sizing finds the rows it moves, and the least shift that counts
+MOVE_CHANGE    = 0.05
+MOVE_THRESHOLD = 1e-4
+
 # Headroom of the first-stage tails. A tail may run below the tables' tail voltage down to where its output
 # conductance has grown to TAIL_TRIODE times its value there, and above it by as much as the corner's VCM lies
 # above the least VCM of the corners, so that no pair has less drain room than the tables gave the worst corner.
@@ -72,6 +91,14 @@ class Design:
     multiplier2: float
     r_out: float
     ratio: float = 0.0
+    taper: float = 0.0
+
+    def r_ints(self, n):
+        """R_int of every slice in slice order, falling by TAPER from the centre slice to the outermost."""
+        half = (n - 1) // 2
+        if half == 0:
+            return (float(self.r_int),)
+        return tuple(float(self.r_int * (1 - self.taper * abs(index) / half)) for index in range(-half, half + 1))
 
 
 # ---------------------------------------------------------------- limits
@@ -196,7 +223,7 @@ def pair_devices(data, density, multiplier):
 def resistor_body(data, kind, value_tt, nominal, width):
     """Value and body capacitance at this corner of a resistor drawn for VALUE_TT at tt, as the netlist draws it,
     with its drawn length and width."""
-    body = path.resistor_body(nominal, kind, width, value_tt)
+    body = netlist.resistor_body(nominal, kind, width, value_tt)
     value, capacitance = data.model_data(nominal).resistor(kind, width, value_tt)
     return float(value), float(capacitance), body.l, body.w
 
@@ -226,7 +253,7 @@ def corner_levels(data, design, placement=None):
 def path_sizing(kit, design, n, sheets, levels):
     """The path of DESIGN as the schematic draws it, with LEVELS by corner name."""
     return path.Sizing(kit=kit.NAME, n=n, stage1=path.Stage(design.density1, design.multiplier1),
-                       stage2=path.Stage(design.density2, design.multiplier2), r_int=(float(design.r_int),) * n,
+                       stage2=path.Stage(design.density2, design.multiplier2), r_int=design.r_ints(n),
                        r_out=float(design.r_out), c_in=INPUT_COUPLING_F, r_b=bias_value(INPUT_COUPLING_F, sheets),
                        c_inter=INTER_COUPLING_F, r_bi=bias_value(INTER_COUPLING_F, sheets),
                        bias_resistor=kit.BIAS_RESISTOR, load_resistor=kit.LOAD_RESISTOR, capacitor="mim",
@@ -258,10 +285,14 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     # resistors as drawn for their tt values
     load_kind = kit.LOAD_RESISTOR
     load_width = max(kit.RESISTOR_WIDTHS)
-    r_int, body_int, _, _ = resistor_body(data, load_kind, design.r_int / 2, sheets["nominal"], load_width)
+    drawn = {value: resistor_body(data, load_kind, value / 2, sheets["nominal"], load_width)[:2]
+             for value in set(design.r_ints(n))}
+    r_int = numpy.array([drawn[value][0] for value in design.r_ints(n)])
+    body_int = numpy.array([drawn[value][1] for value in design.r_ints(n)])
     r_out, body_out, _, _ = resistor_body(data, load_kind, design.r_out / 2, sheets["nominal"], load_width)
 
-    # the loads of both stages, which set the gain that multiplies each gate-drain capacitance
+    # the loads of both stages, which set the gain that multiplies each gate-drain capacitance, one first-stage
+    # load a slice
     conductance = 1 / r_out + n * (second["n"]["gds"] + second["p"]["gds"])
     out_resistance = 1 / conductance
     middle_resistance = 1 / (1 / r_int + first["n"]["gds"] + first["p"]["gds"])
@@ -278,7 +309,7 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     bias = bias_resistors(kit, data, sheets, {kind: first[kind]["cgg"] for kind in ("n", "p")},
                           {kind: second[kind]["cgg"] for kind in ("n", "p")})
     ratio_in = numpy.mean([INPUT_COUPLING_F / (INPUT_COUPLING_F + gate1[kind] + bias["input_body"] / 2)
-                           for kind in ("n", "p")])
+                           for kind in ("n", "p")], axis=0)
     ratio_inter = numpy.mean([INTER_COUPLING_F / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2)
                               for kind in ("n", "p")])
     high_pass = 1.0
@@ -295,15 +326,16 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     series = sum(INTER_COUPLING_F * (gate2[kind] + bias["inter_body"] / 2)
                  / (INTER_COUPLING_F + gate2[kind] + bias["inter_body"] / 2) for kind in ("n", "p"))
     middle_capacitance = first["n"]["cdd"] + first["p"]["cdd"] + series + body_int / 2 + RESERVE_MIDDLE_F
-    tau_middle = middle_resistance * middle_capacitance
+    tau_middle = float(numpy.max(middle_resistance * middle_capacitance))
     bandwidth = two_pole_bandwidth(tau_middle, tau_out)
 
-    # slice gain from input to output, and the QA array of N such slices
+    # slice gains from input to output, and the QA array of the N slices
     slice_gain = ratio_in * gm1 * middle_resistance * ratio_inter * gm2 * out_resistance * high_pass
     v_r_input = v_r1 / ratio_in
     shape = data.shape(design.density1)
-    array = qamodel.Array([slice_gain] * n, [shape.v_r / ratio_in] * n, shape)
-    dv31 = design.ratio * v_r_input
+    array = qamodel.Array(slice_gain, shape.v_r / ratio_in, shape)
+    dv31_gate = design.ratio * v_r1
+    centre = (n - 1) // 2
     coupling = {"c_in": INPUT_COUPLING_F,
                 "c_gate": float(numpy.mean([first[kind]["cgg"] - first[kind]["cgd"] for kind in ("n", "p")]))
                 + bias["input_body"] / 2,
@@ -324,7 +356,7 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     model = smallsignal.Model(path_sizing(kit, design, n, sheets, {corner.name: levels}),
                               data.model_data(sheets["nominal"]), per_decade=per_decade)
     for code in codes:
-        offsets = qamodel.ladder_offsets(n, code / (qamodel.CODES - 1) * dv31)
+        offsets = qamodel.ladder_offsets(n, code / (qamodel.CODES - 1) * dv31_gate) / ratio_in
         nodal, _ = model.figures(code, noise=code in noise_codes)
         entry = {"code": code, "gain": coupled_gain(offsets), "nodal_gain": nodal["gain"],
                  "bw_ghz": nodal["bw_ghz"], "peaking_db": nodal["peaking_db"]}
@@ -344,19 +376,24 @@ def predict(kit, design, data, sheets, n, codes=range(qamodel.CODES), thd=True, 
     white = sum(first[kind]["sid"][1] for kind in ("n", "p"))
     flicker = max(sum(first[kind]["sid"][0] for kind in ("n", "p")) - white, 0.0)
     density = {"devices": 2 * (white + flicker * flicker_share),
-               "r_int": 2 * 4 * BOLTZMANN * temperature / r_int}
-    input_noise = sum(density.values()) / (n * (ratio_in * gm1) ** 2)
+               "r_int": 2 * 4 * BOLTZMANN * temperature * float(numpy.mean(1 / r_int))}
+    mean_ratio = float(numpy.mean(ratio_in))
+    input_noise = sum(density.values()) / (n * (mean_ratio * gm1) ** 2)
     # each side averages its two gates' R_b noise, and the two sides add
     bias_noise = (4 * BOLTZMANN * temperature * bias["input_value"] * _bias_noise_share(bias["input_tau"])
-                  / (n * ratio_in ** 2))
+                  / (n * mean_ratio ** 2))
     first_stage_noise = math.sqrt(input_noise + bias_noise) * 1e9
 
     # A stage's header current runs down through its footer, so each stage draws one tail
     supply = n * (tails1 + tails2) + BIAS_BUDGET_A + VCM_BUDGET_A
-    figures.update({"gate1": gate1, "gate2": gate2, "v_r": v_r_input, "dv31": dv31, "slice_gain": slice_gain, "ratio_in": ratio_in,
-                    "ratio_inter": ratio_inter, "miller1": miller1, "miller2": miller2, "tau_middle": tau_middle, "tau_out": tau_out,
-                    "out_resistance": out_resistance, "out_capacitance": out_capacitance,
-                    "middle_resistance": middle_resistance, "gm1": gm1, "gm2": gm2,
+    # the centre slice's figures, every slice's in the lists
+    figures.update({"gate1": {kind: float(gate1[kind][centre]) for kind in gate1}, "gate2": gate2,
+                    "v_r": float(v_r_input[centre]), "dv31": float(dv31_gate / ratio_in[centre]),
+                    "slice_gain": float(slice_gain[centre]), "ratio_in": float(ratio_in[centre]),
+                    "ratio_inter": ratio_inter, "miller1": float(miller1[centre]), "miller2": miller2,
+                    "tau_middle": tau_middle, "tau_out": tau_out, "out_resistance": out_resistance,
+                    "out_capacitance": out_capacitance, "middle_resistance": float(middle_resistance[centre]),
+                    "slice_gains": slice_gain, "middle_resistances": middle_resistance, "gm1": gm1, "gm2": gm2,
                     "noise_nv": noise, "noise_first_stage_nv": first_stage_noise, "noise_density": density,
                     "bw_two_pole_ghz": bandwidth / 1e9, "supply_a": supply,
                     "tails_a": n * (tails1 + tails2), "span_margin": ladder.span_margin(
@@ -396,8 +433,17 @@ def bias_resistors(kit, data, sheets, gate1, gate2):
 
 
 # ---------------------------------------------------------------- margins
-def margins(figures, limit, corner):
-    """Each binding row's margin at one corner, as a share of its limit, with the code that sets it."""
+def margins(figures, limit, corner, factors=None, required=None):
+    """Each binding row's margin at one corner, as a share of its limit, with the code that sets it.
+
+    FACTORS scale a row's figure by the corrections of the schematic rounds, by row and code, and REQUIRED takes
+    a share of the limit off a row's margin, so that the raw figures give the raw margins and both together the
+    margins by which a design is accepted.
+    """
+    factors, required = factors or {}, required or {}
+
+    def scaled(row, code, value):
+        return value * rounds.factor(factors.get(row), code)
     codes = figures["codes"]
     figured = [entry[key] for entry in codes for key in ("gain", "bw_ghz", "thd_pct") if key in entry]
     figured += [figures["noise_nv"], figures["supply_a"], figures["span_margin"]]
@@ -406,19 +452,23 @@ def margins(figures, limit, corner):
     if any(entry["gain"] <= 0 for entry in codes):
         raise BohqaError(f"the prediction at {corner.name} holds a gain that is not positive")
     gains = numpy.array([20 * math.log10(entry["gain"]) for entry in codes])
+    numbers = [entry["code"] for entry in codes]
     found = {}
+    if numbers and numbers[0] == 0 and numbers[-1] == qamodel.CODES - 1:
+        found["gain_range"] = (scaled("gain_range", numbers[-1], gains[0] - gains[-1]) / limit["gain_range"][1] - 1,
+                               qamodel.CODES - 1)
     if len(codes) == qamodel.CODES:
-        drops = gains[:-1] - gains[1:]
-        found["gain_range"] = ((gains[0] - gains[-1]) / limit["gain_range"][1] - 1, 31)
+        drops = numpy.array([scaled("gain_monotonic", code, drop)
+                             for code, drop in enumerate(gains[:-1] - gains[1:])])
         step = int(numpy.argmin(drops))
         found["gain_monotonic"] = (drops[step] / ladder.LEAST_STEP_DB - 1, step)
         found["gain_monotonic_spec"] = ((drops[step] - limit["gain_monotonic"][1]) / ladder.LEAST_STEP_DB, step)
-    worst_bw = min(codes, key=lambda entry: (entry["bw_ghz"], entry["code"]))
-    found["bandwidth"] = (worst_bw["bw_ghz"] / limit["bandwidth"][1] - 1, worst_bw["code"])
+    bandwidth = min((scaled("bandwidth", entry["code"], entry["bw_ghz"]), entry["code"]) for entry in codes)
+    found["bandwidth"] = (bandwidth[0] / limit["bandwidth"][1] - 1 - required.get("bandwidth", 0.0), bandwidth[1])
     if "thd_pct" in codes[0]:
-        worst_thd = max(codes, key=lambda entry: (entry["thd_pct"], -entry["code"]))
-        found["thd"] = (1 - worst_thd["thd_pct"] / limit["thd"][1], worst_thd["code"])
-    found["noise"] = (1 - figures["noise_nv"] / limit["noise"][1], 0)
+        distortion = max((scaled("thd", entry["code"], entry["thd_pct"]), -entry["code"]) for entry in codes)
+        found["thd"] = (1 - distortion[0] / limit["thd"][1] - required.get("thd", 0.0), -distortion[1])
+    found["noise"] = (1 - scaled("noise", 0, figures["noise_nv"]) / limit["noise"][1], 0)
     found["supply_current"] = (1 - figures["supply_a"] * 1e3 / limit["supply_current"][1], None)
     found["ladder_span"] = (figures["span_margin"] / corner.vdd, 31)
     return found
@@ -435,11 +485,12 @@ def least(table):
     return min(entries, key=lambda entry: entry[0])
 
 
-def least_by_row(document):
-    """Each row's least margin in a sizing document, with its corner and code, the first corner on a tie."""
+def least_by_row(document, key="margins"):
+    """Each row's least margin in a sizing document, raw or under KEY, with its corner and code, the first
+    corner on a tie."""
     found = {}
     for corner, entry in document["corners"].items():
-        for row, value in entry["margins"].items():
+        for row, value in entry[key].items():
             if row not in found or value["margin"] < found[row][0]:
                 found[row] = (value["margin"], corner, value["code"])
     return found
@@ -535,7 +586,10 @@ class Problem:
         return {"r_step_tt": value_tt, "width": width, "corners": corners}
 
     def evaluate(self, design, codes=SEARCH_CODES, thd=True, samples=SEARCH_SAMPLES, noise_codes=(0,),
-                 per_decade=SEARCH_PER_DECADE):
+                 per_decade=SEARCH_PER_DECADE, corrections=None):
+        """Margins by which DESIGN is accepted at every corner, after the CORRECTIONS of the schematic rounds and
+        less the share that the rounds require, and the raw figures."""
+        corrections = corrections or {}
         table, figures = {}, {}
         placement = self.placement(design.density1, design.ratio) if design.ratio > 0 else None
         law = self.ladder_law(design.density1, design.ratio) if design.ratio > 0 else None
@@ -547,7 +601,8 @@ class Problem:
                 ladders = LADDER_BRANCHES * law["corners"][corner.name]["string_31"]
                 figures[corner.name]["ladders_a"] = ladders
                 figures[corner.name]["supply_a"] += ladders
-            table[corner.name] = margins(figures[corner.name], self.limit, corner)
+            table[corner.name] = margins(figures[corner.name], self.limit, corner, corrections.get(corner.name),
+                                         rounds.REQUIRED)
             if placement is not None:
                 room = min(placement[kind]["corners"][corner.name]["room"] for kind in ("n", "p"))
                 table[corner.name]["ladder_span"] = (room / corner.vdd, 31)
@@ -564,44 +619,90 @@ def ladder_ratio(windows, density):
     return chosen
 
 
+def ranking(table):
+    """Least margin of every row over the corners, least first, with its row, the held rows left out."""
+    found = {}
+    for rows in table.values():
+        for row, (margin, _) in rows.items():
+            if row not in HELD and row not in SHADOWS:
+                found[row] = min(found.get(row, math.inf), margin)
+    return sorted((margin, row) for row, margin in found.items())
+
+
+def held(table):
+    """Least margin of the held rows over the corners, which no variable of one density pair's search moves."""
+    found = [margin for rows in table.values() for row, (margin, _) in rows.items() if row in HELD]
+    return min(found) if found else math.inf
+
+
+def score(table):
+    """The least margin of the rows that the search moves, raised by each next least at NEXT_WEIGHT of the one
+    before, so that the search keeps improving every row and not the least alone."""
+    return sum(NEXT_WEIGHT ** place * margin for place, (margin, _) in enumerate(ranking(table)))
+
+
+def _design(density1, density2, ratio, logs):
+    return Design(density1, *map(float, numpy.exp(logs[:2])), density2, *map(float, numpy.exp(logs[2:])), ratio)
+
+
 def _search_pair(job):
-    """Best design with both stage densities fixed: the greatest least margin, by Nelder-Mead in log sizes."""
-    kit_name, n, tables_root, limits_file, density1, density2, ratio, start, iterations = job
+    """Best design with both stage densities fixed, by Nelder-Mead in log sizes: its held margin, its score and
+    the design."""
+    kit_name, n, tables_root, limits_file, density1, density2, ratio, start, iterations, corrections = job
     problem = Problem(kit_name, n, tables_root, limits_file)
 
     def objective(logs):
-        design = Design(density1, *numpy.exp(logs[:2]), density2, *numpy.exp(logs[2:]), ratio)
         try:
-            return -least(problem.evaluate(design)[0])[0]
+            return -score(problem.evaluate(_design(density1, density2, ratio, logs), corrections=corrections)[0])
         except BohqaError:
             return 10.0
     result = optimize.minimize(objective, numpy.log(start), method="Nelder-Mead",
-                               options={"maxiter": iterations, "xatol": 1e-3, "fatol": 1e-4})
-    return -float(result.fun), Design(density1, *map(float, numpy.exp(result.x[:2])), density2,
-                                      *map(float, numpy.exp(result.x[2:])), ratio)
+                               options={"maxiter": iterations, "xatol": 1e-3, "fatol": 1e-5})
+    design = _design(density1, density2, ratio, result.x)
+    try:
+        room = held(problem.evaluate(design, corrections=corrections)[0])
+    except BohqaError:
+        room = -math.inf
+    return room, -float(result.fun), design
 
 
-def search(problem, densities=None, start=(8.0, 2000.0, 4.0, 1000.0), iterations=150, workers=WORKERS):
-    """Best design over the table densities of both stages, one worker per pair of densities."""
+def best_pair(found):
+    """Index of the best of FOUND (held margin, score, design): the greatest score among those whose held rows
+    are met, else the greatest held margin, the earlier pair on a tie."""
+    return max(range(len(found)), key=lambda index: (found[index][0] >= 0,
+                                                     found[index][1] if found[index][0] >= 0 else found[index][0],
+                                                     -index))
+
+
+def search(problem, densities=None, start=(8.0, 2000.0, 4.0, 1000.0), iterations=150, workers=WORKERS,
+           corrections=None, starts=None):
+    """Best design over the table densities of both stages, one worker per pair of densities.
+
+    STARTS gives each pair's result of an earlier round by its densities, where this search starts. Returns the
+    best design and every pair's result (held margin, score, design), by densities.
+    """
     from concurrent.futures import ProcessPoolExecutor
 
     densities = densities or slices.DENSITIES
+    starts = starts or {}
     jobs = []
     for density1 in densities:
         try:
             ratio = problem.ratio(density1)
         except BohqaError:
             continue
-        jobs += [(problem.kit.NAME, problem.n, problem.root, problem.limits_file, density1, density2, ratio, start,
-                  iterations) for density2 in densities]
+        for density2 in densities:
+            earlier = starts.get((density1, density2))
+            begin = start if earlier is None else (earlier[2].multiplier1, earlier[2].r_int, earlier[2].multiplier2,
+                                                   earlier[2].r_out)
+            jobs.append((problem.kit.NAME, problem.n, problem.root, problem.limits_file, density1, density2, ratio,
+                         begin, iterations, corrections or {}))
     if not jobs:
         raise BohqaError("no first-stage density of the tables gives a ladder window at every corner")
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
         found = list(pool.map(_search_pair, jobs))
-
-    # the greatest least margin, the earlier pair of densities on a tie
-    best = max(range(len(found)), key=lambda index: (found[index][0], -index))
-    return found[best][1]
+    pairs = {(design.density1, design.density2): (room, value, design) for room, value, design in found}
+    return found[best_pair(found)][2], pairs
 
 
 # ---------------------------------------------------------------- ladder placement
@@ -643,37 +744,177 @@ def skew(levels, spread, vdd):
 
 
 # ---------------------------------------------------------------- sizing
-def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None, iterations=150):
-    """Size one kit, write sizing.json, and return its least margin; refuse a design that misses anywhere.
+def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None, iterations=150, cap=rounds.CAP,
+         schematic=None, searcher=None, workers=WORKERS):
+    """Size one kit in schematic rounds, write sizing.json, and return its least margin; refuse a kit whose last
+    design misses on the schematic at the cap of rounds, or whose corrected prediction misses anywhere.
 
-    A refused design is written beside it as sizing.refused.json, so that its figures can be studied, and
-    no sizing.json is left.
+    Each round searches with the corrections of the rounds before, runs the schematic at the worst predicted
+    points of every row, and corrects the acceptance margins where the schematic falls short. The design
+    accepted is the last one run. A refused design is written beside the target as sizing.refused.json with
+    every round, so that its figures can be studied, and no sizing.json is left. SCHEMATIC and SEARCHER stand
+    in for the bench runs and the search in tests.
     """
+    started = time.monotonic()
+    cap = rounds.check_cap(cap)
     problem = Problem(kit_name, n, tables_root, limits_file)
     target = Path(out)
     refused = target.with_name(target.stem + ".refused.json")
+    folder = target.with_name(target.stem + ".rounds")
     target.unlink(missing_ok=True)
     refused.unlink(missing_ok=True)
-    design = search(problem, densities, iterations=iterations)
+    shutil.rmtree(folder, ignore_errors=True)
+    schematic = schematic or rounds.schematic
+    searcher = searcher or search
+    bounds = {row: problem.limit[row][1] for row in rounds.ROWS}
     every = range(qamodel.CODES)
-    table, figures = problem.evaluate(design, codes=every, samples=qamodel.SAMPLES, noise_codes=every,
-                                      per_decade=smallsignal.PER_DECADE)
 
+    corrections, starts, history = {}, None, []
+    for number in range(1, cap + 1):
+        began = time.monotonic()
+        design, starts = searcher(problem, densities, iterations=iterations if number == 1 else
+                                  min(iterations, LATER_ITERATIONS), workers=workers, corrections=corrections,
+                                  starts=starts)
+        design, tapers = choose_taper(problem, design, corrections)
+        table, figures = problem.evaluate(design, codes=every, samples=qamodel.SAMPLES, noise_codes=every,
+                                          per_decade=smallsignal.PER_DECADE, corrections=corrections)
+        document = _document(problem, design, table, figures)
+        margin, row, corner_name, code = least(table)
+        entry = {"round": number, "design": _design_record(design, n), "corrections": corrections,
+                 "tapers": tapers, "least_accepted": {"margin": margin, "row": row, "corner": corner_name,
+                                                       "code": code},
+                 "search_seconds": time.monotonic() - began}
+        history.append(entry)
+
+        # A design that the model alone shows missing is refused before any schematic run. After the first
+        # round the corrections stand for the schematic at its worst points only, so the schematic judges.
+        if margin < 0 and number == 1:
+            _finish(document, history, started, refused)
+            raise Infeasible(f"no design meets every row: the best one misses {row} at {corner_name}"
+                             f"{'' if code is None else f', code {code}'} by {-margin:.1%} of its limit (its "
+                             f"figures are in {refused})", row, corner_name, code, margin)
+
+        # the worst predicted points of every row on the schematic
+        began = time.monotonic()
+        sizing_file = folder / f"round{number}.json"
+        sizing_file.parent.mkdir(parents=True, exist_ok=True)
+        with atomic(sizing_file) as temporary:
+            temporary.write_text(json.dumps(document, indent=1) + "\n")
+        points = rounds.worst(rounds.predicted(figures, bounds, corrections))
+        jobs = rounds.runs(points, [corner.name for corner in problem.corners])
+        simulated = schematic(kit_name, sizing_file, jobs, folder / f"round{number}", tables_root, limits_file,
+                              workers)
+        measured = rounds.measured(simulated, figures, bounds)
+        missed = rounds.failing(measured)
+        entry.update({"points": [vars(point) for point in points], "runs": [list(job) for job in jobs],
+                      "printed": [{"corner": corner, "code": code, **printed}
+                                  for (corner, code), printed in sorted(simulated.items())],
+                      "measured": [_plain(found) for found in measured], "passed": not missed,
+                      "schematic_seconds": time.monotonic() - began})
+        if not missed:
+            document["moves"] = moves(problem, design, corrections)
+            _finish(document, history, started, target)
+            return margin, row, corner_name, code, document
+        corrections = rounds.corrected(corrections, measured, bounds)
+
+    worst_found = missed[0]
+    _finish(document, history, started, refused)
+    raise Infeasible(f"no design passes the schematic within {cap} round{'s' if cap > 1 else ''}: the last one "
+                     f"misses {worst_found['row']} at {worst_found['corner']}, code {worst_found['code']} by "
+                     f"{-worst_found['margin']:.1%} of its limit (its figures are in {refused})",
+                     worst_found["row"], worst_found["corner"], worst_found["code"], worst_found["margin"])
+
+
+def _document(problem, design, table, figures):
+    """sizing.json of DESIGN with its area against the stretch row."""
     placement = problem.placement(design.density1, design.ratio)
     law = problem.ladder_law(design.density1, design.ratio)
-    margin, row, corner_name, code = least(table)
     document = record(problem, design, table, figures, placement, law)
     document["area"] = area(problem.kit, problem.sheets["nominal"], document)
-    side, bound = stretch_limit(problem.limits_file or tables.limits_path(problem.kit.NAME), "area")
+    _, bound = stretch_limit(problem.limits_file or tables.limits_path(problem.kit.NAME), "area")
     document["area"]["stretch_limit_um2"] = bound
     document["area"]["stretch_margin"] = 1 - document["area"]["total_um2"] / bound
-    with atomic(target if margin >= 0 else refused) as temporary:
-        temporary.write_text(json.dumps(document, indent=1) + "\n")
-    if margin < 0:
-        raise Infeasible(f"no design meets every row: the best one misses {row} at {corner_name}"
-                         f"{'' if code is None else f', code {code}'} by {-margin:.1%} of its limit "
-                         f"(its figures are in {refused})", row, corner_name, code, margin)
-    return margin, row, corner_name, code, document
+    return document
+
+
+def _finish(document, history, started, target):
+    document["rounds"] = history
+    document["wall_seconds"] = time.monotonic() - started
+    with atomic(target) as temporary:
+        temporary.write_text(json.dumps(_plain(document), indent=1) + "\n")
+
+
+def _plain(value):
+    """VALUE with every number a plain float and every number that is not finite a null, as JSON allows."""
+    if isinstance(value, dict):
+        return {key: _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_plain(item) for item in value]
+    if isinstance(value, (bool, str)) or value is None:
+        return value
+    if isinstance(value, (int, numpy.integer)):
+        return int(value)
+    value = float(value)
+    return value if math.isfinite(value) else None
+
+
+def _design_record(design, n):
+    return {"density1": design.density1, "multiplier1": design.multiplier1, "r_int": design.r_int,
+            "density2": design.density2, "multiplier2": design.multiplier2, "r_out": design.r_out,
+            "ratio": design.ratio, "taper": design.taper, "r_int_ohm": list(design.r_ints(n))}
+
+
+# ---------------------------------------------------------------- taper
+def step_spread(figures):
+    """Greatest spread of the QA gain steps in dB over the corners: largest step less least step."""
+    spreads = []
+    for found in figures.values():
+        gains = numpy.array([20 * math.log10(entry["gain"]) for entry in found["codes"]])
+        drops = gains[:-1] - gains[1:]
+        spreads.append(float(drops.max() - drops.min()))
+    return max(spreads)
+
+
+def choose_taper(problem, design, corrections=None):
+    """DESIGN with the R_int taper of TAPERS that scores best at every code, the one that spreads the gain steps
+    least on a tie, with the figures of every taper tried. A negative taper raises R_int from the centre
+    outwards."""
+    tried = []
+    for taper in TAPERS:
+        table, figures = problem.evaluate(replace(design, taper=taper), codes=range(qamodel.CODES),
+                                          noise_codes=(0,), corrections=corrections)
+        margin, row, corner, _ = least(table)
+        tried.append({"taper": taper, "score": score(table), "step_spread_db": step_spread(figures),
+                      "least_margin": margin, "least_row": row, "least_corner": corner,
+                      "least_range_db": min(_range_db(found) for found in figures.values()),
+                      "thd_margin": min(rows["thd"][0] for rows in table.values())})
+    chosen = max(tried, key=lambda entry: (round(entry["score"], 6), -entry["step_spread_db"]))
+    return replace(design, taper=chosen["taper"]), tried
+
+
+def _range_db(found):
+    codes = found["codes"]
+    return 20 * math.log10(codes[0]["gain"] / codes[-1]["gain"])
+
+
+# ---------------------------------------------------------------- moves
+def moves(problem, design, corrections=None, change=MOVE_CHANGE):
+    """Rows whose least margin over the corners each search variable moves, by a change of CHANGE in the
+    variable (its log for sizes, its value for the taper), with the shift of each row's margin."""
+    base = dict((row, margin) for margin, row in ranking(problem.evaluate(design, corrections=corrections)[0]))
+    base["ladder_span"] = held(problem.evaluate(design, corrections=corrections)[0])
+    found = {}
+    variables = {"multiplier1": lambda value: value * math.exp(change), "r_int": lambda value: value * math.exp(change),
+                 "multiplier2": lambda value: value * math.exp(change), "r_out": lambda value: value * math.exp(change),
+                 "taper": lambda value: value + change}
+    for variable, move in variables.items():
+        moved = replace(design, **{variable: move(getattr(design, variable))})
+        table = problem.evaluate(moved, corrections=corrections)[0]
+        shifted = dict((row, margin) for margin, row in ranking(table))
+        shifted["ladder_span"] = held(table)
+        found[variable] = {row: shifted[row] - base[row] for row in base
+                           if abs(shifted[row] - base[row]) > MOVE_THRESHOLD}
+    return found
 
 
 def stretch_limit(path, name):
@@ -700,11 +941,11 @@ def area(kit, nominal, document):
     narrow, wide = min(kit.RESISTOR_WIDTHS), max(kit.RESISTOR_WIDTHS)
 
     def resistor(kind, width, value):
-        body = path.resistor_body(nominal, kind, width, value)
+        body = netlist.resistor_body(nominal, kind, width, value)
         return body.l * (body.w + kit.RESISTOR_SPACE)
 
     def capacitor(value):
-        body = path.capacitor_body(nominal, coupling["capacitor"], value)
+        body = netlist.capacitor_body(nominal, coupling["capacitor"], value)
         return (body.w + kit.MIM_SPACE) * (body.l + kit.MIM_SPACE)
 
     bias, load = coupling["bias_resistor"], coupling["load_resistor"]
@@ -735,8 +976,13 @@ class Infeasible(BohqaError):
 
 
 def record(problem, design, table, figures, placement, law):
-    """sizing.json: the design, what the bench needs at each corner, and every prediction with its margin."""
+    """sizing.json: the design, what the bench needs at each corner, and every prediction with its raw margin
+    and the margin by which it was accepted (TABLE)."""
     kit = problem.kit
+    raw = {}
+    for corner in problem.corners:
+        raw[corner.name] = margins(figures[corner.name], problem.limit, corner)
+        raw[corner.name]["ladder_span"] = table[corner.name]["ladder_span"]
     corners = {}
     for corner in problem.corners:
         data = problem.data[corner.name]
@@ -764,13 +1010,16 @@ def record(problem, design, table, figures, placement, law):
                 "ladders_ma": found.get("ladders_a", 0.0) * 1e3,
                 "tau_middle_ps": found["tau_middle"] * 1e12, "tau_out_ps": found["tau_out"] * 1e12},
             "margins": {row: {"margin": float(margin), "code": code}
-                        for row, (margin, code) in table[corner.name].items()}}
+                        for row, (margin, code) in raw[corner.name].items()},
+            "accepted_margins": {row: {"margin": float(margin), "code": code}
+                                 for row, (margin, code) in table[corner.name].items()}}
     return {
         "kit": kit.NAME, "n": problem.n,
         "written_by": "python -m bohqa size, from the tables and the limits file",
         "stage1": {"density_ua_um": design.density1, "multiplier": float(design.multiplier1)},
         "stage2": {"density_ua_um": design.density2, "multiplier": float(design.multiplier2)},
-        "r_int_ohm": [float(design.r_int)] * problem.n, "r_out_ohm": float(design.r_out), "ratio": design.ratio,
+        "r_int_ohm": list(design.r_ints(problem.n)), "taper": design.taper, "r_out_ohm": float(design.r_out),
+        "ratio": design.ratio,
         "coupling": {"c_in_f": INPUT_COUPLING_F, "r_b_ohm": bias_value(INPUT_COUPLING_F, problem.sheets),
                      "c_inter_f": INTER_COUPLING_F, "r_bi_ohm": bias_value(INTER_COUPLING_F, problem.sheets),
                      "bias_resistor": kit.BIAS_RESISTOR, "load_resistor": kit.LOAD_RESISTOR, "capacitor": "mim"},
@@ -789,9 +1038,97 @@ def record(problem, design, table, figures, placement, law):
 
 
 # ---------------------------------------------------------------- study
+def round_sections(number, first, document, shown):
+    """Study sections of the schematic rounds, the rows each variable moves and the R_int taper of DOCUMENT."""
+    from bohqa.tables.datasheet import grid, heading
+
+    history = document["rounds"]
+    rows = []
+    for entry in history:
+        design = entry["design"]
+        measured = entry.get("measured") or []
+        worst_found = min(measured, key=lambda row: (row["margin"], row["corner"], row["code"])) if measured else None
+        corrections = "; ".join(f"{corner} {row} " + ", ".join(f"{code} {factor:.3f}" for code, factor in codes.items())
+                                for corner, factors in entry["corrections"].items()
+                                for row, codes in factors.items()) or "none"
+        rows.append([str(entry["round"]),
+                     f"{design['density1']:g}/{design['multiplier1']:.1f}, {design['r_int']:.0f}, "
+                     f"{design['density2']:g}/{design['multiplier2']:.1f}, {design['r_out']:.0f}, "
+                     f"{design['taper']:+.1f}", corrections, str(len(entry.get("runs", []))),
+                     "not run" if worst_found is None else
+                     f"{worst_found['row']} {worst_found['corner']} {worst_found['code']}, "
+                     f"{100 * worst_found['margin']:+.1f}",
+                     "passed" if entry.get("passed") else "missed",
+                     f"{entry['search_seconds']:.0f} + {entry.get('schematic_seconds', 0.0):.0f}"])
+    text = [*heading(f"{number}.{first}  Rounds on the schematic"),
+            f"The sizing ran {len(history)} round{'s' if len(history) != 1 else ''} in "
+            f"{document['wall_seconds']:.0f} s wall (``{shown}``, written by ``python -m bohqa size``). Each round "
+            "searches with the corrections of the rounds before it, runs the schematic at the three least predicted "
+            "margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold. Where the schematic gives "
+            "less margin than the raw prediction at a point, the next round scales that row's figure at that "
+            "corner by their ratio, each code taking the ratio of the nearest code run, and the corrections "
+            "column gives these ratios by corner, row and code. A "
+            f"design is accepted when every row meets its limit at every point run, THD and bandwidth with "
+            f"{rounds.REQUIRED['thd']:.0%} of their limit to spare. The design of each round below gives the "
+            "density and multiplier of each stage, R_int of the centre slice and R_out in ohm and the taper, the "
+            "least schematic margin is in percent of the limit after the share to spare, and the time is that of "
+            "the search and the schematic in seconds.", "",
+            grid(["Round", "Design", "Corrections", "Runs", "Least schematic margin", "Result", "Time"], rows), ""]
+
+    # every row's least schematic margin in the last round
+    last = history[-1].get("measured") or []
+    least_rows = []
+    for row in rounds.ROWS:
+        found = [entry for entry in last if entry["row"] == row]
+        if found:
+            entry = min(found, key=lambda entry: (entry["margin"], entry["corner"], entry["code"]))
+            least_rows.append([row, f"{100 * entry['margin']:+.1f}", entry["corner"], str(entry["code"]),
+                               f"{entry['schematic']:.4g}", f"{entry['predicted']:.4g}", str(len(found))])
+    text += [*heading(f"{number}.{first + 1}  Least schematic margin of every row"),
+             f"The table below gives, for the design of the last round, each row's least margin on the schematic "
+             "in percent of its limit after the share to spare (gain_monotonic in designed steps), with its corner "
+             "and code, its schematic and raw predicted figure, and the count of points at which the row was judged "
+             f"(``{shown}``).", "",
+             grid(["Row", "Margin", "Corner", "Code", "Schematic", "Predicted", "Points"], least_rows), ""]
+
+    # rows each variable moves
+    moved = document.get("moves")
+    if moved:
+        move_rows = [[variable, ", ".join(f"{row} {100 * shift:+.2f}" for row, shift in shifts.items()) or "none"]
+                     for variable, shifts in moved.items()]
+        text += [*heading(f"{number}.{first + 2}  Rows each variable moves"),
+                 f"The search holds the ladder room as a constraint, because only the first-stage density and the "
+                 "ladder ratio move it, and raises the least margin of the other rows, each next least row weighted "
+                 f"by {NEXT_WEIGHT:g} of the one before. The table below gives the shift of each row's least margin, "
+                 f"in points of percent, when each variable of the accepted design moves by {MOVE_CHANGE:g} (its log "
+                 f"for sizes, its value for the taper) (``{shown}``).", "",
+                 grid(["Variable", "Rows moved"], move_rows), ""]
+
+    # taper
+    tried = history[-1]["tapers"]
+    taper_rows = [[f"{entry['taper']:+.1f}", f"{entry['step_spread_db']:.3f}", f"{entry['least_range_db']:.2f}",
+                   f"{100 * entry['thd_margin']:+.1f}",
+                   f"{100 * entry['least_margin']:+.1f} ({entry['least_row']}, {entry['least_corner']})"]
+                  for entry in tried]
+    text += [*heading(f"{number}.{first + 3}  R_int taper"),
+             f"R_int of slice i is R_int·(1 - t·|i|/{(document['n'] - 1) // 2}), so a positive taper t lowers the "
+             "gain of the outer slices "
+             "and a negative one raises it. The sizing tries each taper below on the design of its last round, "
+             "scored at every code as the search scores a design, and keeps the best, the one that spreads the QA "
+             "model's gain steps least on a tie. The table gives the greatest spread of the steps over the corners "
+             "(largest step less least step) in dB, the least gain range in dB, the least accepted THD margin and "
+             "the least accepted margin in percent "
+             f"(``{shown}``). The chosen taper is {document['taper']:+.1f}.", "",
+             grid(["Taper", "Step spread", "Least range", "THD margin", "Least margin"], taper_rows), ""]
+    return text
+
+
 CI_MINUTES = 60
 ROWS = ("gain_range", "gain_monotonic", "gain_monotonic_spec", "bandwidth", "thd", "noise", "supply_current",
         "ladder_span")
+
+# Rows a refusal may name, the sizing's own and the schematic's
+KNOWN_ROWS = tuple(dict.fromkeys(ROWS + rounds.ROWS))
 
 
 def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
@@ -825,7 +1162,8 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  grid(["Item", "Value"], [
                      ["First stage", f"{document['stage1']['density_ua_um']:g} uA/um, {document['stage1']['multiplier']:.2f} unit slices"],
                      ["Recombination stage", f"{document['stage2']['density_ua_um']:g} uA/um, {document['stage2']['multiplier']:.2f} unit slices"],
-                     ["R_int (every slice)", f"{document['r_int_ohm'][0]:.0f} ohm"],
+                     ["R_int, centre and outermost slice", f"{document['r_int_ohm'][len(document['r_int_ohm']) // 2]:.0f} "
+                      f"and {document['r_int_ohm'][0]:.0f} ohm (taper {document['taper']:+.1f})"],
                      ["R_out", f"{document['r_out_ohm']:.0f} ohm"],
                      ["C_c and R_b", f"{coupling['c_in_f'] * 1e15:.0f} fF, {coupling['r_b_ohm'] / 1e6:.2f} Mohm"],
                      ["C_i and R_bi", f"{coupling['c_inter_f'] * 1e15:.0f} fF, {coupling['r_bi_ohm'] / 1e6:.2f} Mohm"],
@@ -886,7 +1224,8 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
                  "ladder strings are part of the ladders-and-DAC budget and not added again.", "",
                  grid(["Item", "Area", "Source"], area_rows), ""]
         shown = source.relative_to(Path(build).parent) if Path(build).is_absolute() else source
-        found, timed = percode.sections(number, 6, name, folder, source, shown)
+        text += round_sections(number, 6, document, shown)
+        found, timed = percode.sections(number, 10, name, folder, source, shown)
         text += found
         total += timed["block_minutes"]
         workers.add(timed["workers"])
@@ -907,8 +1246,10 @@ def datasheet(path, build="build", kit_names=("sky130", "sg13g2")):
 STUDY = """The sizing step takes every kit number from the tables and every limit from the copied limits file. Both
 stages of a slice are unit slices of the slice tables, scaled in width, so their transfer, transconductance, gate
 levels and device capacitances all come from the tables of each corner. For every pair of table densities a
-Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin over every binding row and
-corner, and the best pair is kept. The gain range and steps come from the QA model of the first stage with each
+Nelder-Mead search in the log of the two widths, R_int and R_out raises the least margin of the rows that these move,
+each next least row at a tenth of the weight of the one before, and the best pair whose ladders keep their room at
+every corner is kept. The R_int taper is then chosen by the same score at every code, and the design is checked on
+the schematic in rounds (sections 6 to 9 of each kit). The gain range and steps come from the QA model of the first stage with each
 slice's own coupling ratio. The bandwidth, peaking and noise of every code come from a nodal model of the whole path,
 solved per frequency, in which every first-stage device sits at its own operating point for the code (found from
 the device tables with each pair's tail current and R_int), every recombination stage at zero input, and every

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 from scipy.constants import Boltzmann as BOLTZMANN
 
-from bohqa import conditions, kits, path, qamodel, tables
+from bohqa import conditions, kits, netlist, path, qamodel, tables
 from bohqa.errors import BohqaError
 from bohqa.tables import lookup, passive
 from bohqa.tables.device import NOISE_FREQUENCIES
@@ -185,7 +185,7 @@ class Corner:
         body drawn as the netlist draws it."""
         key = ("resistor", kind, width, value_tt)
         if key not in self.cache:
-            body = path.resistor_body(self.nominal, kind, width, value_tt)
+            body = netlist.resistor_body(self.nominal, kind, width, value_tt)
             row = self._row(self.passive, kind, width, self.corner.name)
             self.cache[key] = (row["sheet"] * body.l / body.w + row["end"],
                                row["cap_area"] * body.w * body.l + row["cap_end"])
@@ -196,7 +196,7 @@ class Corner:
 def tap_levels(levels, n, code):
     """Gate levels of both first-stage pairs of every slice at CODE: (n or p, a or b) to an array over slices."""
     step = code / (qamodel.CODES - 1) * levels.dv31
-    indices = numpy.array(list(path.slice_indices(n)), dtype=float)
+    indices = numpy.array(list(netlist.slice_indices(n)), dtype=float)
     found = {}
     for kind, centre, skew in (("n", levels.vbn1, levels.skew_n), ("p", levels.vbp1, levels.skew_p)):
         def level(index):

@@ -124,7 +124,7 @@ as in the build order of the plan.
        corners in every order (``doc/ladder.rst``). The sizing holds one
        ratio 20% above the least of them at every corner, because at 12%
        the SG13G2 schematic gave 15.7 dB; the path check now gives at least
-       16.73 dB (SKY130) and 16.87 dB (SG13G2) at every corner
+       17.59 dB (SKY130) and 17.28 dB (SG13G2) at every corner
        (``doc/sizing.rst``). This is built. The ``ac`` bench of the block
        (build step 10) is not built yet.
    * - DR-6
@@ -304,13 +304,13 @@ as in the build order of the plan.
        corner.
      - The sizing predicts both rows at every code and corner and prints
        their margins, and the path check measures them at every corner
-       (``doc/sizing.rst``). SKY130 meets both at every point, with at
-       least 1.11 GHz and at most 2.22% THD. SG13G2 reads at least
-       1.07 GHz but 3.02 to 3.05% THD at ss_hot codes 0 to 2 (predicted
-       2.87%), each a listed limit miss, because the search stops raising
-       the THD margin once it passes the ladder room. The sizing checked on
-       the schematic at its worst points (the second half of build step 6)
-       is not built yet.
+       (``doc/sizing.rst``). The search now holds the ladder room as a
+       constraint and raises every other row, so it no longer stops raising
+       THD once THD passes the ladder room, and the sizing checks its design
+       on the schematic at its worst points (``tests/test_rounds.py``). Both
+       kits meet both rows at every point of the path check, SKY130 with at
+       least 1.54 GHz and at most 0.60% THD, and SG13G2 with at least
+       1.27 GHz and at most 2.45% THD (``make pathcheck``).
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
@@ -415,7 +415,7 @@ as in the build order of the plan.
      - medium
      - The settled start uses each coupled gate's own mean.
      - The schematic THD bench sets each coupled gate from its own mean
-       before the window (``bohqa/path.py``), and the DR-16 window check
+       before the window (``bohqa/benches.py``), and the DR-16 window check
        runs on it. The long-run check of T-8 is not built yet.
    * - DR-26
      - The string source needs more room than planned at 125 C. The mirrored
@@ -484,8 +484,11 @@ as in the build order of the plan.
        package, runs the SKY130 example at tt code 0, and finds a gain miss
        of 3.1 dB (+43%) against the raw prediction, while the unpatched
        writer passes. The plan's "about 6 dB" is a listed miss (P-4). The
-       round loop of the sizing and its test at the cap (the second half of build step 6) are not
-       built yet.
+       same patch through the rounds of the sizing leaves the raw gains of
+       the file equal to the unpatched model's and 3.6 dB above the patched
+       schematic (``tests/test_prediction_fault.py``), and the round loop
+       stops at its cap with a refusal on a stand-in schematic that never
+       meets the row (``tests/test_rounds.py``).
    * - DR-31
      - No step takes the sizing back to the block. The schematic check of
        the sizing runs on ideal taps, gate levels and tail references, while
@@ -499,9 +502,9 @@ as in the build order of the plan.
        step 10 the sizing's check and every fault run on the block
        schematic.
      - The block benches of build step 10 and the fault entries confirmed
-       there. Not built yet. On the ideal-source path, now run at every code
-       and corner, SG13G2 reads 3.02 to 3.05% THD at ss_hot codes 0 to 2
-       (DR-17).
+       there. Not built yet. On the ideal-source path both kits now have a
+       point that meets every binding row at every code and corner of the
+       path check (DR-17), so build step 5's condition holds on that path.
    * - DR-32
      - Noise is predicted at every code but measured at code 0 only, while
        the requirements hold gain, bandwidth and noise to 20% at every code.
@@ -706,8 +709,7 @@ on the tests named in it.
      - medium
      - The THD model is printed beside the schematic without a tolerance,
        and only the schematic's figure is judged against the limit. The
-       sizing's check of its design on the schematic at its worst points
-       (the second half of build step 6) takes over the THD acceptance.
+       sizing's rounds on the schematic take over the THD acceptance (R-1).
      - ``tests/test_largesignal.py`` and the THD tables of
        ``doc/sizing.rst``.
    * - P-3
@@ -720,7 +722,9 @@ on the tests named in it.
        its bulk, and the pair devices sit with their sources about 0.25 V
        above their bulk, where the circuit needs 37 mV more V_GS for the
        same current (SKY130 tt). On SKY130, 41 of 224 noise predictions
-       miss by more than 20%, by up to +31% at ss_cold code 0.
+       missed by more than 20% in the sizing of the per-code prediction,
+       by up to +31% at ss_cold code 0, and 39 of 224 miss for the design
+       of the schematic rounds, by up to +30% at ff_cold code 0.
      - medium
      - The model keeps the thermal noise of every resistor, because the
        drawn poly body has it. The misses stand in
@@ -742,22 +746,80 @@ on the tests named in it.
    * - P-5
      - The nodal model reads the bandwidth of the highest codes at the fast
        corners low, by up to 42% at SKY130 ff_hot code 31 (8.0 against
-       13.7 GHz) and 21% on SG13G2. These codes sit at 5 to 14 GHz, where
+       13.7 GHz) and 21% on SG13G2 in the sizing of the per-code
+       prediction. For the designs of the schematic rounds it reads 20%
+       low at SKY130 ff_hot code 31 (9.7 against 12.2 GHz) and 18% on
+       SG13G2. These codes sit at 5 to 14 GHz, where
        the model's lumped resistor bodies, its equal source and drain
        junctions, its split of the gate capacitance (P-1) and its
        quasi-static devices are weakest.
      - low
-     - None needed for the rows, which code 0 sets near 1.1 GHz. The
+     - None needed for the rows, which code 0 sets near 1.3 to 1.5 GHz. The
        misses stand in ``tests/cases/misses.csv``.
      - The path check.
 
-4  Open Coverage
+4  Findings of the Schematic Rounds
+===================================
+
+The sizing's rounds on the schematic (build step 6, second half) gave the
+findings below. Each rests on ``make sizing`` runs in the work tree, whose
+records are in the ``rounds`` of each sizing file, and on the tests named in
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The THD model reads SG13G2 about half of the schematic at ss_hot, and
+       its error grows with the code and with the first stage. For the
+       accepted design the ratio of schematic to model is 1.9 at ss_hot
+       code 3 and 2.9 at ff_hot code 31. A run whose corrections were taken
+       per row and corner applied the code-31 ratio of 2.7 to code 0, drove
+       the first stage from 41 to 103 unit slices and R_out to 15 kohm, and
+       was refused after three rounds with 15.34 dB of range at ss_cold.
+     - high
+     - Each point is corrected by its own ratio, and every other code of
+       the row and corner takes the correction of the nearest code run.
+     - ``tests/test_rounds.py::test_a_code_takes_the_correction_of_the_nearest_code_the_lower_on_a_tie``
+       and the least schematic margin tables of ``doc/sizing.rst``.
+   * - R-2
+     - The QA model's gain range reads 4 to 9% above the schematic on both
+       kits, more as the first stage grows (ratio 0.95 to 0.97 on SKY130
+       and 0.91 to 0.95 on SG13G2). A taper chosen for the most even steps
+       down to 2% of range margin read 15.66 dB at SKY130 ss_cold on the
+       schematic, and the second round passed with a smaller taper.
+     - medium
+     - The rounds correct the range per corner, and the taper is chosen by
+       the search's own score (R-3).
+     - ``tests/test_rounds.py`` and the rounds of ``doc/sizing.rst``.
+   * - R-3
+     - The taper of plan section 1.3 buys little evenness. Lowering the
+       outer slices' R_int by 10% narrows the spread of the gain steps by
+       about 0.03 dB (0.94 to 0.91 dB on SKY130, 0.96 to 0.94 dB on SG13G2)
+       and costs about 0.36 dB of range and 3.5 (SKY130) to 6.6 (SG13G2)
+       points of THD margin. Raising it instead buys range and THD and costs
+       bandwidth and evenness, and both kits take the greatest raise tried,
+       30% at the outermost slices.
+     - low
+     - The sizing scores the taper with the other rows, and the study
+       prints the spread, the range and the THD margin of every taper.
+     - The taper tables of ``doc/sizing.rst`` and
+       ``tests/test_largesignal.py`` for the per-slice THD model.
+
+5  Open Coverage
 ================
 
 The tables of build step 3 cover DR-1 in full and part of DR-3, DR-6 and
 DR-24, the QA model check of build step 4 covers T-6 and part of DR-10
-and DR-14, and the per-code prediction of build step 6 covers part of DR-2,
-DR-19, DR-22, DR-30 and DR-32, as the tables say. The other tests, benches and fault entries do not
+and DR-14, and the per-code prediction and the schematic rounds of build
+step 6 cover part of DR-2, DR-17, DR-19, DR-22, DR-30 and DR-32, as the
+tables say. The other tests, benches and fault entries do not
 exist yet. Until each one lands, its finding stands in ``signoff/pending``, which lists every
 row, cell, bench and fault not yet built. The entries for DR-9 against
 ``spec:bandwidth`` and DR-10 against ``spec:gain_monotonic`` stay there as

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,6 +44,18 @@ def table_builder(tmp_path_factory, parts):
             folders[kit, corner] = tables.build(kit, corner, out, parts=[part() for part in parts])
         return folders[kit, corner]
     return build
+
+
+@pytest.fixture(scope="session")
+def tt_limits(tmp_path_factory):
+    """A limits file of SKY130 that names the tt corner alone."""
+    text = (ROOT / "signoff" / "qavga_sky130.limits.toml").read_text()
+    rows = text.index("[[spec]]")
+    blocks = re.split(r"(?=\[\[corner\]\])", text[:rows])
+    kept = [blocks[0]] + [block for block in blocks[1:] if re.search(r'name\s*=\s*"tt"', block)]
+    limits = tmp_path_factory.mktemp("limits") / "limits.toml"
+    limits.write_text("".join(kept) + text[rows:])
+    return limits
 
 
 @pytest.fixture(scope="session")

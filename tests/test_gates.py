@@ -45,9 +45,22 @@ def sized(tmp_path):
     for levels in document["corners"].values():
         levels["predicted"] = {"gain_db": GAIN_DB, "bw_ghz": [BW_GHZ] * 32, "noise_nv": [NOISE_NV] * 32,
                                "peaking_db": [PEAKING_DB] * 32, "thd_pct": [THD_PCT] * 32}
+    document["rounds"] = [{"round": 1, "runs": [["tt", 0, "ac"]],
+                           "measured": [{"row": "noise", "corner": "tt", "code": 0, "ratio": 1.0}]}]
     target = tmp_path / "sizing.json"
     target.write_text(json.dumps(document))
     return target
+
+
+@pytest.fixture(autouse=True)
+def window(monkeypatch):
+    """A stand-in for the check's second THD run, which reads what the first one did at its worst point."""
+    def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None):
+        rows = frame[frame["figure"] == "thd"]
+        worst = rows.loc[rows["schematic"].idxmax()]
+        return {"corner": worst["corner"], "code": int(worst["code"]), "periods": 2,
+                "short": float(worst["schematic"]), "long": float(worst["schematic"]), "difference": 0.0}
+    monkeypatch.setattr(pathcheck, "thd_window", thd_window)
 
 
 def _simulated(changes=None, absent=()):
@@ -153,11 +166,14 @@ def test_listed_file_is_read_back_as_written(tmp_path):
 
 
 def test_committed_listed_file_is_read_and_named_by_the_pending_rows():
-    pathcheck.listed(pathcheck.MISSES, "sky130", pathcheck.KINDS)
+    """Every kit with a listed miss has a pending row of its path check or sizing that names the file."""
     rows = {line.split()[0]: line for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")}
-    for key in ("bohqa:pathcheck:sky130", "bohqa:pathcheck:sg13g2", "bohqa:sizing:sg13g2"):
-        assert "tests/cases/misses.csv" in rows[key]
+    for kit in ("sky130", "sg13g2"):
+        found = pathcheck.listed(pathcheck.MISSES, kit, pathcheck.KINDS)
+        named = [key for key in (f"bohqa:pathcheck:{kit}", f"bohqa:sizing:{kit}")
+                 if "tests/cases/misses.csv" in rows.get(key, "")]
+        assert bool(named) == bool(found), (kit, named, len(found))
 
 
 # ---------------------------------------------------------------- judge
@@ -268,13 +284,13 @@ def test_path_check_refuses_a_garbled_listed_file(sized, tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- sizing gate
 def _size(tmp_path, monkeypatch, listed, refusal=None):
-    def size(*arguments):
+    def size(*arguments, cap):
         if refusal is not None:
             raise sizing.Infeasible("no design meets every row", *refusal)
         return 0.05, "thd", "tt", 0, {}
 
     monkeypatch.setattr(sizing, "size", size)
-    monkeypatch.setattr(sizing, "least_by_row", lambda document: {})
+    monkeypatch.setattr(sizing, "least_by_row", lambda document, key: {})
     return main(["size", "--kit", "sg13g2", "--out", str(tmp_path / "sizing.json"), "--misses", str(listed)])
 
 
@@ -298,7 +314,7 @@ def test_a_kit_without_a_listed_refusal_must_size(tmp_path, monkeypatch, refusal
 
 
 def test_a_failed_sizing_leaves_no_misses_of_an_earlier_run(tmp_path, monkeypatch):
-    def size(*arguments):
+    def size(*arguments, cap):
         raise errors.BohqaError("the tables of tt are incomplete")
 
     record = pathcheck.write_misses(tmp_path / "sizing.misses.csv", [], "an earlier run")

@@ -84,9 +84,9 @@ class FixedRatio:
         return float(numpy.sqrt(numpy.sum(found[1:] ** 2)) / found[0])
 
 
-def miller_ratio(c_gd, offset):
-    slope = FIRST.slope(-offset / V_R)
-    return C_IN / (C_IN + C_GATE + c_gd * (1 + GM1 * MIDDLE * slope))
+def miller_ratio(c_gd, offset, middle=MIDDLE, shape=FIRST):
+    slope = shape.slope(-offset / V_R)
+    return C_IN / (C_IN + C_GATE + c_gd * (1 + GM1 * middle * slope))
 
 
 # ---------------------------------------------------------------- gates
@@ -265,3 +265,119 @@ def test_gate_charge_that_falls_fails_and_one_that_still_rises_passes(share, fai
             signal.gates(0.01, offsets, SAMPLES)
     else:
         assert numpy.isfinite(signal.gates(0.01, offsets, SAMPLES)).all()
+
+
+# ---------------------------------------------------------------- middle resistance per slice
+# Curves fine enough that the chords of their values hold the slope column to about 1e-5 near the centre
+FINE_FIRST  = Shape.from_curve(*tanh_curve(points=4801))
+FINE_SECOND = Shape.from_curve(*tanh_curve(points=7201, reach=0.9, scale=0.15))
+
+HALF  = N // 2
+TAPER = MIDDLE * (1 - 0.3 * numpy.abs(numpy.arange(N) - HALF) / HALF)
+RAMP  = MIDDLE * numpy.linspace(0.8, 1.2, N)
+
+
+def hand_gain(middles, offsets):
+    """Small-signal gain as the sum of every slice's own Miller ratio, first-stage gain and second stage."""
+    slopes = FINE_FIRST.slope(-offsets / V_R)
+    ratios = miller_ratio(C_GD, offsets, middles, FINE_FIRST)
+    return float(numpy.sum(ratios * GM1 * slopes * middles) * RATIO_INTER * GM2 * FINE_SECOND.slope(0.0) * OUTPUT)
+
+
+@pytest.mark.parametrize("form", [list, tuple, numpy.array])
+@pytest.mark.parametrize("code", [0, 31])
+def test_equal_middle_resistances_give_exactly_the_scalar_path(form, code):
+    offsets = code_offsets(code)
+    single, each = path(), path(middle=form([MIDDLE] * N))
+    assert each.thd(offsets, AMPLITUDE) == single.thd(offsets, AMPLITUDE)
+    assert numpy.array_equal(each.wave(0.7, offsets, SAMPLES), single.wave(0.7, offsets, SAMPLES))
+
+
+@pytest.mark.parametrize("code", [0, 8, 16, 31])
+def test_small_drive_gain_of_a_tapered_path_is_the_sum_of_its_slices(code):
+    offsets = code_offsets(code)
+    drive = 1e-3
+    gain, mean = (path(shape1=FINE_FIRST, shape2=FINE_SECOND, middle=middle).harmonics(drive, offsets, SAMPLES)[0]
+                  / drive for middle in (TAPER, TAPER.mean()))
+    hand = hand_gain(TAPER, offsets)
+
+    assert gain == pytest.approx(hand, rel=1e-3)
+    assert abs(mean / hand - 1) > 1e-3
+
+
+@pytest.mark.parametrize("middles", [RAMP, RAMP[::-1]], ids=["rising", "falling"])
+def test_each_gate_takes_the_miller_ratio_of_its_own_middle_resistance(middles):
+    offsets = code_offsets(8)
+    drive = 1e-3
+    gates = path(shape1=FINE_FIRST, middle=middles).gates(drive, offsets, SAMPLES)
+    share = numpy.abs(numpy.fft.rfft(gates, axis=1))[:, 1] * 2 / SAMPLES / drive
+    expected = miller_ratio(C_GD, offsets, middles, FINE_FIRST)
+
+    assert share == pytest.approx(expected, rel=1e-3)
+    mirror = numpy.abs(expected / expected[::-1] - 1)
+    assert (numpy.delete(mirror, HALF) > 1e-2).all()
+
+
+@pytest.mark.parametrize("code", [0, 16, 31])
+def test_reversed_middle_resistances_mirror_the_wave(code):
+    """With odd slice curves and offsets o_-i = -o_i, the reversed path gives y'(t) = -y(t + T/2), so both
+    orders share every harmonic's magnitude and the THD."""
+    offsets = code_offsets(code)
+    rising, falling = path(middle=RAMP), path(middle=RAMP[::-1])
+    forward = rising.wave(0.8, offsets, qamodel.SAMPLES)
+    backward = falling.wave(0.8, offsets, qamodel.SAMPLES)
+
+    mirrored = -numpy.roll(forward, -qamodel.SAMPLES // 2)
+    assert numpy.abs(backward - mirrored).max() <= 1e-9 * numpy.abs(forward).max()
+    assert falling.thd(offsets, AMPLITUDE) == pytest.approx(rising.thd(offsets, AMPLITUDE), rel=1e-9)
+    assert rising.thd(offsets, AMPLITUDE) != pytest.approx(path().thd(offsets, AMPLITUDE), rel=1e-3)
+
+
+@pytest.mark.parametrize("count", [N - 1, N + 1])
+def test_middle_resistances_of_a_wrong_count_fail_and_the_right_count_passes(count):
+    with pytest.raises(BohqaError, match=f"{count} middle resistances do not fit a path of {N} slices"):
+        path(middle=[MIDDLE] * count)
+    assert path(middle=[MIDDLE] * N).thd(code_offsets(0), AMPLITUDE, SAMPLES) > 0
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, -0.0, float("nan"), float("inf"), "800", None, True])
+def test_middle_resistance_that_is_not_positive_and_finite_fails(value):
+    with pytest.raises(BohqaError, match=f"middle resistance of slice \\+{HALF} must be a positive finite"):
+        path(middle=[MIDDLE] * (N - 1) + [value])
+
+
+def test_middle_resistance_just_above_zero_passes():
+    signal = path(middle=[MIDDLE] * (N - 1) + [5e-324])
+    assert numpy.isfinite(signal.gates(0.1, code_offsets(31), SAMPLES)).all()
+
+
+@pytest.mark.parametrize("middle", ["800", {str(i): MIDDLE for i in range(N)}, {MIDDLE}, numpy.full((N, 1), MIDDLE),
+                                    numpy.array(MIDDLE)], ids=["text", "mapping", "set", "column", "zero-d"])
+def test_middle_resistance_that_is_no_sequence_fails(middle):
+    with pytest.raises(BohqaError, match=f"one number or a sequence of {N}, one per slice"):
+        path(middle=middle)
+
+
+@pytest.mark.parametrize("shape", [(N + 1,), (), (SAMPLES, N)])
+def test_first_stage_of_a_path_with_one_middle_resistance_per_slice_needs_the_slices_first(shape):
+    signal = path(middle=TAPER)
+    for call in (signal.first, signal.charge):
+        with pytest.raises(BohqaError, match="needs the slices along the first axis"):
+            call(numpy.zeros(shape))
+    expected = GM1 * V_R * FIRST.value(0.05 / V_R) * TAPER[:, None]
+    assert numpy.array_equal(signal.first(numpy.full((N, 3), 0.05)), numpy.broadcast_to(expected, (N, 3)))
+
+
+@pytest.mark.parametrize("middles", [[1000.0, 500.0, 500.0], [500.0, 500.0, 1000.0]], ids=["first", "last"])
+@pytest.mark.parametrize("share, fails", [(1.01, True), (0.99, False)])
+def test_gate_charge_that_falls_in_one_slice_fails(middles, share, fails):
+    """Only the slice of 1000 ohm reaches gm1·R_mid = 20, where the charge slope is C_c + C_g - C_gd."""
+    offsets = ladder_offsets(3, 0.3)
+    signal = path(c_gd=share * (C_IN + C_GATE), shape1=falling_shape(), gm1=20e-3, middle=middles, n=3)
+    if fails:
+        with pytest.raises(BohqaError, match="gate charge of the first stage falls near .* at R_mid = 1000 ohm"):
+            signal.gates(0.01, offsets, SAMPLES)
+    else:
+        assert numpy.isfinite(signal.gates(0.01, offsets, SAMPLES)).all()
+    halved = path(c_gd=share * (C_IN + C_GATE), shape1=falling_shape(), gm1=20e-3, middle=[500.0] * 3, n=3)
+    assert numpy.isfinite(halved.gates(0.01, offsets, SAMPLES)).all()

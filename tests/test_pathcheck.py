@@ -8,7 +8,7 @@ import math
 import pandas
 import pytest
 
-from bohqa import kits, path, pathcheck, tables
+from bohqa import benches, kits, pathcheck, tables
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 
@@ -295,15 +295,16 @@ def sized(tmp_path):
     document = json.loads(CASE.read_text())
     for corner, levels in document["corners"].items():
         levels["predicted"] = _document((corner,))["corners"][corner]["predicted"]
+    document["rounds"] = [{"round": 1, "measured": [{"row": "noise", "corner": "tt", "code": 0, "ratio": 1.0}]}]
     target = tmp_path / "sizing.json"
     target.write_text(json.dumps(document))
     return target
 
 
 def _bench(failing=None, changes=None):
-    """A stand-in for path.run that gives the schematic figures of the tests changed by CHANGES, or fails at
+    """A stand-in for benches.run that gives the schematic figures of the tests changed by CHANGES, or fails at
     FAILING."""
-    def run(kit_name, corner, sizing_path, code, analysis, folder, tables_root=None, limits_file=None):
+    def run(kit_name, corner, sizing_path, code, analysis, folder, periods=1, tables_root=None, limits_file=None):
         if (corner, code, analysis) == failing:
             raise BohqaError(f"ngspice run of {kit_name} {corner} failed: Error: a planted failure")
         figures = _simulated((corner,), changes)[corner, code]
@@ -320,7 +321,7 @@ def _earlier(out):
 
 
 def test_check_runs_every_corner_and_code_and_records_its_cost(sized, tmp_path, monkeypatch):
-    monkeypatch.setattr(path, "run", _bench())
+    monkeypatch.setattr(benches, "run", _bench())
     frame, found, cost = pathcheck.run("sky130", sized, tmp_path / "out", workers=2)
     corners = [corner.name for corner in tables.corners(kits.load("sky130"))]
     assert sorted(set(frame["corner"])) == sorted(corners) and len(corners) == 7
@@ -333,7 +334,7 @@ def test_check_runs_every_corner_and_code_and_records_its_cost(sized, tmp_path, 
 
 
 def test_a_failing_run_is_refused_without_output(sized, tmp_path, monkeypatch):
-    monkeypatch.setattr(path, "run", _bench(("ff_cold", 19, "ac")))
+    monkeypatch.setattr(benches, "run", _bench(("ff_cold", 19, "ac")))
     _earlier(tmp_path / "out")
     with pytest.raises(BohqaError, match="ngspice run of sky130 ff_cold failed: Error: a planted failure"):
         pathcheck.run("sky130", sized, tmp_path / "out", workers=2)
@@ -348,7 +349,7 @@ def test_a_sizing_short_of_a_corner_or_a_code_is_refused_before_any_run(sized, t
     def run(*arguments, **options):
         raise AssertionError("a bench ran")
 
-    monkeypatch.setattr(path, "run", run)
+    monkeypatch.setattr(benches, "run", run)
     document = json.loads(sized.read_text())
     change(document["corners"])
     sized.write_text(json.dumps(document))
@@ -359,7 +360,7 @@ def test_a_sizing_short_of_a_corner_or_a_code_is_refused_before_any_run(sized, t
 
 
 def test_command_prints_the_count_within_twenty_percent_and_the_wall_time(sized, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(path, "run", _bench(changes={("ss_hot", 9): {"vn_in_nv": 4.0}}))
+    monkeypatch.setattr(benches, "run", _bench(changes={("ss_hot", 9): {"vn_in_nv": 4.0}}))
     listed = tmp_path / "listed.csv"
     listed.write_text(",".join(pathcheck.FIELDS) + "\nsky130,prediction,noise,ss_hot,9,4.0,5\n")
     status = main(["path-check", "--kit", "sky130", "--sizing", str(sized), "--out", str(tmp_path / "out"),

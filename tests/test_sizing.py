@@ -10,7 +10,7 @@ import numpy
 import pandas
 import pytest
 
-from bohqa import kits, ladder, path, sizing, smallsignal, tables
+from bohqa import kits, ladder, netlist, path, sizing, smallsignal, tables
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 from bohqa.tables import slice as slices
@@ -27,18 +27,6 @@ SEARCH_ITERATIONS = 40
 
 
 # ---------------------------------------------------------------- helpers
-@pytest.fixture(scope="module")
-def tt_limits(tmp_path_factory):
-    """A limits file of SKY130 that names the tt corner alone."""
-    text = (ROOT / "signoff" / "qavga_sky130.limits.toml").read_text()
-    rows = text.index("[[spec]]")
-    blocks = re.split(r"(?=\[\[corner\]\])", text[:rows])
-    kept = [blocks[0]] + [block for block in blocks[1:] if re.search(r'name\s*=\s*"tt"', block)]
-    limits = tmp_path_factory.mktemp("limits") / "limits.toml"
-    limits.write_text("".join(kept) + text[rows:])
-    return limits
-
-
 @pytest.fixture(scope="module")
 def problem(tt_tables, tt_limits):
     return sizing.Problem("sky130", 15, tt_tables / "sky130", tt_limits)
@@ -571,7 +559,7 @@ def test_record_draws_the_bias_resistors_that_the_prediction_takes(problem, size
     # the schematic's loader asks for every corner of the kit, which the tt entry stands in for here
     every = dict(document, corners={corner.name: document["corners"]["tt"] for corner in tables.corners(problem.kit)})
     (tmp_path / "sizing.json").write_text(json.dumps(every))
-    drawn = path.bodies(problem.kit, path.load(tmp_path / "sizing.json"), tt_tables / "sky130")
+    drawn = netlist.bodies(problem.kit, path.load(tmp_path / "sizing.json"), tt_tables / "sky130")
     coupling = document["coupling"]
     assert [value for value, _ in taken] == pytest.approx([coupling["r_b_ohm"], coupling["r_bi_ohm"]], rel=1e-12)
     assert [length for _, length in taken] == pytest.approx([drawn["r_b"].l, drawn["r_bi"].l], rel=1e-12)

@@ -11,7 +11,7 @@ import numpy
 import pandas
 import pytest
 
-from bohqa import conditions, kits, path, smallsignal, tables
+from bohqa import benches, conditions, kits, path, smallsignal, tables
 from bohqa.errors import BohqaError
 from bohqa.tables import lookup
 from conftest import TABLE_CORNER
@@ -172,7 +172,7 @@ def test_a_falling_response_has_no_peaking():
 @pytest.fixture(scope="module")
 def schematic(tt_tables, tmp_path_factory):
     folder = tmp_path_factory.mktemp("smallsignal")
-    return {kit: path.run(kit, TABLE_CORNER, CASES[kit], 0, "ac", folder / kit, tables_root=tt_tables / kit)
+    return {kit: benches.run(kit, TABLE_CORNER, CASES[kit], 0, "ac", folder / kit, tables_root=tt_tables / kit)
             for kit in KITS}
 
 
@@ -403,3 +403,41 @@ def test_a_sizing_of_another_kit_is_refused(tt_tables):
     data = smallsignal.Corner.from_tables(kit, tables.corner(kit, TABLE_CORNER), tt_tables / "sg13g2")
     with pytest.raises(BohqaError, match="the sizing is for sky130, not sg13g2"):
         smallsignal.Model(path.load(CASES["sky130"]), data)
+
+
+# ---------------------------------------------------------------- tapered R_int
+@pytest.mark.parametrize("kit", KITS)
+def test_code_zero_gain_of_a_tapered_r_int_is_the_sum_of_each_slice_on_its_loads(tt_tables, tmp_path, kit):
+    """R_int,i = R·(1 - 0.3·|i|/half): each slice's own g_m1 on R_int,i/2 with its drains' g_ds, behind the
+    coupling dividers, summed over the slices."""
+    document = json.loads(CASES[kit].read_text())
+    n, centre = document["n"], document["r_int_ohm"][document["n"] // 2]
+    half = n // 2
+    document["r_int_ohm"] = [centre * (1 - 0.3 * abs(index) / half) for index in range(-half, half + 1)]
+    (tmp_path / "sizing.json").write_text(json.dumps(document))
+
+    found = model(tt_tables, kit, capacitances=False, source=tmp_path / "sizing.json")
+    point = found.operating_point(0)
+    omega = 2 * math.pi * conditions.REFERENCE_HZ
+    sizing = found.sizing
+    first = {kind: point["devices"][kind, "a"] for kind in ("n", "p")}
+    second = {kind: found.stage2[kind]["device"] for kind in ("n", "p")}
+    assert found.r_int == pytest.approx(numpy.array(document["r_int_ohm"]) / 2, rel=1e-9)
+
+    total = 0
+    for index in range(n):
+        gm1 = sum(first[kind]["gm"][index] for kind in ("n", "p"))
+        middle = (1 / found.r_int[index] + sum(first[kind]["gds"][index] for kind in ("n", "p"))
+                  + 1j * omega * (found.body_int[index] / 2 + sizing.reserve_middle)
+                  + 2 * series(omega, sizing.c_inter, found.body_bi, found.r_bi))
+        total += divider(omega, sizing.c_in, found.body_b, found.r_b) * gm1 / middle
+    gm2 = sum(second[kind]["gm"] for kind in ("n", "p"))
+    output = (1 / found.r_out + found.n * sum(second[kind]["gds"] for kind in ("n", "p"))
+              + 1j * omega * (found.body_out / 2 + sizing.reserve_output + conditions.LOAD_F))
+    hand = abs(total * divider(omega, sizing.c_inter, found.body_bi, found.r_bi) * gm2 / output)
+
+    figures, _ = found.figures(0)
+    flat = model(tt_tables, kit, capacitances=False).figures(0)[0]["gain"]
+    print(f"{kit}: model {figures['gain']:.6f}, hand {hand:.6f}, untapered {flat:.4f}")
+    assert figures["gain"] == pytest.approx(hand, rel=1e-6)
+    assert figures["gain"] < 0.95 * flat

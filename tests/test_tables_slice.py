@@ -12,7 +12,7 @@ import numpy
 import pandas
 import pytest
 
-from bohqa import kits, tables
+from bohqa import kits, spice, tables
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
 from bohqa.tables.slice import (DENSITIES, LOAD, PAIR_WIDTH, SWEEP_POINTS, SWEEP_RANGE, TAIL_DENSITY, TAIL_LENGTH,
@@ -49,7 +49,7 @@ def raw_run(tmp_path_factory):
     kit = kits.load("sky130")
     folder = tmp_path_factory.mktemp("raw")
     context = SimpleNamespace(kit=kit, corner=tables.corner(kit, "tt"), folder=folder)
-    tables.simulate(context, tables.deck(context, [Sweep()]))
+    spice.simulate(context, tables.deck(context, [Sweep()]))
     return context
 
 

@@ -4,9 +4,7 @@
 
 import math
 import os
-import re
 import shutil
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,16 +12,10 @@ from types import SimpleNamespace
 
 import numpy
 
-from bohqa import kits
+from bohqa import kits, spice
 from bohqa.errors import BohqaError
 
 ROOT = Path(__file__).resolve().parents[2]
-DONE = "bohqa-tables-done"
-
-# Lines of an ngspice log that make its results worthless
-FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                    r"Timestep too small|no such vector|Unknown model type|Unable to open|is not a valid|"
-                    r"^Undefined parameter|singular matrix|Too (few|many) parameters", re.M)
 
 
 @dataclass(frozen=True)
@@ -123,37 +115,13 @@ def deck(context, parts):
             for name, value in supplies(other, context).items():
                 lines.append(f"alter {name} dc = {value if other is part else 0:.9g}")
         lines += part.control(context)
-    lines += [f"echo {DONE}", ".endc", ".end"]
+    lines += [f"echo {spice.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def supplies(part, context):
     """A sweep's sources that hold its circuit at its operating point."""
     return part.supplies(context) if hasattr(part, "supplies") else {}
-
-
-def simulate(context, text):
-    """Run one deck in the context's folder. Returns the log, or raises on any sign of failure."""
-    folder = context.folder
-    (folder / ".spiceinit").write_text("\n".join(context.kit.spice_init()) + "\n")
-    (folder / "tables.sp").write_text(text)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BohqaError("ngspice is not on PATH")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run([ngspice, "-b", "tables.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
-    (folder / "tables.log").write_text(log)
-    where = f"ngspice run of {context.kit.NAME} {context.corner.name} (log {folder / 'tables.log'})"
-    failed = [line.strip() for line in log.splitlines() if FAILED.search(line)]
-    if failed:
-        raise BohqaError(f"{where} failed: {failed[0][:160]}")
-    if done.returncode != 0:
-        raise BohqaError(f"{where} exited with {done.returncode}")
-    if DONE not in log:
-        raise BohqaError(f"{where} stopped before its last sweep")
-    return log
 
 
 # ---------------------------------------------------------------- build
@@ -170,7 +138,7 @@ def build(kit_name, corner_name, out, limits=None, parts=None):
 
     context = SimpleNamespace(kit=kit, corner=chosen, folder=work, notes=[])
     parts = parts if parts is not None else sweeps()
-    simulate(context, deck(context, parts))
+    spice.simulate(context, deck(context, parts))
 
     staging = out / f".{chosen.name}.staging"
     shutil.rmtree(staging, ignore_errors=True)
@@ -214,45 +182,3 @@ def read_table(path, columns, numbers=None):
                              "is not a finite number")
         table[column] = values
     return table
-
-
-def read_columns(path, columns, rows=None, scale=None):
-    """A whitespace table written by wrdata with vector names, checked for its columns and length."""
-    path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise BohqaError(f"{path} is empty")
-    names = lines[0].split()
-    if len(names) != len(columns) + 1:
-        raise BohqaError(f"{path} has {len(names)} columns, not {len(columns) + 1}")
-    try:
-        values = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise BohqaError(f"{path} holds a line that is not numbers") from None
-    if values.ndim != 2 or values.shape[1] != len(names) or not numpy.isfinite(values).all():
-        raise BohqaError(f"{path} is ragged or holds a value that is not finite")
-    if rows is not None and len(values) != rows:
-        raise BohqaError(f"{path} has {len(values)} rows, not {rows}")
-    if scale is not None and not numpy.allclose(values[:, 0], scale, atol=1e-6):
-        raise BohqaError(f"{path} was swept over other points than the table's")
-    return values[:, 1:]
-
-
-def read_rows(path, columns, rows):
-    """Rows appended by wrdata without vector names: a scale column, then COLUMNS values each."""
-    path = Path(path)
-    if not path.is_file():
-        raise BohqaError(f"ngspice wrote no {path.name} in {path.parent}")
-    try:
-        lines = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
-    except ValueError:
-        raise BohqaError(f"{path} holds a line that is not numbers") from None
-    width = columns + 1
-    if any(len(line) != width for line in lines):
-        raise BohqaError(f"{path} holds a line that is not {width} numbers, so it is not {rows} rows of {width}")
-    values = numpy.array(lines, dtype=float).reshape(-1, width)
-    if values.shape != (rows, width) or not numpy.isfinite(values).all():
-        raise BohqaError(f"{path} holds {values.shape} values, not {rows} rows of {width}")
-    return values[:, 1:]

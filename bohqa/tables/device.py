@@ -9,7 +9,7 @@ import pandas
 
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
-from bohqa.tables import read_columns, read_rows
+from bohqa.spice import read_columns, read_rows
 
 GATE_POINTS  = 37
 DRAIN_POINTS = 19

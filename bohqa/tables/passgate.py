@@ -10,7 +10,7 @@ import pandas
 
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
-from bohqa.tables import read_columns
+from bohqa.spice import read_columns
 
 WIDTH_N = 10.0
 WIDTH_P = 20.0

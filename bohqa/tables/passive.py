@@ -7,7 +7,7 @@ import math
 import pandas
 
 from bohqa.errors import BohqaError
-from bohqa.tables import read_columns
+from bohqa.spice import read_columns
 
 # Two bodies per width, so that the ends drop out of the difference
 LENGTHS = (10.0, 30.0)

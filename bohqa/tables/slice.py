@@ -10,7 +10,8 @@ import pandas
 from bohqa import qamodel
 from bohqa.errors import BohqaError
 from bohqa.netlist import device_line
-from bohqa.tables import read_columns, read_table
+from bohqa.spice import read_columns
+from bohqa.tables import read_table
 
 # Drain current of each NMOS pair device at zero input, per um of its width
 DENSITIES = (1.25, 2.5, 5.0, 10.0, 20.0)

@@ -19,8 +19,9 @@ It leaves the files below in `build/KIT/` for each kit (KIT is sky130 or sg13g2)
 | `tables/CORNER/*.csv` | device, slice, headroom, pass-gate and passive tables of each corner |
 | `sizing.json` | the sized design with its predictions and margins, or `sizing.refused.json` for a listed refusal |
 | `sizing.misses.csv` | the refusal that the sizing gate found, if any |
+| `sizing.rounds/` | the sizing file of each schematic round (`roundN.json`) and one folder per ngspice run of that round |
 
-`make pathcheck` adds `build/KIT/pathcheck/` (the comparison `pathcheck.csv`, the misses found in `misses.csv`, the run times in `cost.json`, and one folder per ngspice run under `runs/`, each ac run with its noise spectrum in `noise.dat`).
+`make pathcheck` adds `build/KIT/pathcheck/` (the comparison `pathcheck.csv`, the misses found in `misses.csv`, the run times in `cost.json`, the two second runs in `checks.json`, and one folder per ngspice run under `runs/` and `window/`, each ac run with its noise spectrum in `noise.dat`).
 
 The tables come from one ngspice run per kit and corner (`python -m bohqa tables --kit KIT --corner CORNER --out build/KIT/tables`), which loads the same models and corner settings as the sign-off runs. `make tables` runs them in parallel on `TABLE_WORKERS` workers (8 by default) and prints their wall time. Their datasheet, `doc/tables.rst`, is written from them by `python -m bohqa tables-datasheet --out doc/tables.rst`.
 
@@ -28,11 +29,13 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 `make ladder` prints, for each kit and first-stage density of the tables, the window of dV_31/V_R that gives the specified gain range and a least step of 0.05 dB at every corner, and the least margin of the ladder span. `doc/ladder.rst` is written by `python -m bohqa ladder-datasheet --out doc/ladder.rst`.
 
-The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. The gain range and steps come from the QA model. The bandwidth, peaking and noise of every code come from a nodal model of the whole path (`bohqa/smallsignal.py`), in which every first-stage device sits at its own operating point for the code, found from the device tables, and every resistor carries its body. The tables start at V_GS = 0, so an off device of a clipped slice, whose gate sits below its source, takes its current, g_m, g_ds and noise along their subthreshold slope below that point and its capacitances from it, and a bias above the tables or outside their V_DS is refused. The THD comes from both stages in the time domain (`bohqa/largesignal.py`), each first-stage gate driven by its charge so that its share of the input follows the slope of its slice. `sizing.json` keeps these raw figures, and nothing measured on a schematic enters them. The sizing places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row. It refuses a kit that no design meets, names the row and corner that fail, and writes the best design's figures to `sizing.refused.json` instead. Both kits are sized.
+The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. The gain range and steps come from the QA model. The bandwidth, peaking and noise of every code come from a nodal model of the whole path (`bohqa/smallsignal.py`), in which every first-stage device sits at its own operating point for the code, found from the device tables, and every resistor carries its body. The tables start at V_GS = 0, so an off device of a clipped slice, whose gate sits below its source, takes its current, g_m, g_ds and noise along their subthreshold slope below that point and its capacitances from it, and a bias above the tables or outside their V_DS is refused. The THD comes from both stages in the time domain (`bohqa/largesignal.py`), each first-stage gate driven by its charge so that its share of the input follows the slope of its slice. `sizing.json` keeps these raw figures, and nothing measured on a schematic enters them. The sizing places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row.
 
-`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (`bohqa/path.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (608 on SKY130 and 669 on SG13G2 in the run of `doc/sizing.rst`). On the schematic SKY130 meets every judged row at every point, and SG13G2 reads 3.02 to 3.05% THD at ss_hot codes 0 to 2 against the 3% limit, which stands as a listed miss in `signoff/pending`. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+The search holds the ladder room as a constraint, because only the first-stage density and the ladder ratio move it, and raises the least margin of every other row, each next least row at a tenth of the weight of the one before, so that it keeps improving every row that its variables move. It prints which rows each variable moves. R_int tapers from the centre slice outwards, R_int,i = R_int·(1 - t·|i|/7), and the taper t is chosen from -0.3 to 0.3 by the same score at every code. A negative taper, with the outer slices at the higher gain, buys range and THD and costs bandwidth and evenness of the steps, so both kits take -0.3 (`doc/sizing.rst`). The sizing then checks its design on the schematic in rounds. Each round runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold, and accepts the design when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. Where the schematic gives less margin than the raw prediction, the next round searches again with the acceptance margin of that row, corner and code corrected by their ratio. At the cap of 3 rounds (`--rounds`) the kit is refused with the row, corner and code that fail, and the best design's figures go to `sizing.refused.json` instead. Every round is recorded in the sizing file, but the corrections never enter its predictions, which stay the raw model output that the path check reads. A kit that the model alone shows missing is refused before any schematic run. Both kits are accepted in the first round, with the wall times printed by `make sizing` (about 8 minutes a kit with both kits side by side on 8 cores).
 
-The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A gain, bandwidth or noise prediction more than 20% off the schematic, a schematic figure past its row's limit, and a sizing refusal are each such a miss. A gate passes only when the misses that it finds are exactly the listed ones, each with its measured figure and its prediction within 2% of the listed ones (a gain in dB within 2% as a ratio), so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `make -k pathcheck` runs the checks of both kits even where one fails, `python -m bohqa path-check --kit KIT --sizing build/KIT/sizing.refused.json --out build/KIT/pathcheck` checks a kit whose sizing was refused, and `python -m bohqa misses --out tests/cases/misses.csv` then writes the list again from those runs. The rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
+`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (cells in `bohqa/netlist.py`, benches in `bohqa/benches.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (632 on SKY130 and 672 on SG13G2 in the run of `doc/sizing.rst`). On the schematic both kits meet every judged row at every point, with at least 17.59 dB of range, 1.54 GHz and at most 0.60% THD on SKY130, and at least 17.28 dB, 1.27 GHz and at most 2.45% THD on SG13G2. Two second runs check what the sizing's rounds report. Every correction ratio of the last round at a point that the check also ran is recomputed from the check's own run and the raw prediction, within 0.1%, and the worst THD is run again with a window of two periods, within 0.1 percentage point. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+
+The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A gain, bandwidth or noise prediction more than 20% off the schematic, a schematic figure past its row's limit, a second run past its tolerance, and a sizing refusal are each such a miss. A refusal listed at a row that the sizing does not know is refused as a bad input. A gate passes only when the misses that it finds are exactly the listed ones, each with its measured figure and its prediction within 2% of the listed ones (a gain in dB within 2% as a ratio), so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `make -k pathcheck` runs the checks of both kits even where one fails, `python -m bohqa path-check --kit KIT --sizing build/KIT/sizing.refused.json --out build/KIT/pathcheck` checks a kit whose sizing was refused, and `python -m bohqa misses --out tests/cases/misses.csv` then writes the list again from those runs. The rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
 
 The bench conditions that the limits file states in the text of its rows (100 fF on each output, the 10 MHz reference, 100 MHz at 400 mVppd within 2% with harmonics 2 to 9, and the noise band of 1 MHz to 1 GHz) are held once in `bohqa/conditions.py`, which the sizing and the path benches read. The sizing refuses a limits file whose text states other values. The pair testbench decks under `benches/` are plain SPICE and state their own 100 fF load and 10 MHz point, because no row of the specification reads them.
 
