@@ -94,6 +94,8 @@ def _size(arguments):
     target = Path(arguments.out)
     record = target.with_name(f"{target.stem}.misses.csv")
     record.unlink(missing_ok=True)
+    target.unlink(missing_ok=True)
+    target.with_name(f"{target.stem}.refused.json").unlink(missing_ok=True)
     listed = pathcheck.listed(arguments.misses or pathcheck.MISSES, kit, ("refusal",))
     for miss in listed:
         if miss.figure not in sizing.KNOWN_ROWS:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pandas
 
-from bohqa import benches, kits, path, tables
+from bohqa import benches, kits, path, rounds, tables
 from bohqa.errors import BohqaError
 from bohqa.output import atomic
 
@@ -220,7 +220,8 @@ def run(kit_name, sizing_path, out, tables_root=None, limits_file=None, workers=
     frame = compare(document, simulated)
     found = misses(frame, kit_name, limits)
     ratios = round_ratios(document, frame)
-    window = thd_window(kit_name, frame, sizing_path, out / "window", tables_root, limits_file)
+    window = thd_window(kit_name, frame, sizing_path, out / "window", tables_root, limits_file,
+                        last_round(document) or ())
     found += [Miss(kit_name, "check", f"{row['row']}_ratio", row["corner"], row["code"], row["recomputed"],
                    row["recorded"]) for row in ratios if not abs(row["difference"]) <= RATIO_TOLERANCE]
     if not abs(window["difference"]) <= WINDOW_TOLERANCE:
@@ -266,46 +267,79 @@ def last_round(document):
 
 def round_ratios(document, frame):
     """Each correction ratio of the sizing's last round at a point that the check ran, recomputed from the check's
-    schematic figure and the raw prediction, beside the ratio that the round recorded. A sizing refused before
-    any schematic run has no ratio to recompute."""
+    schematic figure and the raw prediction, beside the ratio that the round recorded. The range and step take
+    the check's gains against the QA model's gains of the sizing. A THD point at a code that the check does not
+    run is the only one passed over, and a sizing refused before any schematic run has no ratio to recompute."""
     last = last_round(document)
     if last is None:
         return []
     keyed = frame.set_index(["corner", "code", "figure"])
+    corners = set(frame["corner"])
     rows = []
     for entry in last:
-        if entry["row"] not in RATIO_FIGURES:
-            continue
-        key = (entry["corner"], entry["code"], RATIO_FIGURES[entry["row"]])
-        if key not in keyed.index:
-            continue
+        row, corner, code = entry["row"], entry["corner"], entry["code"]
+        where = f"the sizing's last round at {corner} code {code}"
+        if row not in rounds.ROWS:
+            raise BohqaError(f"{where} measures row {row!r}, which the rounds do not know")
+        if corner not in corners or not 0 <= code < len(AC_CODES):
+            raise BohqaError(f"{where} lies at no corner and code of the check")
         recorded = entry.get("ratio")
         if isinstance(recorded, bool) or not isinstance(recorded, (int, float)) or not recorded > 0:
-            raise BohqaError(f"the sizing's last round records the ratio of {entry['row']} at {key[0]} code "
-                             f"{key[1]} as {recorded!r}")
-        recomputed = float(keyed.at[key, "schematic"]) / float(keyed.at[key, "predicted"])
-        rows.append({"row": entry["row"], "corner": key[0], "code": key[1], "recorded": float(recorded),
+            raise BohqaError(f"{where} records the ratio of {row} as {recorded!r}")
+        if row in RATIO_FIGURES:
+            key = (corner, code, RATIO_FIGURES[row])
+            if key not in keyed.index:
+                if row == "thd" and code not in THD_CODES:
+                    continue
+                raise BohqaError(f"the check has no {key[2]} at {corner} code {code}, which the last round ran")
+            schematic, predicted = float(keyed.at[key, "schematic"]), float(keyed.at[key, "predicted"])
+        else:
+            first, last_code = (0, AC_CODES[-1]) if row == "gain_range" else (code, code + 1)
+            model = _qa_gains(document, corner)
+            schematic = float(keyed.at[(corner, first, "gain"), "schematic"]
+                              - keyed.at[(corner, last_code, "gain"), "schematic"])
+            predicted = model[first] - model[last_code]
+        if not predicted > 0:
+            raise BohqaError(f"{where} has a raw prediction of {row} of {predicted:g}, which gives no ratio")
+        recomputed = schematic / predicted
+        rows.append({"row": row, "corner": corner, "code": code, "recorded": float(recorded),
                      "recomputed": recomputed, "difference": recomputed / recorded - 1})
     if not rows:
         raise BohqaError("no correction ratio of the sizing's last round lies at a point of the path check")
     return rows
 
 
-def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None):
-    """The worst THD of the check, the earliest corner and code on a tie, run again with a window of
-    WINDOW_PERIODS periods, and the difference in percentage points."""
-    rows = frame[frame["figure"] == "thd"].sort_values(["corner", "code"], kind="stable")
-    if rows.empty:
+def _qa_gains(document, corner):
+    """The QA model's gain in dB of every code at CORNER, from which the sizing judged the range and steps."""
+    predicted = document.get("corners", {}).get(corner, {}).get("predicted", {}) if isinstance(document, dict) \
+        else {}
+    gains = predicted.get("qa_gain_db") if isinstance(predicted, dict) else None
+    if not isinstance(gains, list) or len(gains) != len(AC_CODES) or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            for value in gains):
+        raise BohqaError(f"the sizing has no QA model gain of every code at {corner}")
+    return [float(value) for value in gains]
+
+
+def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None, measured=()):
+    """The worst THD of the check or of the sizing's last round (MEASURED), the earliest corner and code on a
+    tie, run again with a window of WINDOW_PERIODS periods, and the difference in percentage points."""
+    rows = frame[frame["figure"] == "thd"]
+    candidates = [(float(value), corner, int(code))
+                  for corner, code, value in zip(rows["corner"], rows["code"], rows["schematic"])]
+    candidates += [(entry.get("schematic"), entry["corner"], entry["code"]) for entry in measured
+                   if entry.get("row") == "thd"]
+    if not candidates:
         raise BohqaError("the schematic check holds no THD to run again")
-    if not all(math.isfinite(value) for value in rows["schematic"]):
-        raise BohqaError("the schematic check holds a THD that is not a number")
-    worst = rows.loc[rows["schematic"].idxmax()]
-    corner, code = worst["corner"], int(worst["code"])
+    for value, corner, code in candidates:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BohqaError(f"the THD at {corner} code {code} is {value!r}, which is not a number")
+    short, corner, code = min(candidates, key=lambda candidate: (-candidate[0], candidate[1], candidate[2]))
     found, _ = run_benches(kit_name, sizing_path, out, [(corner, code, "thd")], tables_root, limits_file, 1,
                            WINDOW_PERIODS)
     long = float(found[corner, code]["thd_pct"])
-    return {"corner": corner, "code": code, "periods": WINDOW_PERIODS, "short": float(worst["schematic"]),
-            "long": long, "difference": long - float(worst["schematic"])}
+    return {"corner": corner, "code": code, "periods": WINDOW_PERIODS, "short": float(short), "long": long,
+            "difference": long - float(short)}
 
 
 # ---------------------------------------------------------------- misses

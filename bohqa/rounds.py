@@ -144,6 +144,26 @@ def runs(points, corners):
 
 
 # ---------------------------------------------------------------- schematic
+PRINTED = {"ac": ("gain_db", "bw_ghz", "vn_in_nv"), "thd": ("thd_pct",)}
+
+
+def check_runs(simulated, jobs):
+    """Refuse a round whose schematic returned less or more than its JOBS, each (corner, code, analysis)."""
+    asked = {}
+    for corner, code, analysis in jobs:
+        asked.setdefault((corner, code), set()).add(analysis)
+    for point in simulated:
+        if point not in asked:
+            raise BohqaError(f"the schematic round returned {point[0]} code {point[1]}, which it did not run")
+    for (corner, code), analyses in sorted(asked.items()):
+        printed = simulated.get((corner, code))
+        for analysis in sorted(analyses):
+            absent = [name for name in PRINTED[analysis] if not isinstance(printed, dict) or name not in printed]
+            if absent:
+                raise BohqaError(f"the {analysis} run of the schematic round at {corner} code {code} gave no "
+                                 f"{', '.join(absent)}")
+
+
 def measured(simulated, figures, limit):
     """Every schematic row at every point run, with its raw prediction, their ratio and the schematic margin.
 

@@ -66,11 +66,15 @@ HELD        = ("ladder_span",)
 SHADOWS     = ("gain_monotonic_spec",)
 NEXT_WEIGHT = 0.1
 
+# Rows that the schematic rounds do not measure, so that the model alone judges them in every round; the
+# schematic judges the spec's least step, and the model the designed one
+MODEL_ROWS = ("gain_monotonic", "supply_current", "ladder_span")
+
 # Iterations of each pair's search in the rounds after the first, which start where the round before ended
 LATER_ITERATIONS = 60
 
-# R_int tapers tried once the search has chosen the sizes
-TAPERS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+# R_int tapers tried once the search has chosen the sizes, from the outer slices' R_int at twice the centre's
+TAPERS = tuple(round(-1.0 + 0.1 * step, 1) for step in range(14))
 
 # Change of each variable by which the sizing finds the rows it moves, and the least shift that counts
 MOVE_CHANGE    = 0.05
@@ -469,6 +473,9 @@ def margins(figures, limit, corner, factors=None, required=None):
         distortion = max((scaled("thd", entry["code"], entry["thd_pct"]), -entry["code"]) for entry in codes)
         found["thd"] = (1 - distortion[0] / limit["thd"][1] - required.get("thd", 0.0), -distortion[1])
     found["noise"] = (1 - scaled("noise", 0, figures["noise_nv"]) / limit["noise"][1], 0)
+
+    # a row met to within rounding, such as THD at exactly its required share, is met
+    found = {row: (0.0 if abs(value) < rounds.EXACT else value, code) for row, (value, code) in found.items()}
     found["supply_current"] = (1 - figures["supply_a"] * 1e3 / limit["supply_current"][1], None)
     found["ladder_span"] = (figures["span_margin"] / corner.vdd, 31)
     return found
@@ -637,8 +644,12 @@ def held(table):
 
 def score(table):
     """The least margin of the rows that the search moves, raised by each next least at NEXT_WEIGHT of the one
-    before, so that the search keeps improving every row and not the least alone."""
-    return sum(NEXT_WEIGHT ** place * margin for place, (margin, _) in enumerate(ranking(table)))
+    before, so that the search keeps improving every row and not the least alone. A design that misses a row
+    scores its least margin alone, below every design that meets them all."""
+    ranked = ranking(table)
+    if ranked and ranked[0][0] < 0:
+        return ranked[0][0]
+    return sum(NEXT_WEIGHT ** place * margin for place, (margin, _) in enumerate(ranked))
 
 
 def _design(density1, density2, ratio, logs):
@@ -756,14 +767,14 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
     in for the bench runs and the search in tests.
     """
     started = time.monotonic()
-    cap = rounds.check_cap(cap)
-    problem = Problem(kit_name, n, tables_root, limits_file)
     target = Path(out)
     refused = target.with_name(target.stem + ".refused.json")
     folder = target.with_name(target.stem + ".rounds")
     target.unlink(missing_ok=True)
     refused.unlink(missing_ok=True)
     shutil.rmtree(folder, ignore_errors=True)
+    cap = rounds.check_cap(cap)
+    problem = Problem(kit_name, n, tables_root, limits_file)
     schematic = schematic or rounds.schematic
     searcher = searcher or search
     bounds = {row: problem.limit[row][1] for row in rounds.ROWS}
@@ -786,13 +797,18 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
                  "search_seconds": time.monotonic() - began}
         history.append(entry)
 
-        # A design that the model alone shows missing is refused before any schematic run. After the first
-        # round the corrections stand for the schematic at its worst points only, so the schematic judges.
-        if margin < 0 and number == 1:
+        # A design that the model shows missing is refused before any schematic run. After the first round
+        # the corrections stand for the schematic at its worst points only, so the schematic judges the rows
+        # that it measures, and the model still judges the others.
+        judged = table if number == 1 else {corner: {name: value for name, value in rows.items()
+                                                     if name in MODEL_ROWS} for corner, rows in table.items()}
+        missing = least(judged)
+        if missing[0] < 0:
+            margin, row, corner_name, code = missing
             _finish(document, history, started, refused)
-            raise Infeasible(f"no design meets every row: the best one misses {row} at {corner_name}"
-                             f"{'' if code is None else f', code {code}'} by {-margin:.1%} of its limit (its "
-                             f"figures are in {refused})", row, corner_name, code, margin)
+            raise Infeasible(f"no design meets every row: the best one of round {number} misses {row} at "
+                             f"{corner_name}{'' if code is None else f', code {code}'} by {-margin:.1%} of its "
+                             f"limit (its figures are in {refused})", row, corner_name, code, margin)
 
         # the worst predicted points of every row on the schematic
         began = time.monotonic()
@@ -804,6 +820,7 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
         jobs = rounds.runs(points, [corner.name for corner in problem.corners])
         simulated = schematic(kit_name, sizing_file, jobs, folder / f"round{number}", tables_root, limits_file,
                               workers)
+        rounds.check_runs(simulated, jobs)
         measured = rounds.measured(simulated, figures, bounds)
         missed = rounds.failing(measured)
         entry.update({"points": [vars(point) for point in points], "runs": [list(job) for job in jobs],
@@ -878,18 +895,24 @@ def step_spread(figures):
 def choose_taper(problem, design, corrections=None):
     """DESIGN with the R_int taper of TAPERS that scores best at every code, the one that spreads the gain steps
     least on a tie, with the figures of every taper tried. A negative taper raises R_int from the centre
-    outwards."""
-    tried = []
+    outwards. A taper whose R_int cannot be drawn is recorded with the reason and not taken."""
+    tried, refused = [], []
     for taper in TAPERS:
-        table, figures = problem.evaluate(replace(design, taper=taper), codes=range(qamodel.CODES),
-                                          noise_codes=(0,), corrections=corrections)
+        try:
+            table, figures = problem.evaluate(replace(design, taper=taper), codes=range(qamodel.CODES),
+                                              noise_codes=(0,), corrections=corrections)
+        except BohqaError as error:
+            refused.append({"taper": taper, "refused": str(error)})
+            continue
         margin, row, corner, _ = least(table)
         tried.append({"taper": taper, "score": score(table), "step_spread_db": step_spread(figures),
                       "least_margin": margin, "least_row": row, "least_corner": corner,
                       "least_range_db": min(_range_db(found) for found in figures.values()),
                       "thd_margin": min(rows["thd"][0] for rows in table.values())})
+    if not tried:
+        raise BohqaError(f"no taper of R_int can be drawn: {refused[0]['refused']}")
     chosen = max(tried, key=lambda entry: (round(entry["score"], 6), -entry["step_spread_db"]))
-    return replace(design, taper=chosen["taper"]), tried
+    return replace(design, taper=chosen["taper"]), sorted(tried + refused, key=lambda entry: entry["taper"])
 
 
 def _range_db(found):
@@ -901,19 +924,17 @@ def _range_db(found):
 def moves(problem, design, corrections=None, change=MOVE_CHANGE):
     """Rows whose least margin over the corners each search variable moves, by a change of CHANGE in the
     variable (its log for sizes, its value for the taper), with the shift of each row's margin."""
-    base = dict((row, margin) for margin, row in ranking(problem.evaluate(design, corrections=corrections)[0]))
-    base["ladder_span"] = held(problem.evaluate(design, corrections=corrections)[0])
+    def least_margins(candidate):
+        table = problem.evaluate(candidate, corrections=corrections)[0]
+        return {**{row: margin for margin, row in ranking(table)}, "ladder_span": held(table)}
+
+    base = least_margins(design)
     found = {}
-    variables = {"multiplier1": lambda value: value * math.exp(change), "r_int": lambda value: value * math.exp(change),
-                 "multiplier2": lambda value: value * math.exp(change), "r_out": lambda value: value * math.exp(change),
-                 "taper": lambda value: value + change}
-    for variable, move in variables.items():
-        moved = replace(design, **{variable: move(getattr(design, variable))})
-        table = problem.evaluate(moved, corrections=corrections)[0]
-        shifted = dict((row, margin) for margin, row in ranking(table))
-        shifted["ladder_span"] = held(table)
-        found[variable] = {row: shifted[row] - base[row] for row in base
-                           if abs(shifted[row] - base[row]) > MOVE_THRESHOLD}
+    for variable in ("multiplier1", "r_int", "multiplier2", "r_out", "taper"):
+        value = getattr(design, variable)
+        moved = least_margins(replace(design, **{variable: value + change if variable == "taper" else
+                                                 value * math.exp(change)}))
+        found[variable] = {row: moved[row] - base[row] for row in base if abs(moved[row] - base[row]) > MOVE_THRESHOLD}
     return found
 
 
@@ -1106,7 +1127,8 @@ def round_sections(number, first, document, shown):
 
     # taper
     tried = history[-1]["tapers"]
-    taper_rows = [[f"{entry['taper']:+.1f}", f"{entry['step_spread_db']:.3f}", f"{entry['least_range_db']:.2f}",
+    taper_rows = [[f"{entry['taper']:+.1f}", "not drawable", "", "", ""] if "refused" in entry else
+                  [f"{entry['taper']:+.1f}", f"{entry['step_spread_db']:.3f}", f"{entry['least_range_db']:.2f}",
                    f"{100 * entry['thd_margin']:+.1f}",
                    f"{100 * entry['least_margin']:+.1f} ({entry['least_row']}, {entry['least_corner']})"]
                   for entry in tried]

@@ -124,7 +124,7 @@ as in the build order of the plan.
        corners in every order (``doc/ladder.rst``). The sizing holds one
        ratio 20% above the least of them at every corner, because at 12%
        the SG13G2 schematic gave 15.7 dB; the path check now gives at least
-       17.59 dB (SKY130) and 17.28 dB (SG13G2) at every corner
+       18.98 dB (SKY130) and 17.96 dB (SG13G2) at every corner
        (``doc/sizing.rst``). This is built. The ``ac`` bench of the block
        (build step 10) is not built yet.
    * - DR-6
@@ -308,9 +308,10 @@ as in the build order of the plan.
        constraint and raises every other row, so it no longer stops raising
        THD once THD passes the ladder room, and the sizing checks its design
        on the schematic at its worst points (``tests/test_rounds.py``). Both
-       kits meet both rows at every point of the path check, SKY130 with at
-       least 1.54 GHz and at most 0.60% THD, and SG13G2 with at least
-       1.27 GHz and at most 2.45% THD (``make pathcheck``).
+       kits meet both rows at every point of the path check and of the
+       sizing's round, SKY130 with at least 1.32 GHz and at most 1.03% THD,
+       and SG13G2 with at least 1.19 GHz and at most 2.22% THD
+       (``make pathcheck``).
    * - DR-18
      - The interstage coupling adds 60 capacitors and 60 bias resistors near
        2 Mohm on each kit, which the area budget left out.
@@ -485,7 +486,7 @@ as in the build order of the plan.
        of 3.1 dB (+43%) against the raw prediction, while the unpatched
        writer passes. The plan's "about 6 dB" is a listed miss (P-4). The
        same patch through the rounds of the sizing leaves the raw gains of
-       the file equal to the unpatched model's and 3.6 dB above the patched
+       the file equal to the unpatched model's and about 3.6 dB above the patched
        schematic (``tests/test_prediction_fault.py``), and the round loop
        stops at its cap with a refusal on a stand-in schematic that never
        meets the row (``tests/test_rounds.py``).
@@ -723,7 +724,7 @@ on the tests named in it.
        above their bulk, where the circuit needs 37 mV more V_GS for the
        same current (SKY130 tt). On SKY130, 41 of 224 noise predictions
        missed by more than 20% in the sizing of the per-code prediction,
-       by up to +31% at ss_cold code 0, and 39 of 224 miss for the design
+       by up to +31% at ss_cold code 0, and 29 of 224 miss for the design
        of the schematic rounds, by up to +30% at ff_cold code 0.
      - medium
      - The model keeps the thermal noise of every resistor, because the
@@ -748,7 +749,7 @@ on the tests named in it.
        corners low, by up to 42% at SKY130 ff_hot code 31 (8.0 against
        13.7 GHz) and 21% on SG13G2 in the sizing of the per-code
        prediction. For the designs of the schematic rounds it reads 20%
-       low at SKY130 ff_hot code 31 (9.7 against 12.2 GHz) and 18% on
+       low at SKY130 ff_hot code 31 (9.3 against 11.7 GHz) and 18% on
        SG13G2. These codes sit at 5 to 14 GHz, where
        the model's lumped resistor bodies, its equal source and drain
        junctions, its split of the gate capacitance (P-1) and its
@@ -776,24 +777,28 @@ it.
      - Fix
      - Covered by
    * - R-1
-     - The THD model reads SG13G2 about half of the schematic at ss_hot, and
-       its error grows with the code and with the first stage. For the
-       accepted design the ratio of schematic to model is 1.9 at ss_hot
-       code 3 and 2.9 at ff_hot code 31. A run whose corrections were taken
-       per row and corner applied the code-31 ratio of 2.7 to code 0, drove
-       the first stage from 41 to 103 unit slices and R_out to 15 kohm, and
-       was refused after three rounds with 15.34 dB of range at ss_cold.
+     - The THD model reads the schematic low on SG13G2, by a factor that
+       moves with the corner, the code and the design. For the accepted
+       design the schematic reads 1.07 to 3.02 times the model (ff_hot
+       code 31 to ss_cold code 0), and 0.64 to 2.82 times on SKY130. A work-
+       tree run with an earlier rule, whose corrections were taken per row
+       and corner, applied a code-31 ratio of 2.7 to code 0, drove the
+       SG13G2 first stage from 41 to 103 unit slices and R_out to 15 kohm,
+       and was refused after three rounds with 15.34 dB of range at ss_cold
+       (its record was not kept).
      - high
      - Each point is corrected by its own ratio, and every other code of
        the row and corner takes the correction of the nearest code run.
      - ``tests/test_rounds.py::test_a_code_takes_the_correction_of_the_nearest_code_the_lower_on_a_tie``
        and the least schematic margin tables of ``doc/sizing.rst``.
    * - R-2
-     - The QA model's gain range reads 4 to 9% above the schematic on both
-       kits, more as the first stage grows (ratio 0.95 to 0.97 on SKY130
-       and 0.91 to 0.95 on SG13G2). A taper chosen for the most even steps
-       down to 2% of range margin read 15.66 dB at SKY130 ss_cold on the
-       schematic, and the second round passed with a smaller taper.
+     - The QA model's gain range reads 4 to 6% above the schematic on both
+       kits (schematic over model 0.942 to 0.957 on SKY130 and 0.938 to
+       0.955 on SG13G2 for the accepted designs), and more as the first
+       stage grows (0.907 in the refused run of R-1). In a work-tree run
+       with an earlier rule, a taper chosen for the most even steps down to
+       2% of range margin read 15.66 dB at SKY130 ss_cold on the schematic,
+       and the second round passed with a smaller taper.
      - medium
      - The rounds correct the range per corner, and the taper is chosen by
        the search's own score (R-3).
@@ -801,11 +806,13 @@ it.
    * - R-3
      - The taper of plan section 1.3 buys little evenness. Lowering the
        outer slices' R_int by 10% narrows the spread of the gain steps by
-       about 0.03 dB (0.94 to 0.91 dB on SKY130, 0.96 to 0.94 dB on SG13G2)
-       and costs about 0.36 dB of range and 3.5 (SKY130) to 6.6 (SG13G2)
+       about 0.03 dB (0.94 to 0.91 dB on SKY130, 0.96 to 0.93 dB on SG13G2)
+       and costs about 0.35 dB of range and 3.5 (SKY130) to 5.9 (SG13G2)
        points of THD margin. Raising it instead buys range and THD and costs
-       bandwidth and evenness, and both kits take the greatest raise tried,
-       30% at the outermost slices.
+       bandwidth and evenness. SKY130 takes the greatest raise tried (t =
+       -1.0, the outermost R_int twice the centre's), where its range and
+       bandwidth margins meet, and SG13G2 takes -0.8, past which bandwidth
+       becomes its least row.
      - low
      - The sizing scores the taper with the other rows, and the study
        prints the spread, the range and the THD margin of every taper.

@@ -43,7 +43,7 @@ Item                               Value
 =================================  ==============================
 First stage                        5 uA/um, 6.62 unit slices
 Recombination stage                20 uA/um, 3.85 unit slices
-R_int, centre and outermost slice  2322 and 3019 ohm (taper -0.3)
+R_int, centre and outermost slice  2322 and 4645 ohm (taper -1.0)
 R_out                              1320 ohm
 C_c and R_b                        200 fF, 1.17 Mohm
 C_i and R_bi                       150 fF, 1.56 Mohm
@@ -59,13 +59,13 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
-tt       +15.8       +194.3          +294.3               +94.9      +84.0  +71.6  +59.2           +12.0
-ss_cold  +15.9       +197.4          +297.4               +70.2      +73.4  +77.7  +59.7           +3.2
-ss_hot   +15.8       +202.0          +302.0               +54.0      +85.3  +68.2  +59.2           +3.2
-ff_cold  +15.9       +189.7          +289.7               +155.1     +70.3  +73.2  +59.3           +16.3
-ff_hot   +15.6       +222.5          +322.5               +125.2     +72.2  +62.3  +58.7           +2.6
-sf       +15.8       +195.4          +295.4               +96.4      +83.6  +71.8  +59.2           +8.9
-fs       +15.8       +193.2          +293.2               +93.5      +84.2  +71.2  +59.2           +7.9
+tt       +26.2       +219.0          +319.0               +68.7      +88.7  +74.7  +59.2           +12.0
+ss_cold  +26.2       +221.7          +321.7               +46.8      +89.4  +79.7  +59.7           +3.2
+ss_hot   +26.5       +227.8          +327.8               +32.9      +93.3  +71.6  +59.2           +3.2
+ff_cold  +26.0       +213.1          +313.1               +121.7     +76.3  +76.4  +59.3           +16.3
+ff_hot   +26.1       +250.0          +350.0               +95.9      +72.2  +67.3  +58.7           +2.6
+sf       +26.2       +220.1          +320.1               +69.8      +88.4  +74.9  +59.2           +8.9
+fs       +26.2       +217.9          +317.9               +67.6      +88.9  +74.4  +59.2           +7.9
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 1.3  Predictions
@@ -76,13 +76,13 @@ The table below gives the predicted figures, with the nodal model's gain in dB a
 =======  ======  =======  =====  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
-tt       14.29   -3.10    0.147  1.95  0.48  4.26   4.89
-ss_cold  17.52   0.29     0.149  1.70  0.80  3.35   4.84
-ss_hot   14.86   -2.60    0.151  1.54  0.44  4.76   4.89
-ff_cold  13.27   -4.01    0.145  2.55  0.89  4.02   4.88
-ff_hot   10.82   -6.61    0.161  2.25  0.83  5.65   4.96
-sf       14.30   -3.06    0.148  1.96  0.49  4.23   4.89
-fs       14.18   -3.21    0.147  1.94  0.47  4.32   4.89
+tt       16.41   -2.42    0.160  1.69  0.34  3.79   4.89
+ss_cold  19.62   0.97     0.161  1.47  0.32  3.05   4.84
+ss_hot   17.03   -1.96    0.164  1.33  0.20  4.27   4.89
+ff_cold  15.33   -3.32    0.157  2.22  0.71  3.53   4.88
+ff_hot   12.96   -5.93    0.175  1.96  0.83  4.90   4.96
+sf       16.42   -2.37    0.160  1.70  0.35  3.77   4.89
+fs       16.31   -2.53    0.159  1.68  0.33  3.84   4.89
 =======  ======  =======  =====  ====  ====  =====  ======
 
 1.4  Ladder law and headroom
@@ -114,24 +114,24 @@ input capacitors       6857   drawn bodies
 gate resistors         5332   drawn bodies
 interstage capacitors  5246   drawn bodies
 interstage resistors   7109   drawn bodies
-loads                  231    drawn bodies
+loads                  322    drawn bodies
 ladder strings         298    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  39774  stretch row 40000, margin +1%
+total                  39866  stretch row 40000, margin +0%
 =====================  =====  =============================
 
 1.6  Rounds on the schematic
 ----------------------------
 
-The sizing ran 1 round in 452 s wall (``build/sky130/sizing.json``, written by ``python -m bohqa size``). Each round searches with the corrections of the rounds before it, runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold. Where the schematic gives less margin than the raw prediction at a point, the next round scales that row's figure at that corner by their ratio, each code taking the ratio of the nearest code run, and the corrections column gives these ratios by corner, row and code. A design is accepted when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. The design of each round below gives the density and multiplier of each stage, R_int of the centre slice and R_out in ohm and the taper, the least schematic margin is in percent of the limit after the share to spare, and the time is that of the search and the schematic in seconds.
+The sizing ran 1 round in 462 s wall (``build/sky130/sizing.json``, written by ``python -m bohqa size``). Each round searches with the corrections of the rounds before it, runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold. Where the schematic gives less margin than the raw prediction at a point, the next round scales that row's figure at that corner by their ratio, each code taking the ratio of the nearest code run, and the corrections column gives these ratios by corner, row and code. A design is accepted when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. The design of each round below gives the density and multiplier of each stage, R_int of the centre slice and R_out in ohm and the taper, the least schematic margin is in percent of the limit after the share to spare, and the time is that of the search and the schematic in seconds.
 
-=====  ===============================  ===========  ====  ============================  ======  ========
+=====  ===============================  ===========  ====  ============================  ======  =======
 Round  Design                           Corrections  Runs  Least schematic margin        Result  Time
-=====  ===============================  ===========  ====  ============================  ======  ========
-1      5/6.6, 2322, 20/3.8, 1320, -0.3  none         29    gain_range ss_cold 31, +10.1  passed  439 + 10
-=====  ===============================  ===========  ====  ============================  ======  ========
+=====  ===============================  ===========  ====  ============================  ======  =======
+1      5/6.6, 2322, 20/3.8, 1320, -1.0  none         27    gain_range ff_cold 31, +18.6  passed  451 + 8
+=====  ===============================  ===========  ====  ============================  ======  =======
 
 1.7  Least schematic margin of every row
 ----------------------------------------
@@ -141,11 +141,11 @@ The table below gives, for the design of the last round, each row's least margin
 ==============  ======  =======  ====  =========  =========  ======
 Row             Margin  Corner   Code  Schematic  Predicted  Points
 ==============  ======  =======  ====  =========  =========  ======
-gain_range      +10.1   ss_cold  31    17.62      18.54      5
-gain_monotonic  +216.5  ff_cold  0     0.1082     0.1449     8
-bandwidth       +49.2   ss_hot   0     1.542      1.54       20
-thd             +75.3   ff_hot   0     0.5909     0.8332     9
-noise           +69.6   ff_hot   0     4.556      5.65       7
+gain_range      +18.6   ff_cold  31    18.98      20.16      5
+gain_monotonic  +204.8  ff_cold  0     0.1024     0.1566     7
+bandwidth       +27.3   ss_hot   0     1.323      1.329      19
+thd             +60.7   ff_hot   31    1.029      0.8339     8
+noise           +73.4   ff_hot   0     3.991      4.902      7
 ==============  ======  =======  ====  =========  =========  ======
 
 1.8  Rows each variable moves
@@ -156,21 +156,28 @@ The search holds the ladder room as a constraint, because only the first-stage d
 ===========  ===============================================================================
 Variable     Rows moved
 ===========  ===============================================================================
-multiplier1  gain_range -0.03, bandwidth -0.17, supply_current -0.41, noise +1.37, thd -1.30
-r_int        gain_range -0.03, bandwidth -3.66, noise +1.08, thd -1.29
-multiplier2  bandwidth -1.02, supply_current -0.94, noise +0.42, thd +1.15
-r_out        bandwidth -2.63, noise +0.01, thd +1.26
-taper        gain_range -0.93, bandwidth +1.87, noise -0.51, thd -1.04
+multiplier1  gain_range -0.12, bandwidth -0.03, supply_current -0.41, thd +4.69, noise +1.10
+r_int        gain_range -0.10, bandwidth -3.04, thd +4.70, noise +0.76
+multiplier2  bandwidth -1.12, supply_current -0.94, thd +0.74, noise +0.30
+r_out        bandwidth -1.63, thd +1.04
+taper        gain_range -0.60, bandwidth +1.24, thd +1.65, noise -0.26
 ===========  ===============================================================================
 
 1.9  R_int taper
 ----------------
 
-R_int of slice i is R_int·(1 - t·|i|/7), so a positive taper t lowers the gain of the outer slices and a negative one raises it. The sizing tries each taper below on the design of its last round, scored at every code as the search scores a design, and keeps the best, the one that spreads the QA model's gain steps least on a tie. The table gives the greatest spread of the steps over the corners (largest step less least step) in dB, the least gain range in dB, the least accepted THD margin and the least accepted margin in percent (``build/sky130/sizing.json``). The chosen taper is -0.3.
+R_int of slice i is R_int·(1 - t·|i|/7), so a positive taper t lowers the gain of the outer slices and a negative one raises it. The sizing tries each taper below on the design of its last round, scored at every code as the search scores a design, and keeps the best, the one that spreads the QA model's gain steps least on a tie. The table gives the greatest spread of the steps over the corners (largest step less least step) in dB, the least gain range in dB, the least accepted THD margin and the least accepted margin in percent (``build/sky130/sizing.json``). The chosen taper is -1.0.
 
 =====  ===========  ===========  ==========  ==========================
 Taper  Step spread  Least range  THD margin  Least margin
 =====  ===========  ===========  ==========  ==========================
+-1.0   1.114        20.16        +67.2       +2.6 (ladder_span, ff_hot)
+-0.9   1.101        19.96        +70.6       +2.6 (ladder_span, ff_hot)
+-0.8   1.088        19.76        +72.4       +2.6 (ladder_span, ff_hot)
+-0.7   1.074        19.54        +71.3       +2.6 (ladder_span, ff_hot)
+-0.6   1.059        19.30        +70.1       +2.6 (ladder_span, ff_hot)
+-0.5   1.042        19.05        +68.7       +2.6 (ladder_span, ff_hot)
+-0.4   1.024        18.78        +67.1       +2.6 (ladder_span, ff_hot)
 -0.3   1.005        18.50        +65.3       +2.6 (ladder_span, ff_hot)
 -0.2   0.984        18.20        +63.2       +2.6 (ladder_span, ff_hot)
 -0.1   0.961        17.88        +60.7       +2.6 (ladder_span, ff_hot)
@@ -188,9 +195,9 @@ The path check runs the ac bench with ``.noise`` at every code and corner and th
 =========  ==========  =======  ==============
 Figure     Within      Largest  At
 =========  ==========  =======  ==============
-gain       224 of 224  -6.9%    ss_hot code 0
-bandwidth  223 of 224  -20.4%   ff_hot code 31
-noise      185 of 224  +30.4%   ff_cold code 0
+gain       224 of 224  -6.8%    ss_hot code 0
+bandwidth  223 of 224  -20.3%   ff_hot code 31
+noise      195 of 224  +29.5%   ff_cold code 0
 =========  ==========  =======  ==============
 
 1.11  Every code at ff_cold
@@ -201,38 +208,38 @@ The table below gives every code at ff_cold, the corner of the largest differenc
 ====  =====  =====  =====  =====  ====  ====  =====  =====
 Code  Gain   Sch    BW     Sch    Peak  Sch   Noise  Sch
 ====  =====  =====  =====  =====  ====  ====  =====  =====
-0     13.27  13.14  2.55   2.87   0.04  0.06  4.02   3.08*
-1     13.15  13.03  2.56   2.88   0.04  0.06  4.06   3.11*
-2     12.83  12.71  2.60   2.91   0.04  0.06  4.17   3.22*
-3     12.31  12.18  2.68   2.99   0.04  0.06  4.38   3.41*
-4     11.60  11.44  2.83   3.12   0.05  0.06  4.71   3.70*
-5     10.73  10.54  3.05   3.34   0.05  0.06  5.15   4.11*
-6     9.76   9.54   3.37   3.66   0.05  0.06  5.70   4.62*
-7     8.75   8.48   3.75   4.06   0.09  0.06  6.35   5.21*
-8     7.75   7.44   4.17   4.52   0.32  0.14  7.06   5.87*
-9     6.78   6.46   4.61   5.01   0.69  0.37  7.82   6.57
-10    5.88   5.54   5.03   5.49   1.10  0.70  8.58   7.29
-11    5.05   4.69   5.43   5.96   1.55  1.06  9.35   8.01
-12    4.27   3.92   5.81   6.42   1.99  1.44  10.13  8.73
-13    3.56   3.20   6.17   6.86   2.42  1.82  10.88  9.44
-14    2.91   2.53   6.51   7.28   2.84  2.20  11.62  10.15
-15    2.30   1.91   6.83   7.68   3.24  2.56  12.35  10.85
-16    1.73   1.34   7.14   8.07   3.62  2.92  13.07  11.54
-17    1.18   0.80   7.44   8.45   4.01  3.26  13.79  12.22
-18    0.68   0.29   7.73   8.82   4.36  3.59  14.48  12.89
-19    0.21   -0.19  8.00   9.17   4.70  3.91  15.16  13.56
-20    -0.24  -0.64  8.26   9.52   5.03  4.22  15.82  14.21
-21    -0.66  -1.07  8.52   9.86   5.35  4.51  16.48  14.86
-22    -1.07  -1.48  8.77   10.19  5.65  4.80  17.12  15.50
-23    -1.45  -1.86  9.01   10.51  5.95  5.08  17.76  16.12
-24    -1.83  -2.24  9.25   10.84  6.23  5.34  18.40  16.74
-25    -2.18  -2.59  9.48   11.15  6.51  5.60  19.02  17.36
-26    -2.52  -2.93  9.71   11.46  6.78  5.85  19.62  17.96
-27    -2.84  -3.26  9.93   11.76  7.03  6.10  20.21  18.56
-28    -3.15  -3.57  10.14  12.06  7.28  6.33  20.80  19.15
-29    -3.45  -3.87  10.34  12.36  7.52  6.56  21.37  19.74
-30    -3.73  -4.17  10.54  12.65  7.75  6.78  21.93  20.32
-31    -4.01  -4.45  10.74  12.95  7.97  7.00  22.48  20.89
+0     15.33  15.18  2.22   2.48   0.04  0.06  3.53   2.73*
+1     15.21  15.07  2.23   2.49   0.04  0.06  3.56   2.76*
+2     14.91  14.77  2.25   2.51   0.04  0.06  3.65   2.84*
+3     14.40  14.25  2.31   2.56   0.04  0.06  3.81   3.01*
+4     13.70  13.53  2.41   2.65   0.04  0.06  4.07   3.26*
+5     12.82  12.63  2.60   2.82   0.04  0.06  4.45   3.62*
+6     11.82  11.60  2.87   3.08   0.05  0.06  4.94   4.09*
+7     10.75  10.48  3.22   3.44   0.05  0.06  5.53   4.67
+8     9.67   9.35   3.63   3.89   0.23  0.09  6.20   5.34
+9     8.59   8.25   4.07   4.37   0.60  0.31  6.94   6.06
+10    7.58   7.21   4.50   4.87   1.07  0.66  7.70   6.81
+11    6.64   6.25   4.92   5.35   1.58  1.08  8.48   7.58
+12    5.76   5.37   5.32   5.82   2.09  1.53  9.27   8.35
+13    4.96   4.56   5.70   6.27   2.59  1.97  10.04  9.12
+14    4.23   3.81   6.04   6.71   3.06  2.41  10.79  9.88
+15    3.55   3.12   6.38   7.12   3.52  2.82  11.53  10.63
+16    2.90   2.48   6.70   7.52   3.96  3.23  12.26  11.37
+17    2.30   1.88   7.02   7.91   4.38  3.62  12.99  12.10
+18    1.74   1.32   7.31   8.29   4.78  3.99  13.70  12.81
+19    1.22   0.80   7.59   8.65   5.16  4.34  14.38  13.52
+20    0.74   0.30   7.86   9.00   5.52  4.68  15.05  14.22
+21    0.28   -0.17  8.12   9.34   5.86  5.01  15.71  14.90
+22    -0.16  -0.61  8.37   9.68   6.20  5.32  16.36  15.58
+23    -0.58  -1.03  8.62   10.00  6.52  5.63  17.00  16.24
+24    -0.99  -1.43  8.87   10.33  6.83  5.92  17.64  16.90
+25    -1.37  -1.82  9.10   10.64  7.13  6.20  18.26  17.54
+26    -1.74  -2.18  9.33   10.96  7.42  6.47  18.87  18.18
+27    -2.08  -2.53  9.55   11.25  7.69  6.73  19.47  18.81
+28    -2.41  -2.87  9.77   11.56  7.95  6.98  20.05  19.43
+29    -2.73  -3.19  9.98   11.85  8.21  7.22  20.62  20.04
+30    -3.03  -3.50  10.18  12.15  8.45  7.46  21.18  20.65
+31    -3.32  -3.80  10.38  12.43  8.69  7.69  21.73  21.25
 ====  =====  =====  =====  =====  ====  ====  =====  =====
 
 1.12  THD
@@ -243,14 +250,14 @@ The table below gives the THD in percent at each code of the thd bench, as model
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot       tt
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-0     0.86 / 0.53  0.83 / 0.59  0.46 / 0.32  0.48 / 0.32  0.30 / 0.21  0.28 / 0.26  0.47 / 0.32
-1     0.87 / 0.54  0.83 / 0.59  0.46 / 0.32  0.48 / 0.32  0.30 / 0.21  0.29 / 0.26  0.47 / 0.32
-2     0.88 / 0.55  0.83 / 0.60  0.47 / 0.33  0.49 / 0.33  0.30 / 0.22  0.29 / 0.27  0.48 / 0.33
-4     0.87 / 0.57  0.74 / 0.55  0.46 / 0.33  0.47 / 0.34  0.29 / 0.22  0.27 / 0.26  0.46 / 0.33
-8     0.42 / 0.21  0.34 / 0.19  0.23 / 0.12  0.24 / 0.13  0.19 / 0.12  0.14 / 0.14  0.23 / 0.13
-16    0.27 / 0.09  0.15 / 0.13  0.27 / 0.08  0.29 / 0.08  0.39 / 0.21  0.21 / 0.15  0.28 / 0.08
-24    0.28 / 0.10  0.14 / 0.19  0.37 / 0.15  0.39 / 0.16  0.66 / 0.45  0.36 / 0.28  0.38 / 0.16
-31    0.28 / 0.14  0.15 / 0.31  0.39 / 0.17  0.41 / 0.18  0.80 / 0.58  0.44 / 0.43  0.41 / 0.18
+0     0.62 / 0.33  0.57 / 0.36  0.33 / 0.20  0.35 / 0.20  0.23 / 0.15  0.20 / 0.19  0.34 / 0.20
+1     0.62 / 0.33  0.57 / 0.36  0.33 / 0.20  0.35 / 0.20  0.22 / 0.15  0.20 / 0.19  0.34 / 0.20
+2     0.62 / 0.34  0.56 / 0.36  0.33 / 0.21  0.35 / 0.21  0.22 / 0.15  0.20 / 0.19  0.34 / 0.21
+4     0.59 / 0.35  0.48 / 0.34  0.31 / 0.22  0.32 / 0.22  0.21 / 0.15  0.18 / 0.19  0.31 / 0.21
+8     0.13 / 0.08  0.07 / 0.05  0.07 / 0.04  0.07 / 0.05  0.09 / 0.07  0.04 / 0.08  0.07 / 0.05
+16    0.32 / 0.48  0.42 / 0.54  0.12 / 0.24  0.11 / 0.22  0.13 / 0.07  0.06 / 0.10  0.11 / 0.23
+24    0.56 / 0.71  0.68 / 0.82  0.22 / 0.32  0.21 / 0.30  0.26 / 0.14  0.07 / 0.18  0.21 / 0.30
+31    0.71 / 0.87  0.83 / 1.03  0.33 / 0.41  0.32 / 0.38  0.32 / 0.21  0.12 / 0.33  0.32 / 0.39
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 1.13  Peaking
@@ -261,20 +268,20 @@ The low-gain codes peak above their 10 MHz gain. The table below gives the nodal
 ==========================  =======  =====  =======  =====  =====
 First stage                 Peak 31  BW 31  Peak 16  BW 16  BW 0
 ==========================  =======  =====  =======  =====  =====
-tail nodes at 100%          7.97     10.74  3.62     7.14   2.551
-tail nodes at 50%           5.61     9.90   1.88     6.39   2.551
-tail nodes at 0%            1.29     6.86   0.05     4.25   2.551
-no first-stage C_gd         8.43     11.31  3.91     7.51   2.595
-first-stage C_gs to ground  6.22     10.65  2.14     6.82   2.551
+tail nodes at 100%          8.69     10.38  3.96     6.70   2.217
+tail nodes at 50%           6.26     9.56   2.16     5.99   2.217
+tail nodes at 0%            1.80     6.69   0.06     4.04   2.217
+no first-stage C_gd         9.19     10.94  4.28     7.07   2.264
+first-stage C_gs to ground  6.87     10.29  2.44     6.39   2.217
 ==========================  =======  =====  =======  =====  =====
 
 A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
 source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
 conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
-that capacitance the peaking of code 31 falls from 8.0 to 1.3 dB, and without the first stage's C_gd
-it grows to 8.4 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
+that capacitance the peaking of code 31 falls from 8.7 to 1.8 dB, and without the first stage's C_gd
+it grows to 9.2 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
 apart from C_gs, so the model puts all of C_gg less C_gd of each first-stage device between its gate and the tail
-node. With that capacitance to ground instead the peaking reads 6.2 dB, against 7.0 dB on the
+node. With that capacitance to ground instead the peaking reads 6.9 dB, against 7.7 dB on the
 schematic, so the split of the gate capacitance sets the model's peaking as much as the tail node does. Halving the tail-node capacitance would need a shorter or narrower
 tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
 input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
@@ -289,21 +296,21 @@ The table below splits the code-0 input noise of the nodal model at ff_hot, the 
 ===================  =====  =====
 Source               Noise  Share
 ===================  =====  =====
-recombination pairs  3.89   47
-first-stage pairs    2.83   25
-R_int                2.19   15
-R_bi                 1.61   8
-R_b                  0.96   3
-R_out                0.68   1
+recombination pairs  3.06   39
+first-stage pairs    2.87   34
+R_int                1.90   15
+R_bi                 1.26   7
+R_b                  0.97   4
+R_out                0.53   1
 first-stage tails    0.00   0
 recombination tails  0.00   0
-total                5.65   100
+total                4.90   100
 ===================  =====  =====
 
 1.15  Run time
 --------------
 
-The path check took 41 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (3.6 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 1.9 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
+The path check took 63 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.8 s each on average) and 56 thd runs (5.7 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 3.0 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
 
 2  SG13G2 at 1.2 V
 ==================
@@ -318,10 +325,10 @@ The table below gives the design that the search chose.
 =================================  =============================
 Item                               Value
 =================================  =============================
-First stage                        1.25 uA/um, 40.96 unit slices
-Recombination stage                20 uA/um, 6.56 unit slices
-R_int, centre and outermost slice  939 and 1221 ohm (taper -0.3)
-R_out                              2459 ohm
+First stage                        1.25 uA/um, 48.30 unit slices
+Recombination stage                20 uA/um, 5.09 unit slices
+R_int, centre and outermost slice  842 and 1515 ohm (taper -0.8)
+R_out                              2401 ohm
 C_c and R_b                        200 fF, 1.67 Mohm
 C_i and R_bi                       150 fF, 2.23 Mohm
 dV_31/V_R                          0.514
@@ -336,13 +343,13 @@ The table below gives each row's least margin at each corner, in percent of its 
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 Corner   gain_range  gain_monotonic  gain_monotonic_spec  bandwidth  thd    noise  supply_current  ladder_span
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
-tt       +13.7       +223.2          +323.2               +34.8      +70.5  +78.5  +41.0           +10.5
-ss_cold  +14.1       +205.3          +305.3               +32.7      +68.3  +84.6  +42.9           +3.1
-ss_hot   +14.2       +222.6          +322.6               +37.6      +56.4  +72.8  +40.7           +3.1
-ff_cold  +13.9       +222.5          +322.5               +37.7      +72.7  +81.8  +40.8           +14.9
-ff_hot   +13.5       +236.0          +336.0               +40.9      +68.0  +67.6  +38.6           +2.5
-sf       +13.7       +222.1          +322.1               +33.8      +71.3  +78.6  +41.2           +8.6
-fs       +13.7       +223.0          +323.0               +35.2      +70.3  +78.7  +40.7           +7.8
+tt       +19.6       +227.0          +327.0               +26.2      +71.2  +80.0  +45.9           +10.5
+ss_cold  +19.6       +205.2          +305.2               +25.0      +72.9  +85.5  +47.6           +3.1
+ss_hot   +20.5       +227.7          +327.7               +27.2      +60.7  +74.8  +45.7           +3.1
+ff_cold  +19.7       +225.3          +325.3               +29.4      +70.4  +83.1  +45.8           +14.9
+ff_hot   +20.0       +243.8          +343.8               +30.5      +66.3  +70.3  +43.7           +2.5
+sf       +19.7       +225.9          +325.9               +25.2      +71.7  +80.1  +46.1           +8.6
+fs       +19.6       +226.6          +326.6               +26.6      +71.1  +80.2  +45.6           +7.8
 =======  ==========  ==============  ===================  =========  =====  =====  ==============  ===========
 
 2.3  Predictions
@@ -353,13 +360,13 @@ The table below gives the predicted figures, with the nodal model's gain in dB a
 =======  ======  =======  =====  ====  ====  =====  ======
 Corner   Gain 0  Gain 31  Step   BW    THD   Noise  Supply
 =======  ======  =======  =====  ====  ====  =====  ======
-tt       12.30   -4.96    0.162  1.35  0.88  3.22   7.09
-ss_cold  13.94   -3.24    0.153  1.33  0.95  2.32   6.85
-ss_hot   9.72    -7.49    0.161  1.38  1.31  4.07   7.11
-ff_cold  13.46   -3.82    0.161  1.38  0.82  2.74   7.10
-ff_hot   10.04   -7.32    0.168  1.41  0.96  4.87   7.37
-sf       12.42   -4.87    0.161  1.34  0.86  3.21   7.05
-fs       12.39   -4.86    0.162  1.35  0.89  3.19   7.12
+tt       13.69   -4.36    0.163  1.26  0.86  2.99   6.49
+ss_cold  15.29   -2.56    0.153  1.25  0.81  2.18   6.28
+ss_hot   11.17   -6.91    0.164  1.27  1.18  3.78   6.52
+ff_cold  14.82   -3.21    0.163  1.29  0.89  2.54   6.51
+ff_hot   11.43   -6.87    0.172  1.30  1.01  4.45   6.75
+sf       13.82   -4.27    0.163  1.25  0.85  2.98   6.46
+fs       13.77   -4.26    0.163  1.27  0.87  2.97   6.52
 =======  ======  =======  =====  ====  ====  =====  ======
 
 2.4  Ladder law and headroom
@@ -391,24 +398,24 @@ input capacitors       8776   drawn bodies
 gate resistors         21023  drawn bodies
 interstage capacitors  6674   drawn bodies
 interstage resistors   28031  drawn bodies
-loads                  298    drawn bodies
+loads                  326    drawn bodies
 ladder strings         480    drawn bodies
 slices                 6000   budget of the plan
 ladders and dac        3000   budget of the plan
 bias vcm routing       6000   budget of the plan
-total                  79802  stretch row 40000, margin -100%
+total                  79829  stretch row 40000, margin -100%
 =====================  =====  ===============================
 
 2.6  Rounds on the schematic
 ----------------------------
 
-The sizing ran 1 round in 477 s wall (``build/sg13g2/sizing.json``, written by ``python -m bohqa size``). Each round searches with the corrections of the rounds before it, runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold. Where the schematic gives less margin than the raw prediction at a point, the next round scales that row's figure at that corner by their ratio, each code taking the ratio of the nearest code run, and the corrections column gives these ratios by corner, row and code. A design is accepted when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. The design of each round below gives the density and multiplier of each stage, R_int of the centre slice and R_out in ohm and the taper, the least schematic margin is in percent of the limit after the share to spare, and the time is that of the search and the schematic in seconds.
+The sizing ran 1 round in 501 s wall (``build/sg13g2/sizing.json``, written by ``python -m bohqa size``). Each round searches with the corrections of the rounds before it, runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold. Where the schematic gives less margin than the raw prediction at a point, the next round scales that row's figure at that corner by their ratio, each code taking the ratio of the nearest code run, and the corrections column gives these ratios by corner, row and code. A design is accepted when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. The design of each round below gives the density and multiplier of each stage, R_int of the centre slice and R_out in ohm and the taper, the least schematic margin is in percent of the limit after the share to spare, and the time is that of the search and the schematic in seconds.
 
-=====  ==================================  ===========  ====  ==========================  ======  ========
-Round  Design                              Corrections  Runs  Least schematic margin      Result  Time
-=====  ==================================  ===========  ====  ==========================  ======  ========
-1      1.25/41.0, 939, 20/6.6, 2459, -0.3  none         28    gain_range ss_hot 31, +8.0  passed  459 + 15
-=====  ==================================  ===========  ====  ==========================  ======  ========
+=====  ==================================  ===========  ====  ============================  ======  ========
+Round  Design                              Corrections  Runs  Least schematic margin        Result  Time
+=====  ==================================  ===========  ====  ============================  ======  ========
+1      1.25/48.3, 842, 20/5.1, 2401, -0.8  none         26    gain_range ss_cold 31, +12.2  passed  484 + 13
+=====  ==================================  ===========  ====  ============================  ======  ========
 
 2.7  Least schematic margin of every row
 ----------------------------------------
@@ -418,11 +425,11 @@ The table below gives, for the design of the last round, each row's least margin
 ==============  ======  =======  ====  =========  =========  ======
 Row             Margin  Corner   Code  Schematic  Predicted  Points
 ==============  ======  =======  ====  =========  =========  ======
-gain_range      +8.0    ss_hot   31    17.28      18.27      5
-gain_monotonic  +229.0  ss_cold  0     0.1145     0.1526     7
-bandwidth       +21.7   ss_cold  0     1.267      1.327      19
-thd             +12.9   ss_hot   3     2.464      1.296      9
-noise           +67.5   ff_hot   0     4.882      4.866      7
+gain_range      +12.2   ss_cold  31    17.96      19.14      5
+gain_monotonic  +203.3  ss_cold  0     0.1016     0.1526     6
+bandwidth       +14.2   ss_cold  2     1.192      1.252      18
+thd             +23.3   ss_hot   0     2.151      0.7927     8
+noise           +70.2   ff_hot   0     4.464      4.453      7
 ==============  ======  =======  ====  =========  =========  ======
 
 2.8  Rows each variable moves
@@ -433,28 +440,35 @@ The search holds the ladder room as a constraint, because only the first-stage d
 ===========  ===============================================================================
 Variable     Rows moved
 ===========  ===============================================================================
-multiplier1  gain_range -0.15, bandwidth -0.24, supply_current -0.67, thd +4.05, noise +0.91
-r_int        gain_range -0.09, bandwidth -3.34, thd +3.98, noise +1.01
-multiplier2  bandwidth -0.17, supply_current -1.72, thd -0.15, noise +0.33
-r_out        bandwidth -0.47, thd +0.59
-taper        gain_range -0.83, bandwidth +1.69, thd -1.96, noise -0.48
+multiplier1  gain_range -0.38, bandwidth -0.09, supply_current -0.79, thd +3.67, noise +0.71
+r_int        gain_range -0.23, bandwidth -3.42, thd +3.56, noise +0.86
+multiplier2  bandwidth +0.07, supply_current -1.33, thd -0.10, noise +0.33
+r_out        bandwidth -0.68, thd +0.32
+taper        gain_range -0.54, bandwidth +1.35, thd +2.29, noise -0.32
 ===========  ===============================================================================
 
 2.9  R_int taper
 ----------------
 
-R_int of slice i is R_int·(1 - t·|i|/7), so a positive taper t lowers the gain of the outer slices and a negative one raises it. The sizing tries each taper below on the design of its last round, scored at every code as the search scores a design, and keeps the best, the one that spreads the QA model's gain steps least on a tie. The table gives the greatest spread of the steps over the corners (largest step less least step) in dB, the least gain range in dB, the least accepted THD margin and the least accepted margin in percent (``build/sg13g2/sizing.json``). The chosen taper is -0.3.
+R_int of slice i is R_int·(1 - t·|i|/7), so a positive taper t lowers the gain of the outer slices and a negative one raises it. The sizing tries each taper below on the design of its last round, scored at every code as the search scores a design, and keeps the best, the one that spreads the QA model's gain steps least on a tie. The table gives the greatest spread of the steps over the corners (largest step less least step) in dB, the least gain range in dB, the least accepted THD margin and the least accepted margin in percent (``build/sg13g2/sizing.json``). The chosen taper is -0.8.
 
 =====  ===========  ===========  ==========  ==========================
 Taper  Step spread  Least range  THD margin  Least margin
 =====  ===========  ===========  ==========  ==========================
--0.3   1.030        18.16        +51.4       +2.5 (ladder_span, ff_hot)
--0.2   1.009        17.90        +47.4       +2.5 (ladder_span, ff_hot)
--0.1   0.987        17.61        +42.8       +2.5 (ladder_span, ff_hot)
-+0.0   0.963        17.30        +37.2       +2.5 (ladder_span, ff_hot)
-+0.1   0.936        16.96        +30.6       +2.5 (ladder_span, ff_hot)
-+0.2   0.907        16.60        +22.5       +2.5 (ladder_span, ff_hot)
-+0.3   0.874        16.20        +12.6       +1.3 (gain_range, ff_hot)
+-1.0   1.123        19.44        +47.6       +2.5 (ladder_span, ff_hot)
+-0.9   1.113        19.29        +51.5       +2.5 (ladder_span, ff_hot)
+-0.8   1.101        19.14        +55.7       +2.5 (ladder_span, ff_hot)
+-0.7   1.089        18.96        +60.3       +2.5 (ladder_span, ff_hot)
+-0.6   1.075        18.77        +63.1       +2.5 (ladder_span, ff_hot)
+-0.5   1.060        18.57        +60.8       +2.5 (ladder_span, ff_hot)
+-0.4   1.044        18.36        +58.3       +2.5 (ladder_span, ff_hot)
+-0.3   1.026        18.11        +55.2       +2.5 (ladder_span, ff_hot)
+-0.2   1.006        17.85        +51.7       +2.5 (ladder_span, ff_hot)
+-0.1   0.985        17.57        +47.5       +2.5 (ladder_span, ff_hot)
++0.0   0.961        17.26        +42.6       +2.5 (ladder_span, ff_hot)
++0.1   0.935        16.93        +36.7       +2.5 (ladder_span, ff_hot)
++0.2   0.906        16.58        +29.5       +2.5 (ladder_span, ff_hot)
++0.3   0.873        16.19        +20.7       +1.2 (gain_range, ff_hot)
 =====  ===========  ===========  ==========  ==========================
 
 2.10  Prediction against the schematic
@@ -465,9 +479,9 @@ The path check runs the ac bench with ``.noise`` at every code and corner and th
 =========  ==========  =======  ==============
 Figure     Within      Largest  At
 =========  ==========  =======  ==============
-gain       224 of 224  -13.7%   ss_hot code 0
-bandwidth  224 of 224  -18.2%   ff_hot code 31
-noise      224 of 224  +11.4%   ss_hot code 0
+gain       224 of 224  -13.5%   ss_hot code 0
+bandwidth  224 of 224  -17.8%   ff_hot code 31
+noise      224 of 224  +11.9%   ss_hot code 0
 =========  ==========  =======  ==============
 
 2.11  Every code at ff_hot
@@ -475,42 +489,42 @@ noise      224 of 224  +11.4%   ss_hot code 0
 
 The table below gives every code at ff_hot, the corner of the largest difference, from the same run: the 10 MHz gain in dB, the bandwidth in GHz, the peaking above the 10 MHz gain in dB and the input noise in nV/rtHz averaged over 1 MHz to 1 GHz, each as model then schematic. A star marks a figure outside the tolerance.
 
-====  =====  =====  =====  =====  ====  ====  =====  =====
-Code  Gain   Sch    BW     Sch    Peak  Sch   Noise  Sch
-====  =====  =====  =====  =====  ====  ====  =====  =====
-0     10.04  9.57   1.41   1.48   0.02  0.02  4.87   4.88
-1     9.92   9.45   1.42   1.48   0.02  0.02  4.93   4.95
-2     9.55   9.06   1.44   1.51   0.02  0.02  5.12   5.16
-3     8.95   8.44   1.49   1.55   0.02  0.02  5.46   5.53
-4     8.14   7.60   1.58   1.63   0.02  0.02  5.95   6.06
-5     7.20   6.62   1.71   1.75   0.02  0.02  6.57   6.74
-6     6.18   5.57   1.88   1.93   0.02  0.03  7.31   7.55
-7     5.15   4.51   2.11   2.17   0.03  0.03  8.13   8.46
-8     4.15   3.49   2.37   2.45   0.13  0.03  9.00   9.42
-9     3.20   2.53   2.65   2.77   0.33  0.14  9.91   10.42
-10    2.33   1.64   2.94   3.11   0.58  0.35  10.82  11.43
-11    1.52   0.82   3.25   3.48   0.85  0.61  11.74  12.43
-12    0.77   0.07   3.57   3.86   1.12  0.89  12.66  13.43
-13    0.07   -0.62  3.89   4.26   1.39  1.18  13.58  14.41
-14    -0.57  -1.26  4.22   4.67   1.64  1.47  14.49  15.37
-15    -1.16  -1.85  4.55   5.08   1.85  1.75  15.41  16.32
-16    -1.71  -2.40  4.87   5.50   2.05  2.02  16.31  17.26
-17    -2.23  -2.91  5.21   5.93   2.22  2.28  17.23  18.19
-18    -2.72  -3.40  5.54   6.36   2.36  2.51  18.15  19.11
-19    -3.18  -3.85  5.87   6.79   2.48  2.73  19.07  20.02
-20    -3.61  -4.28  6.21   7.23   2.59  2.92  19.99  20.93
-21    -4.02  -4.69  6.54   7.67   2.67  3.10  20.91  21.83
-22    -4.41  -5.07  6.88   8.11   2.74  3.25  21.86  22.74
-23    -4.79  -5.44  7.23   8.55   2.80  3.39  22.81  23.66
-24    -5.15  -5.79  7.57   9.00   2.86  3.50  23.76  24.58
-25    -5.50  -6.13  7.93   9.45   2.91  3.60  24.73  25.50
-26    -5.83  -6.45  8.28   9.91   2.95  3.69  25.70  26.44
-27    -6.15  -6.76  8.64   10.38  2.98  3.76  26.68  27.38
-28    -6.46  -7.06  9.00   10.86  3.00  3.82  27.69  28.33
-29    -6.75  -7.35  9.35   11.33  3.01  3.88  28.70  29.30
-30    -7.04  -7.63  9.72   11.82  3.03  3.93  29.71  30.27
-31    -7.32  -7.90  10.08  12.33  3.04  3.97  30.74  31.25
-====  =====  =====  =====  =====  ====  ====  =====  =====
+====  =====  =====  ====  =====  ====  ====  =====  =====
+Code  Gain   Sch    BW    Sch    Peak  Sch   Noise  Sch
+====  =====  =====  ====  =====  ====  ====  =====  =====
+0     11.43  10.93  1.30  1.37   0.02  0.02  4.45   4.46
+1     11.33  10.81  1.31  1.37   0.02  0.02  4.50   4.52
+2     10.98  10.45  1.33  1.38   0.02  0.02  4.68   4.71
+3     10.39  9.86   1.36  1.41   0.02  0.02  4.98   5.02
+4     9.59   9.04   1.43  1.47   0.02  0.02  5.42   5.50
+5     8.63   8.05   1.54  1.57   0.02  0.02  5.99   6.12
+6     7.57   6.96   1.69  1.72   0.02  0.02  6.69   6.88
+7     6.49   5.84   1.88  1.93   0.02  0.03  7.47   7.75
+8     5.42   4.74   2.11  2.18   0.09  0.03  8.33   8.70
+9     4.40   3.70   2.36  2.47   0.27  0.15  9.23   9.68
+10    3.45   2.74   2.62  2.78   0.51  0.37  10.15  10.68
+11    2.57   1.85   2.90  3.11   0.77  0.65  11.08  11.69
+12    1.76   1.04   3.18  3.45   1.04  0.96  12.03  12.69
+13    1.01   0.29   3.45  3.80   1.28  1.26  12.98  13.68
+14    0.32   -0.39  3.73  4.16   1.50  1.56  13.93  14.65
+15    -0.32  -1.03  4.01  4.52   1.69  1.84  14.88  15.62
+16    -0.91  -1.62  4.29  4.89   1.86  2.11  15.84  16.57
+17    -1.47  -2.16  4.57  5.26   2.00  2.34  16.80  17.52
+18    -1.99  -2.68  4.86  5.64   2.12  2.56  17.77  18.46
+19    -2.48  -3.16  5.14  6.01   2.22  2.75  18.75  19.41
+20    -2.94  -3.61  5.43  6.39   2.30  2.91  19.74  20.35
+21    -3.37  -4.04  5.72  6.78   2.37  3.05  20.72  21.30
+22    -3.79  -4.44  6.02  7.16   2.43  3.17  21.72  22.26
+23    -4.19  -4.83  6.33  7.54   2.48  3.28  22.74  23.22
+24    -4.57  -5.20  6.63  7.93   2.51  3.36  23.78  24.19
+25    -4.94  -5.55  6.94  8.32   2.52  3.43  24.84  25.18
+26    -5.29  -5.89  7.24  8.71   2.53  3.49  25.91  26.17
+27    -5.63  -6.21  7.56  9.11   2.53  3.54  27.00  27.18
+28    -5.95  -6.52  7.88  9.51   2.54  3.57  28.10  28.20
+29    -6.27  -6.82  8.19  9.92   2.53  3.61  29.22  29.24
+30    -6.58  -7.12  8.52  10.34  2.53  3.63  30.37  30.29
+31    -6.87  -7.40  8.84  10.76  2.53  3.65  31.53  31.36
+====  =====  =====  ====  =====  ====  ====  =====  =====
 
 2.12  THD
 ---------
@@ -520,14 +534,14 @@ The table below gives the THD in percent at each code of the thd bench, as model
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 Code  ff_cold      ff_hot       fs           sf           ss_cold      ss_hot       tt
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-0     0.77 / 0.80  0.95 / 1.13  0.85 / 1.19  0.81 / 1.19  0.85 / 1.77  1.27 / 2.41  0.84 / 1.20
-1     0.78 / 0.81  0.95 / 1.14  0.85 / 1.20  0.82 / 1.21  0.86 / 1.79  1.28 / 2.42  0.85 / 1.21
-2     0.81 / 0.86  0.96 / 1.16  0.88 / 1.24  0.85 / 1.24  0.91 / 1.83  1.31 / 2.45  0.88 / 1.25
-4     0.77 / 0.90  0.85 / 1.14  0.83 / 1.26  0.80 / 1.26  0.92 / 1.90  1.21 / 2.44  0.82 / 1.26
-8     0.11 / 0.27  0.17 / 0.51  0.15 / 0.72  0.14 / 0.71  0.16 / 1.38  0.31 / 1.89  0.15 / 0.72
-16    0.35 / 0.34  0.38 / 0.36  0.34 / 0.29  0.33 / 0.28  0.33 / 0.96  0.40 / 1.47  0.34 / 0.29
-24    0.37 / 0.43  0.42 / 0.81  0.36 / 0.56  0.35 / 0.55  0.32 / 0.99  0.40 / 1.80  0.36 / 0.57
-31    0.35 / 0.54  0.37 / 1.08  0.29 / 0.91  0.28 / 0.89  0.24 / 1.23  0.43 / 2.12  0.29 / 0.91
+0     0.48 / 0.56  0.60 / 0.83  0.53 / 0.97  0.51 / 0.97  0.53 / 1.61  0.79 / 2.15  0.52 / 0.97
+1     0.49 / 0.58  0.60 / 0.84  0.54 / 0.98  0.52 / 0.98  0.55 / 1.62  0.81 / 2.16  0.54 / 0.99
+2     0.52 / 0.61  0.62 / 0.86  0.57 / 1.01  0.55 / 1.01  0.59 / 1.65  0.83 / 2.19  0.57 / 1.01
+4     0.52 / 0.68  0.56 / 0.88  0.55 / 1.05  0.54 / 1.05  0.63 / 1.73  0.79 / 2.22  0.55 / 1.06
+8     0.07 / 0.18  0.05 / 0.38  0.04 / 0.64  0.04 / 0.62  0.04 / 1.33  0.03 / 1.79  0.04 / 0.63
+16    0.69 / 0.55  0.79 / 0.55  0.70 / 0.28  0.68 / 0.28  0.69 / 0.83  0.88 / 1.33  0.70 / 0.28
+24    0.85 / 0.75  0.99 / 0.91  0.86 / 0.64  0.84 / 0.63  0.81 / 0.88  1.04 / 1.58  0.86 / 0.65
+31    0.89 / 0.88  1.01 / 1.08  0.85 / 0.83  0.84 / 0.81  0.79 / 1.17  1.18 / 1.75  0.85 / 0.82
 ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 2.13  Peaking
@@ -538,20 +552,20 @@ The low-gain codes peak above their 10 MHz gain. The table below gives the nodal
 ==========================  =======  =====  =======  =====  =====
 First stage                 Peak 31  BW 31  Peak 16  BW 16  BW 0
 ==========================  =======  =====  =======  =====  =====
-tail nodes at 100%          3.04     10.08  2.05     4.87   1.409
-tail nodes at 50%           1.29     9.66   0.57     4.24   1.409
-tail nodes at 0%            0.38     8.98   0.02     2.92   1.409
-no first-stage C_gd         6.09     6.41   3.89     4.81   1.475
-first-stage C_gs to ground  0.37     9.16   0.02     3.64   1.409
+tail nodes at 100%          2.53     8.84   1.86     4.29   1.305
+tail nodes at 50%           0.78     8.38   0.39     3.64   1.305
+tail nodes at 0%            0.19     7.77   0.02     2.41   1.305
+no first-stage C_gd         6.05     6.07   3.95     4.58   1.392
+first-stage C_gs to ground  0.02     7.82   0.02     3.06   1.305
 ==========================  =======  =====  =======  =====  =====
 
 A clipped slice's first-stage tail node carries the capacitance of its 1 um tail and of the pair's
 source junctions. Above g_m/(2 pi C) of the conducting device that capacitance holds the tail node still, so the
 conducting device drives its middle node again and the clipped slices add gain that rises with frequency. Without
-that capacitance the peaking of code 31 falls from 3.0 to 0.4 dB, and without the first stage's C_gd
-it grows to 6.1 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
+that capacitance the peaking of code 31 falls from 2.5 to 0.2 dB, and without the first stage's C_gd
+it grows to 6.0 dB, because the gate-drain feed-through is against the gain path. The tables hold no C_gb
 apart from C_gs, so the model puts all of C_gg less C_gd of each first-stage device between its gate and the tail
-node. With that capacitance to ground instead the peaking reads 0.4 dB, against 4.0 dB on the
+node. With that capacitance to ground instead the peaking reads 0.0 dB, against 3.7 dB on the
 schematic, so the split of the gate capacitance sets the model's peaking as much as the tail node does. Halving the tail-node capacitance would need a shorter or narrower
 tail, and the tails are 1 um long at low density because a tail that gives way as the tail node rises with the
 input leaves the clipped slices more residual gain (T-6 of doc/design_review.rst), which costs the gain range at
@@ -566,23 +580,23 @@ The table below splits the code-0 input noise of the nodal model at ff_hot, the 
 ===================  =====  =====
 Source               Noise  Share
 ===================  =====  =====
-recombination pairs  3.29   46
-R_bi                 2.16   20
-R_int                1.93   16
-first-stage pairs    1.83   14
-R_b                  0.98   4
-R_out                0.43   1
+recombination pairs  3.11   49
+R_bi                 1.80   16
+first-stage pairs    1.76   16
+R_int                1.62   13
+R_b                  0.99   5
+R_out                0.47   1
 recombination tails  0.00   0
 first-stage tails    0.00   0
-total                4.87   100
+total                4.45   100
 ===================  =====  =====
 
 2.15  Run time
 --------------
 
-The path check took 52 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.7 s each on average) and 56 thd runs (4.7 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.5 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
+The path check took 43 s of wall time on 8 workers, one ngspice thread each, for 224 ac runs with ``.noise`` (0.6 s each on average) and 56 thd runs (3.9 s each). The block's ac and thd benches take every code at every corner, 224 runs of each, which at these times project to 2.1 minutes on 8 cores before the bias core, ladders and extraction add to the deck.
 
 3  Bench time
 =============
 
-The block's ac and thd benches of both kits project to 4.5 minutes on 8 cores from the path checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.
+The block's ac and thd benches of both kits project to 5.1 minutes on 8 cores from the path checks above, within half of the 60-minute CI limit. Extraction will add to it, and the per-bench budget is measured again on the extracted block.

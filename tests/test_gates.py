@@ -55,7 +55,7 @@ def sized(tmp_path):
 @pytest.fixture(autouse=True)
 def window(monkeypatch):
     """A stand-in for the check's second THD run, which reads what the first one did at its worst point."""
-    def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None):
+    def thd_window(kit_name, frame, sizing_path, out, tables_root=None, limits_file=None, measured=()):
         rows = frame[frame["figure"] == "thd"]
         worst = rows.loc[rows["schematic"].idxmax()]
         return {"corner": worst["corner"], "code": int(worst["code"]), "periods": 2,

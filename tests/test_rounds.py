@@ -5,10 +5,11 @@
 import json
 import math
 import re
+from types import SimpleNamespace
 
 import pytest
 
-from bohqa import pathcheck, rounds, sizing
+from bohqa import pathcheck, qamodel, rounds, sizing
 from bohqa.__main__ import main
 from bohqa.errors import BohqaError
 
@@ -219,19 +220,25 @@ def test_a_design_that_meets_every_point_is_accepted_after_one_round(tt_tables, 
 
 
 def test_corrections_never_enter_the_raw_predictions(tt_tables, tt_limits, tmp_path):
-    """A schematic that reads more THD changes the acceptance margins of the next round, not its predictions."""
-    first = tmp_path / "first" / "sizing.json"
-    first.parent.mkdir()
-    _size(tt_tables, tt_limits, first, cap=1, schematic=_schematic(), searcher=_searcher())
-    second = tmp_path / "second" / "sizing.json"
-    second.parent.mkdir()
+    """A schematic that reads more THD changes the acceptance margins of the next round, not its predictions or
+    raw margins, which stay those of the model for the design of the round."""
+    out = tmp_path / "sizing.json"
     with pytest.raises(sizing.Infeasible):
-        _size(tt_tables, tt_limits, second, cap=2, schematic=_schematic(thd=2.9), searcher=_searcher())
-    plain = json.loads(first.read_text())["corners"]["tt"]
-    corrected = json.loads(second.with_name("sizing.refused.json").read_text())["corners"]["tt"]
-    assert corrected["predicted"] == plain["predicted"]
-    assert corrected["margins"] == plain["margins"]
-    assert corrected["accepted_margins"]["thd"]["margin"] < plain["accepted_margins"]["thd"]["margin"]
+        _size(tt_tables, tt_limits, out, cap=2, schematic=_schematic(thd=2.9), searcher=_searcher())
+    document = json.loads(out.with_name("sizing.refused.json").read_text())
+    assert document["rounds"][-1]["corrections"]["tt"]["thd"]
+    entry = document["rounds"][-1]["design"]
+    design = sizing.Design(entry["density1"], entry["multiplier1"], entry["r_int"], entry["density2"],
+                           entry["multiplier2"], entry["r_out"], entry["ratio"], entry["taper"])
+    problem = sizing.Problem("sky130", 15, tt_tables / "sky130", tt_limits)
+    table, figures = problem.evaluate(design, codes=range(qamodel.CODES), samples=qamodel.SAMPLES,
+                                      noise_codes=range(qamodel.CODES), per_decade=sizing.smallsignal.PER_DECADE)
+    found = document["corners"]["tt"]
+    assert found["predicted"]["thd_pct"] == pytest.approx([entry["thd_pct"] for entry in figures["tt"]["codes"]],
+                                                          rel=1e-12)
+    raw = sizing.margins(figures["tt"], problem.limit, problem.corners[0])
+    assert found["margins"]["thd"]["margin"] == pytest.approx(raw["thd"][0], rel=1e-12)
+    assert found["accepted_margins"]["thd"]["margin"] < found["margins"]["thd"]["margin"] - rounds.REQUIRED["thd"]
 
 
 @pytest.mark.parametrize("schematic, words", [
@@ -291,3 +298,126 @@ def test_the_command_refuses_a_cap_of_zero_rounds(tmp_path, capsys):
     assert main(["size", "--kit", "sky130", "--out", str(tmp_path / "sizing.json"), "--rounds", "0"]) == 2
     assert "at least one schematic round, not 0" in capsys.readouterr().err
     assert not (tmp_path / "sizing.json").exists()
+
+
+# ---------------------------------------------------------------- holes found by a probe
+GREEDY = sizing.Design(5.0, 9.5, 1000.0, 20.0, 30.0, 1050.0, 0.45)
+
+
+def _designs(*designs):
+    """A stand-in search that hands out DESIGNS in turn, the last one again once they run out."""
+    def search(problem, densities, iterations, workers, corrections, starts):
+        search.calls += 1
+        return designs[min(search.calls, len(designs)) - 1], {}
+    search.calls = 0
+    return search
+
+
+def test_a_later_round_never_accepts_a_design_whose_model_misses_a_row_the_schematic_does_not_judge(
+        tt_tables, tt_limits, tmp_path):
+    """Round 1 misses THD on the schematic, and round 2's design draws about 20 mA against 12 mA, which no
+    schematic round measures."""
+    out = tmp_path / "sizing.json"
+    with pytest.raises(sizing.Infeasible, match="round 2 misses supply_current"):
+        _size(tt_tables, tt_limits, out, cap=2, schematic=_schematic(thd=2.9), searcher=_designs(DESIGN, GREEDY))
+    assert not out.exists()
+
+
+def test_a_round_whose_schematic_leaves_out_a_point_asked_for_is_refused(tt_tables, tt_limits, tmp_path):
+    def without_thd(kit_name, sizing_file, jobs, out, tables_root, limits_file, workers):
+        found = _schematic()(kit_name, sizing_file, jobs, out, tables_root, limits_file, workers)
+        return {point: {key: value for key, value in printed.items() if key != "thd_pct"}
+                for point, printed in found.items()}
+    out = tmp_path / "sizing.json"
+    with pytest.raises(BohqaError, match="thd run of the schematic round at tt code [0-9]+ gave no thd_pct"):
+        _size(tt_tables, tt_limits, out, cap=1, schematic=without_thd, searcher=_searcher())
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("jobs, simulated, words", [
+    ([("tt", 0, "ac")], {}, "ac run of the schematic round at tt code 0 gave no gain_db, bw_ghz, vn_in_nv"),
+    ([("tt", 0, "ac")], {("tt", 0): {"gain_db": 1.0, "bw_ghz": 1.0}}, "gave no vn_in_nv"),
+    ([("tt", 0, "ac")], {("tt", 0): {"gain_db": 1.0, "bw_ghz": 1.0, "vn_in_nv": 1.0}, ("tt", 1): {}},
+     "returned tt code 1, which it did not run"),
+])
+def test_a_schematic_round_that_returns_less_or_more_than_it_ran_is_refused(jobs, simulated, words):
+    with pytest.raises(BohqaError, match=words):
+        rounds.check_runs(simulated, jobs)
+
+
+def _table(**margins):
+    rows = {"gain_range": 0.5, "gain_monotonic": 0.5, "bandwidth": 0.5, "thd": 0.5, "noise": 0.5,
+            "supply_current": 0.5, "ladder_span": 0.02, **margins}
+    return {"tt": {row: (margin, 0) for row, margin in rows.items()}}
+
+
+MEETING = dict(gain_range=0.01, gain_monotonic=0.01, bandwidth=0.01, thd=0.01, noise=0.01, supply_current=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_design_that_misses_a_row_never_scores_above_one_that_meets_every_row(order):
+    tables = [_table(thd=-0.01), _table(**MEETING)]
+    scores = [sizing.score(tables[index]) for index in order]
+    assert scores[order.index(1)] > scores[order.index(0)]
+    assert sizing.score(_table(thd=-0.01)) == -0.01 and sizing.score(_table(thd=-0.02)) < -0.01
+
+
+def test_the_taper_chosen_meets_every_row_where_another_taper_does():
+    """A stand-in problem where the greatest raise misses THD and every other taper meets every row."""
+    def evaluate(design, codes=None, thd=True, samples=None, noise_codes=(0,), per_decade=None, corrections=None):
+        gains = [{"gain": 10 ** ((20 - 0.6 * code) / 20)} for code in range(qamodel.CODES)]
+        table = _table(thd=-0.01) if design.taper == sizing.TAPERS[0] else _table(**MEETING)
+        return table, {"tt": {"codes": gains}}
+
+    chosen, tried = sizing.choose_taper(SimpleNamespace(evaluate=evaluate), DESIGN)
+    entry = next(entry for entry in tried if entry["taper"] == chosen.taper)
+    assert entry["least_margin"] >= 0 and chosen.taper != sizing.TAPERS[0]
+
+
+@pytest.mark.parametrize("row, figure, met", [("thd", 2.85, True), ("thd", 2.851, False),
+                                              ("bandwidth", 1.05, True), ("bandwidth", 1.0499, False)])
+def test_a_prediction_that_keeps_exactly_the_required_share_is_no_miss(row, figure, met):
+    """The rounds pass a row met by exactly its 5%, so the model's acceptance margin must pass it too."""
+    codes = [{"code": code, "gain": 10 ** ((20 - 0.6 * code) / 20), "bw_ghz": 2.0, "thd_pct": 1.0}
+             for code in range(qamodel.CODES)]
+    codes[0][{"thd": "thd_pct", "bandwidth": "bw_ghz"}[row]] = figure
+    figures = {"codes": codes, "noise_nv": 5.0, "supply_a": 5e-3, "span_margin": 0.1}
+    limit = {"gain_range": ("min", 16.0), "gain_monotonic": ("min", 0.0), "bandwidth": ("min", 1.0),
+             "thd": ("max", 3.0), "noise": ("max", 15.0), "supply_current": ("max", 12.0)}
+    found = sizing.margins(figures, limit, SimpleNamespace(name="tt", vdd=1.8), required=rounds.REQUIRED)
+    assert rounds.met(rounds.margin(row, figure, limit[row][1])) == met
+    assert (found[row][0] >= 0) == met, found[row]
+
+
+@pytest.mark.parametrize("arguments, listed", [(["--rounds", "0"], None),
+                                               ([], "sky130,refusal,offset,tt,0,-0.1,\n")],
+                         ids=["cap of zero", "unknown listed row"])
+def test_a_refused_sizing_leaves_no_earlier_sizing(tmp_path, arguments, listed):
+    out = tmp_path / "sizing.json"
+    out.write_text('{"earlier": true}\n')
+    if listed is not None:
+        misses = tmp_path / "misses.csv"
+        misses.write_text(",".join(pathcheck.FIELDS) + "\n" + listed)
+        arguments = [*arguments, "--misses", str(misses)]
+    assert main(["size", "--kit", "sky130", "--out", str(out), *arguments]) == 2
+    assert not out.exists()
+
+
+def test_a_taper_that_cannot_be_drawn_is_recorded_and_not_taken():
+    def evaluate(design, codes=None, thd=True, samples=None, noise_codes=(0,), per_decade=None, corrections=None):
+        if design.taper > 0:
+            raise BohqaError("268.5 ohm in res_high_po at w = 1.41 um is below the 277.9 ohm of its ends")
+        gains = [{"gain": 10 ** ((20 - 0.6 * code) / 20)} for code in range(qamodel.CODES)]
+        return _table(**{**MEETING, "gain_range": 0.01 - design.taper}), {"tt": {"codes": gains}}
+
+    chosen, tried = sizing.choose_taper(SimpleNamespace(evaluate=evaluate), DESIGN)
+    assert chosen.taper == min(sizing.TAPERS)
+    assert [entry["taper"] for entry in tried] == sorted(sizing.TAPERS)
+    assert all(("refused" in entry) == (entry["taper"] > 0) for entry in tried)
+
+
+def test_no_drawable_taper_is_refused():
+    def evaluate(design, **knobs):
+        raise BohqaError("below the 277.9 ohm of its ends")
+    with pytest.raises(BohqaError, match="no taper of R_int can be drawn: below the 277.9 ohm"):
+        sizing.choose_taper(SimpleNamespace(evaluate=evaluate), DESIGN)

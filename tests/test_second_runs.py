@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pandas
@@ -50,22 +51,34 @@ def _rounds(*measured):
 
 
 CHECKED = _frame(("tt", 0, "noise", 4.0, 5.0), ("tt", 5, "bandwidth", 1.25, 1.5), ("tt", 5, "gain", 10.0, 10.0),
-                 ("tt", 24, "thd", 1.6, 2.0), ("tt", 24, "bandwidth", 1.5, 1.5))
+                 ("tt", 24, "thd", 1.6, 2.0), ("tt", 24, "bandwidth", 1.5, 1.5), ("tt", 0, "gain", 20.0, 19.0),
+                 ("tt", 6, "gain", 9.5, 9.6), ("tt", 31, "gain", 2.0, 2.5))
+
+# QA model gains of the sizing at tt, 0.6 dB a code from 20 dB
+QA_GAINS = [20.0 - 0.6 * code for code in range(32)]
+
+
+def _with_gains(document):
+    document["corners"] = {"tt": {"predicted": {"qa_gain_db": list(QA_GAINS)}}}
+    return document
 
 
 # ---------------------------------------------------------------- correction ratios
 def test_each_ratio_of_the_last_round_is_recomputed_from_the_check():
-    document = _rounds(_entry("thd", "tt", 24, 1.25 * 1.0005), _entry("bandwidth", "tt", 5, 1.2),
-                       _entry("noise", "tt", 0, 1.25 / 1.0005), _entry("gain_range", "tt", 31, 0.9),
-                       _entry("gain_monotonic", "tt", 5, 0.9), _entry("bandwidth", "ss_hot", 5, 2.0))
+    """THD, bandwidth and noise from the check's figures, the range and step from its gains against the QA
+    model's, and a THD point at a code that the check does not run passed over."""
+    document = _with_gains(_rounds(_entry("thd", "tt", 24, 1.25 * 1.0005), _entry("bandwidth", "tt", 5, 1.2),
+                                   _entry("noise", "tt", 0, 1.25 / 1.0005), _entry("gain_range", "tt", 31, 0.9),
+                                   _entry("gain_monotonic", "tt", 5, 0.9), _entry("thd", "tt", 3, 1.5)))
     found = pathcheck.round_ratios(document, CHECKED)
     assert [(row["row"], row["corner"], row["code"]) for row in found] == \
-        [("thd", "tt", 24), ("bandwidth", "tt", 5), ("noise", "tt", 0)]
-    assert [row["recomputed"] for row in found] == [pytest.approx(value) for value in (2.0 / 1.6, 1.5 / 1.25,
-                                                                                        5.0 / 4.0)]
-    assert [row["recorded"] for row in found] == [1.25 * 1.0005, 1.2, 1.25 / 1.0005]
-    assert [row["difference"] for row in found] == [pytest.approx(value) for value in (1 / 1.0005 - 1, 0.0,
-                                                                                        0.0005)]
+        [("thd", "tt", 24), ("bandwidth", "tt", 5), ("noise", "tt", 0), ("gain_range", "tt", 31),
+         ("gain_monotonic", "tt", 5)]
+    assert [row["recomputed"] for row in found] == [pytest.approx(value) for value in (
+        2.0 / 1.6, 1.5 / 1.25, 5.0 / 4.0, (19.0 - 2.5) / (0.6 * 31), (10.0 - 9.6) / 0.6)]
+    assert [row["recorded"] for row in found] == [1.25 * 1.0005, 1.2, 1.25 / 1.0005, 0.9, 0.9]
+    assert [row["difference"] for row in found][:3] == [pytest.approx(value) for value in (1 / 1.0005 - 1, 0.0,
+                                                                                            0.0005)]
 
 
 @pytest.mark.parametrize("document", [
@@ -86,19 +99,28 @@ def test_a_sizing_refused_before_any_schematic_run_has_no_ratio_to_recompute():
         pathcheck.round_ratios(document, CHECKED)
 
 
-@pytest.mark.parametrize("measured", [
-    [], [_entry("bandwidth", "ss_hot", 5, 1.2)], [_entry("gain_range", "tt", 31, 0.9)],
-    [_entry("thd", "tt", 5, 1.1)], [_entry("bandwidth", "tt", 6, 1.2), _entry("noise", "ff_cold", 0, 1.1)],
-], ids=["nothing", "corner not run", "other row", "thd code not run", "codes not run"])
-def test_a_round_without_a_point_of_the_check_is_refused(measured):
-    with pytest.raises(BohqaError, match="no correction ratio of the sizing's last round lies at a point"):
+NOISE = _entry("noise", "tt", 0, 1.25)
+
+
+@pytest.mark.parametrize("measured, words", [
+    ([], "no correction ratio of the sizing's last round lies at a point"),
+    ([_entry("thd", "tt", 5, 1.1)], "no correction ratio of the sizing's last round lies at a point"),
+    ([NOISE, _entry("bandwidth", "ss_hot", 5, 1.2)], "ss_hot code 5 lies at no corner and code of the check"),
+    ([NOISE, _entry("gain_range", "tt", 31, 0.9)], "no QA model gain of every code at tt"),
+    ([NOISE, _entry("bandwidth", "tt", 6, 1.2)], "the check has no bandwidth at tt code 6"),
+    ([NOISE, _entry("bandwith", "tt", 5, 1.2)], "measures row 'bandwith', which the rounds do not know"),
+    ([NOISE, _entry("bandwidth", "tt", 99, 1.2)], "tt code 99 lies at no corner and code of the check"),
+], ids=["nothing", "thd code not run", "corner not run", "no qa gains", "code not run", "row misspelt",
+        "code past 31"])
+def test_a_round_without_a_point_of_the_check_or_with_a_garbled_one_is_refused(measured, words):
+    with pytest.raises(BohqaError, match=words):
         pathcheck.round_ratios(_rounds(*measured), CHECKED)
 
 
 @pytest.mark.parametrize("ratio", [None, 0, 0.0, -1.2, True, "1.2", math.nan])
 def test_a_recorded_ratio_that_is_no_positive_number_is_refused(ratio):
     document = _rounds(_entry("noise", "tt", 0, 1.25), _entry("bandwidth", "tt", 5, ratio))
-    with pytest.raises(BohqaError, match=f"ratio of bandwidth at tt code 5 as {ratio!r}"):
+    with pytest.raises(BohqaError, match=re.escape(f"records the ratio of bandwidth as {ratio!r}")):
         pathcheck.round_ratios(document, CHECKED)
 
 
@@ -166,7 +188,7 @@ def test_a_failing_window_run_is_refused(monkeypatch):
 
 def test_a_thd_that_is_not_a_number_is_refused(monkeypatch):
     monkeypatch.setattr(pathcheck, "run_benches", _window_runs([], 2.0))
-    with pytest.raises(BohqaError, match="THD that is not a number"):
+    with pytest.raises(BohqaError, match="is nan, which is not a number"):
         pathcheck.thd_window("sky130", _frame(("tt", 0, "thd", 1.0, math.nan), ("tt", 1, "thd", 1.0, 1.0)),
                              "sizing.json", "window")
 
@@ -303,3 +325,28 @@ def test_a_window_twice_as_long_agrees_on_the_bench(tt_tables, tmp_path):
 def test_a_garbled_measured_row_is_refused_not_passed_over(entry):
     with pytest.raises(BohqaError, match="names no row, corner and code"):
         pathcheck.round_ratios({"rounds": [{"round": 1, "runs": [], "measured": [entry]}]}, CHECKED)
+
+
+def test_the_window_reruns_the_worst_thd_that_the_rounds_measured(tt_limits, tmp_path, monkeypatch):
+    """The last round read 2.5% at tt code 3, which the check's thd codes leave out and which is above every THD
+    that the check reads (2.0% at code 31)."""
+    document = json.loads(CASE.read_text())
+    law = [20.0 - 0.7 * code for code in range(32)]
+    thd = {code: 1.0 + code / 31 for code in pathcheck.THD_CODES}
+    for levels in document["corners"].values():
+        levels["predicted"] = {"gain_db": law, "bw_ghz": [1.5] * 32, "noise_nv": [5.0] * 32,
+                               "peaking_db": [0.5] * 32, "thd_pct": [thd.get(code, 1.0) for code in range(32)]}
+    worst = {**_entry("thd", "tt", 3, 2.5), "schematic": 2.5}
+    document["rounds"] = [{"round": 1, "measured": [_entry("noise", "tt", 0, 1.0), worst]}]
+    target = tmp_path / "sizing.json"
+    target.write_text(json.dumps(document))
+
+    def run(kit_name, corner, sizing_path, code, analysis, folder, periods=1, tables_root=None, limits_file=None):
+        if analysis == "thd":
+            return {"thd_pct": 2.5 if code == 3 else thd[code], "vout_mvppd": 400.0, "vin_mvppd": 40.0}
+        return {"gain_db": law[code], "bw_ghz": 1.5, "vn_in_nv": 5.0, "peaking_db": 0.5}
+
+    monkeypatch.setattr(benches, "run", run)
+    pathcheck.run("sky130", target, tmp_path / "out", limits_file=tt_limits, workers=2)
+    window = json.loads((tmp_path / "out" / "checks.json").read_text())["thd_window"]
+    assert (window["corner"], window["code"], window["short"], window["long"]) == ("tt", 3, 2.5, 2.5)

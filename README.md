@@ -31,9 +31,9 @@ The QA gain model (`bohqa/qamodel.py`) is checked against a bench of 15 table sl
 
 The sizing step (`python -m bohqa size --kit KIT --out build/KIT/sizing.json`, run for both kits by `make sizing`) sizes both stages of the slices, R_int, R_out, the coupling networks and the ladder law from the tables, and predicts every binding row at every code and corner. The gain range and steps come from the QA model. The bandwidth, peaking and noise of every code come from a nodal model of the whole path (`bohqa/smallsignal.py`), in which every first-stage device sits at its own operating point for the code, found from the device tables, and every resistor carries its body. The tables start at V_GS = 0, so an off device of a clipped slice, whose gate sits below its source, takes its current, g_m, g_ds and noise along their subthreshold slope below that point and its capacitances from it, and a bias above the tables or outside their V_DS is refused. The THD comes from both stages in the time domain (`bohqa/largesignal.py`), each first-stage gate driven by its charge so that its share of the input follows the slope of its slice. `sizing.json` keeps these raw figures, and nothing measured on a schematic enters them. The sizing places each ladder's centre taps inside the headroom windows of the first-stage tails, writes the ladder law (step resistance and unit current at every corner) and the area of each item against the stretch row.
 
-The search holds the ladder room as a constraint, because only the first-stage density and the ladder ratio move it, and raises the least margin of every other row, each next least row at a tenth of the weight of the one before, so that it keeps improving every row that its variables move. It prints which rows each variable moves. R_int tapers from the centre slice outwards, R_int,i = R_int·(1 - t·|i|/7), and the taper t is chosen from -0.3 to 0.3 by the same score at every code. A negative taper, with the outer slices at the higher gain, buys range and THD and costs bandwidth and evenness of the steps, so both kits take -0.3 (`doc/sizing.rst`). The sizing then checks its design on the schematic in rounds. Each round runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold, and accepts the design when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. Where the schematic gives less margin than the raw prediction, the next round searches again with the acceptance margin of that row, corner and code corrected by their ratio. At the cap of 3 rounds (`--rounds`) the kit is refused with the row, corner and code that fail, and the best design's figures go to `sizing.refused.json` instead. Every round is recorded in the sizing file, but the corrections never enter its predictions, which stay the raw model output that the path check reads. A kit that the model alone shows missing is refused before any schematic run. Both kits are accepted in the first round, with the wall times printed by `make sizing` (about 8 minutes a kit with both kits side by side on 8 cores).
+The search holds the ladder room as a constraint, because only the first-stage density and the ladder ratio move it, and raises the least margin of every other row, each next least row at a tenth of the weight of the one before, so that it keeps improving every row that its variables move. It prints which rows each variable moves. R_int tapers from the centre slice outwards, R_int,i = R_int·(1 - t·|i|/7), and the taper t is chosen from -1.0 to 0.3 in steps of 0.1 by the same score at every code. This departs from the plan (section 1.3), which tapers the gain down from the centre so that it falls more evenly in dB across the codes. In the sizing study such a taper narrows the spread of the gain steps by about 0.03 dB per 0.1 of taper and costs about 0.35 dB of range and 3 to 6 points of THD margin, while a negative taper, with the outer slices at the higher gain, buys range and THD at the cost of bandwidth and evenness. SKY130 takes -1.0 (the end of the range tried, where its range and bandwidth margins meet) and SG13G2 -0.8 (`doc/sizing.rst`, finding R-3 of `doc/design_review.rst`). The sizing then checks its design on the schematic in rounds. Each round runs the schematic at the three least predicted margins of every row and at codes 0 and 31 at ss_hot, ff_hot and ss_cold, and accepts the design when every row meets its limit at every point run, THD and bandwidth with 5% of their limit to spare. Where the schematic gives less margin than the raw prediction, the next round searches again with the acceptance margin of that row, corner and code corrected by their ratio. At the cap of 3 rounds (`--rounds`) the kit is refused with the row, corner and code that fail, and the best design's figures go to `sizing.refused.json` instead. Every round is recorded in the sizing file, but the corrections never enter its predictions, which stay the raw model output that the path check reads. A kit that the model alone shows missing is refused before any schematic run. Both kits are accepted in the first round, in 462 s (SKY130) and 501 s (SG13G2) with both kits side by side on 8 cores (`make pathcheck`, as `make sizing` prints them).
 
-`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (cells in `bohqa/netlist.py`, benches in `bohqa/benches.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (632 on SKY130 and 672 on SG13G2 in the run of `doc/sizing.rst`). On the schematic both kits meet every judged row at every point, with at least 17.59 dB of range, 1.54 GHz and at most 0.60% THD on SKY130, and at least 17.28 dB, 1.27 GHz and at most 2.45% THD on SG13G2. Two second runs check what the sizing's rounds report. Every correction ratio of the last round at a point that the check also ran is recomputed from the check's own run and the raw prediction, within 0.1%, and the worst THD is run again with a window of two periods, within 0.1 percentage point. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
+`make pathcheck` writes the sized signal path as a schematic with the kit's resistor and MIM models (cells in `bohqa/netlist.py`, benches in `bohqa/benches.py`), with sources standing in for the ladders, DACs and bias core, which are not drawn yet. At every corner it runs the ac bench with `.noise` at all 32 codes and the thd bench at codes 0, 1, 2, 4, 8, 16, 24 and 31, on 8 workers. It sets every predicted gain, bandwidth and noise figure against the schematic with the 20% of the requirements, prints THD and peaking beside the schematic without a tolerance, and judges the schematic against the gain_range, gain_monotonic, bandwidth, thd and noise rows. It prints per kit how many of the 672 gain, bandwidth and noise predictions lie within 20% (642 on SKY130 and 672 on SG13G2 in the run of `doc/sizing.rst`). On the schematic both kits meet every judged row at every point, with at least 18.98 dB of range, 1.32 GHz and at most 1.03% THD on SKY130, and at least 17.96 dB, 1.19 GHz and at most 2.22% THD on SG13G2. Two second runs check what the sizing's rounds report. Every correction ratio of the last round at a point that the check also ran is recomputed from the check's own run and the raw prediction, within 0.1%, and the worst THD is run again with a window of two periods, within 0.1 percentage point. `doc/sizing.rst` is written from both by `python -m bohqa sizing-datasheet --out doc/sizing.rst`.
 
 The sizing and path-check gates read the misses that they expect from `tests/cases/misses.csv`, one line per kit, kind, figure, corner and code with the figure measured. A gain, bandwidth or noise prediction more than 20% off the schematic, a schematic figure past its row's limit, a second run past its tolerance, and a sizing refusal are each such a miss. A refusal listed at a row that the sizing does not know is refused as a bad input. A gate passes only when the misses that it finds are exactly the listed ones, each with its measured figure and its prediction within 2% of the listed ones (a gain in dB within 2% as a ratio), so a new miss, a listed one that has gone and one that has moved all fail. After a design change that is meant, `make -k pathcheck` runs the checks of both kits even where one fails, `python -m bohqa path-check --kit KIT --sizing build/KIT/sizing.refused.json --out build/KIT/pathcheck` checks a kit whose sizing was refused, and `python -m bohqa misses --out tests/cases/misses.csv` then writes the list again from those runs. The rows `bohqa:pathcheck:KIT` of `signoff/pending` give its summary.
 
