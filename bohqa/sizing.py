@@ -104,6 +104,18 @@ class Design:
             return (float(self.r_int),)
         return tuple(float(self.r_int * (1 - self.taper * abs(index) / half)) for index in range(-half, half + 1))
 
+    def record(self, n):
+        """The design as a round of the sizing file records it, with every slice's R_int."""
+        return {**{name: getattr(self, name) for name in DESIGN_KEYS}, "r_int_ohm": list(self.r_ints(n))}
+
+    @classmethod
+    def from_record(cls, entry):
+        """The design of a round of the sizing file."""
+        return cls(*(entry[name] for name in DESIGN_KEYS))
+
+
+DESIGN_KEYS = ("density1", "multiplier1", "r_int", "density2", "multiplier2", "r_out", "ratio", "taper")
+
 
 # ---------------------------------------------------------------- limits
 def limits(kit_name, path=None):
@@ -791,7 +803,7 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
                                           per_decade=smallsignal.PER_DECADE, corrections=corrections)
         document = _document(problem, design, table, figures)
         margin, row, corner_name, code = least(table)
-        entry = {"round": number, "design": _design_record(design, n), "corrections": corrections,
+        entry = {"round": number, "design": design.record(n), "corrections": corrections,
                  "tapers": tapers, "least_accepted": {"margin": margin, "row": row, "corner": corner_name,
                                                        "code": code},
                  "search_seconds": time.monotonic() - began}
@@ -812,10 +824,7 @@ def size(kit_name, out, n=15, tables_root=None, limits_file=None, densities=None
 
         # the worst predicted points of every row on the schematic
         began = time.monotonic()
-        sizing_file = folder / f"round{number}.json"
-        sizing_file.parent.mkdir(parents=True, exist_ok=True)
-        with atomic(sizing_file) as temporary:
-            temporary.write_text(json.dumps(document, indent=1) + "\n")
+        sizing_file = _write(document, folder / f"round{number}.json")
         points = rounds.worst(rounds.predicted(figures, bounds, corrections))
         jobs = rounds.runs(points, [corner.name for corner in problem.corners])
         simulated = schematic(kit_name, sizing_file, jobs, folder / f"round{number}", tables_root, limits_file,
@@ -857,8 +866,13 @@ def _document(problem, design, table, figures):
 def _finish(document, history, started, target):
     document["rounds"] = history
     document["wall_seconds"] = time.monotonic() - started
+    _write(document, target)
+
+
+def _write(document, target):
     with atomic(target) as temporary:
         temporary.write_text(json.dumps(_plain(document), indent=1) + "\n")
+    return target
 
 
 def _plain(value):
@@ -873,12 +887,6 @@ def _plain(value):
         return int(value)
     value = float(value)
     return value if math.isfinite(value) else None
-
-
-def _design_record(design, n):
-    return {"density1": design.density1, "multiplier1": design.multiplier1, "r_int": design.r_int,
-            "density2": design.density2, "multiplier2": design.multiplier2, "r_out": design.r_out,
-            "ratio": design.ratio, "taper": design.taper, "r_int_ohm": list(design.r_ints(n))}
 
 
 # ---------------------------------------------------------------- taper

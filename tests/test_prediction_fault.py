@@ -167,8 +167,7 @@ def test_the_rounds_keep_the_raw_prediction_of_the_unpatched_model(patched_round
     from bohqa import sizing
 
     entry = patched_rounds["rounds"][-1]["design"]
-    design = sizing.Design(entry["density1"], entry["multiplier1"], entry["r_int"], entry["density2"],
-                           entry["multiplier2"], entry["r_out"], entry["ratio"], entry["taper"])
+    design = sizing.Design.from_record(entry)
     problem = sizing.Problem(KIT, 15, tt_tables / KIT, tt_limits)
     _, figures = problem.evaluate(design, codes=range(32), samples=sizing.qamodel.SAMPLES,
                                   noise_codes=range(32), per_decade=smallsignal.PER_DECADE)

@@ -228,8 +228,7 @@ def test_corrections_never_enter_the_raw_predictions(tt_tables, tt_limits, tmp_p
     document = json.loads(out.with_name("sizing.refused.json").read_text())
     assert document["rounds"][-1]["corrections"]["tt"]["thd"]
     entry = document["rounds"][-1]["design"]
-    design = sizing.Design(entry["density1"], entry["multiplier1"], entry["r_int"], entry["density2"],
-                           entry["multiplier2"], entry["r_out"], entry["ratio"], entry["taper"])
+    design = sizing.Design.from_record(entry)
     problem = sizing.Problem("sky130", 15, tt_tables / "sky130", tt_limits)
     table, figures = problem.evaluate(design, codes=range(qamodel.CODES), samples=qamodel.SAMPLES,
                                       noise_codes=range(qamodel.CODES), per_decade=sizing.smallsignal.PER_DECADE)
@@ -421,3 +420,10 @@ def test_no_drawable_taper_is_refused():
         raise BohqaError("below the 277.9 ohm of its ends")
     with pytest.raises(BohqaError, match="no taper of R_int can be drawn: below the 277.9 ohm"):
         sizing.choose_taper(SimpleNamespace(evaluate=evaluate), DESIGN)
+
+
+def test_a_design_comes_back_from_its_round_record():
+    design = sizing.replace(DESIGN, taper=-0.3)
+    entry = json.loads(json.dumps(design.record(15)))
+    assert sizing.Design.from_record(entry) == design
+    assert entry["r_int_ohm"] == pytest.approx([1000.0 * (1 + 0.3 * abs(index) / 7) for index in range(-7, 8)])
