@@ -75,7 +75,7 @@ fs         35.2         -2.80        0.752        61.2         3.17         0.78
 
 Against the capacitance-only extraction of the same layouts, the wire resistance lowers the bandwidth by 0.10 to 0.24% in ``qa_pair_s1`` and 0.34 to 0.60% in ``qa_pair_s2``. It also lowers the gain by 0.16 to 0.22 dB and the header current by 0.5 uA (s1) and 0.9 to 1.1 uA (s2) at every corner.
 
-The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.754 GHz therefore implies about 5 fF of drain and wiring capacitance per side.
+The load alone, 2 kohm with 100 fF, places the output pole at 0.796 GHz. The s1 bandwidth at tt of 0.754 GHz implies 106 fF at each output against 2 kohm, so at least 5 fF of drain and wiring capacitance per side. The true figure is higher, because the pair's own output conductance sits in parallel with the load and lowers the resistance at each output.
 
 The header current is the supply current of the cell. It falls short of the 40 uA and 80 uA that the mirror ratios give, because the tails run at 0.25 V while the references run diode-connected. In ``qa_pair_s2`` the header also carries 11 to 19 uA less than the footer, and the difference flows from VCM through the loads (the output common mode sits 11 to 19 mV low). The bias core must balance the two tails, and the VCM buffer must absorb what remains.
 
